@@ -1,0 +1,21 @@
+* apexgrid job @JOB@: DC operating-point sweep of @MODEL@ (@POLARITY@MOS), @SECTION@, @TEMP@ C
+* Reference width @WREF@ m, ng=1, one instance per channel length (xm0..).
+* VGS is the inner sweep and VDS the outer one, both through an index source
+* (Vi, Vj) and a PWL B-source so that non-uniform grid vectors sweep in one
+* .dc; VSB steps in the control loop with alter. For PMOS the gate and drain
+* go negative and the bulk positive: the grid holds VSG, VSD and VBS.
+.lib @CORNERLIB@ @SECTION@
+.temp @TEMP@
+Vi ii 0 0
+Vj jj 0 0
+Bg g 0 V = @SIGN@pwl(v(ii), @VGS_PWL@)
+Bd d 0 V = @SIGN@pwl(v(jj), @VDS_PWL@)
+Vs s 0 0
+Vb b 0 0
+@INSTANCES@
+.control
+set filetype=binary
+save @SAVES@
+@SWEEPS@
+.endc
+.end

@@ -1,0 +1,17 @@
+# apexgrid: a device and cell characteriser for the IHP SG13G2 kit, driving
+# ngspice in batch mode. This file loads the layers in order; each uses only
+# those loaded before it (see doc/architecture.md).
+
+package require Tcl 8.6
+
+namespace eval apexgrid {
+    variable version 0.1.0
+    variable libdir [file dirname [file normalize [info script]]]
+}
+
+foreach f {messages cmdargs kit fast cache ngspice device grid sweep store capcheck} {
+    source [file join $apexgrid::libdir $f.tcl]
+}
+unset f
+
+package provide apexgrid $apexgrid::version

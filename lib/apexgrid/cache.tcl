@@ -1,0 +1,84 @@
+# Result cache: a job's output files kept under a SHA-256 key of the full deck
+# text, every model file the deck reads (by content) and the ngspice version.
+# A hit skips ngspice; any changed input misses. Lives outside the repository.
+
+namespace eval apexgrid::cache {
+    variable file_hashes [dict create]
+    variable stats [dict create hits 0 misses 0]
+}
+
+# $APEXGRID_CACHE, else $XDG_CACHE_HOME/apexgrid, else ~/.cache/apexgrid.
+proc apexgrid::cache::dir {} {
+    if {[info exists ::env(APEXGRID_CACHE)] && $::env(APEXGRID_CACHE) ne ""} {
+        return $::env(APEXGRID_CACHE)
+    }
+    if {[info exists ::env(XDG_CACHE_HOME)] && $::env(XDG_CACHE_HOME) ne ""} {
+        return [file join $::env(XDG_CACHE_HOME) apexgrid]
+    }
+    return [file join [file normalize ~] .cache apexgrid]
+}
+
+# SHA-256 (hex) of a string, through coreutils' sha256sum (the pure-Tcl
+# tcllib sha256 runs at about 0.5 MB/s, too slow for the 0.8 MB OSDI file).
+proc apexgrid::cache::sha256_text {text} {
+    set r [exec sha256sum << $text]
+    return [lindex $r 0]
+}
+
+# SHA-256 of a file's content, remembered per path, size and mtime.
+proc apexgrid::cache::sha256_file {path} {
+    variable file_hashes
+    file stat $path st
+    set k [list $path $st(size) $st(mtime)]
+    if {![dict exists $file_hashes $k]} {
+        dict set file_hashes $k [lindex [exec sha256sum $path] 0]
+    }
+    return [dict get $file_hashes $k]
+}
+
+# Cache key of DECK reading MODEL_FILES under ngspice VERSION.
+proc apexgrid::cache::key {deck model_files version} {
+    set parts [list "ngspice $version" $deck]
+    foreach f $model_files {
+        lappend parts "[file tail $f] [sha256_file $f]"
+    }
+    return [sha256_text [join $parts \n]]
+}
+
+# Folder of a complete entry for KEY, or "" on a miss.
+proc apexgrid::cache::lookup {key} {
+    variable stats
+    set d [file join [dir] [string range $key 0 1] $key]
+    if {[file exists [file join $d COMPLETE]]} {
+        dict incr stats hits
+        return $d
+    }
+    dict incr stats misses
+    return ""
+}
+
+# Copy FILES (absolute paths) into the entry for KEY; the COMPLETE marker is
+# written last so a half-written entry never hits.
+proc apexgrid::cache::store {key files} {
+    set d [file join [dir] [string range $key 0 1] $key]
+    set tmp $d.tmp[pid]
+    file delete -force $tmp
+    file mkdir $tmp
+    foreach f $files { file copy -force $f $tmp }
+    set c [open [file join $tmp COMPLETE] w]
+    puts $c $key
+    close $c
+    file delete -force $d
+    file rename -force $tmp $d
+    return $d
+}
+
+proc apexgrid::cache::stats {} {
+    variable stats
+    return $stats
+}
+
+proc apexgrid::cache::reset_stats {} {
+    variable stats
+    set stats [dict create hits 0 misses 0]
+}

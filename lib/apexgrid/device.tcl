@@ -1,0 +1,65 @@
+# Characterisation layer: device definitions.
+#
+# Polarity convention: every table holds magnitudes in the device's conducting
+# direction. For NMOS the grid is (VGS, VDS, VSB) and ID flows drain to
+# source; for PMOS the same names mean (VSG, VSD, VBS) and ID flows source to
+# drain. PSP reports PMOS operating points in this frame already (its ids,
+# vds and vsb are positive when a PMOS conducts under reverse body bias).
+
+namespace eval apexgrid {
+    variable devices [dict create]
+}
+
+apexgrid::define_cmd_args define_device {NAME -model sg13_lv_nmos|sg13_lv_pmos|sg13_hv_nmos|sg13_hv_pmos -wref W}
+
+# Define device NAME: a kit model at reference width W (ng=1). Redefining a
+# name replaces it and drops its grid and tables.
+proc apexgrid::define_device {args} {
+    parse_key_args define_device args keys {-model -wref} flags {}
+    check_required define_device keys {-model -wref}
+    if {[llength $args] != 1} {
+        if {[llength $args] == 0} { err 103 define_device NAME [cmd_usage define_device] }
+        err 106 define_device [lindex $args 1] [cmd_usage define_device]
+    }
+    set name [lindex $args 0]
+    set model $keys(-model)
+    kit::device $model
+    set w [check_float define_device -wref $keys(-wref) 0]
+    set wmin [kit::fact $model wmin]
+    set wmax [kit::fact $model wmax]
+    if {$w < $wmin * (1 - 1e-9) || $w > $wmax * (1 + 1e-9)} {
+        err 205 -wref $w $wmin $wmax $model
+    }
+    variable devices
+    variable luts
+    dict set devices $name [dict create model $model wref $w ng 1 \
+        polarity [kit::device $model polarity] \
+        corner_lib [kit::device $model corner_lib]]
+    array unset luts [list $name *]
+    return $name
+}
+
+# Definition of device NAME (numbered error if it does not exist).
+proc apexgrid::device_get {name {key {}}} {
+    variable devices
+    if {![dict exists $devices $name]} {
+        err 400 $name [join [lsort [dict keys $devices]] ", "]
+    }
+    if {$key eq ""} { return [dict get $devices $name] }
+    if {![dict exists $devices $name $key]} {
+        if {$key eq "grid"} { err 401 $name }
+        return {}
+    }
+    return [dict get $devices $name $key]
+}
+
+proc apexgrid::device_set {name key value} {
+    variable devices
+    device_get $name
+    dict set devices $name $key $value
+}
+
+proc apexgrid::device_names {} {
+    variable devices
+    return [lsort [dict keys $devices]]
+}

@@ -1,0 +1,82 @@
+# Characterisation layer: grid vectors and their checks against the kit.
+
+apexgrid::define_cmd_args define_grid {DEVICE -vgs LIST -vds LIST -vsb LIST -l LIST ?-allow_negative?}
+
+# Set the grid of DEVICE. Voltages are magnitudes in the device's conducting
+# direction (see device.tcl); L in metres. Negative VGS and VSB are refused
+# unless -allow_negative is given. Every value is checked against the kit.
+proc apexgrid::define_grid {args} {
+    parse_key_args define_grid args keys {-vgs -vds -vsb -l} flags {-allow_negative}
+    check_required define_grid keys {-vgs -vds -vsb -l}
+    if {[llength $args] != 1} {
+        if {[llength $args] == 0} { err 103 define_grid DEVICE [cmd_usage define_grid] }
+        err 106 define_grid [lindex $args 1] [cmd_usage define_grid]
+    }
+    set dev [lindex $args 0]
+    set model [device_get $dev model]
+    set grid [dict create]
+    foreach opt {-vgs -vds -vsb -l} {
+        dict set grid [string range $opt 1 end] [check_increasing define_grid $opt $keys($opt)]
+    }
+    foreach {opt key} {-vgs vgs_max -vds vds_max -vsb vsb_max} {
+        set vec [dict get $grid [string range $opt 1 end]]
+        set lim [kit::fact $model $key]
+        set hi [lindex $vec end]
+        set lo [lindex $vec 0]
+        if {$hi > $lim + 1e-9} {
+            err 203 $opt [string range $opt 1 end] $hi $lim $model [kit::fact_provenance $model $key]
+        }
+        set neg_ok [expr {$flags(-allow_negative) && $opt ne "-vds"}]
+        if {$lo < 0 && !$neg_ok} {
+            err 105 define_grid $opt $lo "\[0, $lim\] (negative values need -allow_negative; VDS never)"
+        }
+        if {$lo < -$lim - 1e-9} {
+            err 203 $opt [string range $opt 1 end] $lo -$lim $model [kit::fact_provenance $model $key]
+        }
+    }
+    set lmin [kit::fact $model lmin]
+    set lmax [kit::fact $model lmax]
+    foreach l [dict get $grid l] {
+        if {$l < $lmin * (1 - 1e-9) || $l > $lmax * (1 + 1e-9)} {
+            err 204 -l $l $lmin $lmax $model
+        }
+    }
+    device_set $dev grid $grid
+    variable luts
+    array unset luts [list $dev *]
+    return $grid
+}
+
+apexgrid::define_cmd_args grid_vector {-from V -to V (-step S | -n N) ?-power P?}
+
+# A grid vector from -from to -to, either with a uniform -step or with -n
+# points; -power P > 1 packs the points densely near -from
+# (v_i = from + (to - from) * (i/(n-1))^P). Values keep 9 significant digits.
+proc apexgrid::grid_vector {args} {
+    parse_key_args grid_vector args keys {-from -to -step -n -power} flags {}
+    check_required grid_vector keys {-from -to}
+    check_no_positional grid_vector $args
+    set a [check_float grid_vector -from $keys(-from)]
+    set b [check_float grid_vector -to $keys(-to)]
+    if {$b <= $a} { err 105 grid_vector -to $b "(-from, inf)" }
+    set p 1.0
+    if {[info exists keys(-power)]} { set p [check_float grid_vector -power $keys(-power) 1.0 10.0] }
+    if {[info exists keys(-step)] == [info exists keys(-n)]} {
+        err 403 grid_vector "give exactly one of -step and -n"
+    }
+    if {[info exists keys(-step)]} {
+        set s [check_float grid_vector -step $keys(-step) 1e-6]
+        set n [expr {int(round(($b - $a) / $s)) + 1}]
+        if {abs($a + ($n - 1) * $s - $b) > 1e-9 * max(1.0, abs($b))} {
+            err 403 grid_vector "-step $s does not divide [expr {$b - $a}]"
+        }
+    } else {
+        set n [check_int grid_vector -n $keys(-n) 2 100000]
+    }
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        set v [expr {$a + ($b - $a) * pow(double($i) / ($n - 1), $p)}]
+        lappend out [expr {double([format %.9g $v])}]
+    }
+    return $out
+}

@@ -1,0 +1,80 @@
+# Numbered messages. Every error the package raises is declared here once with
+# its number and format, so doc/messages.md can be generated from this table.
+
+namespace eval apexgrid {
+    variable messages [dict create]
+}
+
+# Declare message CODE with a format string (format(n) conversions) and the
+# layer it belongs to.
+proc apexgrid::msg_def {code layer fmt} {
+    variable messages
+    if {[dict exists $messages $code]} {
+        error "apexgrid: message $code declared twice"
+    }
+    dict set messages $code [list $layer $fmt]
+}
+
+# Raise numbered error CODE in the caller with the format arguments filled in.
+proc apexgrid::err {code args} {
+    variable messages
+    set fmt [lindex [dict get $messages $code] 1]
+    set text "APEXGRID-$code: [format $fmt {*}$args]"
+    return -code error -level 2 -errorcode [list APEXGRID $code] $text
+}
+
+# Print a numbered warning (not an error) to stderr.
+proc apexgrid::warn {code args} {
+    variable messages
+    set fmt [lindex [dict get $messages $code] 1]
+    puts stderr "Warning: APEXGRID-$code: [format $fmt {*}$args]"
+}
+
+namespace eval apexgrid {
+    # commands and option parsing (100-149)
+    msg_def 100 commands "%s: unknown option '%s' (usage: %s)"
+    msg_def 101 commands "%s: ambiguous option '%s' matches %s"
+    msg_def 102 commands "%s: option '%s' needs a value"
+    msg_def 103 commands "%s: missing required option %s (usage: %s)"
+    msg_def 104 commands "%s: option %s expects %s, got '%s'"
+    msg_def 105 commands "%s: option %s value %s is outside %s"
+    msg_def 106 commands "%s: unexpected argument '%s' (usage: %s)"
+    msg_def 107 commands "%s: option %s must be one of %s, got '%s'"
+    msg_def 108 commands "%s: option %s must be a strictly increasing list of numbers, got '%s'"
+
+    # kit (200-249)
+    msg_def 200 kit "PDK_ROOT is not set; export PDK_ROOT to the folder holding ihp-sg13g2"
+    msg_def 201 kit "the IHP kit was not found: %s does not exist (check PDK_ROOT)"
+    msg_def 202 kit "unknown device model '%s'; known: %s"
+    msg_def 203 kit "option %s: %s %s V is beyond the kit's limit %s V for %s (%s)"
+    msg_def 204 kit "option %s: L = %s m is outside the model's valid range %s..%s m for %s"
+    msg_def 205 kit "option %s: W = %s m is outside the model's valid range %s..%s m for %s"
+    msg_def 206 kit "kit fact %s of %s is not recorded in tech/sg13g2"
+    msg_def 207 kit "unknown corner '%s' for %s; known: %s"
+    msg_def 208 kit "temperature %s C is outside the range -40..125 C (150 C only with -extrapolate)"
+
+    # simulation (300-349)
+    msg_def 300 simulation "ngspice was not found (looked for '%s'); install ngspice 45 or set APEXGRID_NGSPICE"
+    msg_def 301 simulation "ngspice failed (exit status %s) on job %s; log kept in %s"
+    msg_def 302 simulation "ngspice reported %s on job %s: %s (log kept in %s)"
+    msg_def 303 simulation "job %s: ngspice wrote %s rows in sweep %s, the grid has %s; first missing point at %s"
+    msg_def 304 simulation "job %s: value %s of %s is not a finite number at %s"
+    msg_def 305 simulation "job %s: result file %s is missing or unreadable"
+    msg_def 306 simulation "deck template %s not found"
+    msg_def 307 simulation "job %s: sweep %s row %s holds %s = %s where the grid says %s"
+    msg_def 308 simulation "job %s: %s of the grid's points failed; first at %s"
+
+    # characterisation (400-449)
+    msg_def 400 characterisation "unknown device '%s'; define it with define_device (defined: %s)"
+    msg_def 401 characterisation "device '%s' has no grid; call define_grid first"
+    msg_def 402 characterisation "no table for %s at corner %s, %s C; run char_lut first"
+    msg_def 403 characterisation "grid generator %s: %s"
+
+    # store (500-549)
+    msg_def 500 store "cannot write %s: %s"
+    msg_def 501 store "cannot read %s: %s"
+    msg_def 502 store "%s is not an apexgrid table file (%s)"
+    msg_def 503 store "%s: header and data disagree: %s"
+    msg_def 504 store "%s would be %s bytes, over the %s byte budget"
+    msg_def 505 store "%s: format version %s is not supported (this is %s)"
+}

@@ -1,0 +1,270 @@
+# Characterisation layer: the sweep job. One ngspice session per device x
+# corner x temperature: models load once, VGS (inner) and VDS (outer) sweep in
+# one .dc each, VSB steps in the control loop and every L is its own instance.
+
+namespace eval apexgrid {
+    variable luts
+    array set luts {}
+    # Stored per point (SI units: A, S, F).
+    variable lut_params {id gm gds cgg cgd cdd}
+}
+
+namespace eval apexgrid::sweep {
+    # Each stored parameter as an ngspice vector expression over the PSP
+    # operating-point variables of one instance (%s stands for the instance
+    # path). The capacitances are the totals a designer means: PSP's intrinsic
+    # cgg, cgd and cdd plus the parts it reports apart, the gate overlaps
+    # (cgsol, cgdol), the gate-bulk overlap (lp_cgbov, a bias-independent
+    # instance value: 0.13 fF at W = 1 um, L = 0.45 um on sg13_hv_nmos) and
+    # the drain junction (cjd). reports/cap_check.md proves
+    # the sums against imag(Y)/omega from a small-signal .ac.
+    variable param_expr {
+        id  {%s[ids]}
+        gm  {%s[gm]}
+        gds {%s[gds]}
+        cgg {%s[cgg] + %s[cgsol] + %s[cgdol] + %s[lp_cgbov]}
+        cgd {%s[cgd] + %s[cgdol]}
+        cdd {%s[cdd] + %s[cgdol] + %s[cjd]}
+    }
+    # Terminal voltages PSP reports (in the conducting frame), read back from
+    # instance 0 to prove the row order and the polarity of every sweep.
+    variable checkvars {vgs vds vsb}
+}
+
+# PWL argument list "0,v0, 1,v1, ..." (a lone value is doubled: PWL needs two).
+proc apexgrid::sweep::pwl {vec} {
+    if {[llength $vec] == 1} { lappend vec [lindex $vec 0] }
+    set out {}
+    set i 0
+    foreach v $vec { lappend out "$i,[format %.9g $v]"; incr i }
+    return [join $out ", "]
+}
+
+# Build the sweep deck for DEV at CORNER/TEMP. SWEEPS is a list of
+# {vsb_index imax jmax}: per VSB value the VGS indices 0..imax and the VDS
+# indices 0..jmax are swept (the full grid uses the last index of each).
+proc apexgrid::sweep::mos_deck {dev corner temp sweeps} {
+    variable checkvars
+    set d [::apexgrid::device_get $dev]
+    set model [dict get $d model]
+    set grid [dict get $d grid]
+    set inner [::apexgrid::kit::device $model inner]
+    set pol [dict get $d polarity]
+    set sign [expr {$pol eq "p" ? "-" : ""}]
+    set bsign [expr {$pol eq "p" ? 1 : -1}]
+    set inst {}
+    set vecs {}
+    set k 0
+    set saves {}
+    set lets {}
+    variable param_expr
+    foreach l [dict get $grid l] {
+        lappend inst [format "XM%d d g s b %s w=%.9g l=%.9g ng=1" $k $model [dict get $d wref] $l]
+        set path "@n.xm$k.$inner"
+        dict for {p e} $param_expr {
+            lappend lets "let ${p}_$k = [string map [list %s $path] $e]"
+            lappend vecs ${p}_$k
+            foreach {- v} [regexp -all -inline {\[(\w+)\]} $e] { lappend saves "$path\[$v\]" }
+        }
+        incr k
+    }
+    foreach v $checkvars {
+        lappend saves "@n.xm0.$inner\[$v\]"
+        lappend vecs "@n.xm0.$inner\[$v\]"
+    }
+    set saves [lsort -unique $saves]
+    set runs {}
+    set files {}
+    set vsbv [dict get $grid vsb]
+    foreach s $sweeps {
+        lassign $s kb imax jmax
+        set f out_$kb.raw
+        lappend runs [format "alter Vb dc=%.9g" [expr {$bsign * [lindex $vsbv $kb]}]]
+        lappend runs "dc Vi 0 $imax 1 Vj 0 $jmax 1" {*}$lets
+        lappend runs "write $f [join $vecs]"
+        lappend files $f
+    }
+    set map [dict create JOB [job_name $dev $corner $temp] MODEL $model POLARITY [string toupper $pol] \
+        SECTION mos_$corner TEMP $temp WREF [format %.9g [dict get $d wref]] \
+        CORNERLIB [file tail [dict get $d corner_lib]] SIGN $sign \
+        VGS_PWL [pwl [dict get $grid vgs]] VDS_PWL [pwl [dict get $grid vds]] \
+        INSTANCES [join $inst \n] SAVES [join $saves] SWEEPS [join $runs \n]]
+    return [dict create deck [::apexgrid::ngspice::render mos_dc.sp $map] files $files vecs $vecs]
+}
+
+proc apexgrid::sweep::job_name {dev corner temp} {
+    return [string map {- m . p} "${dev}_${corner}_${temp}"]
+}
+
+proc apexgrid::sweep::coords {grid ig jd kb ml} {
+    format "VGS=%g VDS=%g VSB=%g L=%g" [lindex [dict get $grid vgs] $ig] \
+        [lindex [dict get $grid vds] $jd] [lindex [dict get $grid vsb] $kb] [lindex [dict get $grid l] $ml]
+}
+
+# Run (or fetch from the cache) the deck and return the job folder.
+proc apexgrid::sweep::run_cached {job deck model_files files force} {
+    set ver [::apexgrid::ngspice::version]
+    set key [::apexgrid::cache::key $deck $model_files $ver]
+    if {!$force} {
+        set hit [::apexgrid::cache::lookup $key]
+        if {$hit ne ""} { return [list $hit $key 1] }
+    }
+    set dir [::apexgrid::ngspice::run $job $deck]
+    set paths [lmap f $files { file join $dir $f }]
+    foreach p $paths {
+        if {![file exists $p]} { ::apexgrid::err 305 $job $p }
+    }
+    ::apexgrid::cache::store $key [concat $paths [list [file join $dir deck.sp] [file join $dir ngspice.log]]]
+    return [list $dir $key 0]
+}
+
+# Read the raw files of a sweep job into per-parameter flat lists over the
+# full grid (index ig + nvgs*(jd + nvds*(kb + nvsb*ml))); points not swept
+# stay "". Every value is checked finite and every row's coordinates are
+# checked against the grid.
+proc apexgrid::sweep::collect {job dir dev sweeps files} {
+    variable param_expr
+    variable checkvars
+    set grid [::apexgrid::device_get $dev grid]
+    set vgsv [dict get $grid vgs]
+    set vdsv [dict get $grid vds]
+    set vsbv [dict get $grid vsb]
+    set nvgs [llength $vgsv]
+    set nvds [llength $vdsv]
+    set nvsb [llength $vsbv]
+    set nl [llength [dict get $grid l]]
+    set params [dict keys $param_expr]
+    set np [llength $params]
+    set nvar [expr {1 + $nl * $np + [llength $checkvars]}]
+    # one variable name per raw column: c(p,ml) for values, v0..v2 for checks
+    set plane [expr {$nvgs * $nvds}]
+    foreach p $params {
+        for {set ml 0} {$ml < $nl} {incr ml} {
+            for {set kb 0} {$kb < $nvsb} {incr kb} { set blk($p,$ml,$kb) [lrepeat $plane ""] }
+        }
+    }
+    foreach s $sweeps f $files {
+        lassign $s kb imax jmax
+        set raw [::apexgrid::ngspice::raw_columns $job [file join $dir $f]]
+        set want [expr {($imax + 1) * ($jmax + 1)}]
+        set npt [dict get $raw npoints]
+        if {[llength [dict get $raw names]] != $nvar} { ::apexgrid::err 305 $job [file join $dir $f] }
+        if {$npt != $want} {
+            ::apexgrid::err 303 $job $npt $f $want \
+                [coords $grid [expr {$npt % ($imax + 1)}] [expr {$npt / ($imax + 1)}] $kb 0]
+        }
+        set i 0
+        foreach c [dict get $raw columns] { set L$i $c; incr i }
+        set bad [dict get $raw nonfinite]
+        if {[llength $bad]} {
+            lassign $bad row var
+            set what [lindex [dict get $raw names] $var]
+            ::apexgrid::err 304 $job [lindex [set L$var] $row] $what \
+                [coords $grid [expr {$row % ($imax + 1)}] [expr {$row / ($imax + 1)}] $kb \
+                     [expr {$var >= 1 && $var <= $nl * $np ? ($var - 1) / $np : 0}]]
+        }
+        # the row order and polarity, from PSP's own terminal voltages
+        set vsb [lindex $vsbv $kb]
+        set egs [lrepeat [expr {$jmax + 1}] {*}[lrange $vgsv 0 $imax]]
+        set eds [concat {*}[lmap v [lrange $vdsv 0 $jmax] { lrepeat [expr {$imax + 1}] $v }]]
+        foreach {name k exp} [list VGS 3 $egs VDS 2 $eds VSB 1 [lrepeat $npt $vsb]] {
+            set got [set L[expr {$nvar - $k}]]
+            if {[catch {::tcl::mathfunc::max {*}[lmap g $got e $exp { expr {abs($g - $e)} }]} worst] || $worst > 1e-6} {
+                set row 0
+                foreach g $got e $exp {
+                    if {[catch {expr {abs($g - $e) > 1e-6}} bad] || $bad} { ::apexgrid::err 307 $job $f $row $name $g $e }
+                    incr row
+                }
+            }
+        }
+        set i 1
+        for {set ml 0} {$ml < $nl} {incr ml} {
+            foreach p $params {
+                set c [set L$i]
+                incr i
+                if {$imax == $nvgs - 1} {
+                    set blk($p,$ml,$kb) [lreplace $blk($p,$ml,$kb) 0 [expr {[llength $c] - 1}] {*}$c]
+                } else {
+                    set r 0
+                    foreach v $c {
+                        lset blk($p,$ml,$kb) [expr {($r % ($imax + 1)) + $nvgs * ($r / ($imax + 1))}] $v
+                        incr r
+                    }
+                }
+            }
+        }
+    }
+    set out [dict create]
+    foreach p $params {
+        set all {}
+        for {set ml 0} {$ml < $nl} {incr ml} {
+            for {set kb 0} {$kb < $nvsb} {incr kb} { lappend all {*}$blk($p,$ml,$kb) }
+        }
+        dict set out $p $all
+    }
+    return $out
+}
+
+apexgrid::define_cmd_args char_lut {DEVICE -corner tt|ss|ff|sf|fs -temp T ?-extrapolate? ?-force?}
+
+# Characterise DEVICE at one process corner and temperature with ngspice and
+# keep the table in memory (write_lut saves it). -extrapolate allows 150 C
+# (flagged 'model extrapolation'); -force skips the cache.
+proc apexgrid::char_lut {args} {
+    parse_key_args char_lut args keys {-corner -temp} flags {-extrapolate -force}
+    check_required char_lut keys {-corner -temp}
+    if {[llength $args] != 1} {
+        if {[llength $args] == 0} { err 103 char_lut DEVICE [cmd_usage char_lut] }
+        err 106 char_lut [lindex $args 1] [cmd_usage char_lut]
+    }
+    set dev [lindex $args 0]
+    set d [device_get $dev]
+    set grid [device_get $dev grid]
+    set model [dict get $d model]
+    set corners [kit::corner_names mos]
+    if {$keys(-corner) ni $corners} { err 207 $keys(-corner) $model [join $corners ", "] }
+    set corner $keys(-corner)
+    set temp [check_temp char_lut $keys(-temp) $flags(-extrapolate)]
+    set sweeps {}
+    set nvgs [llength [dict get $grid vgs]]
+    set nvds [llength [dict get $grid vds]]
+    for {set kb 0} {$kb < [llength [dict get $grid vsb]]} {incr kb} {
+        lappend sweeps [list $kb [expr {$nvgs - 1}] [expr {$nvds - 1}]]
+    }
+    set job [sweep::job_name $dev $corner $temp]
+    set t0 [clock microseconds]
+    set deck [sweep::mos_deck $dev $corner $temp $sweeps]
+    set mfiles [concat [kit::model_files $model] [list [kit::spiceinit]]]
+    lassign [sweep::run_cached $job [dict get $deck deck] $mfiles [dict get $deck files] $flags(-force)] dir key hit
+    set t1 [clock microseconds]
+    set params [sweep::collect $job $dir $dev $sweeps [dict get $deck files]]
+    set t2 [clock microseconds]
+    set hashes [lmap f $mfiles { list [file tail $f] [cache::sha256_file $f] }]
+    set lut [dict create device $dev model $model wref [dict get $d wref] \
+        polarity [dict get $d polarity] corner $corner section mos_$corner temp $temp \
+        extrapolation [expr {$temp > 125 || $temp < -40}] grid $grid params $params \
+        deck_hash $key ngspice [ngspice::version] model_files $hashes \
+        corner_lib [dict get $d corner_lib] cache_hit $hit \
+        times [dict create simulate_us [expr {$t1 - $t0}] collect_us [expr {$t2 - $t1}]]]
+    variable luts
+    set luts([list $dev $corner $temp]) $lut
+    return [dict create job $job points [expr {[llength [dict get $params id]]}] cache_hit $hit]
+}
+
+# Temperature in C: -40..125 C, or up to 150 C with the extrapolation flag.
+proc apexgrid::check_temp {cmd t extrapolate} {
+    set t [check_float $cmd -temp $t]
+    set hi [expr {$extrapolate ? 150.0 : 125.0}]
+    if {$t < -40 || $t > $hi} { err 208 $t }
+    if {$t == round($t)} { set t [expr {int($t)}] }
+    return $t
+}
+
+# The in-memory table of DEV at CORNER/TEMP.
+proc apexgrid::lut_get {dev corner temp} {
+    variable luts
+    device_get $dev
+    set k [list $dev $corner $temp]
+    if {![info exists luts($k)]} { err 402 $dev $corner $temp }
+    return $luts($k)
+}

@@ -1,0 +1,89 @@
+# SG13G2 device facts: where each one comes from
+
+Kit: IHP SG13G2 open PDK, version 0.3.0. That number comes from the project.
+The installed tree does not contain the string "0.3.0" anywhere. Its
+`CHANGELOG.md` begins with `## [Unreleased] - 2024-10-14`. All paths are
+relative to `$PDK_ROOT/ihp-sg13g2`.
+
+| Short name | Document |
+|---|---|
+| spec | `libs.doc/doc/SG13G2_os_process_spec.pdf` ("SG13G2 Process Specification Rev. 1.2", 26 pages) |
+| rules | `libs.doc/doc/SG13G2_os_layout_rules.pdf` ("SG13G2 Layout Rules Rev. 0.4"), used only as a cross-check |
+| lv | `libs.tech/ngspice/models/cornerMOSlv.lib` (its header is repeated in `sg13g2_moslv_parm.lib`) |
+| hv | `libs.tech/ngspice/models/cornerMOShv.lib` (its header is repeated in `sg13g2_moshv_parm.lib`) |
+| hbt | `libs.tech/ngspice/models/sg13g2_hbt_mod.lib`. `cornerHBT.lib` has no header and includes this file at line 38. |
+
+Page numbers are PDF pages. Each one matches the page's own "Page N of 26"
+footer. Every page number was checked with `pdftotext -layout -f N -l N`.
+Every quote in `limits.tcl` was checked by script against that single page,
+or against the cited line of the model file. In the PDF, only line breaks are
+turned into spaces. In the tables below, runs of spaces from the PDF are
+shortened. `limits.tcl` keeps them exactly.
+
+## MOSFETs (the values are limits on magnitude; for PMOS, `vsb_max` is the limit on |VBS|)
+
+| Fact | lv_nmos | lv_pmos | hv_nmos | hv_pmos | Source | Quote |
+|---|---|---|---|---|---|---|
+| vnom | 1.2 V | 1.2 V | 3.3 V | 3.3 V | spec p.4 | "A thin gate oxide for the 1.2 V digital logic and a thick oxide for a 3.3 V supply voltage." |
+| vgs_max (LV) | 1.65 V | 1.65 V | | | spec p.7 (2.1 NMOS), p.8 (2.2 PMOS) | "VGS ≤ 1,65 V @ 125°C" |
+| vgs_max (HV) | | | 3.3 V | 3.3 V | spec p.9 (2.4, 2.5) | "VGS ≤ 3,3V (Maximum) @ 27°C for LG ≥ 0,6 µm" (NMOS) / "… for LG ≥ 0,5 µm" (PMOS) |
+| vds_max | 1.5 V | 1.5 V | 3.3 V | 3.3 V | lv / hv line 63 | "Maximum drain-source voltage: 1.5" / "… 3.3" |
+| vsb_max | 1.5 V | 1.5 V | 3.3 V | 3.3 V | **derived** | see below |
+| vgb_min/max | ±1.65 V | ±1.65 V | ±3.3 V | ±3.3 V | **derived** | see below |
+| vdb_min/max | ±1.5 V | ±1.5 V | ±3.3 V | ±3.3 V | **derived** | see below |
+| lmin–lmax | 0.13–10 µm | 0.13–10 µm | 0.45–10 µm | 0.40–10 µm | lv line 67; hv lines 67, 68 | "Valid range for model: L = (0.13 - 10)um"; "L = (0.45 - 10)um nmos"; "L = (0.40 - 10)um pmos" |
+| wmin–wmax | 0.15–10 µm | 0.15–10 µm | 0.30–10 µm | 0.30–10 µm | lv line 68; hv line 69 | "W = (0.15 - 10)um"; "W = (0.30 - 10)um" |
+| tmin–tmax | −40…125 °C | same | same | same | **derived**, spec p.6 | "…extracted for the temperature range -40°C < T < 125°C." |
+
+Supporting facts (not keys):
+- Drain breakdown in the spec (smallest magnitude allowed): BVDSSN013 2.0 V (p.8), BVDSSP013 −2.2 V (p.8), BVDSSNHV045 5,3 V (p.9), BVDSSPHV04 −5.3 V (p.10).
+- S/D junction breakdown: BVNPW 12 (p.8), BVPNW −12 V (p.8), BVNPWhv 12 V (p.9), BVPNWhv −12 V (p.10). The conditions are "j = 1 mA / cm² for S/D to body diode surrounded by STI" (A.f3, p.22).
+- Gate oxide thickness: TGOXNW 2.45 nm, TGOX1NW (HV) 7.3 nm, TGOXPW 2.65 nm, TGOX1PW (HV) 7.5 nm (p.17).
+- The model headers state "Nom. Temperature (TNOM): 27 grd C" and "Meas. Temperature (TEMP): 27 grd C" (lv and hv, lines 65–66).
+- Rules p.27, Gat.a1–a4: "channel length of 1.2 V NFET/PFET" is 0.13, "3.3 V NFET" is 0.45 and "3.3 V PFET" is 0.40. These agree with vnom and lmin.
+
+## npn13G2
+
+| Key | Value | Source | Quote |
+|---|---|---|---|
+| vce_max | 1.6 V | hbt line 27 | "Maximum collector-to-emitter voltage: 1.6" |
+| bvceo_min | 1.4 V | spec p.20 | "NPN13G2_BVCEO V 1.4 1.6 A.p AE=0.07x0.9 µm²" |
+| vcb_max | 3.8 V | **derived**, spec p.20 | "NPN13G2_BVCBO V 3.8 4.8 A.q AE=0.07x0.9 µm²" |
+| veb_max | 1.0 V | **derived**, spec p.20 | "NPN13G2_BVEBO V 1.0 1.6 A.r AE=0.07x0.9 µm²" |
+| ic_max | 3.5 mA | spec p.20 | "NPN13G2_ICMAX mA 3.5 AE=0.07x0.9 µm²" |
+| vbe_valid 0.65–0.96 V, vce_valid 0.4–2.0 V, ic_valid < 3 mA·Nx | | hbt line 34 | "ic: <(0.003*Nx) A vbe :(0.65 - 0.96) V vce :(0.4 - 2.0) V" |
+| nx 1–10 | | hbt line 36 | "Valid numbers: NX = 1 - 10" |
+
+## How the derived limits were obtained
+
+The kit gives no explicit limit for VSB/VBS, VGB, VDB, VCB or VEB, and no
+temperature range for which the models are valid. The following were used
+instead.
+
+- **vgb_min/max.** The gate-oxide rating is the spec's VGS maximum for each
+  oxide: 1,65 V for the thin oxide and 3,3 V for the thick oxide. Below
+  inversion, the field across the oxide is set by gate-to-body, not
+  gate-to-source. So the same number is used for |VGB|, in both directions
+  (accumulation and inversion). The LV value is given at 125 °C. The HV value
+  is given only at 27 °C and only for L ≥ 0.6 µm (NMOS) or L ≥ 0.5 µm (PMOS).
+- **vdb_min/max.** The VDS rating from the model header is used (1.5 V or
+  3.3 V). With the source tied to the body, VDB equals VDS. That rating is
+  also far below the 12 V S/D-junction breakdown, so junction breakdown is
+  never the limit. The reverse-bias side is the physically rated one: vdb_max
+  for NMOS and vdb_min for PMOS. The opposite side forward-biases the drain
+  diode. The kit gives no rating for that, and the same magnitude is used only
+  for symmetry. A characteriser should treat more than about 0.5 V of forward
+  bias as a test of the diode, not of the MOSFET.
+- **vsb_max.** Source and drain are the same junction, so |VSB| (|VBS| for
+  PMOS) is capped at the VDS rating. This keeps every terminal pair inside the
+  one voltage the model was fitted to. The physical limit (junction breakdown
+  of 12 V) is much higher.
+- **tmin/tmax.** The model headers give only TNOM = TEMP = 27 °C. The range
+  −40…125 °C is the range over which the spec says temperature coefficients
+  were extracted (p.6). It is used as the best available stand-in. It is not a
+  statement from the kit that the models are valid there.
+- **npn13G2 vcb_max / veb_max.** These are the spec's *minimum* BVCBO (3.8 V)
+  and BVEBO (1.0 V). Those are breakdown values, not operating ratings, so
+  designers should keep a margin. For vce_max, the model-header "Maximum" of
+  1.6 V is recorded. That equals the BVCEO target. The spec minimum of 1.4 V is
+  recorded separately as bvceo_min.
