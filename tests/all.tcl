@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0
 set skipped 0
+set ::env(APEXGRID_TEST_TMP) [file join /tmp apexgrid-test-[pid]]
 set files [lsort [glob -directory $here *.test]]
 if {[llength $argv]} { set files [lmap a $argv { file normalize $a }] }
 foreach f $files {
@@ -19,5 +20,6 @@ foreach f $files {
         incr failed
     }
 }
+file delete -force $::env(APEXGRID_TEST_TMP)
 puts "$passed passed, $failed failed, $skipped skipped"
 exit [expr {$failed > 0}]

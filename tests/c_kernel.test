@@ -16,7 +16,13 @@ if {![llength [info commands ::apexgrid_c::raw_columns]] && [file exists $so]} {
 }
 testConstraint cKernel [llength [info commands ::apexgrid_c::raw_columns]]
 
-set rawdir [makeDirectory c_kernel_raw]
+if {[info exists ::env(APEXGRID_TEST_TMP)]} {
+    file mkdir $::env(APEXGRID_TEST_TMP)
+    configure -tmpdir $::env(APEXGRID_TEST_TMP)
+} else {
+    configure -tmpdir /tmp
+}
+set rawdir [makeDirectory c_kernel_raw_[pid]]
 
 # Write an ngspice-style binary raw file. HEADER is the text before the
 # data (it must include "Binary:\n" to be well formed); DATA is bytes.
@@ -132,7 +138,7 @@ test c_kernel-2.1 {C and Tcl give identical dicts on the well-formed file} -cons
     set t [apexgrid::ngspice::raw_columns_tcl job1 $good]
     list [same_columns $c $t] [dict keys $c] [llength [dict get $c columns]] \
         [lindex [dict get $c columns] 1 0] [lindex [dict get $c columns] 3 0]
-} -result {{} {names npoints columns} 4 1e-300 1.5e-16}
+} -result {{} {names npoints columns nonfinite} 4 1e-300 1.5e-16}
 
 test c_kernel-2.2 {C and Tcl agree with trailing bytes after the data} -constraints cKernel -body {
     same_columns [::apexgrid_c::raw_columns $trailing] \
@@ -165,5 +171,15 @@ test c_kernel-2.7 {wrong number of arguments} -constraints cKernel -body {
     ::apexgrid_c::raw_columns
 } -returnCodes error -result {wrong # args: should be "::apexgrid_c::raw_columns path"}
 
-removeDirectory c_kernel_raw
+test c_kernel-3.1 {Tcl reference locates the first non-finite value as {point variable}} -body {
+    list [dict get [apexgrid::ngspice::raw_columns_tcl job1 $nanfile] nonfinite] \
+        [dict get [apexgrid::ngspice::raw_columns_tcl job1 $good] nonfinite]
+} -result {{1 1} {}}
+
+test c_kernel-3.2 {C kernel locates the same non-finite value} -constraints cKernel -body {
+    list [dict get [::apexgrid_c::raw_columns $nanfile] nonfinite] \
+        [dict get [::apexgrid_c::raw_columns $good] nonfinite]
+} -result {{1 1} {}}
+
+removeDirectory c_kernel_raw_[pid]
 cleanupTests

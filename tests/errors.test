@@ -143,7 +143,7 @@ proc write_raw {path names rows} {
     close $f
 }
 proc raw_names {} {
-    concat {v-sweep} [lmap p {id gm gds cgg cgd cdd} { string cat ${p}_0 }] {vgs vds vsb}
+    concat {v-sweep} [lmap p {id gm gds cgg cgd cdd} { string cat ${p}_0 }] {v(g) v(d) v(b)}
 }
 
 test errors-17 {fewer rows than the grid: 303 names the first missing point} -setup {

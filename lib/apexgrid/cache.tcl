@@ -57,14 +57,17 @@ proc apexgrid::cache::lookup {key} {
     return ""
 }
 
-# Copy FILES (absolute paths) into the entry for KEY; the COMPLETE marker is
-# written last so a half-written entry never hits.
+# Move FILES (absolute paths, scratch outputs) into the entry for KEY (a
+# rename where the cache shares the file system, else a copy); the COMPLETE
+# marker is written last so a half-written entry never hits.
 proc apexgrid::cache::store {key files} {
     set d [file join [dir] [string range $key 0 1] $key]
     set tmp $d.tmp[pid]
     file delete -force $tmp
     file mkdir $tmp
-    foreach f $files { file copy -force $f $tmp }
+    foreach f $files {
+        if {[catch {file rename -force $f $tmp}]} { file copy -force $f $tmp }
+    }
     set c [open [file join $tmp COMPLETE] w]
     puts $c $key
     close $c

@@ -26,9 +26,11 @@ namespace eval apexgrid::sweep {
         cgd {%s[cgd] + %s[cgdol]}
         cdd {%s[cdd] + %s[cgdol] + %s[cjd]}
     }
-    # Terminal voltages PSP reports (in the conducting frame), read back from
-    # instance 0 to prove the row order and the polarity of every sweep.
-    variable checkvars {vgs vds vsb}
+    # Terminal node voltages read back to prove the row order and polarity
+    # of every sweep (node voltages, not PSP's vgs/vds/vsb: on the HV devices
+    # PSP's vsb is taken at an internal bulk node that sits up to ~1 mV off
+    # when avalanche current flows through the bulk resistance).
+    variable checkvars {v(g) v(d) v(b)}
 }
 
 # PWL argument list "0,v0, 1,v1, ..." (a lone value is doubled: PWL needs two).
@@ -69,8 +71,8 @@ proc apexgrid::sweep::mos_deck {dev corner temp sweeps} {
         incr k
     }
     foreach v $checkvars {
-        lappend saves "@n.xm0.$inner\[$v\]"
-        lappend vecs "@n.xm0.$inner\[$v\]"
+        lappend saves $v
+        lappend vecs $v
     }
     set saves [lsort -unique $saves]
     set runs {}
@@ -114,8 +116,9 @@ proc apexgrid::sweep::run_cached {job deck model_files files force} {
     foreach p $paths {
         if {![file exists $p]} { ::apexgrid::err 305 $job $p }
     }
-    ::apexgrid::cache::store $key [concat $paths [list [file join $dir deck.sp] [file join $dir ngspice.log]]]
-    return [list $dir $key 0]
+    set entry [::apexgrid::cache::store $key [concat $paths [list [file join $dir deck.sp] [file join $dir ngspice.log]]]]
+    file delete -force $dir
+    return [list $entry $key 0]
 }
 
 # Read the raw files of a sweep job into per-parameter flat lists over the
@@ -164,10 +167,11 @@ proc apexgrid::sweep::collect {job dir dev sweeps files} {
                      [expr {$var >= 1 && $var <= $nl * $np ? ($var - 1) / $np : 0}]]
         }
         # the row order and polarity, from PSP's own terminal voltages
-        set vsb [lindex $vsbv $kb]
-        set egs [lrepeat [expr {$jmax + 1}] {*}[lrange $vgsv 0 $imax]]
-        set eds [concat {*}[lmap v [lrange $vdsv 0 $jmax] { lrepeat [expr {$imax + 1}] $v }]]
-        foreach {name k exp} [list VGS 3 $egs VDS 2 $eds VSB 1 [lrepeat $npt $vsb]] {
+        set s [expr {[::apexgrid::device_get $dev polarity] eq "p" ? -1.0 : 1.0}]
+        set vb [expr {-$s * [lindex $vsbv $kb]}]
+        set egs [lrepeat [expr {$jmax + 1}] {*}[lmap v [lrange $vgsv 0 $imax] { expr {$s * $v} }]]
+        set eds [concat {*}[lmap v [lrange $vdsv 0 $jmax] { lrepeat [expr {$imax + 1}] [expr {$s * $v}] }]]
+        foreach {name k exp} [list V(g) 3 $egs V(d) 2 $eds V(b) 1 [lrepeat $npt $vb]] {
             set got [set L[expr {$nvar - $k}]]
             if {[catch {::tcl::mathfunc::max {*}[lmap g $got e $exp { expr {abs($g - $e)} }]} worst] || $worst > 1e-6} {
                 set row 0
