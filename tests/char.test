@@ -141,4 +141,17 @@ test char-14 {.ac check: without the gate-resistance term Cdd misses by more tha
     expr {$worst > 0.02}
 } -result 1
 
+test char-15 {150 C runs only with -extrapolate and the file says 'model extrapolation'} -setup {
+    set path [makeFile {} hot.raw]
+} -body {
+    char_lut sg13_lv_nmos -corner tt -temp 150 -extrapolate
+    write_lut sg13_lv_nmos -corner tt -temp 150 -file $path
+    set f [open $path]; set text [read $f]; close $f
+    list [dict get [apexgrid::lut_get sg13_lv_nmos tt 150] extrapolation] \
+        [regexp -line {^flag \{model extrapolation\}$} $text] \
+        [regexp -line {^flag } [apexgrid::store::raw_text [apexgrid::lut_get sg13_lv_nmos tt 27]]]
+} -cleanup {
+    removeFile hot.raw
+} -result {1 1 0}
+
 cleanupTests

@@ -222,4 +222,12 @@ test errors-22 {query of a table never made: 402} -setup {
     errcode { write_lut n -corner ss -temp 125 -file /tmp/never.raw }
 } -result {APEXGRID 402}
 
+test errors-23 {a command without its DEVICE: 103 with the usage} -body {
+    char_lut -corner tt -temp 27
+} -returnCodes error -result {APEXGRID-103: char_lut: missing required option DEVICE (usage: char_lut DEVICE -corner tt|ss|ff|sf|fs -temp T ?-extrapolate? ?-force?)}
+
+test errors-24 {two positional arguments: 106} -body {
+    errcode { define_device a b -model sg13_lv_nmos -wref 1e-6 }
+} -result {APEXGRID 106}
+
 cleanupTests

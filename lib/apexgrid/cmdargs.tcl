@@ -63,6 +63,13 @@ proc apexgrid::check_required {cmd keys_var required} {
     }
 }
 
+# The one positional argument WHAT (for example DEVICE) of CMD.
+proc apexgrid::one_positional {cmd rest what} {
+    if {[llength $rest] == 0} { err 103 $cmd $what [cmd_usage $cmd] }
+    if {[llength $rest] > 1} { err 106 $cmd [lindex $rest 1] [cmd_usage $cmd] }
+    return [lindex $rest 0]
+}
+
 proc apexgrid::check_no_positional {cmd rest} {
     if {[llength $rest]} { err 106 $cmd [lindex $rest 0] [cmd_usage $cmd] }
 }

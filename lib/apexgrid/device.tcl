@@ -17,11 +17,7 @@ apexgrid::define_cmd_args define_device {NAME -model sg13_lv_nmos|sg13_lv_pmos|s
 proc apexgrid::define_device {args} {
     parse_key_args define_device args keys {-model -wref} flags {}
     check_required define_device keys {-model -wref}
-    if {[llength $args] != 1} {
-        if {[llength $args] == 0} { err 103 define_device NAME [cmd_usage define_device] }
-        err 106 define_device [lindex $args 1] [cmd_usage define_device]
-    }
-    set name [lindex $args 0]
+    set name [one_positional define_device $args NAME]
     set model $keys(-model)
     kit::device $model
     set w [check_float define_device -wref $keys(-wref) 0]

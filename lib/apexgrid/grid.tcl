@@ -8,11 +8,7 @@ apexgrid::define_cmd_args define_grid {DEVICE -vgs LIST -vds LIST -vsb LIST -l L
 proc apexgrid::define_grid {args} {
     parse_key_args define_grid args keys {-vgs -vds -vsb -l} flags {-allow_negative}
     check_required define_grid keys {-vgs -vds -vsb -l}
-    if {[llength $args] != 1} {
-        if {[llength $args] == 0} { err 103 define_grid DEVICE [cmd_usage define_grid] }
-        err 106 define_grid [lindex $args 1] [cmd_usage define_grid]
-    }
-    set dev [lindex $args 0]
+    set dev [one_positional define_grid $args DEVICE]
     set model [device_get $dev model]
     set grid [dict create]
     foreach opt {-vgs -vds -vsb -l} {

@@ -118,11 +118,11 @@ apexgrid::define_cmd_args write_lut {DEVICE -corner C -temp T -file PATH ?-forma
 proc apexgrid::write_lut {args} {
     parse_key_args write_lut args keys {-corner -temp -file -format} flags {}
     check_required write_lut keys {-corner -temp -file}
-    if {[llength $args] != 1} { err 103 write_lut DEVICE [cmd_usage write_lut] }
+    set dev [one_positional write_lut $args DEVICE]
     set fmt raw
     if {[info exists keys(-format)]} { set fmt [check_one_of write_lut -format $keys(-format) {raw}] }
     set temp [check_temp write_lut $keys(-temp) 1]
-    set lut [lut_get [lindex $args 0] $keys(-corner) $temp]
+    set lut [lut_get $dev $keys(-corner) $temp]
     store::atomic_write $keys(-file) [store::raw_text $lut]
     return $keys(-file)
 }

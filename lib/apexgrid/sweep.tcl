@@ -217,11 +217,7 @@ apexgrid::define_cmd_args char_lut {DEVICE -corner tt|ss|ff|sf|fs -temp T ?-extr
 proc apexgrid::char_lut {args} {
     parse_key_args char_lut args keys {-corner -temp} flags {-extrapolate -force}
     check_required char_lut keys {-corner -temp}
-    if {[llength $args] != 1} {
-        if {[llength $args] == 0} { err 103 char_lut DEVICE [cmd_usage char_lut] }
-        err 106 char_lut [lindex $args 1] [cmd_usage char_lut]
-    }
-    set dev [lindex $args 0]
+    set dev [one_positional char_lut $args DEVICE]
     set d [device_get $dev]
     set grid [device_get $dev grid]
     set model [dict get $d model]
