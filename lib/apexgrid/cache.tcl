@@ -4,7 +4,6 @@
 
 namespace eval apexgrid::cache {
     variable file_hashes [dict create]
-    variable stats [dict create hits 0 misses 0]
 }
 
 # $APEXGRID_CACHE, else $XDG_CACHE_HOME/apexgrid, else ~/.cache/apexgrid.
@@ -47,13 +46,8 @@ proc apexgrid::cache::key {deck model_files version} {
 
 # Folder of a complete entry for KEY, or "" on a miss.
 proc apexgrid::cache::lookup {key} {
-    variable stats
     set d [file join [dir] [string range $key 0 1] $key]
-    if {[file exists [file join $d COMPLETE]]} {
-        dict incr stats hits
-        return $d
-    }
-    dict incr stats misses
+    if {[file exists [file join $d COMPLETE]]} { return $d }
     return ""
 }
 
@@ -74,14 +68,4 @@ proc apexgrid::cache::store {key files} {
     file delete -force $d
     file rename -force $tmp $d
     return $d
-}
-
-proc apexgrid::cache::stats {} {
-    variable stats
-    return $stats
-}
-
-proc apexgrid::cache::reset_stats {} {
-    variable stats
-    set stats [dict create hits 0 misses 0]
 }

@@ -81,9 +81,4 @@ proc apexgrid::kit::fact_provenance {model key} {
     return [lindex [dict get $facts $model $key] 2]
 }
 
-proc apexgrid::kit::has_fact {model key} {
-    variable facts
-    return [dict exists $facts $model $key]
-}
-
 apexgrid::kit::load_tech
