@@ -12,7 +12,7 @@ set m sg13_lv_nmos
 default_grid $m
 set r [char_lut $m -corner tt -temp 27]
 set out [file join $repo build tables ${m}_tt_27.raw]
-write_lut $m -corner tt -temp 27 -file $out
+write_lut $m -corner tt -temp 27 -file $out -format raw
 set lut [apexgrid::lut_get $m tt 27]
 set g [dict get $lut grid]
 set nvgs [llength [dict get $g vgs]]

@@ -108,7 +108,7 @@ test char-11 {cache: a changed model file misses (a kit copy outside the reposit
 test char-12 {write_lut / read_lut round trip keeps every value to 9 digits} -setup {
     set path [makeFile {} rt.raw]
 } -body {
-    write_lut sg13_lv_nmos -corner tt -temp 27 -file $path
+    write_lut sg13_lv_nmos -corner tt -temp 27 -file $path -format raw
     read_lut -file $path -device copy
     set a [apexgrid::lut_get sg13_lv_nmos tt 27]
     set b [apexgrid::lut_get copy tt 27]

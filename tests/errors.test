@@ -104,7 +104,7 @@ test errors-15 {ngspice crash: 301, and the table and file written before stay i
     small_grid n
     char_lut n -corner tt -temp 27
     set path [makeFile {} n_tt_27.raw]
-    write_lut n -corner tt -temp 27 -file $path
+    write_lut n -corner tt -temp 27 -file $path -format raw
     set f [open $path]; set before [read $f]; close $f
     set idbefore [dict get [apexgrid::lut_get n tt 27] params id]
 } -body {
@@ -156,7 +156,7 @@ test errors-17 {fewer rows than the grid: 303 names the first missing point} -se
         {0 1e-9 1e-8 1e-9 1e-15 1e-16 1e-15 0 0.6 0}
     }
 } -body {
-    apexgrid::sweep::collect tjob $d n {{0 1 1}} out_0.raw
+    apexgrid::sweep::collect tjob $d n {{0 0 1 0 1}} out_0.raw
 } -cleanup {
     removeDirectory rawcase
 } -returnCodes error -result {APEXGRID-303: job tjob: ngspice wrote 3 rows in sweep out_0.raw, the grid has 4; first missing point at VGS=0.6 VDS=0.6 VSB=0 L=1e-06}
@@ -172,7 +172,7 @@ test errors-18 {a NaN value: 304 with its coordinates} -setup {
         {1 1e-6 1e-5 1e-7 1e-15 1e-16 1e-15 0.6 0.6 0}
     }
 } -body {
-    apexgrid::sweep::collect tjob $d n {{0 1 1}} out_0.raw
+    apexgrid::sweep::collect tjob $d n {{0 0 1 0 1}} out_0.raw
 } -cleanup {
     removeDirectory rawcase
 } -returnCodes error -result {APEXGRID-304: job tjob: value NaN of gm_0 is not a finite number at VGS=0.6 VDS=0 VSB=0 L=1e-06}
@@ -188,7 +188,7 @@ test errors-19 {rows out of order: 307} -setup {
         {1 1e-6 1e-5 1e-7 1e-15 1e-16 1e-15 0.6 0.6 0}
     }
 } -body {
-    errcode { apexgrid::sweep::collect tjob $d n {{0 1 1}} out_0.raw }
+    errcode { apexgrid::sweep::collect tjob $d n {{0 0 1 0 1}} out_0.raw }
 } -cleanup {
     removeDirectory rawcase
 } -result {APEXGRID 307}
@@ -198,7 +198,7 @@ test errors-20 {read_lut refuses a file whose point count disagrees with its gri
     small_grid n
     char_lut n -corner tt -temp 27
     set path [makeFile {} bad.raw]
-    write_lut n -corner tt -temp 27 -file $path
+    write_lut n -corner tt -temp 27 -file $path -format raw
     set f [open $path]; set text [read $f]; close $f
     set f [open $path w]; puts -nonewline $f [join [lrange [split $text \n] 0 end-3] \n]; close $f
 } -body {

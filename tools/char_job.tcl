@@ -11,4 +11,4 @@ set temp [string map {m -} $temp]
 source [file join [file dirname [file normalize [info script]]] default_grid.tcl]
 default_grid $model
 char_lut $model -corner $corner -temp $temp
-write_lut $model -corner $corner -temp $temp -file $out
+write_lut $model -corner $corner -temp $temp -file $out -format raw

@@ -9,7 +9,7 @@ namespace eval apexgrid {
     variable libdir [file dirname [file normalize [info script]]]
 }
 
-foreach f {messages cmdargs kit fast cache ngspice device grid sweep store capcheck} {
+foreach f {messages cmdargs kit fast cache ngspice device grid igrid sweep store interp query capcheck directop} {
     source [file join $apexgrid::libdir $f.tcl]
 }
 unset f

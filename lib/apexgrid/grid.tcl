@@ -76,3 +76,61 @@ proc apexgrid::grid_vector {args} {
     }
     return $out
 }
+
+apexgrid::define_cmd_args define_constraint {DEVICE ?-vgb {MIN MAX}|MAX? ?-vdb {MIN MAX}|MAX? ?-extra_point 0|1?}
+
+# Constraints of the incomplete grid (equations (7)-(10)) for DEVICE. A single
+# value is a one-sided limit (maximum only); a pair is two-sided. Limits not
+# given come from the kit's ratings (tech/sg13g2/limits.tcl, with their
+# provenance); none may exceed them. -extra_point (default 1) keeps the edge
+# points interpolation needs (see igrid.tcl).
+proc apexgrid::define_constraint {args} {
+    parse_key_args define_constraint args keys {-vgb -vdb -extra_point} flags {}
+    set dev [one_positional define_constraint $args DEVICE]
+    set cons [device_constraint $dev]
+    set model [device_get $dev model]
+    foreach opt {-vgb -vdb} {
+        if {![info exists keys($opt)]} continue
+        set key [string range $opt 1 end]
+        set v $keys($opt)
+        if {[catch {llength $v} n] || $n < 1 || $n > 2} { err 104 define_constraint $opt "MAX or {MIN MAX}" $v }
+        if {$n == 1} {
+            set lo ""
+            set hi [check_float define_constraint $opt [lindex $v 0]]
+        } else {
+            set lo [check_float define_constraint $opt [lindex $v 0]]
+            set hi [check_float define_constraint $opt [lindex $v 1]]
+            if {$lo >= $hi} { err 105 define_constraint $opt $lo "(-inf, $hi)" }
+            set klo [kit::fact $model ${key}_min]
+            if {$lo < $klo - 1e-9} {
+                err 203 $opt $key $lo $klo $model [kit::fact_provenance $model ${key}_min]
+            }
+        }
+        set khi [kit::fact $model ${key}_max]
+        if {$hi > $khi + 1e-9} { err 203 $opt $key $hi $khi $model [kit::fact_provenance $model ${key}_max] }
+        dict set cons $key [list $lo $hi]
+        dict set cons provenance $key "define_constraint $opt [list $v]"
+    }
+    if {[info exists keys(-extra_point)]} {
+        if {![string is boolean -strict $keys(-extra_point)]} { err 104 define_constraint -extra_point "0 or 1" $keys(-extra_point) }
+        dict set cons extra_point [expr {$keys(-extra_point) ? 1 : 0}]
+    }
+    device_set $dev constraint $cons
+    variable luts
+    array unset luts [list $dev *]
+    return $cons
+}
+
+# The constraint dict of DEVICE: its own, or the kit's ratings.
+proc apexgrid::device_constraint {dev} {
+    set c [device_get $dev constraint]
+    if {$c ne ""} { return $c }
+    set model [device_get $dev model]
+    set cons [dict create extra_point 1]
+    foreach key {vgb vdb} {
+        dict set cons $key [list [kit::fact $model ${key}_min] [kit::fact $model ${key}_max]]
+        dict set cons provenance $key [list ${key}_min [kit::fact_provenance $model ${key}_min] \
+            ${key}_max [kit::fact_provenance $model ${key}_max]]
+    }
+    return $cons
+}

@@ -63,6 +63,8 @@ namespace eval apexgrid {
     msg_def 306 simulation "deck template %s not found"
     msg_def 307 simulation "job %s: sweep %s row %s holds %s = %s where the grid says %s"
     msg_def 308 simulation "job %s: %s of the grid's points failed; first at %s"
+    msg_def 309 simulation "job %s: point %s of the point list is '%s'; each point must be {vgs vds vsb l}, four numbers with l > 0"
+    msg_def 310 simulation "job %s: width W = '%s' m is not a positive number"
 
     # characterisation (400-449)
     msg_def 400 characterisation "unknown device '%s'; define it with define_device (defined: %s)"
@@ -70,11 +72,18 @@ namespace eval apexgrid {
     msg_def 402 characterisation "no table for %s at corner %s, %s C; run char_lut first"
     msg_def 403 characterisation "grid generator %s: %s"
 
+    # query (600-649)
+    msg_def 601 query "%s: option %s has %s values where -vgs has %s"
+    msg_def 602 query "query point %s = %s is outside the grid %s..%s (the tables do not extrapolate)"
+    msg_def 603 query "query point VGS=%s VDS=%s VSB=%s is outside the valid region: VGB=%s, VDB=%s against VGB %s, VDB %s (equations (7)-(10))"
+    msg_def 604 query "query point VGS=%s VDS=%s VSB=%s L=%s: its interpolation cell has a node that is not stored"
+
     # store (500-549)
     msg_def 500 store "cannot write %s: %s"
     msg_def 501 store "cannot read %s: %s"
     msg_def 502 store "%s is not an apexgrid table file (%s)"
     msg_def 503 store "%s: header and data disagree: %s"
     msg_def 504 store "%s would be %s bytes, over the %s byte budget"
+    msg_def 506 store "%s value %s is outside the range the table file encodes (1e-30 to 1e6 in file units)"
     msg_def 505 store "%s: format version %s is not supported (this is %s)"
 }

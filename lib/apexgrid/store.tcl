@@ -6,7 +6,7 @@ namespace eval apexgrid::store {
     variable raw_version 1
     # Header keys every raw file carries, in this order.
     variable raw_keys {device model wref polarity corner section temp extrapolation
-        corner_lib model_files ngspice deck_hash grid}
+        corner_lib model_files ngspice deck_hash grid constraint}
     variable units {vgs V vds V vsb V l m wref m id A gm S gds S cgg F cgd F cdd F}
 }
 
@@ -112,34 +112,57 @@ proc apexgrid::store::raw_parse {path text} {
     return $lut
 }
 
-apexgrid::define_cmd_args write_lut {DEVICE -corner C -temp T -file PATH ?-format raw?}
+apexgrid::define_cmd_args write_lut {DEVICE -corner C -temp T -file PATH ?-format lut|raw?}
 
-# Write the table of DEVICE at CORNER/TEMP to PATH.
+# Write the table of DEVICE at CORNER/TEMP to PATH: format lut (default) is
+# the incomplete-grid file under the 50 KB budget, raw every simulated point
+# as text. Writes through a temporary file; returns the size in bytes.
 proc apexgrid::write_lut {args} {
     parse_key_args write_lut args keys {-corner -temp -file -format} flags {}
     check_required write_lut keys {-corner -temp -file}
     set dev [one_positional write_lut $args DEVICE]
-    set fmt raw
-    if {[info exists keys(-format)]} { set fmt [check_one_of write_lut -format $keys(-format) {raw}] }
+    set fmt lut
+    if {[info exists keys(-format)]} { set fmt [check_one_of write_lut -format $keys(-format) {lut raw}] }
     set temp [check_temp write_lut $keys(-temp) 1]
     set lut [lut_get $dev $keys(-corner) $temp]
-    store::atomic_write $keys(-file) [store::raw_text $lut]
-    return $keys(-file)
+    if {$fmt eq "raw"} {
+        set bytes [store::raw_text $lut]
+        store::atomic_write $keys(-file) $bytes
+    } else {
+        set bytes [store::lut_bytes $lut]
+        if {[string length $bytes] > $store::budget} {
+            err 504 $keys(-file) [string length $bytes] $store::budget
+        }
+        store::atomic_write $keys(-file) $bytes 1
+    }
+    return [string length $bytes]
 }
 
 apexgrid::define_cmd_args read_lut {-file PATH ?-device NAME?}
 
-# Read a table file; its device is defined (or checked) from the header and
-# the table becomes available to queries. Returns {device corner temp}.
+# Read a table file (either format); its device is defined from the header
+# unless it exists, and the table becomes available to queries. Returns
+# {device corner temp}.
 proc apexgrid::read_lut {args} {
     parse_key_args read_lut args keys {-file -device} flags {}
     check_required read_lut keys {-file}
     check_no_positional read_lut $args
     set path $keys(-file)
-    if {[catch {open $path r} f]} { err 501 $path $f }
-    set text [read $f]
+    if {[catch {open $path rb} f]} { err 501 $path $f }
+    set data [read $f]
     close $f
-    set lut [store::raw_parse $path $text]
+    if {[string match "# apexgrid incomplete-grid table*" $data]} {
+        set lut [store::lut_parse $path $data]
+    } else {
+        set lut [store::raw_parse $path [encoding convertfrom utf-8 $data]]
+        set cons [dict get $lut constraint]
+        set layout [igrid::layout [dict get $lut grid] $cons [dict get $cons extra_point]]
+        dict set lut layout $layout
+        foreach p $::apexgrid::lut_params {
+            if {[catch {igrid::pack $layout [dict get $lut params $p]} v]} { err 503 $path $v }
+            dict set lut packed $p $v
+        }
+    }
     set dev [dict get $lut device]
     if {[info exists keys(-device)]} { set dev $keys(-device) }
     variable devices
@@ -147,8 +170,191 @@ proc apexgrid::read_lut {args} {
         define_device $dev -model [dict get $lut model] -wref [dict get $lut wref]
     }
     if {![dict exists $devices $dev grid]} { device_set $dev grid [dict get $lut grid] }
+    if {![dict exists $devices $dev constraint]} { device_set $dev constraint [dict get $lut constraint] }
     dict set lut device $dev
     variable luts
     set luts([list $dev [dict get $lut corner] [dict get $lut temp]]) $lut
     return [list $dev [dict get $lut corner] [dict get $lut temp]]
+}
+
+# ---------------------------------------------------------------------------
+# Format "lut": the incomplete-grid table file, one per device and corner
+# (process corner x temperature), under a byte budget.
+#
+# A text header (one Tcl list per line) then "payload N" and N bytes of zlib
+# data: the offset array OS (int32, one per (VDS, VSB) row) and, per stored
+# parameter, its incomplete-grid 1D vector (N3 points per L, L outermost) as
+# 16-bit log codes, delta-coded along the vector and split into high and low
+# byte planes (smooth tables then compress to about one byte per value).
+# Code 0 is an exact zero; otherwise bit 15 is the sign and the low 15 bits q
+# give |x| = 10^(LMIN + (q - 1) * STEP) in the file's units (LMIN = -30,
+# STEP = 36/32766 decades: 1e-30 to 1e6), a relative quantisation error of at
+# most 0.13 %. A value outside that range is refused, never clamped.
+# Capacitances are stored in fF.
+
+namespace eval apexgrid::store {
+    variable lut_version 1
+    variable budget 51200
+    variable lmin -30.0
+    variable step [expr {36.0 / 32766}]
+    # file unit per parameter: the factor from SI to the file's unit
+    variable file_units {id {A 1.0} gm {S 1.0} gds {S 1.0} cgg {fF 1e15} cgd {fF 1e15} cdd {fF 1e15}}
+}
+
+# 16-bit log codes of the SI values VALS of parameter P.
+proc apexgrid::store::encode {p vals} {
+    variable lmin
+    variable step
+    variable file_units
+    set k [lindex [dict get $file_units $p] 1]
+    lmap x $vals {
+        if {$x == 0} { expr {0} } else {
+            set q [expr {int(round((log10(abs($x) * $k) - $lmin) / $step)) + 1}]
+            if {$q < 1 || $q > 32767} { ::apexgrid::err 506 $p $x }
+            expr {$x < 0 ? $q | 0x8000 : $q}
+        }
+    }
+}
+
+# SI values of the codes CODES of parameter P, read with the file's unit
+# factor K for that parameter.
+proc apexgrid::store::decode {codes k} {
+    variable lmin
+    variable step
+    lmap c $codes {
+        if {$c == 0} { expr {0.0} } else {
+            set v [expr {pow(10.0, $lmin + (($c & 0x7fff) - 1) * $step) / $k}]
+            expr {$c & 0x8000 ? -$v : $v}
+        }
+    }
+}
+
+# Delta-code CODES (mod 2^16) and return the high and the low byte planes.
+proc apexgrid::store::planes {codes} {
+    set prev 0
+    set hi {}
+    set lo {}
+    foreach c $codes {
+        set d [expr {($c - $prev) & 0xffff}]
+        lappend hi [expr {$d >> 8}]
+        lappend lo [expr {$d & 0xff}]
+        set prev $c
+    }
+    list [binary format c* $hi] [binary format c* $lo]
+}
+
+# Inverse of planes: N codes from the byte planes HI and LO.
+proc apexgrid::store::unplanes {hi lo} {
+    binary scan $hi cu* h
+    binary scan $lo cu* l
+    set prev 0
+    lmap a $h b $l {
+        set prev [expr {($prev + (($a << 8) | $b)) & 0xffff}]
+    }
+}
+
+proc apexgrid::store::lut_header {lut} {
+    variable lut_version
+    variable file_units
+    set layout [dict get $lut layout]
+    set out [list "# apexgrid incomplete-grid table (../shared/seeds/000 method)" \
+        "format apexgrid-lut $lut_version"]
+    foreach k {device model wref polarity corner section temp corner_lib model_files ngspice deck_hash} {
+        lappend out [list $k [dict get $lut $k]]
+    }
+    lappend out [list extrapolation [dict get $lut extrapolation]]
+    if {[dict get $lut extrapolation]} { lappend out [list flag "model extrapolation"] }
+    lappend out [list grid [dict get $lut grid]] [list constraint [dict get $lut constraint]]
+    set u {vgs V vds V vsb V l m wref m}
+    foreach p $::apexgrid::lut_params { lappend u $p [lindex [dict get $file_units $p] 0] }
+    lappend out [list units $u] \
+        [list encoding [list log16 lmin $::apexgrid::store::lmin step $::apexgrid::store::step zero 0 sign 0x8000 delta 1 planes {hi lo}]] \
+        [list params $::apexgrid::lut_params] \
+        [list rows [llength [dict get $layout os]]] [list n3 [dict get $layout n3]] \
+        [list nl [dict get $layout nl]] [list points [expr {[dict get $layout n3] * [dict get $layout nl]}]]
+    return [join $out \n]
+}
+
+proc apexgrid::store::lut_bytes {lut} {
+    set his {}
+    set los {}
+    foreach p $::apexgrid::lut_params {
+        lassign [planes [encode $p [dict get $lut packed $p]]] h l
+        append his $h
+        append los $l
+    }
+    set payload [zlib compress "[binary format i* [dict get $lut layout os]]$his$los" 9]
+    return "[lut_header $lut]\npayload [string length $payload]\n$payload"
+}
+
+# Parse a lut file's bytes; refuses a header that disagrees with its own grid
+# and constraints (offset array, point count) or a payload of the wrong size.
+proc apexgrid::store::lut_parse {path data} {
+    variable lut_version
+    variable file_units
+    set pos [string first "\npayload " $data]
+    if {![string match "# apexgrid incomplete-grid table*" $data] || $pos < 0} {
+        ::apexgrid::err 502 $path "no apexgrid-lut header"
+    }
+    set eol [string first \n $data [expr {$pos + 1}]]
+    set nbytes [lindex [string range $data $pos $eol] 1]
+    set lut [dict create]
+    foreach line [lrange [split [string range $data 0 $pos-1] \n] 1 end] {
+        if {[catch {llength $line} n] || $n < 2} { ::apexgrid::err 502 $path "bad header line" }
+        dict set lut [lindex $line 0] [lindex $line 1]
+    }
+    if {[dict get $lut format] ne "apexgrid-lut"} { ::apexgrid::err 502 $path "format [dict get $lut format]" }
+    set ver [lindex [string range $data 0 $pos] 2]
+    regexp {\nformat apexgrid-lut (\S+)} $data -> ver
+    if {$ver != $lut_version} { ::apexgrid::err 505 $path $ver $lut_version }
+    foreach k {device model wref polarity corner temp grid constraint params rows n3 nl points units} {
+        if {![dict exists $lut $k]} { ::apexgrid::err 503 $path "header lacks '$k'" }
+    }
+    set payload [string range $data [expr {$eol + 1}] end]
+    if {![string is integer -strict $nbytes] || [string length $payload] != $nbytes} {
+        ::apexgrid::err 503 $path "payload is [string length $payload] bytes, the header says $nbytes"
+    }
+    set cons [dict get $lut constraint]
+    set layout [::apexgrid::igrid::layout [dict get $lut grid] $cons [dict get $cons extra_point]]
+    set rows [llength [dict get $layout os]]
+    foreach {k want} [list rows $rows n3 [dict get $layout n3] nl [dict get $layout nl] \
+                          points [expr {[dict get $layout n3] * [dict get $layout nl]}]] {
+        if {[dict get $lut $k] != $want} {
+            ::apexgrid::err 503 $path "$k [dict get $lut $k] but the grid and constraints give $want"
+        }
+    }
+    if {[catch {zlib decompress $payload} raw]} { ::apexgrid::err 503 $path "payload does not inflate" }
+    set npts [dict get $lut points]
+    set params [dict get $lut params]
+    set want [expr {4 * $rows + 2 * $npts * [llength $params]}]
+    if {[string length $raw] != $want} {
+        ::apexgrid::err 503 $path "payload holds [string length $raw] bytes, the grid needs $want"
+    }
+    binary scan $raw i${rows} os
+    if {$os ne [dict get $layout os]} {
+        set r 0
+        foreach a $os b [dict get $layout os] { if {$a != $b} break; incr r }
+        ::apexgrid::err 503 $path "offset array row $r is $a where the grid and constraints give $b"
+    }
+    set units [dict get $lut units]
+    set n [expr {$npts * [llength $params]}]
+    set hi [string range $raw [expr {4 * $rows}] [expr {4 * $rows + $n - 1}]]
+    set lo [string range $raw [expr {4 * $rows + $n}] end]
+    set packed [dict create]
+    set i 0
+    foreach p $params {
+        set unit [dict get $units $p]
+        set k [lindex [dict get $file_units $p] 1]
+        if {[lindex [dict get $file_units $p] 0] ne $unit} {
+            set k [dict get {A 1.0 S 1.0 F 1.0 pF 1e12 fF 1e15 aF 1e18} $unit]
+        }
+        set a [expr {$i * $npts}]
+        set b [expr {$a + $npts - 1}]
+        dict set packed $p [decode [unplanes [string range $hi $a $b] [string range $lo $a $b]] $k]
+        incr i
+    }
+    dict set lut layout $layout
+    dict set lut packed $packed
+    dict unset lut points
+    return $lut
 }

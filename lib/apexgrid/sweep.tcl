@@ -43,8 +43,8 @@ proc apexgrid::sweep::pwl {vec} {
 }
 
 # Build the sweep deck for DEV at CORNER/TEMP. SWEEPS is a list of
-# {vsb_index imax jmax}: per VSB value the VGS indices 0..imax and the VDS
-# indices 0..jmax are swept (the full grid uses the last index of each).
+# {vsb_index imin imax jmin jmax}: per VSB value the VGS indices imin..imax
+# and the VDS indices jmin..jmax are swept (igrid::sweeps gives them).
 proc apexgrid::sweep::mos_deck {dev corner temp sweeps} {
     variable checkvars
     set d [::apexgrid::device_get $dev]
@@ -79,10 +79,10 @@ proc apexgrid::sweep::mos_deck {dev corner temp sweeps} {
     set files {}
     set vsbv [dict get $grid vsb]
     foreach s $sweeps {
-        lassign $s kb imax jmax
+        lassign $s kb imin imax jmin jmax
         set f out_$kb.raw
         lappend runs [format "alter Vb dc=%.9g" [expr {$bsign * [lindex $vsbv $kb]}]]
-        lappend runs "dc Vi 0 $imax 1 Vj 0 $jmax 1" {*}$lets
+        lappend runs "dc Vi $imin $imax 1 Vj $jmin $jmax 1" {*}$lets
         lappend runs "write $f [join $vecs]"
         lappend files $f
     }
@@ -139,7 +139,6 @@ proc apexgrid::sweep::collect {job dir dev sweeps files} {
     set params [dict keys $param_expr]
     set np [llength $params]
     set nvar [expr {1 + $nl * $np + [llength $checkvars]}]
-    # one variable name per raw column: c(p,ml) for values, v0..v2 for checks
     set plane [expr {$nvgs * $nvds}]
     foreach p $params {
         for {set ml 0} {$ml < $nl} {incr ml} {
@@ -147,14 +146,15 @@ proc apexgrid::sweep::collect {job dir dev sweeps files} {
         }
     }
     foreach s $sweeps f $files {
-        lassign $s kb imax jmax
+        lassign $s kb imin imax jmin jmax
+        set ni [expr {$imax - $imin + 1}]
         set raw [::apexgrid::ngspice::raw_columns $job [file join $dir $f]]
-        set want [expr {($imax + 1) * ($jmax + 1)}]
+        set want [expr {$ni * ($jmax - $jmin + 1)}]
         set npt [dict get $raw npoints]
         if {[llength [dict get $raw names]] != $nvar} { ::apexgrid::err 305 $job [file join $dir $f] }
         if {$npt != $want} {
             ::apexgrid::err 303 $job $npt $f $want \
-                [coords $grid [expr {$npt % ($imax + 1)}] [expr {$npt / ($imax + 1)}] $kb 0]
+                [coords $grid [expr {$imin + $npt % $ni}] [expr {$jmin + $npt / $ni}] $kb 0]
         }
         set i 0
         foreach c [dict get $raw columns] { set L$i $c; incr i }
@@ -163,14 +163,14 @@ proc apexgrid::sweep::collect {job dir dev sweeps files} {
             lassign $bad row var
             set what [lindex [dict get $raw names] $var]
             ::apexgrid::err 304 $job [lindex [set L$var] $row] $what \
-                [coords $grid [expr {$row % ($imax + 1)}] [expr {$row / ($imax + 1)}] $kb \
+                [coords $grid [expr {$imin + $row % $ni}] [expr {$jmin + $row / $ni}] $kb \
                      [expr {$var >= 1 && $var <= $nl * $np ? ($var - 1) / $np : 0}]]
         }
-        # the row order and polarity, from PSP's own terminal voltages
+        # the row order and polarity, from the terminal node voltages
         set s [expr {[::apexgrid::device_get $dev polarity] eq "p" ? -1.0 : 1.0}]
         set vb [expr {-$s * [lindex $vsbv $kb]}]
-        set egs [lrepeat [expr {$jmax + 1}] {*}[lmap v [lrange $vgsv 0 $imax] { expr {$s * $v} }]]
-        set eds [concat {*}[lmap v [lrange $vdsv 0 $jmax] { lrepeat [expr {$imax + 1}] [expr {$s * $v}] }]]
+        set egs [lrepeat [expr {$jmax - $jmin + 1}] {*}[lmap v [lrange $vgsv $imin $imax] { expr {$s * $v} }]]
+        set eds [concat {*}[lmap v [lrange $vdsv $jmin $jmax] { lrepeat $ni [expr {$s * $v}] }]]
         foreach {name k exp} [list V(g) 3 $egs V(d) 2 $eds V(b) 1 [lrepeat $npt $vb]] {
             set got [set L[expr {$nvar - $k}]]
             if {[catch {::tcl::mathfunc::max {*}[lmap g $got e $exp { expr {abs($g - $e)} }]} worst] || $worst > 1e-6} {
@@ -181,17 +181,18 @@ proc apexgrid::sweep::collect {job dir dev sweeps files} {
                 }
             }
         }
+        set full [expr {$imin == 0 && $imax == $nvgs - 1 && $jmin == 0}]
         set i 1
         for {set ml 0} {$ml < $nl} {incr ml} {
             foreach p $params {
                 set c [set L$i]
                 incr i
-                if {$imax == $nvgs - 1} {
+                if {$full} {
                     set blk($p,$ml,$kb) [lreplace $blk($p,$ml,$kb) 0 [expr {[llength $c] - 1}] {*}$c]
                 } else {
                     set r 0
                     foreach v $c {
-                        lset blk($p,$ml,$kb) [expr {($r % ($imax + 1)) + $nvgs * ($r / ($imax + 1))}] $v
+                        lset blk($p,$ml,$kb) [expr {$imin + $r % $ni + $nvgs * ($jmin + $r / $ni)}] $v
                         incr r
                     }
                 }
@@ -225,12 +226,9 @@ proc apexgrid::char_lut {args} {
     if {$keys(-corner) ni $corners} { err 207 $keys(-corner) $model [join $corners ", "] }
     set corner $keys(-corner)
     set temp [check_temp char_lut $keys(-temp) $flags(-extrapolate)]
-    set sweeps {}
-    set nvgs [llength [dict get $grid vgs]]
-    set nvds [llength [dict get $grid vds]]
-    for {set kb 0} {$kb < [llength [dict get $grid vsb]]} {incr kb} {
-        lappend sweeps [list $kb [expr {$nvgs - 1}] [expr {$nvds - 1}]]
-    }
+    set cons [device_constraint $dev]
+    set layout [igrid::layout $grid $cons [dict get $cons extra_point]]
+    set sweeps [igrid::sweeps $layout]
     set job [sweep::job_name $dev $corner $temp]
     set t0 [clock microseconds]
     set deck [sweep::mos_deck $dev $corner $temp $sweeps]
@@ -238,17 +236,31 @@ proc apexgrid::char_lut {args} {
     lassign [sweep::run_cached $job [dict get $deck deck] $mfiles [dict get $deck files] $flags(-force)] dir key hit
     set t1 [clock microseconds]
     set params [sweep::collect $job $dir $dev $sweeps [dict get $deck files]]
+    set packed [dict create]
+    dict for {p full} $params {
+        if {[catch {igrid::pack $layout $full} v]} { err 308 $job "a stored point" $v }
+        dict set packed $p $v
+    }
     set t2 [clock microseconds]
     set hashes [lmap f $mfiles { list [file tail $f] [cache::sha256_file $f] }]
     set lut [dict create device $dev model $model wref [dict get $d wref] \
         polarity [dict get $d polarity] corner $corner section mos_$corner temp $temp \
         extrapolation [expr {$temp > 125 || $temp < -40}] grid $grid params $params \
+        constraint $cons layout $layout packed $packed \
         deck_hash $key ngspice [ngspice::version] model_files $hashes \
         corner_lib [dict get $d corner_lib] cache_hit $hit \
         times [dict create simulate_us [expr {$t1 - $t0}] collect_us [expr {$t2 - $t1}]]]
     variable luts
     set luts([list $dev $corner $temp]) $lut
-    return [dict create job $job points [expr {[llength [dict get $params id]]}] cache_hit $hit]
+    set nl [dict get $layout nl]
+    set simulated 0
+    foreach sw $sweeps {
+        lassign $sw kb imin imax jmin jmax
+        incr simulated [expr {($imax - $imin + 1) * ($jmax - $jmin + 1) * $nl}]
+    }
+    return [dict create job $job points [llength [dict get $params id]] \
+        valid [expr {[dict get $layout nvalid3] * $nl}] stored [expr {[dict get $layout n3] * $nl}] \
+        simulated $simulated cache_hit $hit]
 }
 
 # Temperature in C: -40..125 C, or up to 150 C with the extrapolation flag.

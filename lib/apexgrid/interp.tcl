@@ -1,0 +1,72 @@
+# Query layer: interpolation kernels on the incomplete grid.
+#
+# What each stored quantity is interpolated as (T is the thermal voltage kT/q
+# at the table's temperature, n(v) = 1 - exp(-VDS/T)):
+#  - ID through F = ln(ID / n(VDS)). Dividing by n(VDS) straightens ID near
+#    VDS = 0 (ID -> 0 there, F stays finite: F(VDS = 0) = ln(gds * T)), and
+#    the logarithm straightens weak inversion. F is interpolated by cubic
+#    Hermite in VGS with the stored derivative dF/dVGS = gm/ID and in VDS
+#    with dF/dVDS = gds/ID - exp(-VDS/T) / (T n(VDS)): the tables give the
+#    derivatives, so the cubic is exact to third order.
+#  - gm as gm/ID (= dF/dVGS, smooth and bounded), then times ID.
+#  - gds through ln(gds).
+#  - capacitances as they are.
+# Quantities without stored derivatives use cubic Hermite with three-point
+# (non-uniform) finite-difference slopes on the nodes either side, falling
+# back to fewer nodes at the edge of the stored region. VSB and ln(L) are
+# interpolated the same way on F, gm/ID, ln(gds) and the capacitances.
+
+namespace eval apexgrid::interp {}
+
+# Cubic Hermite on [x0, x1] with values y0, y1 and slopes s0, s1 at X.
+proc apexgrid::interp::hermite {x0 x1 y0 y1 s0 s1 x} {
+    set h [expr {$x1 - $x0}]
+    set t [expr {($x - $x0) / $h}]
+    set t2 [expr {$t * $t}]
+    set t3 [expr {$t2 * $t}]
+    expr {(2*$t3 - 3*$t2 + 1) * $y0 + ($t3 - 2*$t2 + $t) * $h * $s0
+          + (-2*$t3 + 3*$t2) * $y1 + ($t3 - $t2) * $h * $s1}
+}
+
+# Slope at node B from the three nodes (xa,ya) (xb,yb) (xc,yc) (non-uniform
+# three-point formula); xa or xc may be "" (one-sided then).
+proc apexgrid::interp::slope3 {xa ya xb yb xc yc} {
+    if {$xa eq "" || $ya eq ""} { return [expr {($yc - $yb) / ($xc - $xb)}] }
+    if {$xc eq "" || $yc eq ""} { return [expr {($yb - $ya) / ($xb - $xa)}] }
+    set h0 [expr {$xb - $xa}]
+    set h1 [expr {$xc - $xb}]
+    expr {($h0 * ($yc - $yb) / $h1 + $h1 * ($yb - $ya) / $h0) / ($h0 + $h1)}
+}
+
+# Interpolate at X on the bracket [XS(1), XS(2)] of the 4-node stencil XS,
+# YS (entries "" where a node is missing; nodes 1 and 2 must exist).
+proc apexgrid::interp::cubic4 {xs ys x} {
+    lassign $xs xa x0 x1 xd
+    lassign $ys ya y0 y1 yd
+    if {$ya eq ""} { set xa "" }
+    if {$yd eq ""} { set xd "" }
+    set s0 [slope3 $xa $ya $x0 $y0 $x1 $y1]
+    set s1 [slope3 $x0 $y0 $x1 $y1 $xd $yd]
+    hermite $x0 $x1 $y0 $y1 $s0 $s1 $x
+}
+
+# Index of the bracket [v(i), v(i+1)] holding X in the increasing vector V
+# (the last bracket for X = v(end)), with X known to lie inside.
+proc apexgrid::interp::bracket {v x} {
+    set n [llength $v]
+    if {$n < 2} { return 0 }
+    set lo 0
+    set hi [expr {$n - 1}]
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {$x < [lindex $v $mid]} { set hi $mid } else { set lo $mid }
+    }
+    return $lo
+}
+
+# The 4-node stencil around bracket I of vector V: node values, "" outside.
+proc apexgrid::interp::stencil {v i} {
+    lmap k [list [expr {$i - 1}] $i [expr {$i + 1}] [expr {$i + 2}]] {
+        expr {$k >= 0 && $k < [llength $v] ? [lindex $v $k] : ""}
+    }
+}

@@ -1,0 +1,229 @@
+# Query layer: query_lut on the incomplete-grid tables, with width scaling,
+# validity and boundary flags, and gm/ID look-ups.
+
+namespace eval apexgrid::query {
+    variable k_over_q 8.617333262e-5
+}
+
+# Value of packed parameter P at grid node (ig, jd, kb, ml), or "" when the
+# node is not stored. Uses the offset array (equation (12) plus L stride).
+proc apexgrid::query::node {lut p ig jd kb ml} {
+    set layout [dict get $lut layout]
+    set nvgs [dict get $layout nvgs]
+    set nvds [dict get $layout nvds]
+    if {$ig < 0 || $ig >= $nvgs || $jd < 0 || $jd >= $nvds || $kb < 0 || $kb >= [dict get $layout nvsb]} { return "" }
+    set r [expr {$jd + $nvds * $kb}]
+    set l [lindex [dict get $layout lo] $r]
+    if {$l < 0 || $ig < $l || $ig > [lindex [dict get $layout hi] $r]} { return "" }
+    lindex [dict get $lut packed $p] [expr {$ig + $nvgs * $r + [lindex [dict get $layout os] $r] + $ml * [dict get $layout n3]}]
+}
+
+# Transformed node values at (ig, jd, kb, ml): F, R = gm/ID, G = ln gds and
+# the three capacitances, as a list; "" when the node is not stored.
+proc apexgrid::query::tnode {lut ig jd kb ml T} {
+    set id [node $lut id $ig $jd $kb $ml]
+    if {$id eq ""} { return "" }
+    set vds [lindex [dict get $lut grid vds] $jd]
+    set gds [node $lut gds $ig $jd $kb $ml]
+    if {$vds > 0} {
+        set n [expr {1.0 - exp(-$vds / $T)}]
+        set F [expr {log($id / $n)}]
+        set R [expr {[node $lut gm $ig $jd $kb $ml] / $id}]
+        set Sd [expr {$gds / $id - exp(-$vds / $T) / ($T * $n)}]
+    } else {
+        set F [expr {log($gds * $T)}]
+        set R ""
+        set Sd ""
+    }
+    list $F $R $Sd [expr {log($gds)}] [node $lut cgg $ig $jd $kb $ml] \
+        [node $lut cgd $ig $jd $kb $ml] [node $lut cdd $ig $jd $kb $ml]
+}
+
+# Interpolate in (VGS, VDS) on the plane (kb, ml): returns {F R G cgg cgd
+# cdd} at (vgs, vds) given brackets i, j; "" if a cell corner is missing.
+proc apexgrid::query::plane {lut i j kb ml vgs vds T} {
+    set gv [dict get $lut grid vgs]
+    set dv [dict get $lut grid vds]
+    set xs [::apexgrid::interp::stencil $gv $i]
+    # transformed nodes on the 4x4 stencil
+    for {set b -1} {$b <= 2} {incr b} {
+        for {set a -1} {$a <= 2} {incr a} {
+            set t($a,$b) [tnode $lut [expr {$i + $a}] [expr {$j + $b}] $kb $ml $T]
+        }
+    }
+    foreach c {0,0 1,0 0,1 1,1} { if {$t($c) eq ""} { return "" } }
+    # R at the VDS = 0 nodes is dF/dVGS along the row (F = ln(gds T) there)
+    for {set b -1} {$b <= 2} {incr b} {
+        set jb [expr {$j + $b}]
+        if {$jb < 0 || $jb >= [llength $dv] || [lindex $dv $jb] != 0} continue
+        for {set a -1} {$a <= 2} {incr a} {
+            if {$t($a,$b) eq ""} continue
+            set ia [expr {$i + $a}]
+            set fa [lindex [tnode $lut [expr {$ia - 1}] $jb $kb $ml $T] 0]
+            set fc [lindex [tnode $lut [expr {$ia + 1}] $jb $kb $ml $T] 0]
+            lset t($a,$b) 1 [::apexgrid::interp::slope3 [expr {$fa eq "" ? "" : [lindex $gv $ia-1]}] $fa \
+                [lindex $gv $ia] [lindex $t($a,$b) 0] [expr {$fc eq "" ? "" : [lindex $gv $ia+1]}] $fc]
+        }
+    }
+    set x0 [lindex $gv $i]
+    set x1 [lindex $gv [expr {$i + 1}]]
+    # F: Hermite in VGS with slopes R on rows j, j+1; VDS slopes Sd
+    # interpolated linearly in VGS (finite differences at VDS = 0)
+    set u [expr {($vgs - $x0) / ($x1 - $x0)}]
+    foreach b {0 1} {
+        lassign $t(0,$b) F0 R0 S0
+        lassign $t(1,$b) F1 R1 S1
+        set Fq($b) [::apexgrid::interp::hermite $x0 $x1 $F0 $F1 $R0 $R1 $vgs]
+        if {$S0 ne "" && $S1 ne ""} { set Sq($b) [expr {$S0 + $u * ($S1 - $S0)}] } else { set Sq($b) "" }
+    }
+    set y0 [lindex $dv $j]
+    set y1 [lindex $dv [expr {$j + 1}]]
+    # a VDS = 0 node (only ever the lower one) has no stored VDS slope:
+    # three-point slope from the rows j, j+1, j+2 at this VGS
+    if {$Sq(1) eq ""} { ::apexgrid::err 604 $vgs $vds "?" "?" }
+    if {$Sq(0) eq ""} {
+        set Sq(0) [expr {($Fq(1) - $Fq(0)) / ($y1 - $y0)}]
+        if {$t(0,2) ne "" && $t(1,2) ne ""} {
+            set F2 [::apexgrid::interp::hermite $x0 $x1 [lindex $t(0,2) 0] [lindex $t(1,2) 0] [lindex $t(0,2) 1] [lindex $t(1,2) 1] $vgs]
+            set y2 [lindex $dv [expr {$j + 2}]]
+            set h0 [expr {$y1 - $y0}]
+            set h1 [expr {$y2 - $y1}]
+            set Sq(0) [expr {-(2*$h0 + $h1) / ($h0 * ($h0 + $h1)) * $Fq(0) + ($h0 + $h1) / ($h0 * $h1) * $Fq(1)
+                             - $h0 / ($h1 * ($h0 + $h1)) * $F2}]
+        }
+    }
+    set F [::apexgrid::interp::hermite $y0 $y1 $Fq(0) $Fq(1) $Sq(0) $Sq(1) $vds]
+    # the other quantities: cubic with finite-difference slopes, VGS first
+    set ys [::apexgrid::interp::stencil $dv $j]
+    set out [list $F]
+    foreach q {1 3 4 5 6} {
+        set col {}
+        for {set b -1} {$b <= 2} {incr b} {
+            set row {}
+            for {set a -1} {$a <= 2} {incr a} { lappend row [expr {$t($a,$b) eq "" ? "" : [lindex $t($a,$b) $q]}] }
+            if {[lindex $row 1] eq "" || [lindex $row 2] eq ""} { lappend col "" } else { lappend col [::apexgrid::interp::cubic4 $xs $row $vgs] }
+        }
+        lappend out [::apexgrid::interp::cubic4 $ys $col $vds]
+    }
+    return $out
+}
+
+apexgrid::define_cmd_args query_lut {DEVICE -corner C -temp T -vgs V -vds V -vsb V -l L ?-w W? ?-param LIST?}
+
+# Interpolated values of DEVICE at CORNER/TEMP. -vgs, -vds, -vsb and -l take
+# one value or equal-length lists (one query point each); -w scales linearly
+# from the reference width. Returns one dict per point with the asked
+# parameters (default all of id gm gds cgg cgd cdd gmid) and 'flag': ok or
+# near (the interpolation cell reaches a stored point outside the valid
+# region: the answer leans on the model beyond the rating). A point outside
+# the valid region or the grid is an error, never an extrapolation.
+proc apexgrid::query_lut {args} {
+    parse_key_args query_lut args keys {-corner -temp -vgs -vds -vsb -l -w -param} flags {}
+    check_required query_lut keys {-corner -temp -vgs -vds -vsb -l}
+    set dev [one_positional query_lut $args DEVICE]
+    set temp [check_temp query_lut $keys(-temp) 1]
+    set lut [lut_get $dev $keys(-corner) $temp]
+    set params {id gm gds cgg cgd cdd gmid}
+    if {[info exists keys(-param)]} {
+        foreach p $keys(-param) { check_one_of query_lut -param $p $params }
+        set params $keys(-param)
+    }
+    set n [llength $keys(-vgs)]
+    foreach opt {-vgs -vds -vsb -l} {
+        if {[llength $keys($opt)] != $n} { err 601 query_lut $opt [llength $keys($opt)] $n }
+        foreach v $keys($opt) { check_float query_lut $opt $v }
+    }
+    set scale 1.0
+    if {[info exists keys(-w)]} {
+        set w [check_float query_lut -w $keys(-w) 0]
+        set model [dict get $lut model]
+        if {$w < [kit::fact $model wmin] * (1 - 1e-9) || $w > [kit::fact $model wmax] * (1 + 1e-9)} {
+            err 205 -w $w [kit::fact $model wmin] [kit::fact $model wmax] $model
+        }
+        set scale [expr {$w / [dict get $lut wref]}]
+    }
+    set out {}
+    foreach vgs $keys(-vgs) vds $keys(-vds) vsb $keys(-vsb) l $keys(-l) {
+        lappend out [query::point $lut $vgs $vds $vsb $l $scale $params]
+    }
+    if {$n == 1} { return [lindex $out 0] }
+    return $out
+}
+
+# One query point (see query_lut).
+proc apexgrid::query::point {lut vgs vds vsb l scale params} {
+    set grid [dict get $lut grid]
+    set cons [dict get $lut constraint]
+    foreach {name v} [list vgs $vgs vds $vds vsb $vsb l $l] {
+        set g [dict get $grid $name]
+        if {$v < [lindex $g 0] - 1e-12 || $v > [lindex $g end] + 1e-12} {
+            ::apexgrid::err 602 $name $v [lindex $g 0] [lindex $g end]
+        }
+    }
+    if {![::apexgrid::igrid::valid $cons $vgs $vds $vsb]} {
+        ::apexgrid::err 603 $vgs $vds $vsb [expr {$vgs + $vsb}] [expr {$vds + $vsb}] \
+            [dict get $cons vgb] [dict get $cons vdb]
+    }
+    variable k_over_q
+    set T [expr {$k_over_q * ([dict get $lut temp] + 273.15)}]
+    set i [::apexgrid::interp::bracket [dict get $grid vgs] $vgs]
+    set j [::apexgrid::interp::bracket [dict get $grid vds] $vds]
+    set vsbv [dict get $grid vsb]
+    set lnl [lmap x [dict get $grid l] { expr {log($x)}}]
+    set k [::apexgrid::interp::bracket $vsbv $vsb]
+    set m [::apexgrid::interp::bracket $lnl [expr {log($l)}]]
+    set nl [llength $lnl]
+    # near: a corner of the cell is stored but not valid
+    set flag ok
+    foreach a {0 1} {
+        foreach b {0 1} {
+            foreach c {0 1} {
+                set ia [expr {min($i + $a, [llength [dict get $grid vgs]] - 1)}]
+                set jb [expr {min($j + $b, [llength [dict get $grid vds]] - 1)}]
+                set kc [expr {min($k + $c, [llength $vsbv] - 1)}]
+                if {![::apexgrid::igrid::valid $cons [lindex [dict get $grid vgs] $ia] \
+                        [lindex [dict get $grid vds] $jb] [lindex $vsbv $kc]]} { set flag near }
+            }
+        }
+    }
+    # planes on the VSB x L stencil, then cubic in VSB, then in ln L
+    set lcol {}
+    foreach mm [list [expr {$m - 1}] $m [expr {$m + 1}] [expr {$m + 2}]] {
+        if {$mm < 0 || $mm >= $nl || ($nl == 1 && $mm != 0)} { lappend lcol ""; continue }
+        set kcol {}
+        foreach kk [list [expr {$k - 1}] $k [expr {$k + 1}] [expr {$k + 2}]] {
+            if {$kk < 0 || $kk >= [llength $vsbv]} { lappend kcol ""; continue }
+            lappend kcol [plane $lut $i $j $kk $mm $vgs $vds $T]
+        }
+        if {[llength $vsbv] == 1} {
+            lappend lcol [lindex $kcol 1]
+            continue
+        }
+        if {[lindex $kcol 1] eq "" || [lindex $kcol 2] eq ""} {
+            ::apexgrid::err 604 $vgs $vds $vsb $l
+        }
+        set xs [::apexgrid::interp::stencil $vsbv $k]
+        set vals {}
+        for {set q 0} {$q < 6} {incr q} {
+            lappend vals [::apexgrid::interp::cubic4 $xs [lmap c $kcol { expr {$c eq "" ? "" : [lindex $c $q]} }] $vsb]
+        }
+        lappend lcol $vals
+    }
+    if {$nl == 1} {
+        set v [lindex $lcol 1]
+    } else {
+        set xs [::apexgrid::interp::stencil $lnl $m]
+        set v {}
+        for {set q 0} {$q < 6} {incr q} {
+            lappend v [::apexgrid::interp::cubic4 $xs [lmap c $lcol { expr {$c eq "" ? "" : [lindex $c $q]} }] [expr {log($l)}]]
+        }
+    }
+    lassign $v F R G cgg cgd cdd
+    set id [expr {exp($F) * (1.0 - exp(-$vds / $T)) * $scale}]
+    set all [dict create id $id gm [expr {$R * $id}] gds [expr {exp($G) * $scale}] \
+        cgg [expr {$cgg * $scale}] cgd [expr {$cgd * $scale}] cdd [expr {$cdd * $scale}] gmid $R]
+    set res [dict create]
+    foreach p $params { dict set res $p [dict get $all $p] }
+    dict set res flag $flag
+    return $res
+}

@@ -46,6 +46,8 @@ Every error is raised with `-errorcode {APEXGRID N}` and text `APEXGRID-N: ...`;
 | APEXGRID-306 | deck template %s not found |
 | APEXGRID-307 | job %s: sweep %s row %s holds %s = %s where the grid says %s |
 | APEXGRID-308 | job %s: %s of the grid's points failed; first at %s |
+| APEXGRID-309 | job %s: point %s of the point list is '%s'; each point must be {vgs vds vsb l}, four numbers with l > 0 |
+| APEXGRID-310 | job %s: width W = '%s' m is not a positive number |
 
 ## characterisation
 
@@ -66,3 +68,13 @@ Every error is raised with `-errorcode {APEXGRID N}` and text `APEXGRID-N: ...`;
 | APEXGRID-503 | %s: header and data disagree: %s |
 | APEXGRID-504 | %s would be %s bytes, over the %s byte budget |
 | APEXGRID-505 | %s: format version %s is not supported (this is %s) |
+| APEXGRID-506 | %s value %s is outside the range the table file encodes (1e-30 to 1e6 in file units) |
+
+## query
+
+| number | message |
+| --- | --- |
+| APEXGRID-601 | %s: option %s has %s values where -vgs has %s |
+| APEXGRID-602 | query point %s = %s is outside the grid %s..%s (the tables do not extrapolate) |
+| APEXGRID-603 | query point VGS=%s VDS=%s VSB=%s is outside the valid region: VGB=%s, VDB=%s against VGB %s, VDB %s (equations (7)-(10)) |
+| APEXGRID-604 | query point VGS=%s VDS=%s VSB=%s L=%s: its interpolation cell has a node that is not stored |
