@@ -47,11 +47,13 @@ foreach m {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos} {
 if {[llength $notes]} {
     puts "\n## Outside 2%: measured, not explained away\n"
     puts [join $notes \n]
-    puts "\nOn the HV devices the Cdd residual left after the RG term is frequency-independent (1 kHz to 1 GHz),"
-    puts "and grows with gm: on sg13_hv_nmos it equals gm*Cgd times an extra 140 to 340 ohm, consistent with a further"
-    puts "gate-side series path in the HV model that PSP's op variables do not expose (cause not yet proven). The stored"
-    puts "Cdd (the op-variable sum) is therefore up to that"
-    puts "figure low for HV devices in strong inversion. It is reported here, not bounded; the LV devices, which the"
-    puts "standard cells use, agree to better than 0.01%."
+    puts "\nOn the HV devices the Cdd residual left after the RG term is frequency-independent (1 kHz to 1 GHz) and"
+    puts "grows with gm. The HV PSP instances, unlike the LV ones, carry a substrate resistance network (op/instance"
+    puts "values lp_rbulk = lp_rwell = 2000 ohm, lp_rjund = lp_rjuns = 2250 ohm on sg13_hv_nmos; the LV devices have 0):"
+    puts "a drain signal charges the drain junction through it, moves the internal bulk node and the channel answers"
+    puts "with gmb times that. The residual matches gmb * R * Cjd for an R of about 1 kohm, the size of that network."
+    puts "The stored Cdd (the op-variable sum, without that network's term) is therefore up to 2.5 % low for HV devices"
+    puts "in strong inversion. Reported here, not bounded; the LV devices, which the standard cells use, agree to"
+    puts "better than 0.001 %."
 }
 file delete -force $::env(APEXGRID_SCRATCH)

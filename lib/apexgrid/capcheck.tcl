@@ -29,6 +29,21 @@ proc apexgrid::capcheck::points {model n seed ls} {
 # Run the check for MODEL at CORNER/TEMP, width W, on POINTS ({vgs vds vsb l}).
 # Returns a list of dicts, one per point, with predicted and measured values.
 proc apexgrid::capcheck::run {model corner temp w points {freq 1e6}} {
+    # one session per length: an altered l keeps the gate-current geometry of
+    # the length the instance was built with, so lengths are never altered
+    set byl [dict create]
+    set k 0
+    foreach p $points { dict lappend byl [lindex $p 3] $k; incr k }
+    set rows [lrepeat [llength $points] {}]
+    dict for {l ks} $byl {
+        set sub [run_one $model $corner $temp $w [lmap k $ks { lindex $points $k }] $freq]
+        foreach k $ks r $sub { lset rows $k $r }
+    }
+    return $rows
+}
+
+# The check for POINTS that share one length.
+proc apexgrid::capcheck::run_one {model corner temp w points freq} {
     set inner [::apexgrid::kit::device $model inner]
     set pol [::apexgrid::kit::device $model polarity]
     set s [expr {$pol eq "p" ? -1 : 1}]
@@ -39,8 +54,7 @@ proc apexgrid::capcheck::run {model corner temp w points {freq 1e6}} {
         foreach c {A B} {
             lappend cmds [format "alter Vg%s dc=%.9g" $c [expr {$s * $vgs}]] \
                 [format "alter Vd%s dc=%.9g" $c [expr {$s * $vds}]] \
-                [format "alter Vb%s dc=%.9g" $c [expr {-$s * $vsb}]] \
-                [format "alter n.xm%s.%s l=%.9g" [string tolower $c] $inner $l]
+                [format "alter Vb%s dc=%.9g" $c [expr {-$s * $vsb}]]
         }
         lappend cmds op
         set pa "@n.xma.$inner"
@@ -60,7 +74,7 @@ proc apexgrid::capcheck::run {model corner temp w points {freq 1e6}} {
         CORNERLIB [file tail [::apexgrid::kit::device $model corner_lib]] \
         W [format %.9g $w] L0 [format %.9g [lindex $points 0 3]] FREQ $freq POINTS [join $cmds \n]]
     set deck [::apexgrid::ngspice::render mos_ac.sp $map]
-    set dir [::apexgrid::ngspice::run capcheck_${model}_${corner}_[string map {- m} $temp] $deck]
+    set dir [::apexgrid::ngspice::run capcheck_${model}_${corner}_[string map {- m} $temp]_[format %.0f [expr {[lindex $points 0 3] * 1e9}]]nm $deck]
     set f [open [file join $dir cap.txt]]
     set vals {}
     foreach line [split [read $f] \n] {

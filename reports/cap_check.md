@@ -28,9 +28,11 @@ moves the internal gate and the channel answers, so imag(Ydd)/w = Cdd + gm*RG*Cg
 - sg13_hv_nmos: worst Cdd point VGS 2.4861, VDS 2.1500, VSB 0.1199, L 1e-6: stored 6.954e-16 F + RG term 2.52e-18 F against measured 7.16e-16 F.
 - sg13_hv_pmos: worst Cdd point VGS 2.4962, VDS 3.2704, VSB 0.6028, L 0.40e-6: stored 3.955e-16 F + RG term 5.79e-19 F against measured 4.059e-16 F.
 
-On the HV devices the Cdd residual left after the RG term is frequency-independent (1 kHz to 1 GHz),
-and grows with gm: on sg13_hv_nmos it equals gm*Cgd times an extra 140 to 340 ohm, consistent with a further
-gate-side series path in the HV model that PSP's op variables do not expose (cause not yet proven). The stored
-Cdd (the op-variable sum) is therefore up to that
-figure low for HV devices in strong inversion. It is reported here, not bounded; the LV devices, which the
-standard cells use, agree to better than 0.01%.
+On the HV devices the Cdd residual left after the RG term is frequency-independent (1 kHz to 1 GHz) and
+grows with gm. The HV PSP instances, unlike the LV ones, carry a substrate resistance network (op/instance
+values lp_rbulk = lp_rwell = 2000 ohm, lp_rjund = lp_rjuns = 2250 ohm on sg13_hv_nmos; the LV devices have 0):
+a drain signal charges the drain junction through it, moves the internal bulk node and the channel answers
+with gmb times that. The residual matches gmb * R * Cjd for an R of about 1 kohm, the size of that network.
+The stored Cdd (the op-variable sum, without that network's term) is therefore up to 2.5 % low for HV devices
+in strong inversion. Reported here, not bounded; the LV devices, which the standard cells use, agree to
+better than 0.001 %.
