@@ -51,7 +51,7 @@ if {[llength $notes]} {
     puts "grows with gm. The HV PSP instances, unlike the LV ones, carry a substrate resistance network (op/instance"
     puts "values lp_rbulk = lp_rwell = 2000 ohm, lp_rjund = lp_rjuns = 2250 ohm on sg13_hv_nmos; the LV devices have 0):"
     puts "a drain signal charges the drain junction through it, moves the internal bulk node and the channel answers"
-    puts "with gmb times that. The residual matches gmb * R * Cjd for an R of about 1 kohm, the size of that network."
+    puts "with gmb times that (a mechanism inferred, not yet proven: at one point checked by hand the residual is of the size of gmb * 1 kohm * Cjd)."
     puts "The stored Cdd (the op-variable sum, without that network's term) is therefore up to 2.5 % low for HV devices"
     puts "in strong inversion. Reported here, not bounded; the LV devices, which the standard cells use, agree to"
     puts "better than 0.001 %."

@@ -32,7 +32,7 @@ On the HV devices the Cdd residual left after the RG term is frequency-independe
 grows with gm. The HV PSP instances, unlike the LV ones, carry a substrate resistance network (op/instance
 values lp_rbulk = lp_rwell = 2000 ohm, lp_rjund = lp_rjuns = 2250 ohm on sg13_hv_nmos; the LV devices have 0):
 a drain signal charges the drain junction through it, moves the internal bulk node and the channel answers
-with gmb times that. The residual matches gmb * R * Cjd for an R of about 1 kohm, the size of that network.
+with gmb times that (a mechanism inferred, not yet proven: at one point checked by hand the residual is of the size of gmb * 1 kohm * Cjd).
 The stored Cdd (the op-variable sum, without that network's term) is therefore up to 2.5 % low for HV devices
 in strong inversion. Reported here, not bounded; the LV devices, which the standard cells use, agree to
 better than 0.001 %.
