@@ -146,7 +146,7 @@ cat > op.txt <<EOF
 
 test directop-9 {a non-finite value is 304, a short result file 303, a wrong node voltage 307} -setup {
     set saved [expr {[info exists ::env(APEXGRID_NGSPICE)] ? $::env(APEXGRID_NGSPICE) : ""}]
-    set vals "p_id = nan\np_gm = 1e-4\np_gds = 1e-5\np_cgg = 1e-15\np_cgd = 1e-16\np_cdd = 1e-15\np_l = 1.3e-07\np_w = 1e-06\nc_vg = 6e-01\nc_vd = 6e-01\nc_vb = 0"
+    set vals "p_id = nan\np_gm = 1e-4\np_gds = 1e-5\np_cgg = 1e-15\np_cgd = 1e-16\np_cdd = 1e-15\np_leak = 1e-14\np_l = 1.3e-07\np_w = 1e-06\nc_vg = 6e-01\nc_vd = 6e-01\nc_vb = 0"
 } -body {
     set ::env(APEXGRID_NGSPICE) [fake_ngspice fake_nan.sh $vals]
     set a [errcode { apexgrid::directop::run sg13_lv_nmos tt 27 1e-6 {{0.6 0.6 0 0.13e-6}} }]

@@ -19,10 +19,10 @@ namespace eval apexgrid::directop {
 
 # Simulate POINTS ({vgs vds vsb l} each, magnitudes in the conducting
 # direction: VSG, VSD, VBS for PMOS) for MODEL at CORNER/TEMP with an
-# instance of width W (m, ng=1). Returns a list of dicts, one per point, with
-# keys vgs vds vsb l id gm gds cgg cgd cdd (SI units; ID, gm, gds positive
+# instance of total width W (m) in NG fingers (default 1). Returns a list of dicts, one per point, with
+# keys vgs vds vsb l id gm gds cgg cgd cdd leak (SI units; ID, gm, gds positive
 # when the device conducts, as in the tables).
-proc apexgrid::directop::run {model corner temp w points} {
+proc apexgrid::directop::run {model corner temp w points {ng 1}} {
     variable out_file
     set job directop_$model
     set inner [::apexgrid::kit::device $model inner]
@@ -41,14 +41,14 @@ proc apexgrid::directop::run {model corner temp w points} {
     set s [expr {$pol eq "p" ? -1 : 1}]
     set params [dict keys $::apexgrid::sweep::param_expr]
     # the printed vectors, in order: the parameters, then the read-backs
-    set names [concat [lmap n $params { string cat p_ $n }] {p_l p_w c_vg c_vd c_vb}]
+    set names [concat [lmap n $params { string cat p_ $n }] {p_leak p_l p_w c_vg c_vd c_vb}]
     # one instance per distinct length (by its printed value)
     set ls {}
     set inst {}
     foreach p $points {
         set key [format %.9g [lindex $p 3]]
         if {![dict exists $ls $key]} {
-            lappend inst [format "XM%d d g s b %s w=%.9g l=%s ng=1" [dict size $ls] $model $w $key]
+            lappend inst [format "XM%d d g s b %s w=%.9g l=%s ng=%d" [dict size $ls] $model $w $key $ng]
             dict set ls $key [dict size $ls]
         }
     }
@@ -63,7 +63,7 @@ proc apexgrid::directop::run {model corner temp w points} {
         dict for {name e} $::apexgrid::sweep::param_expr {
             lappend cmds "let p_$name = [string map [list %s $pa] $e]"
         }
-        lappend cmds "let p_l = $pa\[l\]" "let p_w = $pa\[w\]" "let c_vg = v(g)" "let c_vd = v(d)" "let c_vb = v(b)" \
+        lappend cmds "let p_leak = $pa\[ide\] - $pa\[ids\]" "let p_l = $pa\[l\]" "let p_w = $pa\[w\]" "let c_vg = v(g)" "let c_vd = v(d)" "let c_vb = v(b)" \
             "print [join $names] >> $out_file"
     }
     set map [dict create JOB $job MODEL $model POLARITY [string toupper $pol] SECTION mos_$corner \
@@ -115,6 +115,10 @@ proc apexgrid::directop::run {model corner temp w points} {
         # as stored by the sweep: the expressions themselves, no sign applied
         # (PSP reports ids, gm, gds of a conducting PMOS positive)
         foreach n $params { dict set d $n [dict get $r p_$n] }
+        # drain terminal current less channel current (gate, junction and
+        # avalanche currents at the drain): the level below which ID is not
+        # what the drain terminal carries
+        dict set d leak [dict get $r p_leak]
         lappend rows $d
         incr i
     }

@@ -28,6 +28,24 @@ proc apexgrid::interp::hermite {x0 x1 y0 y1 s0 s1 x} {
           + (-2*$t3 + 3*$t2) * $y1 + ($t3 - $t2) * $h * $s1}
 }
 
+# Slope mode of cubic4: "fd" (three-point finite differences) or "pchip"
+# (Fritsch-Carlson monotone slopes: no overshoot at sharp transitions).
+namespace eval apexgrid::interp { variable slope_mode pchip }
+
+# Monotone (PCHIP) slope at node B, same arguments as slope3.
+proc apexgrid::interp::pslope {xa ya xb yb xc yc} {
+    if {$xa eq "" || $ya eq ""} { return [expr {($yc - $yb) / ($xc - $xb)}] }
+    if {$xc eq "" || $yc eq ""} { return [expr {($yb - $ya) / ($xb - $xa)}] }
+    set h0 [expr {$xb - $xa}]
+    set h1 [expr {$xc - $xb}]
+    set d0 [expr {($yb - $ya) / $h0}]
+    set d1 [expr {($yc - $yb) / $h1}]
+    if {$d0 * $d1 <= 0} { return 0.0 }
+    set w1 [expr {2 * $h1 + $h0}]
+    set w2 [expr {$h1 + 2 * $h0}]
+    expr {($w1 + $w2) / ($w1 / $d0 + $w2 / $d1)}
+}
+
 # Slope at node B from the three nodes (xa,ya) (xb,yb) (xc,yc) (non-uniform
 # three-point formula); xa or xc may be "" (one-sided then).
 proc apexgrid::interp::slope3 {xa ya xb yb xc yc} {
@@ -45,8 +63,14 @@ proc apexgrid::interp::cubic4 {xs ys x} {
     lassign $ys ya y0 y1 yd
     if {$ya eq ""} { set xa "" }
     if {$yd eq ""} { set xd "" }
-    set s0 [slope3 $xa $ya $x0 $y0 $x1 $y1]
-    set s1 [slope3 $x0 $y0 $x1 $y1 $xd $yd]
+    variable slope_mode
+    if {$slope_mode eq "pchip"} {
+        set s0 [pslope $xa $ya $x0 $y0 $x1 $y1]
+        set s1 [pslope $x0 $y0 $x1 $y1 $xd $yd]
+    } else {
+        set s0 [slope3 $xa $ya $x0 $y0 $x1 $y1]
+        set s1 [slope3 $x0 $y0 $x1 $y1 $xd $yd]
+    }
     hermite $x0 $x1 $y0 $y1 $s0 $s1 $x
 }
 

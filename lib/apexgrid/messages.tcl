@@ -76,6 +76,7 @@ namespace eval apexgrid {
     msg_def 601 query "%s: option %s has %s values where -vgs has %s"
     msg_def 602 query "query point %s = %s is outside the grid %s..%s (the tables do not extrapolate)"
     msg_def 603 query "query point VGS=%s VDS=%s VSB=%s is outside the valid region: VGB=%s, VDB=%s against VGB %s, VDB %s (equations (7)-(10))"
+    msg_def 605 query "option -w: W = %s m is not a whole number of fingers of the reference width %s m (define a device with that finger width instead)"
     msg_def 604 query "query point VGS=%s VDS=%s VSB=%s L=%s: its interpolation cell has a node that is not stored"
 
     # store (500-549)

@@ -63,6 +63,21 @@ proc apexgrid::query::plane {lut i j kb ml vgs vds T} {
             set fc [lindex [tnode $lut [expr {$ia + 1}] $jb $kb $ml $T] 0]
             lset t($a,$b) 1 [::apexgrid::interp::slope3 [expr {$fa eq "" ? "" : [lindex $gv $ia-1]}] $fa \
                 [lindex $gv $ia] [lindex $t($a,$b) 0] [expr {$fc eq "" ? "" : [lindex $gv $ia+1]}] $fc]
+            # and Sd = dF/dVDS there by three points along VDS
+            set f1 [lindex [tnode $lut $ia [expr {$jb + 1}] $kb $ml $T] 0]
+            set f2 [lindex [tnode $lut $ia [expr {$jb + 2}] $kb $ml $T] 0]
+            if {$f1 ne ""} {
+                set y0 [lindex $dv $jb]
+                set y1 [lindex $dv [expr {$jb + 1}]]
+                set h0 [expr {$y1 - $y0}]
+                set S [expr {($f1 - [lindex $t($a,$b) 0]) / $h0}]
+                if {$f2 ne ""} {
+                    set h1 [expr {[lindex $dv [expr {$jb + 2}]] - $y1}]
+                    set S [expr {-(2*$h0 + $h1) / ($h0 * ($h0 + $h1)) * [lindex $t($a,$b) 0]
+                                 + ($h0 + $h1) / ($h0 * $h1) * $f1 - $h0 / ($h1 * ($h0 + $h1)) * $f2}]
+                }
+                lset t($a,$b) 2 $S
+            }
         }
     }
     set x0 [lindex $gv $i]
@@ -78,20 +93,7 @@ proc apexgrid::query::plane {lut i j kb ml vgs vds T} {
     }
     set y0 [lindex $dv $j]
     set y1 [lindex $dv [expr {$j + 1}]]
-    # a VDS = 0 node (only ever the lower one) has no stored VDS slope:
-    # three-point slope from the rows j, j+1, j+2 at this VGS
-    if {$Sq(1) eq ""} { ::apexgrid::err 604 $vgs $vds "?" "?" }
-    if {$Sq(0) eq ""} {
-        set Sq(0) [expr {($Fq(1) - $Fq(0)) / ($y1 - $y0)}]
-        if {$t(0,2) ne "" && $t(1,2) ne ""} {
-            set F2 [::apexgrid::interp::hermite $x0 $x1 [lindex $t(0,2) 0] [lindex $t(1,2) 0] [lindex $t(0,2) 1] [lindex $t(1,2) 1] $vgs]
-            set y2 [lindex $dv [expr {$j + 2}]]
-            set h0 [expr {$y1 - $y0}]
-            set h1 [expr {$y2 - $y1}]
-            set Sq(0) [expr {-(2*$h0 + $h1) / ($h0 * ($h0 + $h1)) * $Fq(0) + ($h0 + $h1) / ($h0 * $h1) * $Fq(1)
-                             - $h0 / ($h1 * ($h0 + $h1)) * $F2}]
-        }
-    }
+    if {$Sq(0) eq "" || $Sq(1) eq ""} { ::apexgrid::err 604 $vgs $vds "?" "?" }
     set F [::apexgrid::interp::hermite $y0 $y1 $Fq(0) $Fq(1) $Sq(0) $Sq(1) $vds]
     # the other quantities: cubic with finite-difference slopes, VGS first
     set ys [::apexgrid::interp::stencil $dv $j]
@@ -112,7 +114,10 @@ apexgrid::define_cmd_args query_lut {DEVICE -corner C -temp T -vgs V -vds V -vsb
 
 # Interpolated values of DEVICE at CORNER/TEMP. -vgs, -vds, -vsb and -l take
 # one value or equal-length lists (one query point each); -w scales linearly
-# from the reference width. Returns one dict per point with the asked
+# from the reference width by fingers: W must be a whole number of fingers of
+# the reference width (the kit's model is not linear in finger width: at
+# L = 0.13 um a 10 um finger carries 1.2 to 2.6 times ten 1 um fingers'
+# current, while NG fingers of one width carry exactly NG times one). Returns one dict per point with the asked
 # parameters (default all of id gm gds cgg cgd cdd gmid) and 'flag': ok or
 # near (the interpolation cell reaches a stored point outside the valid
 # region: the answer leans on the model beyond the rating). A point outside
@@ -141,6 +146,9 @@ proc apexgrid::query_lut {args} {
             err 205 -w $w [kit::fact $model wmin] [kit::fact $model wmax] $model
         }
         set scale [expr {$w / [dict get $lut wref]}]
+        if {abs($scale - round($scale)) > 1e-6 * $scale || round($scale) < 1} {
+            err 605 $w [dict get $lut wref]
+        }
     }
     set out {}
     foreach vgs $keys(-vgs) vds $keys(-vds) vsb $keys(-vsb) l $keys(-l) {
@@ -219,8 +227,10 @@ proc apexgrid::query::point {lut vgs vds vsb l scale params} {
         }
     }
     lassign $v F R G cgg cgd cdd
-    set id [expr {exp($F) * (1.0 - exp(-$vds / $T)) * $scale}]
-    set all [dict create id $id gm [expr {$R * $id}] gds [expr {exp($G) * $scale}] \
+    set e [expr {exp(-$vds / $T)}]
+    set id [expr {exp($F) * (1.0 - $e) * $scale}]
+    set gds [expr {exp($G) * $scale}]
+    set all [dict create id $id gm [expr {$R * $id}] gds $gds \
         cgg [expr {$cgg * $scale}] cgd [expr {$cgd * $scale}] cdd [expr {$cdd * $scale}] gmid $R]
     set res [dict create]
     foreach p $params { dict set res $p [dict get $all $p] }

@@ -184,19 +184,20 @@ proc apexgrid::read_lut {args} {
 # A text header (one Tcl list per line) then "payload N" and N bytes of zlib
 # data: the offset array OS (int32, one per (VDS, VSB) row) and, per stored
 # parameter, its incomplete-grid 1D vector (N3 points per L, L outermost) as
-# 16-bit log codes, delta-coded along the vector and split into high and low
-# byte planes (smooth tables then compress to about one byte per value).
+# 16-bit log codes, coded as residuals of a planar prediction in the
+# (VGS, VDS) plane and split into high and low byte planes (smooth tables
+# then compress to under one byte per value).
 # Code 0 is an exact zero; otherwise bit 15 is the sign and the low 15 bits q
 # give |x| = 10^(LMIN + (q - 1) * STEP) in the file's units (LMIN = -30,
-# STEP = 36/32766 decades: 1e-30 to 1e6), a relative quantisation error of at
-# most 0.13 %. A value outside that range is refused, never clamped.
+# STEP = 36/16382 decades: 1e-30 to 1e6 in codes 1..16383), a relative
+# quantisation error of at most 0.26 %. A value outside that range is refused, never clamped.
 # Capacitances are stored in fF.
 
 namespace eval apexgrid::store {
     variable lut_version 1
     variable budget 51200
     variable lmin -30.0
-    variable step [expr {36.0 / 32766}]
+    variable step [expr {36.0 / 16382}]
     # file unit per parameter: the factor from SI to the file's unit
     variable file_units {id {A 1.0} gm {S 1.0} gds {S 1.0} cgg {fF 1e15} cgd {fF 1e15} cdd {fF 1e15}}
 }
@@ -210,7 +211,7 @@ proc apexgrid::store::encode {p vals} {
     lmap x $vals {
         if {$x == 0} { expr {0} } else {
             set q [expr {int(round((log10(abs($x) * $k) - $lmin) / $step)) + 1}]
-            if {$q < 1 || $q > 32767} { ::apexgrid::err 506 $p $x }
+            if {$q < 1 || $q > 16383} { ::apexgrid::err 506 $p $x }
             expr {$x < 0 ? $q | 0x8000 : $q}
         }
     }
@@ -229,28 +230,69 @@ proc apexgrid::store::decode {codes k} {
     }
 }
 
-# Delta-code CODES (mod 2^16) and return the high and the low byte planes.
-proc apexgrid::store::planes {codes} {
-    set prev 0
-    set hi {}
-    set lo {}
-    foreach c $codes {
-        set d [expr {($c - $prev) & 0xffff}]
-        lappend hi [expr {$d >> 8}]
-        lappend lo [expr {$d & 0xff}]
-        set prev $c
-    }
-    list [binary format c* $hi] [binary format c* $lo]
+# Residuals of CODES (one parameter's 1D vector on LAYOUT) against a planar
+# prediction from the already-coded neighbours in the (VGS, VDS) plane:
+# left + up - upper-left where all three are stored, else left, else up,
+# else 0 (all mod 2^16). Returns the high and the low byte planes.
+proc apexgrid::store::planes {codes layout} {
+    set res [predict $codes $layout 1]
+    list [binary format c* [lmap d $res { expr {$d >> 8} }]] [binary format c* [lmap d $res { expr {$d & 0xff} }]]
 }
 
-# Inverse of planes: N codes from the byte planes HI and LO.
-proc apexgrid::store::unplanes {hi lo} {
+# Inverse of planes: the codes from the byte planes HI and LO.
+proc apexgrid::store::unplanes {hi lo layout} {
     binary scan $hi cu* h
     binary scan $lo cu* l
-    set prev 0
-    lmap a $h b $l {
-        set prev [expr {($prev + (($a << 8) | $b)) & 0xffff}]
+    predict [lmap a $h b $l { expr {($a << 8) | $b} }] $layout 0
+}
+
+# The predictor shared by coder (FORWARD 1: codes in, residuals out) and
+# decoder (FORWARD 0: residuals in, codes out).
+proc apexgrid::store::predict {in layout forward} {
+    set nvds [dict get $layout nvds]
+    set los [dict get $layout lo]
+    set his [dict get $layout hi]
+    set out {}
+    set i 0
+    for {set ml 0} {$ml < [dict get $layout nl]} {incr ml} {
+        set r 0
+        set prow {}
+        set plo -1
+        set phi -1
+        foreach lo $los hi $his {
+            if {$r % $nvds == 0} { set plo -1; set phi -1; set prow {} }
+            if {$lo < 0} { set plo -1; set phi -1; set prow {}; incr r; continue }
+            set row {}
+            for {set ig $lo} {$ig <= $hi} {incr ig} {
+                set left [expr {$ig > $lo ? [lindex $row end] : ""}]
+                set hasup [expr {$plo >= 0 && $ig >= $plo && $ig <= $phi}]
+                if {$left ne "" && $hasup && $ig - 1 >= $plo} {
+                    set pred [expr {($left + [lindex $prow [expr {$ig - $plo}]] - [lindex $prow [expr {$ig - 1 - $plo}]]) & 0xffff}]
+                } elseif {$left ne ""} {
+                    set pred $left
+                } elseif {$hasup} {
+                    set pred [lindex $prow [expr {$ig - $plo}]]
+                } else {
+                    set pred 0
+                }
+                set x [lindex $in $i]
+                incr i
+                if {$forward} {
+                    lappend out [expr {($x - $pred) & 0xffff}]
+                    lappend row $x
+                } else {
+                    set c [expr {($x + $pred) & 0xffff}]
+                    lappend out $c
+                    lappend row $c
+                }
+            }
+            set prow $row
+            set plo $lo
+            set phi $hi
+            incr r
+        }
     }
+    return $out
 }
 
 proc apexgrid::store::lut_header {lut} {
@@ -268,7 +310,7 @@ proc apexgrid::store::lut_header {lut} {
     set u {vgs V vds V vsb V l m wref m}
     foreach p $::apexgrid::lut_params { lappend u $p [lindex [dict get $file_units $p] 0] }
     lappend out [list units $u] \
-        [list encoding [list log16 lmin $::apexgrid::store::lmin step $::apexgrid::store::step zero 0 sign 0x8000 delta 1 planes {hi lo}]] \
+        [list encoding [list log16 lmin $::apexgrid::store::lmin step $::apexgrid::store::step zero 0 sign 0x8000 predictor planar planes {hi lo}]] \
         [list params $::apexgrid::lut_params] \
         [list rows [llength [dict get $layout os]]] [list n3 [dict get $layout n3]] \
         [list nl [dict get $layout nl]] [list points [expr {[dict get $layout n3] * [dict get $layout nl]}]]
@@ -279,7 +321,7 @@ proc apexgrid::store::lut_bytes {lut} {
     set his {}
     set los {}
     foreach p $::apexgrid::lut_params {
-        lassign [planes [encode $p [dict get $lut packed $p]]] h l
+        lassign [planes [encode $p [dict get $lut packed $p]] [dict get $lut layout]] h l
         append his $h
         append los $l
     }
@@ -350,7 +392,7 @@ proc apexgrid::store::lut_parse {path data} {
         }
         set a [expr {$i * $npts}]
         set b [expr {$a + $npts - 1}]
-        dict set packed $p [decode [unplanes [string range $hi $a $b] [string range $lo $a $b]] $k]
+        dict set packed $p [decode [unplanes [string range $hi $a $b] [string range $lo $a $b] $layout] $k]
         incr i
     }
     dict set lut layout $layout

@@ -78,3 +78,4 @@ Every error is raised with `-errorcode {APEXGRID N}` and text `APEXGRID-N: ...`;
 | APEXGRID-602 | query point %s = %s is outside the grid %s..%s (the tables do not extrapolate) |
 | APEXGRID-603 | query point VGS=%s VDS=%s VSB=%s is outside the valid region: VGB=%s, VDB=%s against VGB %s, VDB %s (equations (7)-(10)) |
 | APEXGRID-604 | query point VGS=%s VDS=%s VSB=%s L=%s: its interpolation cell has a node that is not stored |
+| APEXGRID-605 | option -w: W = %s m is not a whole number of fingers of the reference width %s m (define a device with that finger width instead) |
