@@ -4,23 +4,31 @@ TCLSH    ?= tclsh
 DEVICES  := sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos
 CORNERS  := tt ss ff sf fs
 TEMPS    := m40 27 125
-OUT      := build/tables
-TABLES   := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),$(foreach t,$(TEMPS),$(OUT)/$(d)_$(c)_$(t).raw)))
+OUT      := tables
+TABLES   := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),$(foreach t,$(TEMPS),$(OUT)/$(d)_$(c)_$(t).lut)))
+LIBS     := $(foreach d,$(DEVICES),build/lib/$(d).aglib)
 
-.PHONY: all tables c test bench report-caps messages clean default
+.PHONY: report-grids all tables libs c test bench bench-query report-caps report-formulas messages clean default
 
-all: c tables
+all: c tables libs
 
 c:
 	$(MAKE) -C csrc
 
 tables: $(TABLES)
 
-# $(OUT)/<device>_<corner>_<temp>.raw; the device name holds underscores,
+# $(OUT)/<device>_<corner>_<temp>.lut; the device name holds underscores,
 # so split from the right.
-$(OUT)/%.raw:
+$(OUT)/%.lut:
 	@mkdir -p $(OUT)
 	$(TCLSH) tools/char_job.tcl $(shell echo $* | sed -E 's/_([a-z]+)_([m0-9]+)$$/ \1 \2/') $@
+
+# one library per device from its 15 per-corner files
+libs: $(LIBS)
+
+build/lib/%.aglib: $(TABLES)
+	@mkdir -p build/lib
+	$(TCLSH) tools/merge.tcl $@ $(filter $(OUT)/$*_%,$(TABLES))
 
 default:
 	$(TCLSH) examples/default.tcl
@@ -31,8 +39,20 @@ test: c
 bench: c
 	$(TCLSH) bench/char_overhead.tcl
 
+bench-query: c
+	@mkdir -p reports
+	$(TCLSH) bench/query_speed.tcl > reports/bench_query.md.tmp && mv reports/bench_query.md.tmp reports/bench_query.md \
+		|| { rm -f reports/bench_query.md.tmp; exit 1; }
+	@cat reports/bench_query.md
+
+report-grids:
+	$(TCLSH) tools/grid_study.tcl sg13_lv_nmos sg13_hv_pmos > reports/grid_tradeoff.md.tmp && mv reports/grid_tradeoff.md.tmp reports/grid_tradeoff.md
+
 report-caps:
 	$(TCLSH) tools/cap_check_report.tcl > reports/cap_check.md
+
+report-formulas:
+	$(TCLSH) tools/formulas_report.tcl > reports/formulas.md.tmp && mv reports/formulas.md.tmp reports/formulas.md || { rm -f reports/formulas.md.tmp; exit 1; }
 
 messages:
 	$(TCLSH) tools/gen_messages.tcl > doc/messages.md

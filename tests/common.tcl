@@ -9,8 +9,8 @@ lappend auto_path [file join $::repo lib]
 if {![info exists ::env(APEXGRID_TEST_TMP)]} {
     set ::env(APEXGRID_TEST_TMP) [file join /tmp apexgrid-test-[pid]]
 }
-file mkdir $::env(APEXGRID_TEST_TMP)
-configure -tmpdir $::env(APEXGRID_TEST_TMP)
+file mkdir [file join $::env(APEXGRID_TEST_TMP) files]
+configure -tmpdir [file join $::env(APEXGRID_TEST_TMP) files]
 set ::env(APEXGRID_CACHE) [file join $::env(APEXGRID_TEST_TMP) cache]
 set ::env(APEXGRID_SCRATCH) [file join $::env(APEXGRID_TEST_TMP) scratch]
 package require apexgrid

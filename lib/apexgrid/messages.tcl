@@ -77,6 +77,7 @@ namespace eval apexgrid {
     msg_def 602 query "query point %s = %s is outside the grid %s..%s (the tables do not extrapolate)"
     msg_def 603 query "query point VGS=%s VDS=%s VSB=%s is outside the valid region: VGB=%s, VDB=%s against VGB %s, VDB %s (equations (7)-(10))"
     msg_def 605 query "option -w: W = %s m is not a whole number of fingers of the reference width %s m (define a device with that finger width instead)"
+    msg_def 606 query "lookup_gmid: gm/ID %s 1/V is not reached: between %s (strong-inversion end of the valid VGS range) and %s (its weak-inversion peak) at VDS=%s VSB=%s L=%s"
     msg_def 604 query "query point VGS=%s VDS=%s VSB=%s L=%s: its interpolation cell has a node that is not stored"
 
     # store (500-549)
@@ -85,6 +86,6 @@ namespace eval apexgrid {
     msg_def 502 store "%s is not an apexgrid table file (%s)"
     msg_def 503 store "%s: header and data disagree: %s"
     msg_def 504 store "%s would be %s bytes, over the %s byte budget"
-    msg_def 506 store "%s value %s is outside the range the table file encodes (1e-30 to 1e6 in file units)"
+    msg_def 506 store "%s value %s is outside the range the table file encodes (1e-40 to 1e6 in file units)"
     msg_def 505 store "%s: format version %s is not supported (this is %s)"
 }

@@ -237,3 +237,60 @@ proc apexgrid::query::point {lut vgs vds vsb l scale params} {
     dict set res flag $flag
     return $res
 }
+
+apexgrid::define_cmd_args lookup_gmid {DEVICE -corner C -temp T -gmid X -l L -vds V -vsb V}
+
+# The gm/ID design look-up: given gm/ID (1/V), L, VDS and VSB, the VGS that
+# gives it and what follows per unit width: ID/W (A/m), gm/W, gds/W and the
+# capacitances per width (F/m), intrinsic gain gm/gds and the transit
+# frequency gm/(2 pi Cgg). gm/ID falls with VGS above its weak-inversion
+# peak; the answer is on that branch, found by bisection on the interpolated
+# tables (a gm/ID above the peak or below the strong-inversion end of the
+# valid VGS range is an error).
+proc apexgrid::lookup_gmid {args} {
+    parse_key_args lookup_gmid args keys {-corner -temp -gmid -l -vds -vsb} flags {}
+    check_required lookup_gmid keys {-corner -temp -gmid -l -vds -vsb}
+    set dev [one_positional lookup_gmid $args DEVICE]
+    set target [check_float lookup_gmid -gmid $keys(-gmid) 0]
+    set temp [check_temp lookup_gmid $keys(-temp) 1]
+    set lut [lut_get $dev $keys(-corner) $temp]
+    foreach o {-l -vds -vsb} { check_float lookup_gmid $o $keys($o) }
+    set vds $keys(-vds)
+    set vsb $keys(-vsb)
+    set l $keys(-l)
+    set g [dict get $lut grid vgs]
+    # the valid VGS range at this VSB (equations (7)-(8))
+    set cons [dict get $lut constraint]
+    set lo [lindex $g 0]
+    set hi [lindex $g end]
+    set vgb [dict get $cons vgb]
+    if {[lindex $vgb 1] ne ""} { set hi [expr {min($hi, [lindex $vgb 1] - $vsb)}] }
+    if {[lindex $vgb 0] ne ""} { set lo [expr {max($lo, [lindex $vgb 0] - $vsb)}] }
+    # scan for the peak, then bisect on the falling branch
+    set n 64
+    set best $lo
+    set bestv -1
+    for {set i 0} {$i <= $n} {incr i} {
+        set v [expr {$lo + ($hi - $lo) * $i / $n}]
+        set r [dict get [query::point $lut $v $vds $vsb $l 1.0 gmid] gmid]
+        if {$r > $bestv} { set bestv $r; set best $v }
+    }
+    set vend [dict get [query::point $lut $hi $vds $vsb $l 1.0 gmid] gmid]
+    if {$target > $bestv || $target < $vend} {
+        err 606 $target [format %.4g $vend] [format %.4g $bestv] $vds $vsb $l
+    }
+    set a $best
+    set b $hi
+    for {set k 0} {$k < 60 && $b - $a > 1e-7} {incr k} {
+        set m [expr {($a + $b) / 2}]
+        if {[dict get [query::point $lut $m $vds $vsb $l 1.0 gmid] gmid] > $target} { set a $m } else { set b $m }
+    }
+    set vgs [expr {($a + $b) / 2}]
+    set q [query::point $lut $vgs $vds $vsb $l 1.0 {id gm gds cgg cgd cdd gmid}]
+    set w [dict get $lut wref]
+    dict create vgs $vgs gmid [dict get $q gmid] id_w [expr {[dict get $q id] / $w}] \
+        gm_w [expr {[dict get $q gm] / $w}] gds_w [expr {[dict get $q gds] / $w}] \
+        cgg_w [expr {[dict get $q cgg] / $w}] cgd_w [expr {[dict get $q cgd] / $w}] \
+        cdd_w [expr {[dict get $q cdd] / $w}] gain [expr {[dict get $q gm] / [dict get $q gds]}] \
+        ft [expr {[dict get $q gm] / (2 * acos(-1) * [dict get $q cgg])}] flag [dict get $q flag]
+}

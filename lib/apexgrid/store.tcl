@@ -138,11 +138,11 @@ proc apexgrid::write_lut {args} {
     return [string length $bytes]
 }
 
-apexgrid::define_cmd_args read_lut {-file PATH ?-device NAME?}
+apexgrid::define_cmd_args read_lut {-file PATH.lut|PATH.raw|PATH.aglib ?-device NAME?}
 
-# Read a table file (either format); its device is defined from the header
-# unless it exists, and the table becomes available to queries. Returns
-# {device corner temp}.
+# Read a table file (lut, raw or a device library); its device is defined
+# from the header unless it exists, and the tables become available to
+# queries. Returns {device corner temp} (a list of them for a library).
 proc apexgrid::read_lut {args} {
     parse_key_args read_lut args keys {-file -device} flags {}
     check_required read_lut keys {-file}
@@ -151,6 +151,13 @@ proc apexgrid::read_lut {args} {
     if {[catch {open $path rb} f]} { err 501 $path $f }
     set data [read $f]
     close $f
+    if {[string match "# apexgrid library*" $data]} {
+        set out {}
+        foreach lut [store::library_parse $path $data] {
+            lappend out [read_lut_install $lut [expr {[info exists keys(-device)] ? $keys(-device) : ""}]]
+        }
+        return $out
+    }
     if {[string match "# apexgrid incomplete-grid table*" $data]} {
         set lut [store::lut_parse $path $data]
     } else {
@@ -163,8 +170,12 @@ proc apexgrid::read_lut {args} {
             dict set lut packed $p $v
         }
     }
-    set dev [dict get $lut device]
-    if {[info exists keys(-device)]} { set dev $keys(-device) }
+    return [read_lut_install $lut [expr {[info exists keys(-device)] ? $keys(-device) : ""}]]
+}
+
+# Make the table LUT available under device DEV (its own name when "").
+proc apexgrid::read_lut_install {lut dev} {
+    if {$dev eq ""} { set dev [dict get $lut device] }
     variable devices
     if {![dict exists $devices $dev]} {
         define_device $dev -model [dict get $lut model] -wref [dict get $lut wref]
@@ -188,16 +199,17 @@ proc apexgrid::read_lut {args} {
 # (VGS, VDS) plane and split into high and low byte planes (smooth tables
 # then compress to under one byte per value).
 # Code 0 is an exact zero; otherwise bit 15 is the sign and the low 15 bits q
-# give |x| = 10^(LMIN + (q - 1) * STEP) in the file's units (LMIN = -30,
-# STEP = 36/16382 decades: 1e-30 to 1e6 in codes 1..16383), a relative
-# quantisation error of at most 0.26 %. A value outside that range is refused, never clamped.
+# give |x| = 10^(LMIN + (q - 1) * STEP) in the file's units (LMIN = -40,
+# STEP = 46/16382 decades: 1e-40 to 1e6 in codes 1..16383; a cold HV PMOS
+# off-state ID reaches 5e-31 A), a relative quantisation error of at most
+# 0.33 %. A value outside that range is refused, never clamped.
 # Capacitances are stored in fF.
 
 namespace eval apexgrid::store {
     variable lut_version 1
     variable budget 51200
-    variable lmin -30.0
-    variable step [expr {36.0 / 16382}]
+    variable lmin -40.0
+    variable step [expr {46.0 / 16382}]
     # file unit per parameter: the factor from SI to the file's unit
     variable file_units {id {A 1.0} gm {S 1.0} gds {S 1.0} cgg {fF 1e15} cgd {fF 1e15} cdd {fF 1e15}}
 }
@@ -399,4 +411,51 @@ proc apexgrid::store::lut_parse {path data} {
     dict set lut packed $packed
     dict unset lut points
     return $lut
+}
+
+# ---------------------------------------------------------------------------
+# Library: the per-corner lut files of one device in one file, an index of
+# members (corner, temperature, offset, size, CRC-32) then their bytes.
+
+# Bytes of a library holding the lut files FILES (all of one device).
+proc apexgrid::store::library_bytes {files} {
+    set data ""
+    set members {}
+    set device ""
+    foreach path $files {
+        set f [open $path rb]
+        set b [read $f]
+        close $f
+        set lut [lut_parse $path $b]
+        if {$device eq ""} { set device [dict get $lut device] }
+        if {[dict get $lut device] ne $device} { ::apexgrid::err 503 $path "device [dict get $lut device] in a library of $device" }
+        lappend members [list member [dict create file [file tail $path] corner [dict get $lut corner] \
+            temp [dict get $lut temp] offset [string length $data] size [string length $b] crc32 [zlib crc32 $b]]]
+        append data $b
+    }
+    set head [list "# apexgrid library: the per-corner table files of one device" "format apexgrid-lib 1" \
+        [list device $device] {*}$members "data [string length $data]"]
+    return "[join $head \n]\n$data"
+}
+
+# Parse library bytes: the list of member luts (each checked by lut_parse).
+proc apexgrid::store::library_parse {path data} {
+    set pos [string first "\ndata " $data]
+    set eol [string first \n $data [expr {$pos + 1}]]
+    if {$pos < 0 || $eol < 0} { ::apexgrid::err 502 $path "no data line" }
+    set body [string range $data [expr {$eol + 1}] end]
+    if {[string length $body] != [lindex [string range $data $pos $eol] 1]} {
+        ::apexgrid::err 503 $path "data is [string length $body] bytes, the index says [lindex [string range $data $pos $eol] 1]"
+    }
+    set out {}
+    foreach line [split [string range $data 0 $pos-1] \n] {
+        if {[lindex $line 0] ne "member"} continue
+        set m [lindex $line 1]
+        set b [string range $body [dict get $m offset] [expr {[dict get $m offset] + [dict get $m size] - 1}]]
+        if {[string length $b] != [dict get $m size] || [zlib crc32 $b] != [dict get $m crc32]} {
+            ::apexgrid::err 503 $path "member [dict get $m file] fails its size or CRC-32"
+        }
+        lappend out [lut_parse "$path [dict get $m file]" $b]
+    }
+    return $out
 }

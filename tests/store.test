@@ -1,0 +1,187 @@
+# The incomplete-grid table file and query_lut: round trip, refusals,
+# boundary flags, width scaling, gm/ID look-ups and a planted offset fault.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# a small table characterised afresh: lv NMOS, tt, 27 C
+define_device n -model sg13_lv_nmos -wref 1e-6
+define_grid n -vgs [grid_vector -from 0 -to 1.65 -n 12] -vds [grid_vector -from 0 -to 1.5 -n 9 -power 1.7] \
+    -vsb {0 0.4 0.8 1.2} -l {0.13e-6 0.2e-6 0.5e-6 2e-6}
+set charinfo [char_lut n -corner tt -temp 27]
+set lutfile [makeFile {} n_tt_27.lut]
+set bytes [write_lut n -corner tt -temp 27 -file $lutfile]
+
+proc slurp {path} { set f [open $path rb]; set d [read $f]; close $f; return $d }
+proc spit {path data} { set f [open $path wb]; puts -nonewline $f $data; close $f }
+
+test store-1 {the incomplete grid stores fewer points than the full grid and simulates only what it stores} -body {
+    list [expr {[dict get $charinfo stored] < [dict get $charinfo points]}] \
+        [expr {[dict get $charinfo valid] <= [dict get $charinfo stored]}] \
+        [expr {[dict get $charinfo simulated] == [dict get $charinfo stored]}]
+} -result {1 1 1}
+
+test store-2 {round trip: grid, constraints, offsets equal; every value within the 0.33 % code step} -body {
+    read_lut -file $lutfile -device back
+    set a [apexgrid::lut_get n tt 27]
+    set b [apexgrid::lut_get back tt 27]
+    set worst 0
+    foreach p {id gm gds cgg cgd cdd} {
+        foreach x [dict get $a packed $p] y [dict get $b packed $p] {
+            if {$x != 0} { set worst [expr {max($worst, abs($y / $x - 1))}] } elseif {$y != 0} { set worst 1 }
+        }
+    }
+    list [expr {$worst < 0.0033}] [string equal [dict get $a grid] [dict get $b grid]] \
+        [string equal [dict get $a layout os] [dict get $b layout os]] [dict get $b corner] [dict get $b temp]
+} -result {1 1 1 tt 27}
+
+test store-3 {the header carries what a reader needs} -body {
+    set h [slurp $lutfile]
+    set h [string range $h 0 [string first "\npayload " $h]]
+    lmap k {format device model corner temp grid constraint units encoding params rows n3 nl points ngspice model_files} {
+        regexp -line "^$k " $h
+    }
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test store-4 {over the byte budget: 504 names the size, and the old file stays} -body {
+    set before [slurp $lutfile]
+    set apexgrid::store::budget 1000
+    set code [errcode { write_lut n -corner tt -temp 27 -file $lutfile }]
+    set apexgrid::store::budget 51200
+    list $code [string equal $before [slurp $lutfile]]
+} -cleanup {
+    set apexgrid::store::budget 51200
+} -result {{APEXGRID 504} 1}
+
+test store-5 {read_lut refuses a header whose point count disagrees with its grid: 503} -setup {
+    set bad [makeFile {} bad.lut]
+    set d [slurp $lutfile]
+    regexp {\nn3 (\d+)\n} $d -> n3
+    spit $bad [string map [list "\nn3 $n3\n" "\nn3 [expr {$n3 + 1}]\n"] $d]
+} -body {
+    catch { read_lut -file $bad -device x } m
+    set m
+} -match glob -result {APEXGRID-503: *n3 * but the grid and constraints give *}
+
+test store-6 {read_lut refuses a file whose constraints disagree with its offsets: 503} -setup {
+    set bad [makeFile {} bad.lut]
+    set d [slurp $lutfile]
+    spit $bad [regsub {vgb \{-1.65 1.65\}} $d {vgb {-1.65 1.5}}]
+} -body {
+    errcode { read_lut -file $bad -device x }
+} -result {APEXGRID 503}
+
+test store-7 {read_lut refuses a truncated payload, another version and a foreign file} -setup {
+    set bad [makeFile {} bad.lut]
+    set d [slurp $lutfile]
+} -body {
+    spit $bad [string range $d 0 end-10]
+    set a [errcode { read_lut -file $bad -device x }]
+    spit $bad [string map {"format apexgrid-lut 1" "format apexgrid-lut 9"} $d]
+    set b [errcode { read_lut -file $bad -device x }]
+    spit $bad "hello\n"
+    set c [errcode { read_lut -file $bad -device x }]
+    list $a $b $c
+} -result {{APEXGRID 503} {APEXGRID 505} {APEXGRID 502}}
+
+test store-8 {an offset-array row shifted by one in the file is refused: 503 names the row} -setup {
+    set bad [makeFile {} bad.lut]
+    set d [slurp $lutfile]
+    set pos [string first "\npayload " $d]
+    set eol [string first \n $d [expr {$pos + 1}]]
+    set raw [zlib decompress [string range $d [expr {$eol + 1}] end]]
+    binary scan $raw i3 os3
+    set raw [string replace $raw 8 11 [binary format i [expr {[lindex $os3 2] + 1}]]]
+    set pay [zlib compress $raw 9]
+    spit $bad "[string range $d 0 $pos]payload [string length $pay]\n$pay"
+} -body {
+    catch { read_lut -file $bad -device x } m
+    set m
+} -match glob -result {APEXGRID-503: *offset array row 2 is *}
+
+test store-9 {planted fault: one offset row shifted in memory moves a queried value beyond 5 %} -body {
+    set lut [apexgrid::lut_get n tt 27]
+    set good [dict get [query_lut n -corner tt -temp 27 -vgs 0.7 -vds 0.2 -vsb 0.2 -l 0.3e-6] id]
+    set layout [dict get $lut layout]
+    set g [dict get $lut grid]
+    # the row of VDS bracket start and VSB 0 holds a cell corner of that point
+    set r [apexgrid::interp::bracket [dict get $g vds] 0.2]
+    dict set layout os [lreplace [dict get $layout os] $r $r [expr {[lindex [dict get $layout os] $r] + 1}]]
+    dict set lut layout $layout
+    set apexgrid::luts([list n tt 27]) $lut
+    set bad [dict get [query_lut n -corner tt -temp 27 -vgs 0.7 -vds 0.2 -vsb 0.2 -l 0.3e-6] id]
+    expr {abs($bad / $good - 1) > 0.05}
+} -cleanup {
+    read_lut -file $lutfile -device n
+} -result 1
+
+test store-10 {query: outside the valid region is 603, outside the grid 602} -body {
+    list [errcode { query_lut n -corner tt -temp 27 -vgs 1.6 -vds 0.6 -vsb 0.5 -l 1e-6 }] \
+        [errcode { query_lut n -corner tt -temp 27 -vgs 0.6 -vds 0.6 -vsb 0.1 -l 3e-6 }]
+} -result {{APEXGRID 603} {APEXGRID 602}}
+
+test store-11 {query: -w must be whole fingers (605); list lengths must agree (601); unknown -param (107)} -body {
+    list [errcode { query_lut n -corner tt -temp 27 -vgs 0.6 -vds 0.6 -vsb 0 -l 1e-6 -w 1.5e-6 }] \
+        [errcode { query_lut n -corner tt -temp 27 -vgs {0.6 0.7} -vds 0.6 -vsb 0 -l 1e-6 }] \
+        [errcode { query_lut n -corner tt -temp 27 -vgs 0.6 -vds 0.6 -vsb 0 -l 1e-6 -param {id vth} }]
+} -result {{APEXGRID 605} {APEXGRID 601} {APEXGRID 107}}
+
+test store-12 {query: W of three fingers gives three times ID, gm, gds and the capacitances} -body {
+    set a [query_lut n -corner tt -temp 27 -vgs 0.63 -vds 0.41 -vsb 0.1 -l 0.7e-6]
+    set b [query_lut n -corner tt -temp 27 -vgs 0.63 -vds 0.41 -vsb 0.1 -l 0.7e-6 -w 3e-6]
+    lmap p {id gm gds cgg cgd cdd gmid} { format %.6f [expr {[dict get $b $p] / [dict get $a $p]}] }
+} -result {3.000000 3.000000 3.000000 3.000000 3.000000 3.000000 1.000000}
+
+test store-13 {query: a grid node returns the stored value; a list query equals single queries} -body {
+    set g [dict get [apexgrid::lut_get n tt 27] grid]
+    set vg [lindex [dict get $g vgs] 5]
+    set vd [lindex [dict get $g vds] 4]
+    set node [apexgrid::query::node [apexgrid::lut_get n tt 27] id 5 4 0 2]
+    set q [dict get [query_lut n -corner tt -temp 27 -vgs $vg -vds $vd -vsb 0 -l 0.5e-6] id]
+    set many [query_lut n -corner tt -temp 27 -vgs [list 0.3 $vg] -vds [list 0.2 $vd] -vsb {0.1 0} -l {0.3e-6 0.5e-6}]
+    list [expr {abs($q / $node - 1) < 1e-9}] [expr {[dict get [lindex $many 1] id] == $q}] \
+        [expr {[dict get [lindex $many 0] id] == [dict get [query_lut n -corner tt -temp 27 -vgs 0.3 -vds 0.2 -vsb 0.1 -l 0.3e-6] id]}]
+} -result {1 1 1}
+
+test store-14 {near flag: set where the cell reaches a stored invalid point, ok inside} -body {
+    list [dict get [query_lut n -corner tt -temp 27 -vgs 1.2 -vds 0.6 -vsb 0.43 -l 1e-6] flag] \
+        [dict get [query_lut n -corner tt -temp 27 -vgs 0.6 -vds 0.6 -vsb 0.1 -l 1e-6] flag]
+} -result {near ok}
+
+test store-15 {gm/ID look-up: the VGS it returns gives that gm/ID; beyond the peak is 606} -body {
+    set r [lookup_gmid n -corner tt -temp 27 -gmid 12 -l 0.5e-6 -vds 0.6 -vsb 0]
+    set q [query_lut n -corner tt -temp 27 -vgs [dict get $r vgs] -vds 0.6 -vsb 0 -l 0.5e-6]
+    list [expr {abs([dict get $q gmid] - 12) < 1e-4}] [expr {abs([dict get $r id_w] - [dict get $q id] / 1e-6) < 1e-9 * [dict get $r id_w]}] \
+        [errcode { lookup_gmid n -corner tt -temp 27 -gmid 80 -l 0.5e-6 -vds 0.6 -vsb 0 }]
+} -result {1 1 {APEXGRID 606}}
+
+test store-16 {query on the table grid against direct ngspice .op at 20 off-grid points: ID and gm within 5 % above the floor} -setup {
+    source [file join $::repo tools grids.tcl]
+    define_device t -model sg13_lv_nmos -wref 1e-6
+    define_grid t {*}[grid_of sg13_lv_nmos [table_choice]]
+    char_lut t -corner tt -temp 27
+} -body {
+    set lut [apexgrid::lut_get t tt 27]
+    set pts [apexgrid::validate::points $lut 20 3]
+    set ref [apexgrid::directop::run sg13_lv_nmos tt 27 2e-6 $pts 2]
+    set floor [apexgrid::validate::floor $lut 2e-6 2]
+    set T [expr {8.617333262e-5 * 300.15}]
+    set q [query_lut t -corner tt -temp 27 -w 2e-6 -vgs [lmap p $pts { lindex $p 0 }] \
+        -vds [lmap p $pts { lindex $p 1 }] -vsb [lmap p $pts { lindex $p 2 }] -l [lmap p $pts { lindex $p 3 }]]
+    set worst 0
+    foreach a $ref b $q {
+        foreach p {id gm} { set worst [expr {max($worst, [apexgrid::validate::error $p [dict get $a $p] [dict get $b $p] $floor $T])}] }
+    }
+    if {$worst >= 0.05} { puts "worst $worst" }
+    expr {$worst < 0.05}
+} -result 1
+
+test store-17 {a device library holds the 15 corner tables and reads back} -setup {
+    set f1 [makeFile {} n_ss_27.lut]
+    char_lut n -corner ss -temp 27
+    write_lut n -corner ss -temp 27 -file $f1
+    set libf [makeFile {} n.aglib]
+    apexgrid::store::atomic_write $libf [apexgrid::store::library_bytes [list $lutfile $f1]] 1
+} -body {
+    lsort [read_lut -file $libf -device libdev]
+} -result {{libdev ss 27} {libdev tt 27}}
+
+cleanupTests

@@ -1,0 +1,41 @@
+# Grid choices for the trade-off study and the committed tables. Voltages
+# scale with the kit's limits of each device, lengths start at its minimum.
+
+# The grid choices studied, each a dict: name, text, and the generator args.
+proc grid_choices {model} {
+    list \
+        [dict create name A text "VGS 23 uniform, VDS 16 (power 2), VSB 5, L 9 from Lmin to 5 um" \
+            vgs 23 vds 16 vdsp 2 vsb 5 l {1 1.15 1.4 1.75 2.3 3.5 6 15 38}] \
+        [dict create name B text "VGS 17 uniform, VDS 16 (power 2), VSB 5, L 13 from Lmin to 77 Lmin" \
+            vgs 17 vds 16 vdsp 2 vsb 5 l {1 1.15 1.4 1.7 2 2.5 3.5 5.4 9.2 17 31 54 77}] \
+        [dict create name C text "VGS 23 uniform, VDS 20 (power 1.7), VSB 4, L 10 from Lmin to 38 Lmin" \
+            vgs 23 vds 20 vdsp 1.7 vsb 4 l {1 1.15 1.4 1.75 2.3 3.3 5 9 18 38}] \
+        [table_choice] \
+        [dict create name D text "VGS 34 uniform, VDS 24 (power 1.5), VSB 6, L 13 (fine; over budget)" \
+            vgs 34 vds 24 vdsp 1.5 vsb 6 l {1 1.15 1.4 1.7 2 2.5 3.5 5.4 9.2 17 31 54 77}]
+}
+
+# The grid of the committed tables (tables/*.lut): the best of the studied
+# choices that keeps every device and corner under the 50 KB budget (largest
+# measured: 45.8 KB, sg13_lv_pmos at mos_ff, -40 C).
+proc table_choice {} {
+    dict create name T text "VGS 23 uniform, VDS 16 (power 1.7), VSB 4, L 10 from Lmin to 38 Lmin (the committed tables)" \
+        vgs 23 vds 16 vdsp 1.7 vsb 4 l {1 1.15 1.4 1.75 2.3 3.3 5 9 18 38}
+}
+
+# define_grid arguments of CHOICE for MODEL: VGS and VDS from 0 to the kit's
+# limits, VSB from 0 to 0.8 of its limit, L as multiples of the minimum.
+proc grid_of {model choice} {
+    set vg [apexgrid::kit::fact $model vgs_max]
+    set vd [apexgrid::kit::fact $model vds_max]
+    set vb [apexgrid::kit::fact $model vsb_max]
+    set lmin [apexgrid::kit::fact $model lmin]
+    set lmax [apexgrid::kit::fact $model lmax]
+    list -vgs [apexgrid::grid_vector -from 0 -to $vg -n [dict get $choice vgs]] \
+        -vds [apexgrid::grid_vector -from 0 -to $vd -n [dict get $choice vds] -power [dict get $choice vdsp]] \
+        -vsb [apexgrid::grid_vector -from 0 -to [expr {0.8 * $vb}] -n [dict get $choice vsb]] \
+        -l [lsort -real -unique [lmap m [dict get $choice l] { expr {min($lmax, double([format %.3g [expr {$m * $lmin}]]))} }]]
+}
+
+proc validation_points {lut n seed} { apexgrid::validate::points $lut $n $seed }
+proc check_error {p ref q floor T} { apexgrid::validate::error $p $ref $q $floor $T }

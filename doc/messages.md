@@ -68,7 +68,7 @@ Every error is raised with `-errorcode {APEXGRID N}` and text `APEXGRID-N: ...`;
 | APEXGRID-503 | %s: header and data disagree: %s |
 | APEXGRID-504 | %s would be %s bytes, over the %s byte budget |
 | APEXGRID-505 | %s: format version %s is not supported (this is %s) |
-| APEXGRID-506 | %s value %s is outside the range the table file encodes (1e-30 to 1e6 in file units) |
+| APEXGRID-506 | %s value %s is outside the range the table file encodes (1e-40 to 1e6 in file units) |
 
 ## query
 
@@ -79,3 +79,4 @@ Every error is raised with `-errorcode {APEXGRID N}` and text `APEXGRID-N: ...`;
 | APEXGRID-603 | query point VGS=%s VDS=%s VSB=%s is outside the valid region: VGB=%s, VDB=%s against VGB %s, VDB %s (equations (7)-(10)) |
 | APEXGRID-604 | query point VGS=%s VDS=%s VSB=%s L=%s: its interpolation cell has a node that is not stored |
 | APEXGRID-605 | option -w: W = %s m is not a whole number of fingers of the reference width %s m (define a device with that finger width instead) |
+| APEXGRID-606 | lookup_gmid: gm/ID %s 1/V is not reached: between %s (strong-inversion end of the valid VGS range) and %s (its weak-inversion peak) at VDS=%s VSB=%s L=%s |
