@@ -8,7 +8,7 @@ OUT      := tables
 TABLES   := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),$(foreach t,$(TEMPS),$(OUT)/$(d)_$(c)_$(t).lut)))
 LIBS     := $(foreach d,$(DEVICES),build/lib/$(d).aglib)
 
-.PHONY: report-grids all tables libs c test bench bench-query report-caps report-formulas messages clean default
+.PHONY: report-accept report-grids all tables libs c test bench bench-query report-caps report-formulas messages clean default
 
 all: c tables libs
 
@@ -47,6 +47,9 @@ bench-query: c
 
 report-grids:
 	$(TCLSH) tools/grid_study.tcl sg13_lv_nmos sg13_hv_pmos > reports/grid_tradeoff.md.tmp && mv reports/grid_tradeoff.md.tmp reports/grid_tradeoff.md
+
+report-accept:
+	$(TCLSH) tools/acceptance.tcl reports > reports/acceptance.md.tmp && mv reports/acceptance.md.tmp reports/acceptance.md
 
 report-caps:
 	$(TCLSH) tools/cap_check_report.tcl > reports/cap_check.md

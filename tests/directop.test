@@ -91,8 +91,12 @@ foreach m {sg13_lv_nmos sg13_lv_pmos} {
                 if {![string is double -strict $v] || [catch {expr {abs($v) > 1e300}} big] || $big} { incr bad }
             }
         }
-        list [llength $rows] $bad [llength [glob -nocomplain -directory $::env(APEXGRID_SCRATCH) directop_${m}_*]]
-    } -result {100 0 1}
+        # one session: its deck holds all 100 operating points
+        set f [open [file join $::env(APEXGRID_SCRATCH) directop_${m}_tt_27 deck.sp]]
+        set nop [llength [lsearch -all -exact [split [read $f] \n] op]]
+        close $f
+        list [llength $rows] $bad $nop
+    } -result {100 0 100}
 
     test directop-4-$m "$m: print carries at least 9 significant digits (numdgt=10)" -body {
         set rows [apexgrid::directop::run $m tt 27 1e-6 {{0.7 0.6 0.2 0.5e-6}}]
@@ -146,7 +150,7 @@ cat > op.txt <<EOF
 
 test directop-9 {a non-finite value is 304, a short result file 303, a wrong node voltage 307} -setup {
     set saved [expr {[info exists ::env(APEXGRID_NGSPICE)] ? $::env(APEXGRID_NGSPICE) : ""}]
-    set vals "p_id = nan\np_gm = 1e-4\np_gds = 1e-5\np_cgg = 1e-15\np_cgd = 1e-16\np_cdd = 1e-15\np_leak = 1e-14\np_l = 1.3e-07\np_w = 1e-06\nc_vg = 6e-01\nc_vd = 6e-01\nc_vb = 0"
+    set vals "p_id = nan\np_gm = 1e-4\np_gds = 1e-5\np_gmb = 1e-6\np_cgg = 1e-15\np_cgd = 1e-16\np_cdd = 1e-15\np_leak = 1e-14\np_l = 1.3e-07\np_w = 1e-06\nc_vg = 6e-01\nc_vd = 6e-01\nc_vb = 0"
 } -body {
     set ::env(APEXGRID_NGSPICE) [fake_ngspice fake_nan.sh $vals]
     set a [errcode { apexgrid::directop::run sg13_lv_nmos tt 27 1e-6 {{0.6 0.6 0 0.13e-6}} }]

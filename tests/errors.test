@@ -143,7 +143,7 @@ proc write_raw {path names rows} {
     close $f
 }
 proc raw_names {} {
-    concat {v-sweep} [lmap p {id gm gds cgg cgd cdd} { string cat ${p}_0 }] {v(g) v(d) v(b)}
+    concat {v-sweep} [lmap p {id gm gds gmb cgg cgd cdd} { string cat ${p}_0 }] {v(g) v(d) v(b)}
 }
 
 test errors-17 {fewer rows than the grid: 303 names the first missing point} -setup {
@@ -151,9 +151,9 @@ test errors-17 {fewer rows than the grid: 303 names the first missing point} -se
     define_grid n -vgs {0 0.6} -vds {0 0.6} -vsb 0 -l 1e-6
     set d [makeDirectory rawcase]
     write_raw $d/out_0.raw [raw_names] {
-        {0 1e-9 1e-8 1e-9 1e-15 1e-16 1e-15 0 0 0}
-        {1 1e-6 1e-5 1e-7 1e-15 1e-16 1e-15 0.6 0 0}
-        {0 1e-9 1e-8 1e-9 1e-15 1e-16 1e-15 0 0.6 0}
+        {0 1e-9 1e-8 1e-9 2e-9 1e-15 1e-16 1e-15 0 0 0}
+        {1 1e-6 1e-5 1e-7 2e-9 1e-15 1e-16 1e-15 0.6 0 0}
+        {0 1e-9 1e-8 1e-9 2e-9 1e-15 1e-16 1e-15 0 0.6 0}
     }
 } -body {
     apexgrid::sweep::collect tjob $d n {{0 0 1 0 1}} out_0.raw
@@ -166,10 +166,10 @@ test errors-18 {a NaN value: 304 with its coordinates} -setup {
     define_grid n -vgs {0 0.6} -vds {0 0.6} -vsb 0 -l 1e-6
     set d [makeDirectory rawcase]
     write_raw $d/out_0.raw [raw_names] {
-        {0 1e-9 1e-8 1e-9 1e-15 1e-16 1e-15 0 0 0}
-        {1 1e-6 NaN 1e-7 1e-15 1e-16 1e-15 0.6 0 0}
-        {0 1e-9 1e-8 1e-9 1e-15 1e-16 1e-15 0 0.6 0}
-        {1 1e-6 1e-5 1e-7 1e-15 1e-16 1e-15 0.6 0.6 0}
+        {0 1e-9 1e-8 1e-9 2e-9 1e-15 1e-16 1e-15 0 0 0}
+        {1 1e-6 NaN 1e-7 2e-9 1e-15 1e-16 1e-15 0.6 0 0}
+        {0 1e-9 1e-8 1e-9 2e-9 1e-15 1e-16 1e-15 0 0.6 0}
+        {1 1e-6 1e-5 1e-7 2e-9 1e-15 1e-16 1e-15 0.6 0.6 0}
     }
 } -body {
     apexgrid::sweep::collect tjob $d n {{0 0 1 0 1}} out_0.raw
@@ -182,10 +182,10 @@ test errors-19 {rows out of order: 307} -setup {
     define_grid n -vgs {0 0.6} -vds {0 0.6} -vsb 0 -l 1e-6
     set d [makeDirectory rawcase]
     write_raw $d/out_0.raw [raw_names] {
-        {0 1e-9 1e-8 1e-9 1e-15 1e-16 1e-15 0 0 0}
-        {1 1e-6 1e-5 1e-7 1e-15 1e-16 1e-15 0 0.6 0}
-        {0 1e-9 1e-8 1e-9 1e-15 1e-16 1e-15 0.6 0 0}
-        {1 1e-6 1e-5 1e-7 1e-15 1e-16 1e-15 0.6 0.6 0}
+        {0 1e-9 1e-8 1e-9 2e-9 1e-15 1e-16 1e-15 0 0 0}
+        {1 1e-6 1e-5 1e-7 2e-9 1e-15 1e-16 1e-15 0 0.6 0}
+        {0 1e-9 1e-8 1e-9 2e-9 1e-15 1e-16 1e-15 0.6 0 0}
+        {1 1e-6 1e-5 1e-7 2e-9 1e-15 1e-16 1e-15 0.6 0.6 0}
     }
 } -body {
     errcode { apexgrid::sweep::collect tjob $d n {{0 0 1 0 1}} out_0.raw }

@@ -11,7 +11,7 @@ source [file join $repo tools grids.tcl]
 lassign $argv model corner temp out
 set temp [string map {m -} $temp]
 define_device $model -model $model -wref 1e-6
-define_grid $model {*}[grid_of $model [table_choice]]
+define_grid $model {*}[grid_of $model [table_choice $model]]
 set r [char_lut $model -corner $corner -temp $temp]
 set bytes [write_lut $model -corner $corner -temp $temp -file $out]
 puts [format "%s: %d of %d grid points simulated (%.0f %% saved), %d stored, %d bytes" $out \

@@ -10,17 +10,22 @@ proc grid_choices {model} {
             vgs 17 vds 16 vdsp 2 vsb 5 l {1 1.15 1.4 1.7 2 2.5 3.5 5.4 9.2 17 31 54 77}] \
         [dict create name C text "VGS 23 uniform, VDS 20 (power 1.7), VSB 4, L 10 from Lmin to 38 Lmin" \
             vgs 23 vds 20 vdsp 1.7 vsb 4 l {1 1.15 1.4 1.75 2.3 3.3 5 9 18 38}] \
-        [table_choice] \
+        [table_choice $model] \
         [dict create name D text "VGS 34 uniform, VDS 24 (power 1.5), VSB 6, L 13 (fine; over budget)" \
             vgs 34 vds 24 vdsp 1.5 vsb 6 l {1 1.15 1.4 1.7 2 2.5 3.5 5.4 9.2 17 31 54 77}]
 }
 
-# The grid of the committed tables (tables/*.lut): the best of the studied
-# choices that keeps every device and corner under the 50 KB budget (largest
-# measured: 45.8 KB, sg13_lv_pmos at mos_ff, -40 C).
-proc table_choice {} {
-    dict create name T text "VGS 23 uniform, VDS 16 (power 1.7), VSB 4, L 10 from Lmin to 38 Lmin (the committed tables)" \
-        vgs 23 vds 16 vdsp 1.7 vsb 4 l {1 1.15 1.4 1.75 2.3 3.3 5 9 18 38}
+# The grid of the committed tables (tables/*.lut) for MODEL: the best
+# studied choice that keeps every corner under the 50 KB budget. The HV
+# devices span twice the voltage, so they trade VDS and L points for VSB
+# points (their body effect over 0.88 V steps cost 10 % on ID).
+proc table_choice {{model sg13_lv_nmos}} {
+    if {[string match *_hv_* $model]} {
+        return [dict create name T text "HV: VGS 23 uniform, VDS 13 (power 1.7), VSB 5, L 9 from Lmin to 22 Lmin (the committed tables)" \
+            vgs 23 vds 13 vdsp 1.7 vsb 5 l {1 1.15 1.4 1.75 2.3 3.3 5.5 13 22}]
+    }
+    dict create name T text "LV: VGS 23 uniform, VDS 15 (power 1.7), VSB 4, L 10 from Lmin to 38 Lmin (the committed tables)" \
+        vgs 23 vds 15 vdsp 1.7 vsb 4 l {1 1.15 1.4 1.75 2.3 3.3 5 9 18 38}
 }
 
 # define_grid arguments of CHOICE for MODEL: VGS and VDS from 0 to the kit's

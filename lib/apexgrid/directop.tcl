@@ -23,10 +23,7 @@ namespace eval apexgrid::directop {
 # keys vgs vds vsb l id gm gds cgg cgd cdd leak (SI units; ID, gm, gds positive
 # when the device conducts, as in the tables).
 proc apexgrid::directop::run {model corner temp w points {ng 1}} {
-    variable out_file
     set job directop_$model
-    set inner [::apexgrid::kit::device $model inner]
-    set pol [::apexgrid::kit::device $model polarity]
     if {![string is double -strict $w] || !($w > 0) || $w > 1.0} { ::apexgrid::err 310 $job $w }
     if {![llength $points]} { ::apexgrid::err 309 $job 0 "" }
     set i 0
@@ -38,6 +35,33 @@ proc apexgrid::directop::run {model corner temp w points {ng 1}} {
         }
         incr i
     }
+    # every op evaluates every instance, and each distinct length is an
+    # instance: sessions of at most 12 lengths keep the cost linear
+    set chunks {}
+    set cur {}
+    set ls {}
+    foreach p $points {
+        set key [format %.9g [lindex $p 3]]
+        if {![dict exists $ls $key] && [dict size $ls] >= 12} {
+            lappend chunks $cur
+            set cur {}
+            set ls {}
+        }
+        dict set ls $key 1
+        lappend cur $p
+    }
+    lappend chunks $cur
+    set out {}
+    foreach c $chunks { lappend out {*}[run_session $model $corner $temp $w $c $ng] }
+    return $out
+}
+
+# One ngspice session for POINTS (see run).
+proc apexgrid::directop::run_session {model corner temp w points ng} {
+    variable out_file
+    set job directop_$model
+    set inner [::apexgrid::kit::device $model inner]
+    set pol [::apexgrid::kit::device $model polarity]
     set s [expr {$pol eq "p" ? -1 : 1}]
     set params [dict keys $::apexgrid::sweep::param_expr]
     # the printed vectors, in order: the parameters, then the read-backs
@@ -63,7 +87,7 @@ proc apexgrid::directop::run {model corner temp w points {ng 1}} {
         dict for {name e} $::apexgrid::sweep::param_expr {
             lappend cmds "let p_$name = [string map [list %s $pa] $e]"
         }
-        lappend cmds "let p_leak = $pa\[ide\] - $pa\[ids\]" "let p_l = $pa\[l\]" "let p_w = $pa\[w\]" "let c_vg = v(g)" "let c_vd = v(d)" "let c_vb = v(b)" \
+        lappend cmds "let p_leak = abs($pa\[igd\]) + abs($pa\[ijd\]) + abs($pa\[igidl\])" "let p_l = $pa\[l\]" "let p_w = $pa\[w\]" "let c_vg = v(g)" "let c_vd = v(d)" "let c_vb = v(b)" \
             "print [join $names] >> $out_file"
     }
     set map [dict create JOB $job MODEL $model POLARITY [string toupper $pol] SECTION mos_$corner \
@@ -115,9 +139,10 @@ proc apexgrid::directop::run {model corner temp w points {ng 1}} {
         # as stored by the sweep: the expressions themselves, no sign applied
         # (PSP reports ids, gm, gds of a conducting PMOS positive)
         foreach n $params { dict set d $n [dict get $r p_$n] }
-        # drain terminal current less channel current (gate, junction and
-        # avalanche currents at the drain): the level below which ID is not
-        # what the drain terminal carries
+        # leakage at the drain that is not channel current (gate-drain
+        # tunnelling, drain junction, GIDL): the level below which ID is not
+        # what the drain terminal carries (avalanche current, a real drain-bulk
+        # current of the HV devices at high VDS, is left out)
         dict set d leak [dict get $r p_leak]
         lappend rows $d
         incr i

@@ -19,8 +19,31 @@
 namespace eval apexgrid::interp {}
 
 # Cubic Hermite on [x0, x1] with values y0, y1 and slopes s0, s1 at X.
+# Slopes against the secant's direction are set to zero and slopes that
+# would overshoot are scaled into the Fritsch-Carlson circle (|a|^2 + |b|^2
+# <= 9 in units of the secant), so a monotone pair of nodes gives a
+# monotone piece: stored derivatives that disagree with the values (PSP's
+# gds at VDS = 0 against ID in deep cut-off) cannot throw the curve off.
 proc apexgrid::interp::hermite {x0 x1 y0 y1 s0 s1 x} {
     set h [expr {$x1 - $x0}]
+    set d [expr {($y1 - $y0) / $h}]
+    if {$d == 0} {
+        set s0 0.0
+        set s1 0.0
+    } else {
+        set a [expr {$s0 / $d}]
+        set b [expr {$s1 / $d}]
+        if {$a < 0} { set a 0.0 }
+        if {$b < 0} { set b 0.0 }
+        set r [expr {$a * $a + $b * $b}]
+        if {$r > 9} {
+            set tau [expr {3.0 / sqrt($r)}]
+            set a [expr {$a * $tau}]
+            set b [expr {$b * $tau}]
+        }
+        set s0 [expr {$a * $d}]
+        set s1 [expr {$b * $d}]
+    }
     set t [expr {($x - $x0) / $h}]
     set t2 [expr {$t * $t}]
     set t3 [expr {$t2 * $t}]

@@ -18,8 +18,10 @@ proc apexgrid::query::node {lut p ig jd kb ml} {
     lindex [dict get $lut packed $p] [expr {$ig + $nvgs * $r + [lindex [dict get $layout os] $r] + $ml * [dict get $layout n3]}]
 }
 
-# Transformed node values at (ig, jd, kb, ml): F, R = gm/ID, G = ln gds and
-# the three capacitances, as a list; "" when the node is not stored.
+# Transformed node values at (ig, jd, kb, ml): F, R = gm/ID, Sd = dF/dVDS,
+# G = ln gds, the three capacitances and B = dF/dVSB = -gmb/ID, as a list;
+# "" when the node is not stored. At VDS = 0 R, Sd and B are "" (the plane
+# fills them by finite differences).
 proc apexgrid::query::tnode {lut ig jd kb ml T} {
     set id [node $lut id $ig $jd $kb $ml]
     if {$id eq ""} { return "" }
@@ -30,13 +32,15 @@ proc apexgrid::query::tnode {lut ig jd kb ml T} {
         set F [expr {log($id / $n)}]
         set R [expr {[node $lut gm $ig $jd $kb $ml] / $id}]
         set Sd [expr {$gds / $id - exp(-$vds / $T) / ($T * $n)}]
+        set B [expr {-[node $lut gmb $ig $jd $kb $ml] / $id}]
     } else {
         set F [expr {log($gds * $T)}]
         set R ""
         set Sd ""
+        set B ""
     }
     list $F $R $Sd [expr {log($gds)}] [node $lut cgg $ig $jd $kb $ml] \
-        [node $lut cgd $ig $jd $kb $ml] [node $lut cdd $ig $jd $kb $ml]
+        [node $lut cgd $ig $jd $kb $ml] [node $lut cdd $ig $jd $kb $ml] $B
 }
 
 # Interpolate in (VGS, VDS) on the plane (kb, ml): returns {F R G cgg cgd
@@ -78,6 +82,14 @@ proc apexgrid::query::plane {lut i j kb ml vgs vds T} {
                 }
                 lset t($a,$b) 2 $S
             }
+            # and B = dF/dVSB there by three points along VSB
+            set vsbv [dict get $lut grid vsb]
+            set fa [lindex [tnode $lut $ia $jb [expr {$kb - 1}] $ml $T] 0]
+            set fc [lindex [tnode $lut $ia $jb [expr {$kb + 1}] $ml $T] 0]
+            if {$fa ne "" || $fc ne ""} {
+                lset t($a,$b) 7 [::apexgrid::interp::slope3 [expr {$fa eq "" ? "" : [lindex $vsbv $kb-1]}] $fa \
+                    [lindex $vsbv $kb] [lindex $t($a,$b) 0] [expr {$fc eq "" ? "" : [lindex $vsbv $kb+1]}] $fc]
+            }
         }
     }
     set x0 [lindex $gv $i]
@@ -98,7 +110,7 @@ proc apexgrid::query::plane {lut i j kb ml vgs vds T} {
     # the other quantities: cubic with finite-difference slopes, VGS first
     set ys [::apexgrid::interp::stencil $dv $j]
     set out [list $F]
-    foreach q {1 3 4 5 6} {
+    foreach q {1 3 4 5 6 7} {
         set col {}
         for {set b -1} {$b <= 2} {incr b} {
             set row {}
@@ -211,8 +223,15 @@ proc apexgrid::query::point {lut vgs vds vsb l scale params} {
             ::apexgrid::err 604 $vgs $vds $vsb $l
         }
         set xs [::apexgrid::interp::stencil $vsbv $k]
-        set vals {}
-        for {set q 0} {$q < 6} {incr q} {
+        # F: Hermite in VSB with B = dF/dVSB (from gmb); the rest cubic
+        lassign [lindex $kcol 1] F0 - - - - - B0
+        lassign [lindex $kcol 2] F1 - - - - - B1
+        if {$B0 ne "" && $B1 ne ""} {
+            set vals [list [::apexgrid::interp::hermite [lindex $xs 1] [lindex $xs 2] $F0 $F1 $B0 $B1 $vsb]]
+        } else {
+            set vals [list [::apexgrid::interp::cubic4 $xs [lmap c $kcol { expr {$c eq "" ? "" : [lindex $c 0]} }] $vsb]]
+        }
+        for {set q 1} {$q < 6} {incr q} {
             lappend vals [::apexgrid::interp::cubic4 $xs [lmap c $kcol { expr {$c eq "" ? "" : [lindex $c $q]} }] $vsb]
         }
         lappend lcol $vals

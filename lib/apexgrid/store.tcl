@@ -3,11 +3,11 @@
 # binary format plugs in beside it as another -format.
 
 namespace eval apexgrid::store {
-    variable raw_version 1
+    variable raw_version 2
     # Header keys every raw file carries, in this order.
     variable raw_keys {device model wref polarity corner section temp extrapolation
         corner_lib model_files ngspice deck_hash grid constraint}
-    variable units {vgs V vds V vsb V l m wref m id A gm S gds S cgg F cgd F cdd F}
+    variable units {vgs V vds V vsb V l m wref m id A gm S gds S gmb S cgg F cgd F cdd F}
 }
 
 # Write TEXT to PATH through a temporary file and a rename, so a failure
@@ -202,16 +202,18 @@ proc apexgrid::read_lut_install {lut dev} {
 # give |x| = 10^(LMIN + (q - 1) * STEP) in the file's units (LMIN = -40,
 # STEP = 46/16382 decades: 1e-40 to 1e6 in codes 1..16383; a cold HV PMOS
 # off-state ID reaches 5e-31 A), a relative quantisation error of at most
-# 0.33 %. A value outside that range is refused, never clamped.
+# 0.33 %. A magnitude below 1e-40 is written as zero (it lies 25 decades
+# under every current floor: PSP gives gmb of order 1e-158 S in deep cut-off);
+# a value above 1e6 is refused, never clamped.
 # Capacitances are stored in fF.
 
 namespace eval apexgrid::store {
-    variable lut_version 1
+    variable lut_version 2
     variable budget 51200
     variable lmin -40.0
     variable step [expr {46.0 / 16382}]
     # file unit per parameter: the factor from SI to the file's unit
-    variable file_units {id {A 1.0} gm {S 1.0} gds {S 1.0} cgg {fF 1e15} cgd {fF 1e15} cdd {fF 1e15}}
+    variable file_units {id {A 1.0} gm {S 1.0} gds {S 1.0} gmb {S 1.0} cgg {fF 1e15} cgd {fF 1e15} cdd {fF 1e15}}
 }
 
 # 16-bit log codes of the SI values VALS of parameter P.
@@ -220,8 +222,9 @@ proc apexgrid::store::encode {p vals} {
     variable step
     variable file_units
     set k [lindex [dict get $file_units $p] 1]
+    set tiny [expr {pow(10.0, $lmin)}]
     lmap x $vals {
-        if {$x == 0} { expr {0} } else {
+        if {abs($x) * $k < $tiny} { expr {0} } else {
             set q [expr {int(round((log10(abs($x) * $k) - $lmin) / $step)) + 1}]
             if {$q < 1 || $q > 16383} { ::apexgrid::err 506 $p $x }
             expr {$x < 0 ? $q | 0x8000 : $q}

@@ -5,8 +5,10 @@
 namespace eval apexgrid {
     variable luts
     array set luts {}
-    # Stored per point (SI units: A, S, F).
-    variable lut_params {id gm gds cgg cgd cdd}
+    # Stored per point (SI units: A, S, F). gmb (dID/dVBS) is kept beside the
+# six a designer asks for because it is the VSB derivative of ID: with it ID
+# interpolates in VSB by Hermite as it does in VGS (gm) and VDS (gds).
+    variable lut_params {id gm gds gmb cgg cgd cdd}
 }
 
 namespace eval apexgrid::sweep {
@@ -22,6 +24,7 @@ namespace eval apexgrid::sweep {
         id  {%s[ids]}
         gm  {%s[gm]}
         gds {%s[gds]}
+        gmb {%s[gmb]}
         cgg {%s[cgg] + %s[cgsol] + %s[cgdol] + %s[lp_cgbov]}
         cgd {%s[cgd] + %s[cgdol]}
         cdd {%s[cdd] + %s[cgdol] + %s[cjd]}

@@ -37,9 +37,9 @@ proc apexgrid::validate::points {lut n seed} {
 }
 
 # The current floor of MODEL at CORNER/TEMP for width W: the largest drain
-# current that is not channel current (gate tunnelling, junction and avalanche
-# currents at the drain, ide - ids) over 300 points of the valid region of
-# LUT. Below it the drain terminal does not carry the table's ID, so ID is
+# leakage that is not channel current (gate-drain tunnelling, drain junction
+# and GIDL currents, |igd| + |ijd| + |igidl|) over 300 points of the valid
+# region of LUT. Below it the drain terminal does not carry the table's ID, so ID is
 # checked on absolute error there. Measured once per model, corner,
 # temperature and width.
 proc apexgrid::validate::floor {lut w ng} {
@@ -61,8 +61,65 @@ proc apexgrid::validate::floor {lut w ng} {
 # 0.05 is the 5 % bound.
 proc apexgrid::validate::error {p ref q floor T} {
     set f [expr {$p eq "id" ? $floor : $floor / $T}]
+    if {$p eq "gmid"} { return [expr {abs($q / $ref - 1)}] }
     if {$p in {id gm gds} && abs($ref) < $f} {
         return [expr {abs($q - $ref) / $f}]
     }
     expr {abs($q / $ref - 1)}
+}
+
+# Bounds of the acceptance check: ID, gm and gds at 5 % (absolute below the
+# floor); Cgg at 25 %, a sanity bound whose reason is measured in
+# reports/acceptance.md (at two fingers the overlap and junction parts do not
+# scale with the finger count: up to 18 % at W = 2 x wref in the grid study);
+# Cgd, Cdd and gm/ID are reported only.
+namespace eval apexgrid::validate {
+    variable bounds {id 0.05 gm 0.05 gds 0.05 cgg 0.25}
+}
+
+# Check table LUT (device DEV as loaded) at N points drawn with SEED against
+# direct ngspice .op at width NG fingers of the reference width. Returns a
+# dict: floor, rows (one dict per point: the point, reference, query, error
+# per parameter, flag) and worst (per parameter).
+proc apexgrid::validate::accept {dev lut n seed ng} {
+    set pts [points $lut $n $seed]
+    set w [expr {$ng * [dict get $lut wref]}]
+    set ref [::apexgrid::directop::run [dict get $lut model] [dict get $lut corner] [dict get $lut temp] $w $pts $ng]
+    set fl [floor $lut $w $ng]
+    set T [expr {8.617333262e-5 * ([dict get $lut temp] + 273.15)}]
+    set q [::apexgrid::query_lut $dev -corner [dict get $lut corner] -temp [dict get $lut temp] -w $w \
+        -vgs [lmap p $pts { lindex $p 0 }] -vds [lmap p $pts { lindex $p 1 }] \
+        -vsb [lmap p $pts { lindex $p 2 }] -l [lmap p $pts { lindex $p 3 }]]
+    if {$n == 1} { set q [list $q] }
+    set rows {}
+    set worst [dict create]
+    foreach p {id gm gds cgg cgd cdd gmid} { dict set worst $p 0.0 }
+    foreach pt $pts a $ref b $q {
+        set r [dict create point $pt flag [dict get $b flag]]
+        dict set a gmid [expr {[dict get $a gm] / [dict get $a id]}]
+        foreach p {id gm gds cgg cgd cdd gmid} {
+            set e [error $p [dict get $a $p] [dict get $b $p] $fl $T]
+            # gm/ID is reported only, and only above the floor (below it, a
+            # ratio of two currents the drain does not carry)
+            if {$p eq "gmid" && abs([dict get $a id]) < $fl} { set e 0.0 }
+            dict set r ref_$p [dict get $a $p]
+            dict set r q_$p [dict get $b $p]
+            dict set r err_$p $e
+            if {$e > [dict get $worst $p]} { dict set worst $p $e }
+        }
+        lappend rows $r
+    }
+    dict create floor $fl rows $rows worst $worst T $T
+}
+
+# Parameters of RESULT (from accept) outside their bounds: {param count}.
+proc apexgrid::validate::outside {result} {
+    variable bounds
+    set out {}
+    dict for {p b} $bounds {
+        set n 0
+        foreach r [dict get $result rows] { if {[dict get $r err_$p] > $b} { incr n } }
+        if {$n} { lappend out $p $n }
+    }
+    return $out
 }

@@ -11,7 +11,7 @@ equations (7)-(10) (VGB and VDB inside the constraint); *stored* = points kept, 
 
 ## 1. Point counts on the stored tables (tables/*.lut)
 
-Each file read with `read_lut -file`. *packed* = length of the packed 1D vector of every one of the 6
+Each file read with `read_lut -file`. *packed* = length of the packed 1D vector of every one of the 7
 parameters (all equal or the row says so); *rows sum* = sum over the offset-array rows of (hi-lo+1),
 times nL; *header* = the file's own `points` line; *direct* = fr_count with the file's constraint
 (no igrid::layout) times nL. The state is 'exact' when all four agree and valid = nvalid3 x nL
@@ -19,66 +19,66 @@ matches the direct valid count.
 
 | file | grid (VGS x VDS x VSB x L) | full | valid | packed | rows sum | header | direct | saving (14) | state |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |
-| sg13_hv_nmos_ff_125.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_nmos_ff_27.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_nmos_ff_m40.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_nmos_fs_125.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_nmos_fs_27.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_nmos_fs_m40.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_nmos_sf_125.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_nmos_sf_27.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_nmos_sf_m40.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_nmos_ss_125.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_nmos_ss_27.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_nmos_ss_m40.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_nmos_tt_125.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_nmos_tt_27.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_nmos_tt_m40.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_pmos_ff_125.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_pmos_ff_27.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_pmos_ff_m40.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_pmos_fs_125.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_pmos_fs_27.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_pmos_fs_m40.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_pmos_sf_125.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_pmos_sf_27.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_pmos_sf_m40.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_pmos_ss_125.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_pmos_ss_27.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_pmos_ss_m40.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_pmos_tt_125.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_pmos_tt_27.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_hv_pmos_tt_m40.lut | 23 x 16 x 4 x 10 | 14720 | 7290 | 11200 | 11200 | 11200 | 11200 | 23.9% | exact |
-| sg13_lv_nmos_ff_125.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_nmos_ff_27.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_nmos_ff_m40.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_nmos_fs_125.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_nmos_fs_27.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_nmos_fs_m40.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_nmos_sf_125.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_nmos_sf_27.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_nmos_sf_m40.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_nmos_ss_125.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_nmos_ss_27.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_nmos_ss_m40.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_nmos_tt_125.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_nmos_tt_27.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_nmos_tt_m40.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_pmos_ff_125.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_pmos_ff_27.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_pmos_ff_m40.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_pmos_fs_125.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_pmos_fs_27.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_pmos_fs_m40.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_pmos_sf_125.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_pmos_sf_27.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_pmos_sf_m40.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_pmos_ss_125.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_pmos_ss_27.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_pmos_ss_m40.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_pmos_tt_125.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_pmos_tt_27.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
-| sg13_lv_pmos_tt_m40.lut | 23 x 16 x 4 x 10 | 14720 | 7510 | 11310 | 11310 | 11310 | 11310 | 23.2% | exact |
+| sg13_hv_nmos_ff_125.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_nmos_ff_27.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_nmos_ff_m40.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_nmos_fs_125.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_nmos_fs_27.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_nmos_fs_m40.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_nmos_sf_125.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_nmos_sf_27.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_nmos_sf_m40.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_nmos_ss_125.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_nmos_ss_27.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_nmos_ss_m40.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_nmos_tt_125.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_nmos_tt_27.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_nmos_tt_m40.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_pmos_ff_125.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_pmos_ff_27.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_pmos_ff_m40.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_pmos_fs_125.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_pmos_fs_27.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_pmos_fs_m40.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_pmos_sf_125.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_pmos_sf_27.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_pmos_sf_m40.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_pmos_ss_125.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_pmos_ss_27.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_pmos_ss_m40.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_pmos_tt_125.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_pmos_tt_27.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_hv_pmos_tt_m40.lut | 23 x 13 x 5 x 9 | 13455 | 6480 | 9594 | 9594 | 9594 | 9594 | 28.7% | exact |
+| sg13_lv_nmos_ff_125.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_nmos_ff_27.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_nmos_ff_m40.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_nmos_fs_125.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_nmos_fs_27.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_nmos_fs_m40.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_nmos_sf_125.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_nmos_sf_27.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_nmos_sf_m40.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_nmos_ss_125.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_nmos_ss_27.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_nmos_ss_m40.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_nmos_tt_125.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_nmos_tt_27.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_nmos_tt_m40.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_pmos_ff_125.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_pmos_ff_27.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_pmos_ff_m40.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_pmos_fs_125.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_pmos_fs_27.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_pmos_fs_m40.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_pmos_sf_125.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_pmos_sf_27.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_pmos_sf_m40.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_pmos_ss_125.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_pmos_ss_27.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_pmos_ss_m40.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_pmos_tt_125.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_pmos_tt_27.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
+| sg13_lv_pmos_tt_m40.lut | 23 x 15 x 4 x 10 | 13800 | 6990 | 10540 | 10540 | 10540 | 10540 | 23.6% | exact |
 
 60 of 60 files exact.
 
@@ -93,22 +93,22 @@ against the direct count. Counts per L plane times nL.
 | sg13_lv_nmos | A | 23 x 16 x 5 x 9 | -1.65..1.65, -1.5..1.5 | 16560 | 8757 / 8757 | 12384 / 12384 | 47.1% / 25.2% | exact |
 | sg13_lv_nmos | B | 17 x 16 x 5 x 13 | -1.65..1.65, -1.5..1.5 | 17680 | 9295 / 9295 | 13312 / 13312 | 47.4% / 24.7% | exact |
 | sg13_lv_nmos | C | 23 x 20 x 4 x 10 | -1.65..1.65, -1.5..1.5 | 18400 | 9440 / 9440 | 14080 / 14080 | 48.7% / 23.5% | exact |
-| sg13_lv_nmos | T | 23 x 16 x 4 x 10 | -1.65..1.65, -1.5..1.5 | 14720 | 7510 / 7510 | 11310 / 11310 | 49.0% / 23.2% | exact |
+| sg13_lv_nmos | T | 23 x 15 x 4 x 10 | -1.65..1.65, -1.5..1.5 | 13800 | 6990 / 6990 | 10540 / 10540 | 49.3% / 23.6% | exact |
 | sg13_lv_nmos | D | 34 x 24 x 6 x 13 | -1.65..1.65, -1.5..1.5 | 63648 | 31070 / 31070 | 42666 / 42666 | 51.2% / 33.0% | exact |
 | sg13_lv_pmos | A | 23 x 16 x 5 x 9 | -1.65..1.65, -1.5..1.5 | 16560 | 8757 / 8757 | 12384 / 12384 | 47.1% / 25.2% | exact |
 | sg13_lv_pmos | B | 17 x 16 x 5 x 13 | -1.65..1.65, -1.5..1.5 | 17680 | 9295 / 9295 | 13312 / 13312 | 47.4% / 24.7% | exact |
 | sg13_lv_pmos | C | 23 x 20 x 4 x 10 | -1.65..1.65, -1.5..1.5 | 18400 | 9440 / 9440 | 14080 / 14080 | 48.7% / 23.5% | exact |
-| sg13_lv_pmos | T | 23 x 16 x 4 x 10 | -1.65..1.65, -1.5..1.5 | 14720 | 7510 / 7510 | 11310 / 11310 | 49.0% / 23.2% | exact |
+| sg13_lv_pmos | T | 23 x 15 x 4 x 10 | -1.65..1.65, -1.5..1.5 | 13800 | 6990 / 6990 | 10540 / 10540 | 49.3% / 23.6% | exact |
 | sg13_lv_pmos | D | 34 x 24 x 6 x 13 | -1.65..1.65, -1.5..1.5 | 63648 | 31070 / 31070 | 42666 / 42666 | 51.2% / 33.0% | exact |
 | sg13_hv_nmos | A | 23 x 16 x 5 x 9 | -3.3..3.3, -3.3..3.3 | 16560 | 8217 / 8217 | 11934 / 11934 | 50.4% / 27.9% | exact |
 | sg13_hv_nmos | B | 17 x 16 x 5 x 11 | -3.3..3.3, -3.3..3.3 | 14960 | 7392 / 7392 | 10835 / 10835 | 50.6% / 27.6% | exact |
 | sg13_hv_nmos | C | 23 x 20 x 4 x 10 | -3.3..3.3, -3.3..3.3 | 18400 | 9150 / 9150 | 13940 / 13940 | 50.3% / 24.2% | exact |
-| sg13_hv_nmos | T | 23 x 16 x 4 x 10 | -3.3..3.3, -3.3..3.3 | 14720 | 7290 / 7290 | 11200 / 11200 | 50.5% / 23.9% | exact |
+| sg13_hv_nmos | T | 23 x 13 x 5 x 9 | -3.3..3.3, -3.3..3.3 | 13455 | 6480 / 6480 | 9594 / 9594 | 51.8% / 28.7% | exact |
 | sg13_hv_nmos | D | 34 x 24 x 6 x 11 | -3.3..3.3, -3.3..3.3 | 53856 | 25168 / 25168 | 35189 / 35189 | 53.3% / 34.7% | exact |
 | sg13_hv_pmos | A | 23 x 16 x 5 x 9 | -3.3..3.3, -3.3..3.3 | 16560 | 8217 / 8217 | 11934 / 11934 | 50.4% / 27.9% | exact |
 | sg13_hv_pmos | B | 17 x 16 x 5 x 11 | -3.3..3.3, -3.3..3.3 | 14960 | 7392 / 7392 | 10835 / 10835 | 50.6% / 27.6% | exact |
 | sg13_hv_pmos | C | 23 x 20 x 4 x 10 | -3.3..3.3, -3.3..3.3 | 18400 | 9150 / 9150 | 13940 / 13940 | 50.3% / 24.2% | exact |
-| sg13_hv_pmos | T | 23 x 16 x 4 x 10 | -3.3..3.3, -3.3..3.3 | 14720 | 7290 / 7290 | 11200 / 11200 | 50.5% / 23.9% | exact |
+| sg13_hv_pmos | T | 23 x 13 x 5 x 9 | -3.3..3.3, -3.3..3.3 | 13455 | 6480 / 6480 | 9594 / 9594 | 51.8% / 28.7% | exact |
 | sg13_hv_pmos | D | 34 x 24 x 6 x 11 | -3.3..3.3, -3.3..3.3 | 53856 | 25168 / 25168 | 35189 / 35189 | 53.3% / 34.7% | exact |
 
 In the kit's ratings VGB may reach 1.65 V (LV) or 3.3 V (HV) while VGS + VSB on these grids reaches
@@ -117,7 +117,7 @@ than in the paper's example, where VGB and VDB are capped at the VGS and VDS max
 
 ## 3. Offset-array overhead, equation (13)
 
-OS overhead % = 100 / (N x C x length(L) x length(VGS)), N = 6 stored parameters, C = 15 corners
+OS overhead % = 100 / (N x C x length(L) x length(VGS)), N = 7 stored parameters, C = 15 corners
 (5 process corners x 3 temperatures). The paper counts one OS array (length(VDS) x length(VSB) entries)
 shared by every parameter and corner, against the full-grid element count of all of them.
 The files store one OS array per device x corner x temperature, 4 bytes per row (int32), and
@@ -127,14 +127,14 @@ the data as 16-bit codes (2 bytes per stored point per parameter, before zlib); 
 
 | device | source | length(L) | length(VGS) | (13), C = 15 | (13), C = 1 | OS bytes / file | data bytes / file | measured OS / data | 2 x (13, C=1) x full/stored |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| sg13_lv_nmos | table sg13_lv_nmos_ff_125.lut | 10 | 23 | 0.0048% | 0.0725% | 256 | 135720 | 0.1886% | 0.1886% |
-| sg13_lv_nmos | grid T | 10 | 23 | 0.0048% | 0.0725% | 256 | 135720 | 0.1886% | 0.1886% |
-| sg13_lv_pmos | table sg13_lv_pmos_ff_125.lut | 10 | 23 | 0.0048% | 0.0725% | 256 | 135720 | 0.1886% | 0.1886% |
-| sg13_lv_pmos | grid T | 10 | 23 | 0.0048% | 0.0725% | 256 | 135720 | 0.1886% | 0.1886% |
-| sg13_hv_nmos | table sg13_hv_nmos_ff_125.lut | 10 | 23 | 0.0048% | 0.0725% | 256 | 134400 | 0.1905% | 0.1905% |
-| sg13_hv_nmos | grid T | 10 | 23 | 0.0048% | 0.0725% | 256 | 134400 | 0.1905% | 0.1905% |
-| sg13_hv_pmos | table sg13_hv_pmos_ff_125.lut | 10 | 23 | 0.0048% | 0.0725% | 256 | 134400 | 0.1905% | 0.1905% |
-| sg13_hv_pmos | grid T | 10 | 23 | 0.0048% | 0.0725% | 256 | 134400 | 0.1905% | 0.1905% |
+| sg13_lv_nmos | table sg13_lv_nmos_ff_125.lut | 10 | 23 | 0.0041% | 0.0621% | 240 | 147560 | 0.1626% | 0.1626% |
+| sg13_lv_nmos | grid T | 10 | 23 | 0.0041% | 0.0621% | 240 | 147560 | 0.1626% | 0.1626% |
+| sg13_lv_pmos | table sg13_lv_pmos_ff_125.lut | 10 | 23 | 0.0041% | 0.0621% | 240 | 147560 | 0.1626% | 0.1626% |
+| sg13_lv_pmos | grid T | 10 | 23 | 0.0041% | 0.0621% | 240 | 147560 | 0.1626% | 0.1626% |
+| sg13_hv_nmos | table sg13_hv_nmos_ff_125.lut | 9 | 23 | 0.0046% | 0.0690% | 260 | 134316 | 0.1936% | 0.1936% |
+| sg13_hv_nmos | grid T | 9 | 23 | 0.0046% | 0.0690% | 260 | 134316 | 0.1936% | 0.1936% |
+| sg13_hv_pmos | table sg13_hv_pmos_ff_125.lut | 9 | 23 | 0.0046% | 0.0690% | 260 | 134316 | 0.1936% | 0.1936% |
+| sg13_hv_pmos | grid T | 9 | 23 | 0.0046% | 0.0690% | 260 | 134316 | 0.1936% | 0.1936% |
 
 The last two columns agree to 1e-9 in every row (rows = length(VDS) x length(VSB), full = rows x length(VGS) x length(L)):
 the measured bytes follow (13) once its assumptions (shared across corners, full grid, equal entry sizes)
