@@ -51,6 +51,7 @@ namespace eval apexgrid {
     msg_def 205 kit "option %s: W = %s m is outside the model's valid range %s..%s m for %s"
     msg_def 206 kit "kit fact %s of %s is not recorded in tech/sg13g2"
     msg_def 207 kit "unknown corner '%s' for %s; known: %s"
+    msg_def 209 kit "cell %s is not in the kit's %s"
     msg_def 208 kit "temperature %s C is outside the range -40..125 C (150 C only with -extrapolate)"
 
     # simulation (300-349)

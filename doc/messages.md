@@ -32,6 +32,7 @@ Every error is raised with `-errorcode {APEXGRID N}` and text `APEXGRID-N: ...`;
 | APEXGRID-206 | kit fact %s of %s is not recorded in tech/sg13g2 |
 | APEXGRID-207 | unknown corner '%s' for %s; known: %s |
 | APEXGRID-208 | temperature %s C is outside the range -40..125 C (150 C only with -extrapolate) |
+| APEXGRID-209 | cell %s is not in the kit's %s |
 
 ## simulation
 
