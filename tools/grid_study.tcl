@@ -18,7 +18,7 @@ puts "at mos_tt, 27 C, written as a lut file (no budget applied here, to show th
 puts "$npts points drawn with a fixed seed uniformly inside the valid region in VGS, VDS and VSB and log-uniformly in L,"
 puts "off-grid in all four, at W = 2 fingers of the reference width; each is checked against a direct ngspice .op."
 puts "Errors are relative; a point whose reference ID is below the current floor is checked on the absolute error"
-puts "against 5 % of the floor (gm and gds against 5 % of floor/UT), see reports/floor.md.\n"
+puts "against 5 % of the floor (gm and gds against 5 % of floor/UT), the floor is measured as in reports/acceptance.md.\n"
 foreach model $models {
     puts "## $model\n"
     puts "| grid | VGS x VDS x VSB x L | stored points | file bytes | bytes/value | worst ID | worst gm | worst gds | >5% (ID, gm, gds) | worst Cgg | worst Cgd | worst Cdd | ms/query |"
@@ -57,7 +57,7 @@ foreach model $models {
         }
         set gl [lmap k {vgs vds vsb l} { llength [dict get $g -$k] }]
         puts [format "| %s | %s | %d | %d | %.2f | %.2f %% | %.2f %% | %.2f %% | %d, %d, %d | %.1f %% | %.1f %% | %.1f %% | %.1f |" \
-            $name [join $gl " x "] [dict get $r stored] $bytes [expr {double($bytes) / ([dict get $r stored] * 6)}] \
+            $name [join $gl " x "] [dict get $r stored] $bytes [expr {double($bytes) / ([dict get $r stored] * [llength $apexgrid::lut_params])}] \
             [expr {100 * $W(id)}] [expr {100 * $W(gm)}] [expr {100 * $W(gds)}] $N(id) $N(gm) $N(gds) \
             [expr {100 * $W(cgg)}] [expr {100 * $W(cgd)}] [expr {100 * $W(cdd)}] $ms]
     }

@@ -1,21 +1,32 @@
-# All device x corner x temperature jobs through make
+# The committed tables: all device x corner x temperature jobs through make
 
 Measured on 2026-12-16 (8-core machine; ngspice-45; IHP kit in $PDK_ROOT/ihp-sg13g2).
 
-`make -j tables` runs one target per device x corner x temperature:
-4 devices (sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos) x 5 corners
-(mos_tt, mos_ss, mos_ff, mos_sf, mos_fs) x 3 temperatures (-40, 27, 125 C) = 60 jobs,
-each one ngspice session, on the small default grid (tools/default_grid.tcl):
-17 VGS x 17 VDS from 0 to the kit's limits, 4 VSB over the lower half of its limit,
-4 lengths (Lmin, 2 Lmin, 1 um, 4 um), W = 1 um: 4,624 points per job.
+`make -j tables` runs one target per device x corner x temperature: 4 devices (sg13_lv_nmos, sg13_lv_pmos,
+sg13_hv_nmos, sg13_hv_pmos) x 5 corners (mos_tt, mos_ss, mos_ff, mos_sf, mos_fs) x 3 temperatures (-40, 27,
+125 C) = 60 jobs, each one ngspice session, on the table grid of tools/grids.tcl (table_choice): LV 23 VGS x
+15 VDS x 4 VSB x 10 L, HV 23 x 13 x 5 x 9, W = 1 um, the kit's VGB/VDB ratings as constraints with the edge
+fix on. Every point of every job was finite, in row order, at the grid's node voltages, with no error or
+warning line in any ngspice log; all 60 files were written under the 51,200-byte budget.
 
 | run | wall time |
 | --- | --- |
-| make -j8, empty cache | 5.0 s |
-| make -j2, empty cache | 8.0 s |
-| make -j2 -B, every job a cache hit | 2.9 s |
+| make -B -j8 tables, empty cache | 13.8 s |
+| make -B -j2 tables, empty cache | 17.6 s |
+| make -B -j2 tables, every job a cache hit | 10.0 s (the time left is writing: encoding and zlib in Tcl) |
 
-Result: 60 of 60 tables written (24M of raw text under build/tables/, not committed),
-every point of every job finite, in row order and at the grid's node voltages
-(the checks in lib/apexgrid/sweep.tcl), no error or warning line in any ngspice log;
-60 of 60 headers say extrapolation 0 (no 150 C job in this set).
+Files: 60, 2,803,773 bytes in all, the largest 50,513 bytes (sg13_lv_pmos_fs_m40.lut); `make libs` merges
+each device's 15 into build/lib/DEVICE.aglib (about 0.7 MB each, not committed). Repeated runs write the
+same bytes (the files are deterministic; `git status` stays clean after `make -B tables`).
+
+Simulating only the stored points (bench/incomplete_time.tcl: bare ngspice on the full-grid deck and the
+incomplete-grid deck of the same table grid, mos_tt, 27 C, 5 alternating pairs, medians):
+
+| device | full-grid points | simulated points | saving in points | full sweep (s) | incomplete sweep (s) | saving in time |
+| --- | --- | --- | --- | --- | --- | --- |
+| sg13_lv_nmos | 13800 | 10540 | 23.6 % | 0.243 | 0.218 | 10.4 % |
+| sg13_hv_nmos | 13455 | 9594 | 28.7 % | 0.237 | 0.199 | 16.0 % |
+
+The saving in points is small because the kit's ratings cut off only the corner where VGS + VSB or
+VDS + VSB exceeds the limit, and the edge fix keeps the neighbours of that boundary; the time saved is
+smaller than the points saved because model loading and the per-VSB .dc set-up do not shrink.
