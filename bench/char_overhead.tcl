@@ -14,8 +14,8 @@ set ::env(APEXGRID_SCRATCH) [file join /tmp apexgrid-bench-[pid] scratch]
 define_device n -model sg13_lv_nmos -wref 1e-6
 define_grid n -vgs [grid_vector -from 0 -to 1.5 -step 0.05] -vds [grid_vector -from 0 -to 1.5 -step 0.05] \
     -vsb {0 0.2 0.4 0.6 0.75} -l {0.13e-6 0.26e-6 0.5e-6 1e-6 2e-6}
-set sweeps {}
-for {set kb 0} {$kb < 5} {incr kb} { lappend sweeps [list $kb 0 30 0 30] }
+# the same sweeps char_lut runs: the incomplete grid's rectangles
+set sweeps [apexgrid::igrid::sweeps [apexgrid::igrid::layout [apexgrid::device_get n grid] [apexgrid::device_constraint n] 1]]
 set deck [dict get [apexgrid::sweep::mos_deck n tt 27 $sweeps] deck]
 set bare [file join $::env(APEXGRID_SCRATCH) bare]
 file mkdir $bare

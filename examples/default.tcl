@@ -23,12 +23,14 @@ foreach v [dict get $g vds] { if {abs($v - 0.6) < abs([lindex [dict get $g vds] 
 puts "$m mos_tt 27 C, W = 1 um: [dict get $r points] points, cache hit [dict get $r cache_hit]; table in $out"
 puts [format "VDS = %.4f V, VSB = 0" [lindex [dict get $g vds] $jd]]
 puts [format "%8s %10s %12s %12s %12s" L/um VGS/V ID/A gm/S gm/ID(1/V)]
+set fid [apexgrid::lut_full $lut id]
+set fgm [apexgrid::lut_full $lut gm]
 set ml 0
 foreach l [dict get $g l] {
     foreach ig [list 4 6 8 10 12] {
         set i [expr {$ig + $nvgs * ($jd + $nvds * (0 + $nvsb * $ml))}]
-        set id [lindex [dict get $lut params id] $i]
-        set gm [lindex [dict get $lut params gm] $i]
+        set id [lindex $fid $i]
+        set gm [lindex $fgm $i]
         puts [format "%8.3f %10.4f %12.4e %12.4e %12.2f" [expr {$l * 1e6}] [lindex [dict get $g vgs] $ig] $id $gm [expr {$gm / $id}]]
     }
     incr ml

@@ -9,7 +9,7 @@ proc idx {lut ig jd kb ml} {
     set nvsb [llength [dict get $g vsb]]
     expr {$ig + $nvgs * ($jd + $nvds * ($kb + $nvsb * $ml))}
 }
-proc val {lut p ig jd kb ml} { lindex [dict get $lut params $p] [idx $lut $ig $jd $kb $ml] }
+proc val {lut p ig jd kb ml} { lindex [apexgrid::lut_full $lut $p] [idx $lut $ig $jd $kb $ml] }
 
 set vg [grid_vector -from 0 -to 1.5 -step 0.025]
 foreach m {sg13_lv_nmos sg13_lv_pmos} {
@@ -73,9 +73,9 @@ test char-8 {ss is slower than ff} -body {
 } -result 1
 
 test char-9 {cache: a second run hits and gives identical values} -body {
-    set a [dict get [apexgrid::lut_get sg13_lv_nmos tt 27] params]
+    set a [dict get [apexgrid::lut_get sg13_lv_nmos tt 27] packed]
     set r [char_lut sg13_lv_nmos -corner tt -temp 27]
-    list [dict get $r cache_hit] [string equal $a [dict get [apexgrid::lut_get sg13_lv_nmos tt 27] params]]
+    list [dict get $r cache_hit] [string equal $a [dict get [apexgrid::lut_get sg13_lv_nmos tt 27] packed]]
 } -result {1 1}
 
 test char-10 {cache: -force runs ngspice again} -body {
@@ -114,7 +114,7 @@ test char-12 {write_lut / read_lut round trip keeps every value to 9 digits} -se
     set b [apexgrid::lut_get copy tt 27]
     set worst 0
     foreach p {id gm gds cgg cgd cdd} {
-        foreach x [dict get $a params $p] y [dict get $b params $p] {
+        foreach x [apexgrid::lut_full $a $p] y [apexgrid::lut_full $b $p] {
             if {$x != 0} { set worst [expr {max($worst, abs($y / $x - 1))}] }
         }
     }

@@ -23,7 +23,7 @@ proc table_val {lut p pt} {
     set nvgs [llength [dict get $g vgs]]
     set nvds [llength [dict get $g vds]]
     set nvsb [llength [dict get $g vsb]]
-    lindex [dict get $lut params $p] [expr {$ig + $nvgs * ($jd + $nvds * ($kb + $nvsb * $ml))}]
+    lindex [apexgrid::lut_full $lut $p] [expr {$ig + $nvgs * ($jd + $nvds * ($kb + $nvsb * $ml))}]
 }
 
 # On-grid points for the W = 2*wref check, weak to strong inversion, both

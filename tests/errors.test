@@ -106,14 +106,14 @@ test errors-15 {ngspice crash: 301, and the table and file written before stay i
     set path [makeFile {} n_tt_27.raw]
     write_lut n -corner tt -temp 27 -file $path -format raw
     set f [open $path]; set before [read $f]; close $f
-    set idbefore [dict get [apexgrid::lut_get n tt 27] params id]
+    set idbefore [dict get [apexgrid::lut_get n tt 27] packed id]
 } -body {
     set ::env(APEXGRID_NGSPICE) [file join $::testdir cases fake_ngspice_crash.sh]
     set code [errcode { char_lut n -corner tt -temp 27 -force }]
     unset ::env(APEXGRID_NGSPICE)
     set f [open $path]; set after [read $f]; close $f
     list $code [string equal $before $after] \
-        [string equal $idbefore [dict get [apexgrid::lut_get n tt 27] params id]]
+        [string equal $idbefore [dict get [apexgrid::lut_get n tt 27] packed id]]
 } -cleanup {
     catch {unset ::env(APEXGRID_NGSPICE)}
     removeFile n_tt_27.raw

@@ -22,15 +22,21 @@
 namespace eval apexgrid::igrid {}
 
 # Is (vgs, vds, vsb) valid under constraint dict CONS ({vgb {min max} vdb
-# {min max}}, an empty bound meaning none)? Equations (7)-(10) ANDed.
+# {min max}}, an empty bound meaning none)? Equations (7)-(10) ANDed; an
+# empty VGS (or VDS) checks only the VDB (or VGB) pair.
 proc apexgrid::igrid::valid {cons vgs vds vsb} {
-    lassign [dict get $cons vgb] gmin gmax
-    lassign [dict get $cons vdb] dmin dmax
-    set vgb [expr {$vgs + $vsb}]
-    set vdb [expr {$vds + $vsb}]
     set e 1e-9
-    expr {($gmax eq "" || $vgb <= $gmax + $e) && ($gmin eq "" || $vgb >= $gmin - $e)
-          && ($dmax eq "" || $vdb <= $dmax + $e) && ($dmin eq "" || $vdb >= $dmin - $e)}
+    if {$vgs ne ""} {
+        lassign [dict get $cons vgb] gmin gmax
+        set vgb [expr {$vgs + $vsb}]
+        if {($gmax ne "" && $vgb > $gmax + $e) || ($gmin ne "" && $vgb < $gmin - $e)} { return 0 }
+    }
+    if {$vds ne ""} {
+        lassign [dict get $cons vdb] dmin dmax
+        set vdb [expr {$vds + $vsb}]
+        if {($dmax ne "" && $vdb > $dmax + $e) || ($dmin ne "" && $vdb < $dmin - $e)} { return 0 }
+    }
+    return 1
 }
 
 # Layout of GRID ({vgs .. vds .. vsb .. l ..}) under CONS with the edge fix
@@ -44,26 +50,32 @@ proc apexgrid::igrid::layout {grid cons extra} {
     set nvgs [llength $vgsv]
     set nvds [llength $vdsv]
     set nvsb [llength $vsbv]
+    # the constraints separate: VGB decides a VGS interval per VSB value,
+    # VDB decides per (VDS, VSB) row whether that interval is valid at all
     set vlo {}
     set vhi {}
     set nvalid 0
     for {set kb 0} {$kb < $nvsb} {incr kb} {
         set vsb [lindex $vsbv $kb]
-        for {set jd 0} {$jd < $nvds} {incr jd} {
-            set vds [lindex $vdsv $jd]
-            set lo -1
-            set hi -1
-            for {set ig 0} {$ig < $nvgs} {incr ig} {
-                if {[valid $cons [lindex $vgsv $ig] $vds $vsb]} {
-                    if {$lo < 0} { set lo $ig }
-                    set hi $ig
-                    incr nvalid
-                } elseif {$lo >= 0} {
-                    break
-                }
+        set a -1
+        set b -1
+        for {set ig 0} {$ig < $nvgs} {incr ig} {
+            if {[valid $cons [lindex $vgsv $ig] "" $vsb]} {
+                if {$a < 0} { set a $ig }
+                set b $ig
+            } elseif {$a >= 0} {
+                break
             }
-            lappend vlo $lo
-            lappend vhi $hi
+        }
+        for {set jd 0} {$jd < $nvds} {incr jd} {
+            if {$a >= 0 && [valid $cons "" [lindex $vdsv $jd] $vsb]} {
+                lappend vlo $a
+                lappend vhi $b
+                incr nvalid [expr {$b - $a + 1}]
+            } else {
+                lappend vlo -1
+                lappend vhi -1
+            }
         }
     }
     set lo {}
@@ -114,9 +126,11 @@ proc apexgrid::igrid::layout {grid cons extra} {
 }
 
 # Pack full-grid flat lists (index ig + nvgs*(jd + nvds*(kb + nvsb*ml))) into
-# the incomplete-grid 1D vector of LAYOUT; fails on a stored point that holds
-# no value.
-proc apexgrid::igrid::pack {layout full} {
+# the incomplete-grid 1D vector of LAYOUT. With CHECK, fails on a stored
+# point that holds no value (a raw file's gap); the sweep does not need the
+# check, which costs a string form of every value: covers proves its sweeps
+# reach every stored point.
+proc apexgrid::igrid::pack {layout full {check 1}} {
     set nvgs [dict get $layout nvgs]
     set plane [expr {$nvgs * [dict get $layout nvds] * [dict get $layout nvsb]}]
     set out {}
@@ -126,10 +140,29 @@ proc apexgrid::igrid::pack {layout full} {
             if {$l >= 0} {
                 set base [expr {$ml * $plane + $nvgs * $r}]
                 set seg [lrange $full [expr {$base + $l}] [expr {$base + $h}]]
-                if {"" in $seg} { return -code error "stored point without a value in row $r, L index $ml" }
+                if {$check && "" in $seg} { return -code error "stored point without a value in row $r, L index $ml" }
                 lappend out {*}$seg
             }
             incr r
+        }
+    }
+    return $out
+}
+
+# The full-grid flat list (index ig + nvgs*(jd + nvds*(kb + nvsb*ml))) of the
+# 1D vector PACKED on LAYOUT; points not stored are "".
+proc apexgrid::igrid::unpack {layout packed} {
+    set nvgs [dict get $layout nvgs]
+    set out {}
+    set i 0
+    for {set ml 0} {$ml < [dict get $layout nl]} {incr ml} {
+        foreach l [dict get $layout lo] h [dict get $layout hi] {
+            if {$l < 0} {
+                lappend out {*}[lrepeat $nvgs ""]
+                continue
+            }
+            lappend out {*}[lrepeat $l ""] {*}[lrange $packed $i [expr {$i + $h - $l}]] {*}[lrepeat [expr {$nvgs - 1 - $h}] ""]
+            incr i [expr {$h - $l + 1}]
         }
     }
     return $out
@@ -166,6 +199,25 @@ proc apexgrid::igrid::sweeps {layout} {
         if {$imin ne ""} { lappend out [list $kb $imin $imax $jmin $jmax] }
     }
     return $out
+}
+
+# Do the sweep rectangles SWEEPS cover every stored point of LAYOUT?
+proc apexgrid::igrid::covers {layout sweeps} {
+    set nvds [dict get $layout nvds]
+    set rect [dict create]
+    foreach s $sweeps { dict set rect [lindex $s 0] [lrange $s 1 end] }
+    set r 0
+    foreach l [dict get $layout lo] h [dict get $layout hi] {
+        if {$l >= 0} {
+            set kb [expr {$r / $nvds}]
+            set jd [expr {$r % $nvds}]
+            if {![dict exists $rect $kb]} { return 0 }
+            lassign [dict get $rect $kb] imin imax jmin jmax
+            if {$l < $imin || $h > $imax || $jd < $jmin || $jd > $jmax} { return 0 }
+        }
+        incr r
+    }
+    return 1
 }
 
 # Offset-array overhead, equation (13), in percent: N parameters, C corners.

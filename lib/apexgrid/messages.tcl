@@ -63,6 +63,7 @@ namespace eval apexgrid {
     msg_def 305 simulation "job %s: result file %s is missing or unreadable"
     msg_def 306 simulation "deck template %s not found"
     msg_def 307 simulation "job %s: sweep %s row %s holds %s = %s where the grid says %s"
+    msg_def 311 simulation "job %s: the sweep rectangles do not reach every stored point of the incomplete grid"
     msg_def 308 simulation "job %s: %s of the grid's points failed; first at %s"
     msg_def 309 simulation "job %s: point %s of the point list is '%s'; each point must be {vgs vds vsb l}, four numbers with l > 0"
     msg_def 310 simulation "job %s: width W = '%s' m is not a positive number"

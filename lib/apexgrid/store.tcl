@@ -38,8 +38,8 @@ proc apexgrid::store::raw_text {lut} {
     if {[dict get $lut extrapolation]} { lappend out [list flag "model extrapolation"] }
     lappend out [list units $units]
     set params $::apexgrid::lut_params
-    lappend out [list params $params] [list points [llength [dict get $lut params id]]] data
-    set cols [lmap p $params { dict get $lut params $p }]
+    set cols [lmap p $params { ::apexgrid::lut_full $lut $p }]
+    lappend out [list params $params] [list points [llength [lindex $cols 0]]] data
     set vars [lmap p $params { string cat v_ $p }]
     set fmt [join [lrepeat [llength $params] %.9g] " "]
     foreach {*}[concat {*}[lmap v $vars c $cols { list $v $c }]] {
@@ -167,6 +167,7 @@ proc apexgrid::read_lut {args} {
         dict set lut layout $layout
         foreach p $::apexgrid::lut_params {
             if {[catch {igrid::pack $layout [dict get $lut params $p]} v]} { err 503 $path $v }
+            dict unset lut params $p
             dict set lut packed $p $v
         }
     }

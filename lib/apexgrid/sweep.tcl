@@ -124,11 +124,10 @@ proc apexgrid::sweep::run_cached {job deck model_files files force} {
     return [list $entry $key 0]
 }
 
-# Read the raw files of a sweep job into per-parameter flat lists over the
-# full grid (index ig + nvgs*(jd + nvds*(kb + nvsb*ml))); points not swept
-# stay "". Every value is checked finite and every row's coordinates are
-# checked against the grid.
-proc apexgrid::sweep::collect {job dir dev sweeps files} {
+# Read the raw files of a sweep job into the incomplete-grid 1D vector of
+# every parameter (LAYOUT, by default the device's). Every value is checked
+# finite and every row's coordinates are checked against the grid.
+proc apexgrid::sweep::collect {job dir dev sweeps files {layout {}}} {
     variable param_expr
     variable checkvars
     set grid [::apexgrid::device_get $dev grid]
@@ -142,11 +141,9 @@ proc apexgrid::sweep::collect {job dir dev sweeps files} {
     set params [dict keys $param_expr]
     set np [llength $params]
     set nvar [expr {1 + $nl * $np + [llength $checkvars]}]
-    set plane [expr {$nvgs * $nvds}]
-    foreach p $params {
-        for {set ml 0} {$ml < $nl} {incr ml} {
-            for {set kb 0} {$kb < $nvsb} {incr kb} { set blk($p,$ml,$kb) [lrepeat $plane ""] }
-        }
+    if {$layout eq ""} {
+        set cons [::apexgrid::device_constraint $dev]
+        set layout [::apexgrid::igrid::layout $grid $cons [dict get $cons extra_point]]
     }
     foreach s $sweeps f $files {
         lassign $s kb imin imax jmin jmax
@@ -184,29 +181,31 @@ proc apexgrid::sweep::collect {job dir dev sweeps files} {
                 }
             }
         }
-        set full [expr {$imin == 0 && $imax == $nvgs - 1 && $jmin == 0}]
+        set rect($kb) [list $imin $ni $jmin]
         set i 1
         for {set ml 0} {$ml < $nl} {incr ml} {
             foreach p $params {
-                set c [set L$i]
+                set col($p,$ml,$kb) [set L$i]
                 incr i
-                if {$full} {
-                    set blk($p,$ml,$kb) [lreplace $blk($p,$ml,$kb) 0 [expr {[llength $c] - 1}] {*}$c]
-                } else {
-                    set r 0
-                    foreach v $c {
-                        lset blk($p,$ml,$kb) [expr {$imin + $r % $ni + $nvgs * ($jmin + $r / $ni)}] $v
-                        incr r
-                    }
-                }
             }
         }
     }
+    # the incomplete-grid 1D vectors: L outermost, then rows r = jd + nVDS*kb,
+    # each row's stored interval cut from its sweep's column
     set out [dict create]
     foreach p $params {
         set all {}
         for {set ml 0} {$ml < $nl} {incr ml} {
-            for {set kb 0} {$kb < $nvsb} {incr kb} { lappend all {*}$blk($p,$ml,$kb) }
+            set r 0
+            foreach lo [dict get $layout lo] hi [dict get $layout hi] {
+                if {$lo >= 0} {
+                    set kb [expr {$r / $nvds}]
+                    lassign $rect($kb) imin ni jmin
+                    set o [expr {($r % $nvds - $jmin) * $ni + $lo - $imin}]
+                    lappend all {*}[lrange $col($p,$ml,$kb) $o [expr {$o + $hi - $lo}]]
+                }
+                incr r
+            }
         }
         dict set out $p $all
     }
@@ -233,22 +232,18 @@ proc apexgrid::char_lut {args} {
     set layout [igrid::layout $grid $cons [dict get $cons extra_point]]
     set sweeps [igrid::sweeps $layout]
     set job [sweep::job_name $dev $corner $temp]
+    if {![igrid::covers $layout $sweeps]} { err 311 $job }
     set t0 [clock microseconds]
     set deck [sweep::mos_deck $dev $corner $temp $sweeps]
     set mfiles [concat [kit::model_files $model] [list [kit::spiceinit]]]
     lassign [sweep::run_cached $job [dict get $deck deck] $mfiles [dict get $deck files] $flags(-force)] dir key hit
     set t1 [clock microseconds]
-    set params [sweep::collect $job $dir $dev $sweeps [dict get $deck files]]
-    set packed [dict create]
-    dict for {p full} $params {
-        if {[catch {igrid::pack $layout $full} v]} { err 308 $job "a stored point" $v }
-        dict set packed $p $v
-    }
+    set packed [sweep::collect $job $dir $dev $sweeps [dict get $deck files] $layout]
     set t2 [clock microseconds]
     set hashes [lmap f $mfiles { list [file tail $f] [cache::sha256_file $f] }]
     set lut [dict create device $dev model $model wref [dict get $d wref] \
         polarity [dict get $d polarity] corner $corner section mos_$corner temp $temp \
-        extrapolation [expr {$temp > 125 || $temp < -40}] grid $grid params $params \
+        extrapolation [expr {$temp > 125 || $temp < -40}] grid $grid \
         constraint $cons layout $layout packed $packed \
         deck_hash $key ngspice [ngspice::version] model_files $hashes \
         corner_lib [dict get $d corner_lib] cache_hit $hit \
@@ -261,7 +256,7 @@ proc apexgrid::char_lut {args} {
         lassign $sw kb imin imax jmin jmax
         incr simulated [expr {($imax - $imin + 1) * ($jmax - $jmin + 1) * $nl}]
     }
-    return [dict create job $job points [llength [dict get $params id]] \
+    return [dict create job $job points [expr {[dict get $layout nvgs] * [dict get $layout nvds] * [dict get $layout nvsb] * $nl}] \
         valid [expr {[dict get $layout nvalid3] * $nl}] stored [expr {[dict get $layout n3] * $nl}] \
         simulated $simulated cache_hit $hit]
 }
@@ -273,6 +268,12 @@ proc apexgrid::check_temp {cmd t extrapolate} {
     if {$t < -40 || $t > $hi} { err 208 $t }
     if {$t == round($t)} { set t [expr {int($t)}] }
     return $t
+}
+
+# Parameter P of table LUT as a full-grid flat list (index ig + nvgs*(jd +
+# nvds*(kb + nvsb*ml))), "" where the incomplete grid stores nothing.
+proc apexgrid::lut_full {lut p} {
+    igrid::unpack [dict get $lut layout] [dict get $lut packed $p]
 }
 
 # The in-memory table of DEV at CORNER/TEMP.

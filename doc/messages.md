@@ -49,6 +49,7 @@ Every error is raised with `-errorcode {APEXGRID N}` and text `APEXGRID-N: ...`;
 | APEXGRID-308 | job %s: %s of the grid's points failed; first at %s |
 | APEXGRID-309 | job %s: point %s of the point list is '%s'; each point must be {vgs vds vsb l}, four numbers with l > 0 |
 | APEXGRID-310 | job %s: width W = '%s' m is not a positive number |
+| APEXGRID-311 | job %s: the sweep rectangles do not reach every stored point of the incomplete grid |
 
 ## characterisation
 

@@ -5,27 +5,27 @@ at mos_tt, 27 C, written as a lut file (no budget applied here, to show the trad
 200 points drawn with a fixed seed uniformly inside the valid region in VGS, VDS and VSB and log-uniformly in L,
 off-grid in all four, at W = 2 fingers of the reference width; each is checked against a direct ngspice .op.
 Errors are relative; a point whose reference ID is below the current floor is checked on the absolute error
-against 5 % of the floor (gm and gds against 5 % of floor/UT), see reports/floor.md.
+against 5 % of the floor (gm and gds against 5 % of floor/UT), the floor is measured as in reports/acceptance.md.
 
 ## sg13_lv_nmos
 
 | grid | VGS x VDS x VSB x L | stored points | file bytes | bytes/value | worst ID | worst gm | worst gds | >5% (ID, gm, gds) | worst Cgg | worst Cgd | worst Cdd | ms/query |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | 23 x 16 x 5 x 9 | 12384 | 55867 | 0.75 | 4.83 % | 5.35 % | 9.93 % | 0, 1, 2 | 18.0 % | 33.9 % | 39.2 % | 5.5 |
-| B | 17 x 16 x 5 x 13 | 13312 | 65534 | 0.82 | 2.90 % | 4.21 % | 14.83 % | 0, 0, 7 | 18.1 % | 33.4 % | 40.3 % | 5.7 |
-| C | 23 x 20 x 4 x 10 | 14080 | 60120 | 0.71 | 3.82 % | 3.66 % | 10.37 % | 0, 0, 2 | 18.0 % | 42.1 % | 46.0 % | 5.0 |
-| T | 23 x 15 x 4 x 10 | 10540 | 48664 | 0.77 | 3.77 % | 4.11 % | 11.94 % | 0, 0, 4 | 18.0 % | 40.3 % | 44.9 % | 5.1 |
-| D | 34 x 24 x 6 x 13 | 42666 | 151119 | 0.59 | 2.36 % | 2.37 % | 7.72 % | 0, 0, 1 | 18.0 % | 23.6 % | 39.1 % | 5.9 |
+| A | 23 x 16 x 5 x 9 | 12384 | 55867 | 0.64 | 4.83 % | 5.35 % | 9.93 % | 0, 1, 2 | 18.0 % | 33.9 % | 39.2 % | 4.8 |
+| B | 17 x 16 x 5 x 13 | 13312 | 65534 | 0.70 | 2.90 % | 4.21 % | 14.83 % | 0, 0, 7 | 18.1 % | 33.4 % | 40.3 % | 5.4 |
+| C | 23 x 20 x 4 x 10 | 14080 | 60120 | 0.61 | 3.82 % | 3.66 % | 10.37 % | 0, 0, 2 | 18.0 % | 42.1 % | 46.0 % | 5.0 |
+| T | 23 x 15 x 4 x 10 | 10540 | 48664 | 0.66 | 3.77 % | 4.11 % | 11.94 % | 0, 0, 4 | 18.0 % | 40.3 % | 44.9 % | 5.0 |
+| D | 34 x 24 x 6 x 13 | 42666 | 151119 | 0.51 | 2.36 % | 2.37 % | 7.72 % | 0, 0, 1 | 18.0 % | 23.6 % | 39.1 % | 5.8 |
 
 ## sg13_hv_pmos
 
 | grid | VGS x VDS x VSB x L | stored points | file bytes | bytes/value | worst ID | worst gm | worst gds | >5% (ID, gm, gds) | worst Cgg | worst Cgd | worst Cdd | ms/query |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | 23 x 16 x 5 x 9 | 11934 | 53414 | 0.75 | 10.12 % | 236.92 % | 86.38 % | 8, 24, 35 | 16.1 % | 345.7 % | 262.4 % | 5.3 |
-| B | 17 x 16 x 5 x 11 | 10835 | 52342 | 0.81 | 18.97 % | 861.99 % | 84.58 % | 13, 32, 36 | 16.8 % | 312.1 % | 239.9 % | 5.4 |
-| C | 23 x 20 x 4 x 10 | 13940 | 58427 | 0.70 | 50.27 % | 361.50 % | 94.08 % | 21, 43, 48 | 32.4 % | 300.8 % | 234.1 % | 5.5 |
-| T | 23 x 13 x 5 x 9 | 9594 | 45097 | 0.78 | 29.62 % | 239.73 % | 45.15 % | 9, 25, 35 | 20.9 % | 31.7 % | 60.9 % | 4.9 |
-| D | 34 x 24 x 6 x 11 | 35189 | 121355 | 0.57 | 4.50 % | 36.86 % | 51.52 % | 0, 15, 20 | 16.0 % | 167.1 % | 144.9 % | 5.3 |
+| A | 23 x 16 x 5 x 9 | 11934 | 53414 | 0.64 | 10.12 % | 236.92 % | 86.38 % | 8, 24, 35 | 16.1 % | 345.7 % | 262.4 % | 4.8 |
+| B | 17 x 16 x 5 x 11 | 10835 | 52342 | 0.69 | 18.97 % | 861.99 % | 84.58 % | 13, 32, 36 | 16.8 % | 312.1 % | 239.9 % | 5.0 |
+| C | 23 x 20 x 4 x 10 | 13940 | 58427 | 0.60 | 50.27 % | 361.50 % | 94.08 % | 21, 43, 48 | 32.4 % | 300.8 % | 234.1 % | 4.9 |
+| T | 23 x 13 x 5 x 9 | 9594 | 45097 | 0.67 | 29.62 % | 239.73 % | 45.15 % | 9, 25, 35 | 20.9 % | 31.7 % | 60.9 % | 5.2 |
+| D | 34 x 24 x 6 x 11 | 35189 | 121355 | 0.49 | 4.50 % | 36.86 % | 51.52 % | 0, 15, 20 | 16.0 % | 167.1 % | 144.9 % | 6.3 |
 
 Grid choices (tools/grids.tcl):
 
