@@ -141,9 +141,15 @@ the document, page or line, and the words that carry each
 - Capacitance sums against .ac (24 points per device): LV devices within
   0.001%; HV Cgg, Cgd within 0.35%; HV Cdd up to 2.5% off (reported, with the
   measured reason, in reports/cap_check.md).
-- char_lut against bare ngspice on a 24,025-point job: reports/bench_char.md.
-- Tables against direct ngspice .op: reports/acceptance.md (LV ID and gm
-  within 5 %; gds and the HV devices not yet: see there).
+- char_lut against bare ngspice of the same deck (24,025-point grid):
+  reports/bench_char.md, about 15 % overhead (target 10 %, not yet met).
+- Tables against direct ngspice .op (200 off-grid points each, 28 tables):
+  reports/acceptance.md. LV devices: ID within 3.7 %, gm within 5.0 %, gds up
+  to 10.5 % (at the triode-saturation knee; not yet within 5 %). HV devices
+  are not yet within bounds (ID up to 52 %, gm and gds worse): their grids
+  are too coarse for their 3.3 V range at 50 KB.
+- Size against accuracy for five grid choices: reports/grid_tradeoff.md;
+  point counts and equations (13), (14): reports/formulas.md.
 - query_lut: about 5 ms a point in Tcl, about 23 times faster than one
   ngspice .op (reports/bench_query.md).
 
