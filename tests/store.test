@@ -168,7 +168,7 @@ test store-16 {query on the table grid against direct ngspice .op at 20 off-grid
         -vds [lmap p $pts { lindex $p 1 }] -vsb [lmap p $pts { lindex $p 2 }] -l [lmap p $pts { lindex $p 3 }]]
     set worst 0
     foreach a $ref b $q {
-        foreach p {id gm} { set worst [expr {max($worst, [apexgrid::validate::error $p [dict get $a $p] [dict get $b $p] $floor $T])}] }
+        foreach p {id gm} { set worst [expr {max($worst, [apexgrid::validate::deviation $p [dict get $a $p] [dict get $b $p] $floor $T])}] }
     }
     if {$worst >= 0.05} { puts "worst $worst" }
     expr {$worst < 0.05}

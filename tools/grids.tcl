@@ -43,4 +43,4 @@ proc grid_of {model choice} {
 }
 
 proc validation_points {lut n seed} { apexgrid::validate::points $lut $n $seed }
-proc check_error {p ref q floor T} { apexgrid::validate::error $p $ref $q $floor $T }
+proc check_error {p ref q floor T} { apexgrid::validate::deviation $p $ref $q $floor $T }

@@ -59,7 +59,7 @@ proc apexgrid::validate::floor {lut w ng} {
 # or for ID, gm and gds below the floor (FLOOR for ID, FLOOR/T for gm and
 # gds, T the thermal voltage) the absolute error over that floor. Either way
 # 0.05 is the 5 % bound.
-proc apexgrid::validate::error {p ref q floor T} {
+proc apexgrid::validate::deviation {p ref q floor T} {
     set f [expr {$p eq "id" ? $floor : $floor / $T}]
     if {$p eq "gmid"} { return [expr {abs($q / $ref - 1)}] }
     if {$p in {id gm gds} && abs($ref) < $f} {
@@ -98,7 +98,7 @@ proc apexgrid::validate::accept {dev lut n seed ng} {
         set r [dict create point $pt flag [dict get $b flag]]
         dict set a gmid [expr {[dict get $a gm] / [dict get $a id]}]
         foreach p {id gm gds cgg cgd cdd gmid} {
-            set e [error $p [dict get $a $p] [dict get $b $p] $fl $T]
+            set e [deviation $p [dict get $a $p] [dict get $b $p] $fl $T]
             # gm/ID is reported only, and only above the floor (below it, a
             # ratio of two currents the drain does not carry)
             if {$p eq "gmid" && abs([dict get $a id]) < $fl} { set e 0.0 }
