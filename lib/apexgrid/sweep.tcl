@@ -136,7 +136,6 @@ proc apexgrid::sweep::collect {job dir dev sweeps files {layout {}}} {
     set vsbv [dict get $grid vsb]
     set nvgs [llength $vgsv]
     set nvds [llength $vdsv]
-    set nvsb [llength $vsbv]
     set nl [llength [dict get $grid l]]
     set params [dict keys $param_expr]
     set np [llength $params]
