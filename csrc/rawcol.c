@@ -281,6 +281,7 @@ static int RawColumnsCmd(ClientData cd, Tcl_Interp *interp, int objc,
 }
 
 int Apexgrid_glitch_Register(Tcl_Interp *ip);
+void Apexgrid_rangecode_Register(Tcl_Interp *ip);
 /*
  * ::apexgrid_c::raw_collect PATH NVAR EGS EDS VB SEGS
  *
@@ -386,6 +387,7 @@ int Apexgrid_c_Init(Tcl_Interp *interp)
     Tcl_CreateObjCommand(interp, "::apexgrid_c::raw_columns", RawColumnsCmd,
                          NULL, NULL);
     Apexgrid_glitch_Register(interp);
+    Apexgrid_rangecode_Register(interp);
     Tcl_CreateObjCommand(interp, "::apexgrid_c::raw_collect", RawCollectCmd,
                          NULL, NULL);
     return Tcl_PkgProvide(interp, "apexgrid_c", "0.1");

@@ -20,8 +20,9 @@ namespace eval apexgrid::directop {
 # Simulate POINTS ({vgs vds vsb l} each, magnitudes in the conducting
 # direction: VSG, VSD, VBS for PMOS) for MODEL at CORNER/TEMP with an
 # instance of total width W (m) in NG fingers (default 1). Returns a list of dicts, one per point, with
-# keys vgs vds vsb l id gm gds cgg cgd cdd leak (SI units; ID, gm, gds positive
-# when the device conducts, as in the tables).
+# keys vgs vds vsb l id gm gmb gds cgg cgd cdd leak (SI units; ID, gm, gds
+# positive when the device conducts, and gds = dID/dVDS by differences, as in
+# the tables).
 proc apexgrid::directop::run {model corner temp w points {ng 1}} {
     set job directop_$model
     if {![string is double -strict $w] || !($w > 0) || $w > 1.0} { ::apexgrid::err 310 $job $w }
@@ -65,7 +66,12 @@ proc apexgrid::directop::run_session {model corner temp w points ng} {
     set s [expr {$pol eq "p" ? -1 : 1}]
     set params [dict keys $::apexgrid::sweep::param_expr]
     # the printed vectors, in order: the parameters, then the read-backs
-    set names [concat [lmap n $params { string cat p_ $n }] {p_leak p_l p_w c_vg c_vd c_vb}]
+    set names [concat {p_idg p_idh p_ida p_idb} [lmap n $params { string cat p_ $n }] {p_leak p_l p_w c_vg c_vd c_vb}]
+    # gm and gds are dID/dVGS and dID/dVDS, as in the tables
+    # (sweep::derived): ID again at VGS -/+ dvds and at VDS -/+ dvds
+    # (central), or at VDS + dvds and + 2 dvds below VDS = dvds
+    set dv $::apexgrid::sweep::dvds
+    set ide [string map [list %s @PA@] [dict get $::apexgrid::sweep::param_expr id]]
     # one instance per distinct length (by its printed value)
     set ls {}
     set inst {}
@@ -80,15 +86,23 @@ proc apexgrid::directop::run_session {model corner temp w points ng} {
     foreach p $points {
         lassign $p vgs vds vsb l
         set pa "@n.xm[dict get $ls [format %.9g $l]].$inner"
-        lappend cmds [format "alter Vg dc=%.9g" [expr {$s * $vgs}]] \
-            [format "alter Vd dc=%.9g" [expr {$s * $vds}]] \
-            [format "alter Vb dc=%.9g" [expr {-$s * $vsb}]] \
-            op
+        set fwd [expr {$vds < $dv}]
+        set ida [string map [list @PA@ $pa] $ide]
+        lappend cmds [format "alter Vb dc=%.9g" [expr {-$s * $vsb}]] \
+            [format "alter Vd dc=%.9g" [expr {$s * $vds}]]
+        foreach k {-1 1} v {p_idg p_idh} {
+            lappend cmds [format "alter Vg dc=%.9g" [expr {$s * ($vgs + $k * $dv)}]] op "let $v = $ida" "print $v >> $out_file"
+        }
+        lappend cmds [format "alter Vg dc=%.9g" [expr {$s * $vgs}]]
+        foreach k [expr {$fwd ? {1 2} : {-1 1}}] v {p_ida p_idb} {
+            lappend cmds [format "alter Vd dc=%.9g" [expr {$s * ($vds + $k * $dv)}]] op "let $v = $ida" "print $v >> $out_file"
+        }
+        lappend cmds [format "alter Vd dc=%.9g" [expr {$s * $vds}]] op
         dict for {name e} $::apexgrid::sweep::param_expr {
             lappend cmds "let p_$name = [string map [list %s $pa] $e]"
         }
         lappend cmds "let p_leak = abs($pa\[igd\]) + abs($pa\[ijd\]) + abs($pa\[igidl\])" "let p_l = $pa\[l\]" "let p_w = $pa\[w\]" "let c_vg = v(g)" "let c_vd = v(d)" "let c_vb = v(b)" \
-            "print [join $names] >> $out_file"
+            "print [join [lrange $names 4 end]] >> $out_file"
     }
     set map [dict create JOB $job MODEL $model POLARITY [string toupper $pol] SECTION mos_$corner \
         TEMP $temp CORNERLIB [file tail [::apexgrid::kit::device $model corner_lib]] \
@@ -139,6 +153,12 @@ proc apexgrid::directop::run_session {model corner temp w points ng} {
         # as stored by the sweep: the expressions themselves, no sign applied
         # (PSP reports ids, gm, gds of a conducting PMOS positive)
         foreach n $params { dict set d $n [dict get $r p_$n] }
+        dict set d gm [expr {([dict get $r p_idh] - [dict get $r p_idg]) / (2 * $dv)}]
+        if {$vds < $dv} {
+            dict set d gds [expr {(4 * [dict get $r p_ida] - [dict get $r p_idb] - 3 * [dict get $r p_id]) / (2 * $dv)}]
+        } else {
+            dict set d gds [expr {([dict get $r p_idb] - [dict get $r p_ida]) / (2 * $dv)}]
+        }
         # leakage at the drain that is not channel current (gate-drain
         # tunnelling, drain junction, GIDL): the level below which ID is not
         # what the drain terminal carries (avalanche current, a real drain-bulk

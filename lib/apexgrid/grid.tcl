@@ -43,13 +43,16 @@ proc apexgrid::define_grid {args} {
     return $grid
 }
 
-apexgrid::define_cmd_args grid_vector {-from V -to V (-step S | -n N) ?-power P?}
+apexgrid::define_cmd_args grid_vector {-from V -to V (-step S | -n N) ?-power P | -expo K?}
 
 # A grid vector from -from to -to, either with a uniform -step or with -n
 # points; -power P > 1 packs the points densely near -from
-# (v_i = from + (to - from) * (i/(n-1))^P). Values keep 9 significant digits.
+# (v_i = from + (to - from) * (i/(n-1))^P), -expo K > 0 spaces them
+# geometrically (v_i = from + (to - from) * (e^(K t) - 1) / (e^K - 1), t =
+# i/(n-1): steps growing by e^(K/(n-1)) each, dense where the knee of gds
+# lies and coarse where nothing bends). Values keep 9 significant digits.
 proc apexgrid::grid_vector {args} {
-    parse_key_args grid_vector args keys {-from -to -step -n -power} flags {}
+    parse_key_args grid_vector args keys {-from -to -step -n -power -expo} flags {}
     check_required grid_vector keys {-from -to}
     check_no_positional grid_vector $args
     set a [check_float grid_vector -from $keys(-from)]
@@ -57,6 +60,11 @@ proc apexgrid::grid_vector {args} {
     if {$b <= $a} { err 105 grid_vector -to $b "(-from, inf)" }
     set p 1.0
     if {[info exists keys(-power)]} { set p [check_float grid_vector -power $keys(-power) 1.0 10.0] }
+    set ex 0.0
+    if {[info exists keys(-expo)]} {
+        if {[info exists keys(-power)]} { err 403 grid_vector "give at most one of -power and -expo" }
+        set ex [check_float grid_vector -expo $keys(-expo) 0.01 20.0]
+    }
     if {[info exists keys(-step)] == [info exists keys(-n)]} {
         err 403 grid_vector "give exactly one of -step and -n"
     }
@@ -71,7 +79,12 @@ proc apexgrid::grid_vector {args} {
     }
     set out {}
     for {set i 0} {$i < $n} {incr i} {
-        set v [expr {$a + ($b - $a) * pow(double($i) / ($n - 1), $p)}]
+        set t [expr {double($i) / ($n - 1)}]
+        if {$ex > 0} {
+            set v [expr {$i == $n - 1 ? $b : $a + ($b - $a) * (exp($ex * $t) - 1) / (exp($ex) - 1)}]
+        } else {
+            set v [expr {$a + ($b - $a) * pow($t, $p)}]
+        }
         lappend out [expr {double([format %.9g $v])}]
     }
     return $out

@@ -54,6 +54,18 @@ proc apexgrid::interp::hermite {x0 x1 y0 y1 s0 s1 x} {
           + (-2*$t3 + 3*$t2) * $y1 + ($t3 - $t2) * $h * $s1}
 }
 
+# Cubic Hermite on [x0, x1] with values y0, y1 and slopes s0, s1 at X, the
+# slopes taken as they are (for stored, exact derivatives: a quantity with a
+# minimum inside the cell keeps it).
+proc apexgrid::interp::hermite_free {x0 x1 y0 y1 s0 s1 x} {
+    set h [expr {$x1 - $x0}]
+    set t [expr {($x - $x0) / $h}]
+    set t2 [expr {$t * $t}]
+    set t3 [expr {$t2 * $t}]
+    expr {(2*$t3 - 3*$t2 + 1) * $y0 + ($t3 - 2*$t2 + $t) * $h * $s0
+          + (-2*$t3 + 3*$t2) * $y1 + ($t3 - $t2) * $h * $s1}
+}
+
 # Slope mode of cubic4: "fd" (three-point finite differences) or "pchip"
 # (Fritsch-Carlson monotone slopes: no overshoot at sharp transitions).
 namespace eval apexgrid::interp { variable slope_mode pchip }

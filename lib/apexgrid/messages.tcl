@@ -90,6 +90,7 @@ namespace eval apexgrid {
     msg_def 504 store "%s would be %s bytes, over the %s byte budget"
     msg_def 506 store "%s value %s is outside the range the table file encodes (1e-40 to 1e6 in file units)"
     msg_def 505 store "%s: format version %s is not supported (this is %s)"
+    msg_def 507 store "write_lut: -params lacks %s; a table file always holds %s"
 
     # export (700-749): table2D, glitch replay, Liberty CCS noise
     msg_def 700 export "%s: the holder surface is malformed: %s"

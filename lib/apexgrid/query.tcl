@@ -8,6 +8,7 @@ namespace eval apexgrid::query {
 # Value of packed parameter P at grid node (ig, jd, kb, ml), or "" when the
 # node is not stored. Uses the offset array (equation (12) plus L stride).
 proc apexgrid::query::node {lut p ig jd kb ml} {
+    if {![dict exists $lut packed $p]} { return "" }
     set layout [dict get $lut layout]
     set nvgs [dict get $layout nvgs]
     set nvds [dict get $layout nvds]
@@ -18,72 +19,77 @@ proc apexgrid::query::node {lut p ig jd kb ml} {
     lindex [dict get $lut packed $p] [expr {$ig + $nvgs * $r + [lindex [dict get $layout os] $r] + $ml * [dict get $layout n3]}]
 }
 
-# Transformed node values at (ig, jd, kb, ml): F, R = gm/ID, Sd = dF/dVDS,
-# G = ln gds, the three capacitances and B = dF/dVSB = -gmb/ID, as a list;
-# "" when the node is not stored. At VDS = 0 R, Sd and B are "" (the plane
-# fills them by finite differences).
+# Transformed node values at (ig, jd, kb, ml) as a list: F = ln(ID / n(VDS)),
+# R = gm/ID, Sd = dF/dVDS, gds, the three capacitances, B = dF/dVSB =
+# -gmb/ID, Sx = dSd/dVGS and Rv = dR/dVDS (equal: both are the mixed
+# derivative of F), gmx = dgds/dVGS, gdx = dgds/dVDS, Rg = dR/dVGS =
+# gmg/ID - R^2, gdsb = dgds/dVSB and Rs = dR/dVSB = (gmsb + R gmb)/ID; ""
+# when the node is not stored. At VDS = 0 (ID = 0) the limits are used: F = ln(gds T), R =
+# gmx/gds, Sd = gdx/(2 gds) + 1/(2 T); B, Sx and Rv are "" there.
 proc apexgrid::query::tnode {lut ig jd kb ml T} {
     set id [node $lut id $ig $jd $kb $ml]
     if {$id eq ""} { return "" }
     set vds [lindex [dict get $lut grid vds] $jd]
     set gds [node $lut gds $ig $jd $kb $ml]
+    set gmx [node $lut gmx $ig $jd $kb $ml]
+    set gdx [node $lut gdx $ig $jd $kb $ml]
     if {$vds > 0} {
-        set n [expr {1.0 - exp(-$vds / $T)}]
+        set e [expr {exp(-$vds / $T)}]
+        set n [expr {1.0 - $e}]
         set F [expr {log($id / $n)}]
         set R [expr {[node $lut gm $ig $jd $kb $ml] / $id}]
-        set Sd [expr {$gds / $id - exp(-$vds / $T) / ($T * $n)}]
+        set Sd [expr {$gds / $id - $e / ($T * $n)}]
         set B [expr {-[node $lut gmb $ig $jd $kb $ml] / $id}]
+        set Sx [expr {($gmx - $gds * $R) / $id}]
+        set Rv $Sx
+        set gmg [node $lut gmg $ig $jd $kb $ml]
+        set gmsb [node $lut gmsb $ig $jd $kb $ml]
+        set Rg [expr {$gmg eq "" ? "" : $gmg / $id - $R * $R}]
+        set Rs [expr {$gmsb eq "" ? "" : ($gmsb + $R * [node $lut gmb $ig $jd $kb $ml]) / $id}]
     } else {
+        set Rg ""
+        set Rs ""
         set F [expr {log($gds * $T)}]
-        set R ""
-        set Sd ""
+        set R [expr {$gmx / $gds}]
+        set Sd [expr {0.5 * $gdx / $gds + 0.5 / $T}]
         set B ""
+        set Sx ""
+        set Rv ""
     }
-    list $F $R $Sd [expr {log($gds)}] [node $lut cgg $ig $jd $kb $ml] \
-        [node $lut cgd $ig $jd $kb $ml] [node $lut cdd $ig $jd $kb $ml] $B
+    list $F $R $Sd $gds [node $lut cgg $ig $jd $kb $ml] \
+        [node $lut cgd $ig $jd $kb $ml] [node $lut cdd $ig $jd $kb $ml] $B $Sx $Rv $gmx $gdx $Rg \
+        [node $lut gdsb $ig $jd $kb $ml] $Rs
 }
 
-# Interpolate in (VGS, VDS) on the plane (kb, ml): returns {F R G cgg cgd
-# cdd} at (vgs, vds) given brackets i, j; "" if a cell corner is missing.
-proc apexgrid::query::plane {lut i j kb ml vgs vds T} {
+# Interpolate in (VGS, VDS) on the plane (kb, ml): returns {F R gds cgg cgd
+# cdd B gsp rsp} at (vgs, vds) given brackets i, j; "" if a cell corner is
+# missing. gsp and rsp are the VSB slopes of gds and R along the path of
+# constant ID through the plane (VGS moving by ETA per volt of VSB): gdsb +
+# ETA gmx and Rs + ETA Rg ("" where a node lacks them).
+# F is cubic Hermite with its exact slopes in both directions (R, Sd; the
+# VDS slope carried to the query's VGS by Hermite with Sx), R is Hermite
+# with Rg in VGS (pchip on the VDS = 0 row) and with Rv in VDS, gds is Hermite with gmx, gdx on ln gds
+# (slopes gmx/gds, gdx/gds) where the cell's four nodes have gds > 0, else
+# on gds itself (deep cut-off, where a difference of ID can fall under its
+# resolution and turn negative); the rest is pchip in VGS, then in VDS.
+proc apexgrid::query::plane {lut i j kb ml vgs vds T {eta 0.0}} {
     set gv [dict get $lut grid vgs]
     set dv [dict get $lut grid vds]
     set xs [::apexgrid::interp::stencil $gv $i]
-    # transformed nodes on the 4x4 stencil
     for {set b -1} {$b <= 2} {incr b} {
         for {set a -1} {$a <= 2} {incr a} {
             set t($a,$b) [tnode $lut [expr {$i + $a}] [expr {$j + $b}] $kb $ml $T]
         }
     }
     foreach c {0,0 1,0 0,1 1,1} { if {$t($c) eq ""} { return "" } }
-    # R at the VDS = 0 nodes is dF/dVGS along the row (F = ln(gds T) there)
+    # at the VDS = 0 nodes: B = dF/dVSB by three points along VSB
+    set vsbv [dict get $lut grid vsb]
     for {set b -1} {$b <= 2} {incr b} {
         set jb [expr {$j + $b}]
         if {$jb < 0 || $jb >= [llength $dv] || [lindex $dv $jb] != 0} continue
         for {set a -1} {$a <= 2} {incr a} {
             if {$t($a,$b) eq ""} continue
             set ia [expr {$i + $a}]
-            set fa [lindex [tnode $lut [expr {$ia - 1}] $jb $kb $ml $T] 0]
-            set fc [lindex [tnode $lut [expr {$ia + 1}] $jb $kb $ml $T] 0]
-            lset t($a,$b) 1 [::apexgrid::interp::slope3 [expr {$fa eq "" ? "" : [lindex $gv $ia-1]}] $fa \
-                [lindex $gv $ia] [lindex $t($a,$b) 0] [expr {$fc eq "" ? "" : [lindex $gv $ia+1]}] $fc]
-            # and Sd = dF/dVDS there by three points along VDS
-            set f1 [lindex [tnode $lut $ia [expr {$jb + 1}] $kb $ml $T] 0]
-            set f2 [lindex [tnode $lut $ia [expr {$jb + 2}] $kb $ml $T] 0]
-            if {$f1 ne ""} {
-                set y0 [lindex $dv $jb]
-                set y1 [lindex $dv [expr {$jb + 1}]]
-                set h0 [expr {$y1 - $y0}]
-                set S [expr {($f1 - [lindex $t($a,$b) 0]) / $h0}]
-                if {$f2 ne ""} {
-                    set h1 [expr {[lindex $dv [expr {$jb + 2}]] - $y1}]
-                    set S [expr {-(2*$h0 + $h1) / ($h0 * ($h0 + $h1)) * [lindex $t($a,$b) 0]
-                                 + ($h0 + $h1) / ($h0 * $h1) * $f1 - $h0 / ($h1 * ($h0 + $h1)) * $f2}]
-                }
-                lset t($a,$b) 2 $S
-            }
-            # and B = dF/dVSB there by three points along VSB
-            set vsbv [dict get $lut grid vsb]
             set fa [lindex [tnode $lut $ia $jb [expr {$kb - 1}] $ml $T] 0]
             set fc [lindex [tnode $lut $ia $jb [expr {$kb + 1}] $ml $T] 0]
             if {$fa ne "" || $fc ne ""} {
@@ -94,32 +100,84 @@ proc apexgrid::query::plane {lut i j kb ml vgs vds T} {
     }
     set x0 [lindex $gv $i]
     set x1 [lindex $gv [expr {$i + 1}]]
-    # F: Hermite in VGS with slopes R on rows j, j+1; VDS slopes Sd
-    # interpolated linearly in VGS (finite differences at VDS = 0)
-    set u [expr {($vgs - $x0) / ($x1 - $x0)}]
-    foreach b {0 1} {
-        lassign $t(0,$b) F0 R0 S0
-        lassign $t(1,$b) F1 R1 S1
-        set Fq($b) [::apexgrid::interp::hermite $x0 $x1 $F0 $F1 $R0 $R1 $vgs]
-        if {$S0 ne "" && $S1 ne ""} { set Sq($b) [expr {$S0 + $u * ($S1 - $S0)}] } else { set Sq($b) "" }
-    }
     set y0 [lindex $dv $j]
     set y1 [lindex $dv [expr {$j + 1}]]
-    if {$Sq(0) eq "" || $Sq(1) eq ""} { ::apexgrid::err 604 $vgs $vds "?" "?" }
+    set logg 1
+    foreach c {0,0 1,0 0,1 1,1} { if {!([lindex $t($c) 3] > 0)} { set logg 0 } }
+    # along VGS on the two inner rows: F (slope R), gds (slope gmx), Sd (slope
+    # Sx, pchip where a node lacks it), and R, Rv and the VDS slope of gds by
+    # pchip
+    foreach b {0 1} {
+        lassign $t(0,$b) F0 R0 S0 g0 - - - - Sx0 - gx0 gv0 Rg0
+        lassign $t(1,$b) F1 R1 S1 g1 - - - - Sx1 - gx1 gv1 Rg1
+        set Fq($b) [::apexgrid::interp::hermite $x0 $x1 $F0 $F1 $R0 $R1 $vgs]
+        if {$logg} {
+            set Gq($b) [::apexgrid::interp::hermite $x0 $x1 [expr {log($g0)}] [expr {log($g1)}] \
+                [expr {$gx0 / $g0}] [expr {$gx1 / $g1}] $vgs]
+            for {set a -1} {$a <= 2} {incr a} {
+                set gl($a) [expr {$t($a,$b) ne "" && [lindex $t($a,$b) 3] > 0 ? [lindex $t($a,$b) 11] / [lindex $t($a,$b) 3] : ""}]
+            }
+            set Gvq($b) [::apexgrid::interp::cubic4 $xs [list $gl(-1) $gl(0) $gl(1) $gl(2)] $vgs]
+        } else {
+            set Gq($b) [::apexgrid::interp::hermite_free $x0 $x1 $g0 $g1 $gx0 $gx1 $vgs]
+            set Gvq($b) [row_cubic t $b 11 $xs $vgs]
+        }
+        if {$Sx0 ne "" && $Sx1 ne ""} {
+            set Sq($b) [::apexgrid::interp::hermite_free $x0 $x1 $S0 $S1 $Sx0 $Sx1 $vgs]
+        } else {
+            set Sq($b) [row_cubic t $b 2 $xs $vgs]
+        }
+        if {$Rg0 ne "" && $Rg1 ne ""} {
+            set Rq($b) [::apexgrid::interp::hermite $x0 $x1 $R0 $R1 $Rg0 $Rg1 $vgs]
+        } else {
+            set Rq($b) [row_cubic t $b 1 $xs $vgs]
+        }
+        set Rvq($b) [row_cubic t $b 9 $xs $vgs]
+    }
     set F [::apexgrid::interp::hermite $y0 $y1 $Fq(0) $Fq(1) $Sq(0) $Sq(1) $vds]
-    # the other quantities: cubic with finite-difference slopes, VGS first
+    if {$logg} {
+        set G [expr {exp([::apexgrid::interp::hermite $y0 $y1 $Gq(0) $Gq(1) $Gvq(0) $Gvq(1) $vds])}]
+    } else {
+        set G [::apexgrid::interp::hermite_free $y0 $y1 $Gq(0) $Gq(1) $Gvq(0) $Gvq(1) $vds]
+    }
+    # R along VDS: Hermite with Rv; at a VDS = 0 end the secant slope
+    if {$Rvq(0) eq "" || $Rvq(1) eq ""} {
+        set sec [expr {($Rq(1) - $Rq(0)) / ($y1 - $y0)}]
+        if {$Rvq(0) eq ""} { set Rvq(0) $sec }
+        if {$Rvq(1) eq ""} { set Rvq(1) $sec }
+    }
+    set R [::apexgrid::interp::hermite $y0 $y1 $Rq(0) $Rq(1) $Rvq(0) $Rvq(1) $vds]
+    # the capacitances, B and the VSB slopes: pchip in VGS, then in VDS
+    for {set b -1} {$b <= 2} {incr b} {
+        for {set a -1} {$a <= 2} {incr a} {
+            if {$t($a,$b) eq ""} continue
+            lassign $t($a,$b) - - - - - - - - - - gmx - Rg gdsb Rs
+            lappend t($a,$b) [expr {$gdsb eq "" ? "" : $gdsb + $eta * $gmx}] [expr {$Rs eq "" || $Rg eq "" ? "" : $Rs + $eta * $Rg}]
+        }
+    }
     set ys [::apexgrid::interp::stencil $dv $j]
-    set out [list $F]
-    foreach q {1 3 4 5 6 7} {
+    set out [list $F $R $G]
+    foreach q {4 5 6 7 15 16} {
         set col {}
         for {set b -1} {$b <= 2} {incr b} {
             set row {}
             for {set a -1} {$a <= 2} {incr a} { lappend row [expr {$t($a,$b) eq "" ? "" : [lindex $t($a,$b) $q]}] }
             if {[lindex $row 1] eq "" || [lindex $row 2] eq ""} { lappend col "" } else { lappend col [::apexgrid::interp::cubic4 $xs $row $vgs] }
         }
+        if {[lindex $col 1] eq "" || [lindex $col 2] eq ""} { lappend out ""; continue }
         lappend out [::apexgrid::interp::cubic4 $ys $col $vds]
     }
     return $out
+}
+
+# Quantity Q of the stencil array TV (in the caller) on row B, by pchip in
+# VGS at VGS over the stencil XS; "" where an inner node lacks it.
+proc apexgrid::query::row_cubic {tv b q xs vgs} {
+    upvar 1 $tv t
+    set row {}
+    for {set a -1} {$a <= 2} {incr a} { lappend row [expr {$t($a,$b) eq "" ? "" : [lindex $t($a,$b) $q]}] }
+    if {[lindex $row 1] eq "" || [lindex $row 2] eq ""} { return "" }
+    ::apexgrid::interp::cubic4 $xs $row $vgs
 }
 
 # The body-effect slope eta = gmb/gm (dVGS/dVSB at constant ID) at the
@@ -139,7 +197,7 @@ proc apexgrid::query::body_slope {lut i j k m vgs vsb} {
 }
 
 # The planes of the VSB x L stencil around (k, m), cubic in VSB (Hermite on
-# F) and then in ln L: {F R G cgg cgd cdd} at the query. With ETA > 0 plane
+# F) and then in ln L: {F R gds cgg cgd cdd} at the query. With ETA > 0 plane
 # kk is taken at VGS + ETA (VSB(kk) - VSB) and "" is returned when such a
 # plane is not stored (shift_near is set when such a cell reaches a stored
 # point outside the valid region); with ETA = 0 a missing plane is error 604.
@@ -177,7 +235,7 @@ proc apexgrid::query::vsb_l {lut i j k m vgs vds vsb l T eta} {
                         }
                     }
                 }
-                if {[catch {plane $lut $ik $j $kk $mm $vk $vds $T} pl]} { set pl "" }
+                if {[catch {plane $lut $ik $j $kk $mm $vk $vds $T $eta} pl]} { set pl "" }
                 if {$pl eq "" && $inner} { return "" }
                 lappend kcol $pl
             } else {
@@ -192,18 +250,34 @@ proc apexgrid::query::vsb_l {lut i j k m vgs vds vsb l T eta} {
             ::apexgrid::err 604 $vgs $vds $vsb $l
         }
         set xs [::apexgrid::interp::stencil $vsbv $k]
-        # F: Hermite in VSB with dF/dVSB along the path, B + eta R (B =
-        # -gmb/ID, R = gm/ID); the rest cubic
-        lassign [lindex $kcol 1] F0 R0 - - - - B0
-        lassign [lindex $kcol 2] F1 R1 - - - - B1
+        # Hermite in VSB with the slopes along the path: F with B + eta R (B =
+        # -gmb/ID, R = gm/ID), R with rsp, gds with gsp (on ln gds where both
+        # are positive); pchip where a slope is missing, and for the rest
+        lassign [lindex $kcol 1] F0 R0 g0 - - - B0 gs0 rs0
+        lassign [lindex $kcol 2] F1 R1 g1 - - - B1 gs1 rs1
+        set y0 [lindex $xs 1]
+        set y1 [lindex $xs 2]
         if {$B0 ne "" && $B1 ne ""} {
-            set vals [list [::apexgrid::interp::hermite [lindex $xs 1] [lindex $xs 2] $F0 $F1 \
+            set vals [list [::apexgrid::interp::hermite $y0 $y1 $F0 $F1 \
                 [expr {$B0 + $eta * $R0}] [expr {$B1 + $eta * $R1}] $vsb]]
         } else {
-            set vals [list [::apexgrid::interp::cubic4 $xs [lmap c $kcol { expr {$c eq "" ? "" : [lindex $c 0]} }] $vsb]]
+            set vals [list [cubic_q $xs $kcol 0 $vsb]]
         }
-        for {set q 1} {$q < 6} {incr q} {
-            lappend vals [::apexgrid::interp::cubic4 $xs [lmap c $kcol { expr {$c eq "" ? "" : [lindex $c $q]} }] $vsb]
+        if {$rs0 ne "" && $rs1 ne ""} {
+            lappend vals [::apexgrid::interp::hermite $y0 $y1 $R0 $R1 $rs0 $rs1 $vsb]
+        } else {
+            lappend vals [cubic_q $xs $kcol 1 $vsb]
+        }
+        if {$gs0 eq "" || $gs1 eq ""} {
+            lappend vals [cubic_q $xs $kcol 2 $vsb]
+        } elseif {$g0 > 0 && $g1 > 0} {
+            lappend vals [expr {exp([::apexgrid::interp::hermite $y0 $y1 [expr {log($g0)}] [expr {log($g1)}] \
+                [expr {$gs0 / $g0}] [expr {$gs1 / $g1}] $vsb])}]
+        } else {
+            lappend vals [::apexgrid::interp::hermite_free $y0 $y1 $g0 $g1 $gs0 $gs1 $vsb]
+        }
+        for {set q 3} {$q < 6} {incr q} {
+            lappend vals [cubic_q $xs $kcol $q $vsb]
         }
         lappend lcol $vals
     }
@@ -211,9 +285,20 @@ proc apexgrid::query::vsb_l {lut i j k m vgs vds vsb l T eta} {
     set xs [::apexgrid::interp::stencil $lnl $m]
     set v {}
     for {set q 0} {$q < 6} {incr q} {
-        lappend v [::apexgrid::interp::cubic4 $xs [lmap c $lcol { expr {$c eq "" ? "" : [lindex $c $q]} }] [expr {log($l)}]]
+        lappend v [cubic_q $xs $lcol $q [expr {log($l)}]]
     }
     return $v
+}
+
+# Pchip at X over the stencil XS of quantity Q of the plane results COLS
+# ("" where missing); gds (Q = 2) on ln gds where the stencil's values are
+# all positive, else as it is.
+proc apexgrid::query::cubic_q {xs cols q x} {
+    set ys [lmap c $cols { expr {$c eq "" ? "" : [lindex $c $q]} }]
+    if {$q == 2 && [llength [lmap y $ys { if {$y eq "" || $y > 0} continue; set y }]] == 0} {
+        return [expr {exp([::apexgrid::interp::cubic4 $xs [lmap y $ys { expr {$y eq "" ? "" : log($y)} }] $x])}]
+    }
+    ::apexgrid::interp::cubic4 $xs $ys $x
 }
 
 apexgrid::define_cmd_args query_lut {DEVICE -corner C -temp T -vgs V -vds V -vsb V -l L ?-w W? ?-param LIST?}
@@ -314,7 +399,7 @@ proc apexgrid::query::point {lut vgs vds vsb l scale params} {
     lassign $v F R G cgg cgd cdd
     set e [expr {exp(-$vds / $T)}]
     set id [expr {exp($F) * (1.0 - $e) * $scale}]
-    set gds [expr {exp($G) * $scale}]
+    set gds [expr {$G * $scale}]
     set all [dict create id $id gm [expr {$R * $id}] gds $gds \
         cgg [expr {$cgg * $scale}] cgd [expr {$cgd * $scale}] cdd [expr {$cdd * $scale}] gmid $R]
     set res [dict create]

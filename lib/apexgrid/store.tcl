@@ -3,11 +3,11 @@
 # binary format plugs in beside it as another -format.
 
 namespace eval apexgrid::store {
-    variable raw_version 2
+    variable raw_version 3
     # Header keys every raw file carries, in this order.
     variable raw_keys {device model wref polarity corner section temp extrapolation
         corner_lib model_files ngspice deck_hash grid constraint}
-    variable units {vgs V vds V vsb V l m wref m id A gm S gds S gmb S cgg F cgd F cdd F}
+    variable units {vgs V vds V vsb V l m wref m id A gm S gds S gmb S cgg F cgd F cdd F gmg S/V gmx S/V gdx S/V gdsb S/V gmsb S/V}
 }
 
 # Write TEXT to PATH through a temporary file and a rename, so a failure
@@ -112,24 +112,35 @@ proc apexgrid::store::raw_parse {path text} {
     return $lut
 }
 
-apexgrid::define_cmd_args write_lut {DEVICE -corner C -temp T -file PATH ?-format lut|raw?}
+apexgrid::define_cmd_args write_lut {DEVICE -corner C -temp T -file PATH ?-format lut|raw? ?-params LIST?}
 
 # Write the table of DEVICE at CORNER/TEMP to PATH: format lut (default) is
 # the incomplete-grid file under the 50 KB budget, raw every simulated point
-# as text. Writes through a temporary file; returns the size in bytes.
+# as text. -params (format lut) names the stored parameters: the seven
+# values and gmx, gdx always, of gmg, gdsb and gmsb those listed (default
+# all; the query uses pchip slopes where one is absent). Writes through a
+# temporary file; returns the size in bytes.
 proc apexgrid::write_lut {args} {
-    parse_key_args write_lut args keys {-corner -temp -file -format} flags {}
+    parse_key_args write_lut args keys {-corner -temp -file -format -params} flags {}
     check_required write_lut keys {-corner -temp -file}
     set dev [one_positional write_lut $args DEVICE]
     set fmt lut
     if {[info exists keys(-format)]} { set fmt [check_one_of write_lut -format $keys(-format) {lut raw}] }
+    set params $::apexgrid::lut_params
+    if {[info exists keys(-params)]} {
+        foreach p $keys(-params) { check_one_of write_lut -params $p $::apexgrid::lut_params }
+        foreach p $store::core_params {
+            if {$p ni $keys(-params)} { err 507 $p [join $store::core_params " "] }
+        }
+        set params [lmap p $::apexgrid::lut_params { if {$p in $keys(-params)} { set p } else continue }]
+    }
     set temp [check_temp write_lut $keys(-temp) 1]
     set lut [lut_get $dev $keys(-corner) $temp]
     if {$fmt eq "raw"} {
         set bytes [store::raw_text $lut]
         store::atomic_write $keys(-file) $bytes
     } else {
-        set bytes [store::lut_bytes $lut]
+        set bytes [store::lut_bytes $lut $params]
         if {[string length $bytes] > $store::budget} {
             err 504 $keys(-file) [string length $bytes] $store::budget
         }
@@ -197,74 +208,126 @@ proc apexgrid::read_lut_install {lut dev} {
 # A text header (one Tcl list per line) then "payload N" and N bytes of zlib
 # data: the offset array OS (int32, one per (VDS, VSB) row) and, per stored
 # parameter, its incomplete-grid 1D vector (N3 points per L, L outermost) as
-# 16-bit log codes, coded as residuals of a planar prediction in the
-# (VGS, VDS) plane and split into high and low byte planes (smooth tables
-# then compress to under one byte per value).
+# 16-bit codes. Each code is predicted from the already-coded neighbours:
+# planar in the (VGS, VDS) plane, and that plane residual again against the
+# residual at the same point one L plane down (the tables change smoothly
+# with L, so the second residual is small); the final residuals are coded by
+# an adaptive binary range coder with contexts (rc_encode, below), one block
+# per parameter. (Against zlib on varint bytes: 17 to 20 % fewer bytes,
+# measured on the committed tables.)
 # Code 0 is an exact zero; otherwise bit 15 is the sign and the low 15 bits q
-# give |x| = 10^(LMIN + (q - 1) * STEP) in the file's units (LMIN = -40,
-# STEP = 46/16382 decades: 1e-40 to 1e6 in codes 1..16383; a cold HV PMOS
-# off-state ID reaches 5e-31 A), a relative quantisation error of at most
-# 0.33 %. A magnitude below 1e-40 is written as zero (it lies 25 decades
-# under every current floor: PSP gives gmb of order 1e-158 S in deep cut-off);
-# a value above 1e6 is refused, never clamped.
-# Capacitances are stored in fF.
+# give |x| = 10^(LMIN + (q - 1) * STEP_p) in the file's units (LMIN = -40).
+# STEP_p is per parameter: 46/16382 decades for ID, gm, gds and gmb (1e-40 to
+# 1e6, a relative quantisation error of at most 0.33 %; a cold HV PMOS
+# off-state ID reaches 5e-31 A); twice that for the capacitances (at most
+# 0.65 %, against capacitance errors of several % from interpolation and
+# finger scaling, reports/acceptance.md); four times that for the second
+# derivatives gmg, gmx, gdx, gdsb and gmsb, which are only Hermite slopes
+# (1.3 %). A
+# magnitude below 1e-40 is written as zero (25 decades under every current
+# floor). A value outside the code range is refused, never clamped.
+# Capacitances are stored in fF. (The codec also has linear 16-bit codes,
+# {lin D}: a signed multiple of D.)
 
 namespace eval apexgrid::store {
-    variable lut_version 2
+    variable lut_version 3
     variable budget 51200
+    # the parameters every lut file holds (the rest of lut_params optional)
+    variable core_params {id gm gds gmb cgg cgd cdd gmx gdx}
     variable lmin -40.0
     variable step [expr {46.0 / 16382}]
-    # file unit per parameter: the factor from SI to the file's unit
-    variable file_units {id {A 1.0} gm {S 1.0} gds {S 1.0} gmb {S 1.0} cgg {fF 1e15} cgd {fF 1e15} cdd {fF 1e15}}
+    # file unit per parameter: the unit, the factor from SI to it, and the
+    # code: {log M} (log16, step M times STEP) or {lin D} (lin16, step D)
+    variable file_units {id {A 1.0 {log 1}} gm {S 1.0 {log 1}} gds {S 1.0 {log 1}} gmb {S 1.0 {log 1}}
+        cgg {fF 1e15 {log 2}} cgd {fF 1e15 {log 2}} cdd {fF 1e15 {log 2}}
+        gmg {S/V 1.0 {log 4}} gmx {S/V 1.0 {log 4}} gdx {S/V 1.0 {log 4}}
+        gdsb {S/V 1.0 {log 4}} gmsb {S/V 1.0 {log 4}}}
 }
 
-# 16-bit log codes of the SI values VALS of parameter P.
+# 16-bit codes of the SI values VALS of parameter P.
 proc apexgrid::store::encode {p vals} {
     variable lmin
     variable step
     variable file_units
-    set k [lindex [dict get $file_units $p] 1]
+    lassign [dict get $file_units $p] - k code
+    lassign $code kind m
+    if {$kind eq "lin"} {
+        return [lmap x $vals {
+            set q [expr {int(round($x * $k / $m))}]
+            if {$q < -32767 || $q > 32767} { ::apexgrid::err 506 $p $x }
+            expr {$q & 0xffff}
+        }]
+    }
+    set st [expr {$step * $m}]
+    set qmax [expr {int(ceil(46.0 / $st)) + 1}]
     set tiny [expr {pow(10.0, $lmin)}]
     lmap x $vals {
         if {abs($x) * $k < $tiny} { expr {0} } else {
-            set q [expr {int(round((log10(abs($x) * $k) - $lmin) / $step)) + 1}]
-            if {$q < 1 || $q > 16383} { ::apexgrid::err 506 $p $x }
+            set q [expr {int(round((log10(abs($x) * $k) - $lmin) / $st)) + 1}]
+            if {$q < 1 || $q > $qmax} { ::apexgrid::err 506 $p $x }
             expr {$x < 0 ? $q | 0x8000 : $q}
         }
     }
 }
 
-# SI values of the codes CODES of parameter P, read with the file's unit
-# factor K for that parameter.
-proc apexgrid::store::decode {codes k} {
+# SI values of the codes CODES of a parameter read with the file's unit
+# factor K and code CODE ({log M}: log16 with step M times STEP; {lin D}:
+# lin16 with step D).
+proc apexgrid::store::decode {codes k code} {
     variable lmin
     variable step
+    lassign $code kind m
+    if {$kind eq "lin"} {
+        return [lmap c $codes { expr {($c >= 32768 ? $c - 65536 : $c) * $m / $k} }]
+    }
+    set st [expr {$step * $m}]
     lmap c $codes {
         if {$c == 0} { expr {0.0} } else {
-            set v [expr {pow(10.0, $lmin + (($c & 0x7fff) - 1) * $step) / $k}]
+            set v [expr {pow(10.0, $lmin + (($c & 0x7fff) - 1) * $st) / $k}]
             expr {$c & 0x8000 ? -$v : $v}
         }
     }
 }
 
-# Residuals of CODES (one parameter's 1D vector on LAYOUT) against a planar
-# prediction from the already-coded neighbours in the (VGS, VDS) plane:
-# left + up - upper-left where all three are stored, else left, else up,
-# else 0 (all mod 2^16). Returns the high and the low byte planes.
-proc apexgrid::store::planes {codes layout} {
+# The coded block of CODES (one parameter's 1D vector on LAYOUT): plane
+# residuals (predict), then each against the one N3 points earlier (the same
+# point one L plane down), signed, range-coded (rc_encode); the block is its
+# byte count (int32) then its bytes.
+proc apexgrid::store::pack_codes {codes layout} {
     set res [predict $codes $layout 1]
-    list [binary format c* [lmap d $res { expr {$d >> 8} }]] [binary format c* [lmap d $res { expr {$d & 0xff} }]]
+    set n3 [dict get $layout n3]
+    set out {}
+    set i 0
+    foreach r $res {
+        if {$i >= $n3} { set r [expr {($r - [lindex $res $i-$n3]) & 0xffff}] }
+        incr i
+        lappend out [expr {$r >= 32768 ? $r - 65536 : $r}]
+    }
+    set b [rc_encode $out]
+    return "[binary format i [string length $b]]$b"
 }
 
-# Inverse of planes: the codes from the byte planes HI and LO.
-proc apexgrid::store::unplanes {hi lo layout} {
-    binary scan $hi cu* h
-    binary scan $lo cu* l
-    predict [lmap a $h b $l { expr {($a << 8) | $b} }] $layout 0
+# Inverse of pack_codes for N codes in the block at byte POS of BYTES:
+# returns {codes next_pos}; "" when the block is cut short.
+proc apexgrid::store::unpack_codes {bytes pos n layout} {
+    if {[binary scan $bytes @${pos}i len] != 1 || $len < 0 || $pos + 4 + $len > [string length $bytes]} { return "" }
+    if {[catch {rc_decode [string range $bytes $pos+4 [expr {$pos + 3 + $len}]] $n} res]} { return "" }
+    set n3 [dict get $layout n3]
+    set i 0
+    set full {}
+    foreach r $res {
+        set r [expr {$r & 0xffff}]
+        if {$i >= $n3} { set r [expr {($r + [lindex $full $i-$n3]) & 0xffff}] }
+        lappend full $r
+        incr i
+    }
+    list [predict $full $layout 0] [expr {$pos + 4 + $len}]
 }
 
 # The predictor shared by coder (FORWARD 1: codes in, residuals out) and
-# decoder (FORWARD 0: residuals in, codes out).
+# decoder (FORWARD 0: residuals in, codes out): from the already-coded
+# neighbours in the (VGS, VDS) plane, left + up - upper-left where all three
+# are stored, else left, else up, else 0 (all mod 2^16).
 proc apexgrid::store::predict {in layout forward} {
     set nvds [dict get $layout nvds]
     set los [dict get $layout lo]
@@ -312,7 +375,7 @@ proc apexgrid::store::predict {in layout forward} {
     return $out
 }
 
-proc apexgrid::store::lut_header {lut} {
+proc apexgrid::store::lut_header {lut params} {
     variable lut_version
     variable file_units
     set layout [dict get $lut layout]
@@ -326,25 +389,28 @@ proc apexgrid::store::lut_header {lut} {
     if {[dict get $lut extrapolation]} { lappend out [list flag "model extrapolation"] }
     lappend out [list grid [dict get $lut grid]] [list constraint [dict get $lut constraint]]
     set u {vgs V vds V vsb V l m wref m}
-    foreach p $::apexgrid::lut_params { lappend u $p [lindex [dict get $file_units $p] 0] }
+    set codes {}
+    foreach p $params {
+        lappend u $p [lindex [dict get $file_units $p] 0]
+        lassign [lindex [dict get $file_units $p] 2] kind m
+        lappend codes $p [expr {$kind eq "log" ? [list log16 [expr {$::apexgrid::store::step * $m}]] : [list lin16 $m]}]
+    }
     lappend out [list units $u] \
-        [list encoding [list log16 lmin $::apexgrid::store::lmin step $::apexgrid::store::step zero 0 sign 0x8000 predictor planar planes {hi lo}]] \
-        [list params $::apexgrid::lut_params] \
+        [list encoding [list codes lmin $::apexgrid::store::lmin code $codes log16 {zero 0 sign 0x8000} lin16 {two's complement} predictor {planar then L} residuals {range coder, 8 contexts}]] \
+        [list params $params] \
         [list rows [llength [dict get $layout os]]] [list n3 [dict get $layout n3]] \
         [list nl [dict get $layout nl]] [list points [expr {[dict get $layout n3] * [dict get $layout nl]}]]
     return [join $out \n]
 }
 
-proc apexgrid::store::lut_bytes {lut} {
-    set his {}
-    set los {}
-    foreach p $::apexgrid::lut_params {
-        lassign [planes [encode $p [dict get $lut packed $p]] [dict get $lut layout]] h l
-        append his $h
-        append los $l
+proc apexgrid::store::lut_bytes {lut {params {}}} {
+    if {![llength $params]} { set params $::apexgrid::lut_params }
+    set body [binary format i* [dict get $lut layout os]]
+    foreach p $params {
+        append body [pack_codes [encode $p [dict get $lut packed $p]] [dict get $lut layout]]
     }
-    set payload [zlib compress "[binary format i* [dict get $lut layout os]]$his$los" 9]
-    return "[lut_header $lut]\npayload [string length $payload]\n$payload"
+    set payload [zlib compress $body 9]
+    return "[lut_header $lut $params]\npayload [string length $payload]\n$payload"
 }
 
 # Parse a lut file's bytes; refuses a header that disagrees with its own grid
@@ -352,6 +418,7 @@ proc apexgrid::store::lut_bytes {lut} {
 proc apexgrid::store::lut_parse {path data} {
     variable lut_version
     variable file_units
+    variable core_params
     set pos [string first "\npayload " $data]
     if {![string match "# apexgrid incomplete-grid table*" $data] || $pos < 0} {
         ::apexgrid::err 502 $path "no apexgrid-lut header"
@@ -386,9 +453,8 @@ proc apexgrid::store::lut_parse {path data} {
     if {[catch {zlib decompress $payload} raw]} { ::apexgrid::err 503 $path "payload does not inflate" }
     set npts [dict get $lut points]
     set params [dict get $lut params]
-    set want [expr {4 * $rows + 2 * $npts * [llength $params]}]
-    if {[string length $raw] != $want} {
-        ::apexgrid::err 503 $path "payload holds [string length $raw] bytes, the grid needs $want"
+    if {[string length $raw] < 4 * $rows} {
+        ::apexgrid::err 503 $path "payload holds [string length $raw] bytes, the offset array alone needs [expr {4 * $rows}]"
     }
     binary scan $raw i${rows} os
     if {$os ne [dict get $layout os]} {
@@ -397,21 +463,31 @@ proc apexgrid::store::lut_parse {path data} {
         ::apexgrid::err 503 $path "offset array row $r is $a where the grid and constraints give $b"
     }
     set units [dict get $lut units]
-    set n [expr {$npts * [llength $params]}]
-    set hi [string range $raw [expr {4 * $rows}] [expr {4 * $rows + $n - 1}]]
-    set lo [string range $raw [expr {4 * $rows + $n}] end]
-    set packed [dict create]
-    set i 0
+    foreach p $core_params {
+        if {$p ni $params} { ::apexgrid::err 503 $path "parameter '$p' missing from the header" }
+    }
     foreach p $params {
+        if {$p ni $::apexgrid::lut_params} { ::apexgrid::err 503 $path "unknown parameter '$p'" }
+    }
+    if {![dict exists $lut encoding] || [catch {dict get [lrange [dict get $lut encoding] 1 end] code} pcodes]} {
+        ::apexgrid::err 503 $path "header lacks the codes of its encoding"
+    }
+    set packed [dict create]
+    set pos [expr {4 * $rows}]
+    foreach p $params {
+        if {![dict exists $units $p] || ![dict exists $pcodes $p]} { ::apexgrid::err 503 $path "no unit or code for '$p'" }
         set unit [dict get $units $p]
-        set k [lindex [dict get $file_units $p] 1]
-        if {[lindex [dict get $file_units $p] 0] ne $unit} {
-            set k [dict get {A 1.0 S 1.0 F 1.0 pF 1e12 fF 1e15 aF 1e18} $unit]
-        }
-        set a [expr {$i * $npts}]
-        set b [expr {$a + $npts - 1}]
-        dict set packed $p [decode [unplanes [string range $hi $a $b] [string range $lo $a $b] $layout] $k]
-        incr i
+        if {![dict exists {A 1.0 S 1.0 S/V 1.0 F 1.0 pF 1e12 fF 1e15 aF 1e18} $unit]} { ::apexgrid::err 503 $path "unit '$unit' of '$p'" }
+        set k [dict get {A 1.0 S 1.0 S/V 1.0 F 1.0 pF 1e12 fF 1e15 aF 1e18} $unit]
+        lassign [dict get $pcodes $p] kind m
+        set code [expr {$kind eq "log16" ? [list log [expr {$m / $::apexgrid::store::step}]] : [list lin $m]}]
+        set got [unpack_codes $raw $pos $npts $layout]
+        if {$got eq ""} { ::apexgrid::err 503 $path "payload ends inside parameter '$p'" }
+        lassign $got codes pos
+        dict set packed $p [decode $codes $k $code]
+    }
+    if {$pos != [string length $raw]} {
+        ::apexgrid::err 503 $path "payload holds [string length $raw] bytes, the grid's [llength $params] parameters use $pos"
     }
     dict set lut layout $layout
     dict set lut packed $packed
@@ -465,3 +541,192 @@ proc apexgrid::store::library_parse {path data} {
     }
     return $out
 }
+
+# ---------------------------------------------------------------------------
+# The range coder of the lut payload (csrc/rangecode.c holds the same coder
+# in C; these procs are its reference and give the same bytes). LZMA's binary
+# range coder: 32-bit range, 11-bit probabilities adapted by 1/32. A
+# residual r is coded as a zero flag, a sign, the bit length k of |r| in
+# unary, then the k - 1 bits under the leading one; flag, sign and unary
+# bits take their probability from one of 8 contexts (the bit length of
+# |r1| + |r2|, the two residuals before it, capped at 7), mantissa bits from
+# (k, bit position).
+
+namespace eval apexgrid::store {
+    variable rc_kmax 17
+}
+
+# Fresh model: every probability at one half (1024 of 2048).
+proc apexgrid::store::rc_model {} {
+    variable rc_kmax
+    set m [dict create]
+    for {set c 0} {$c < 8} {incr c} {
+        dict set m z$c 1024
+        dict set m s$c 1024
+        for {set i 0} {$i < $rc_kmax} {incr i} { dict set m u$c,$i 1024 }
+    }
+    for {set k 0} {$k < $rc_kmax} {incr k} {
+        for {set i 0} {$i < $rc_kmax} {incr i} { dict set m m$k,$i 1024 }
+    }
+    return $m
+}
+
+proc apexgrid::store::rc_ctx {r1 r2} {
+    set s [expr {abs($r1) + abs($r2)}]
+    set k 0
+    while {$s && $k < 7} { incr k; set s [expr {$s >> 1}] }
+    return $k
+}
+
+# Bytes of the residuals RES (integers, |r| < 2^17).
+proc apexgrid::store::rc_encode {res} {
+    if {[llength [info commands ::apexgrid_c::rc_encode]] && ![::apexgrid::fast_disabled]} {
+        return [::apexgrid_c::rc_encode $res]
+    }
+    variable rc_kmax
+    set m [rc_model]
+    set low 0
+    set range 0xFFFFFFFF
+    set cache 0
+    set csize 1
+    set out {}
+    set r1 0
+    set r2 0
+    foreach r $res {
+        if {$r >= 131072 || $r <= -131072} { error "residual $r out of range" }
+        set c [rc_ctx $r1 $r2]
+        set bits [list z$c [expr {$r != 0}]]
+        if {$r != 0} {
+            lappend bits s$c [expr {$r < 0}]
+            set a [expr {abs($r)}]
+            set k 0
+            for {set x $a} {$x} {set x [expr {$x >> 1}]} { incr k }
+            for {set i 1} {$i < $k} {incr i} { lappend bits u$c,[expr {$i - 1}] 1 }
+            if {$k < $rc_kmax} { lappend bits u$c,[expr {$k - 1}] 0 }
+            set v [expr {$a - (1 << ($k - 1))}]
+            for {set i [expr {$k - 2}]} {$i >= 0} {incr i -1} { lappend bits m[expr {$k - 1}],$i [expr {($v >> $i) & 1}] }
+        }
+        foreach {key bit} $bits {
+            set p [dict get $m $key]
+            set bound [expr {($range >> 11) * $p}]
+            if {!$bit} {
+                set range $bound
+                dict set m $key [expr {$p + ((2048 - $p) >> 5)}]
+            } else {
+                set low [expr {$low + $bound}]
+                set range [expr {$range - $bound}]
+                dict set m $key [expr {$p - ($p >> 5)}]
+            }
+            while {$range < 0x1000000} {
+                set range [expr {($range << 8) & 0xFFFFFFFF}]
+                # shift low
+                if {($low & 0xFFFFFFFF) < 0xFF000000 || ($low >> 32) != 0} {
+                    set carry [expr {$low >> 32}]
+                    set temp $cache
+                    while 1 {
+                        lappend out [expr {($temp + $carry) & 0xFF}]
+                        set temp 0xFF
+                        if {[incr csize -1] == 0} break
+                    }
+                    set cache [expr {($low >> 24) & 0xFF}]
+                }
+                incr csize
+                set low [expr {($low & 0x00FFFFFF) << 8}]
+            }
+        }
+        set r2 $r1
+        set r1 $r
+    }
+    for {set i 0} {$i < 5} {incr i} {
+        if {($low & 0xFFFFFFFF) < 0xFF000000 || ($low >> 32) != 0} {
+            set carry [expr {$low >> 32}]
+            set temp $cache
+            while 1 {
+                lappend out [expr {($temp + $carry) & 0xFF}]
+                set temp 0xFF
+                if {[incr csize -1] == 0} break
+            }
+            set cache [expr {($low >> 24) & 0xFF}]
+        }
+        incr csize
+        set low [expr {($low & 0x00FFFFFF) << 8}]
+    }
+    binary format c* $out
+}
+
+# The N residuals coded in BYTES; an error when the bytes run out first.
+# (The bit decoder is written into the body below in place of @BIT@, so the
+# whole loop compiles as one proc.)
+apply {{} {
+    set bit {
+        set p [dict get $m $key]
+        set bound [expr {($range >> 11) * $p}]
+        if {$code < $bound} {
+            set range $bound
+            dict set m $key [expr {$p + ((2048 - $p) >> 5)}]
+            set bit 0
+        } else {
+            set code [expr {$code - $bound}]
+            set range [expr {$range - $bound}]
+            dict set m $key [expr {$p - ($p >> 5)}]
+            set bit 1
+        }
+        while {$range < 0x1000000} {
+            if {$pos >= $nb} { error "range-coded block ends early" }
+            set range [expr {($range << 8) & 0xFFFFFFFF}]
+            set code [expr {(($code << 8) | [lindex $in $pos]) & 0xFFFFFFFF}]
+            incr pos
+        }
+    }
+    proc ::apexgrid::store::rc_decode {bytes n} [string map [list @BIT@ $bit] {
+        if {[llength [info commands ::apexgrid_c::rc_decode]] && ![::apexgrid::fast_disabled]} {
+            return [::apexgrid_c::rc_decode $bytes $n]
+        }
+        variable rc_kmax
+        set m [rc_model]
+        binary scan $bytes cu* in
+        set nb [llength $in]
+        set pos 0
+        set range 0xFFFFFFFF
+        set code 0
+        for {set i 0} {$i < 5} {incr i} {
+            if {$pos >= $nb} { error "range-coded block ends early" }
+            set code [expr {(($code << 8) | [lindex $in $pos]) & 0xFFFFFFFF}]
+            incr pos
+        }
+        set out {}
+        set r1 0
+        set r2 0
+        for {set j 0} {$j < $n} {incr j} {
+            set c [rc_ctx $r1 $r2]
+            set key z$c
+            @BIT@
+            if {!$bit} {
+                set r 0
+            } else {
+                set key s$c
+                @BIT@
+                set neg $bit
+                set k 1
+                while {$k < $rc_kmax} {
+                    set key u$c,[expr {$k - 1}]
+                    @BIT@
+                    if {!$bit} break
+                    incr k
+                }
+                set v 0
+                for {set i [expr {$k - 2}]} {$i >= 0} {incr i -1} {
+                    set key m[expr {$k - 1}],$i
+                    @BIT@
+                    set v [expr {$v | ($bit << $i)}]
+                }
+                set r [expr {$v + (1 << ($k - 1))}]
+                if {$neg} { set r [expr {-$r}] }
+            }
+            lappend out $r
+            set r2 $r1
+            set r1 $r
+        }
+        return $out
+    }]
+}}

@@ -5,10 +5,26 @@
 namespace eval apexgrid {
     variable luts
     array set luts {}
-    # Stored per point (SI units: A, S, F). gmb (dID/dVBS) is kept beside the
-# six a designer asks for because it is the VSB derivative of ID: with it ID
-# interpolates in VSB by Hermite as it does in VGS (gm) and VDS (gds).
-    variable lut_params {id gm gds gmb cgg cgd cdd}
+    # Stored per point (SI units: A, S, F, 1/V), all of them channel
+    # quantities that scale with the finger count: ID is the current the
+    # channel carries to the drain, PSP's ids plus its impact-ionisation
+    # current iavl (which the channel drives into the bulk at high VDS: up to
+    # 0.4 % of ID, and 5 to 9 % of gds, on the HV devices at VDS = 3 V); the
+    # drain's gate-tunnelling, junction and GIDL currents are left out (they
+    # do not scale with the fingers, and the acceptance's current floor is
+    # their size). gm, gds and gmb are difference quotients of this ID
+    # (sweep::runs): PSP's own gm, gds and gmb are derivatives of the whole
+    # drain current (its gds holds the junction and GIDL conductance, 6e-16 S
+    # against a channel 2e-21 S in HV NMOS cut-off). gmb (dID/dVBS) is
+    # kept beside the six a designer asks for because it is the VSB
+    # derivative of ID: with it ID interpolates in VSB by Hermite as it does
+    # in VGS (gm) and VDS (gds). The second derivatives gmg = dgm/dVGS, gmx =
+    # dgm/dVDS (= dgds/dVGS), gdx = dgds/dVDS, gdsb = dgds/dVSB and gmsb =
+    # dgm/dVSB give gm and gds their own Hermite slopes in VGS, VDS and VSB:
+    # the triode-saturation knee of gds is too sharp for slopes guessed from
+    # neighbouring nodes (reports/acceptance_notes.md), and along VSB the
+    # grid is coarse and cut by the VDB rating.
+    variable lut_params {id gm gds gmb cgg cgd cdd gmg gmx gdx gdsb gmsb}
 }
 
 namespace eval apexgrid::sweep {
@@ -20,10 +36,11 @@ namespace eval apexgrid::sweep {
     # instance value: 0.13 fF at W = 1 um, L = 0.45 um on sg13_hv_nmos) and
     # the drain junction (cjd). reports/cap_check.md proves
     # the sums against imag(Y)/omega from a small-signal .ac.
+    # (PSP's gm and gmb are read too, for capcheck; the tables take the
+    # difference quotients of ID instead.)
     variable param_expr {
-        id  {%s[ids]}
+        id  {%s[ids] + %s[iavl]}
         gm  {%s[gm]}
-        gds {%s[gds]}
         gmb {%s[gmb]}
         cgg {%s[cgg] + %s[cgsol] + %s[cgdol] + %s[lp_cgbov]}
         cgd {%s[cgd] + %s[cgdol]}
@@ -34,6 +51,23 @@ namespace eval apexgrid::sweep {
     # PSP's vsb is taken at an internal bulk node that sits up to ~1 mV off
     # when avalanche current flows through the bulk resistance).
     variable checkvars {v(g) v(d) v(b)}
+    # The step of the difference quotients (V) and the runs of every sweep,
+    # as {name dVGS dVDS dVSB} in steps: the grid itself, then the points
+    # that give gm, gmb, gds, gmg = d2ID/dVGS2, gdx = d2ID/dVDS2, gmx =
+    # d2ID/dVGSdVDS, gdsb = d2ID/dVDSdVSB and gmsb = d2ID/dVGSdVSB.
+    # Central differences (error (dv / 20 mV)^2 / 6 at the sharpest knee,
+    # under 0.05 %), but one-sided in VDS (second order, the same error) at
+    # VDS = 0: below it PSP reports the operating point in the source-drain
+    # swapped frame (at VDS = -1 mV its ids, gm and gds are those of the
+    # swapped device).
+    variable runs {
+        {g 0 0 0} {dm 0 -1 0} {dp 0 1 0} {dp2 0 2 0} {dp3 0 3 0}
+        {gp 1 0 0} {gm -1 0 0} {bp 0 0 1} {bm 0 0 -1}
+        {gpdm 1 -1 0} {gpdp 1 1 0} {gmdm -1 -1 0} {gmdp -1 1 0} {gpdp2 1 2 0} {gmdp2 -1 2 0}
+        {dmbp 0 -1 1} {dpbp 0 1 1} {dmbm 0 -1 -1} {dpbm 0 1 -1} {dp2bp 0 2 1} {dp2bm 0 2 -1}
+        {gpbp 1 0 1} {gmbp -1 0 1} {gpbm 1 0 -1} {gmbm -1 0 -1}
+    }
+    variable dvds 1e-3
 }
 
 # PWL argument list "0,v0, 1,v1, ..." (a lone value is doubled: PWL needs two).
@@ -78,22 +112,29 @@ proc apexgrid::sweep::mos_deck {dev corner temp sweeps} {
         lappend vecs $v
     }
     set saves [lsort -unique $saves]
-    set runs {}
+    set cmds {}
     set files {}
     set vsbv [dict get $grid vsb]
+    variable dvds
+    variable runs
+    set dsign [expr {$pol eq "p" ? -1 : 1}]
     foreach s $sweeps {
         lassign $s kb imin imax jmin jmax
-        set f out_$kb.raw
-        lappend runs [format "alter Vb dc=%.9g" [expr {$bsign * [lindex $vsbv $kb]}]]
-        lappend runs "dc Vi $imin $imax 1 Vj $jmin $jmax 1" {*}$lets
-        lappend runs "write $f [join $vecs]"
-        lappend files $f
+        foreach run $runs {
+            lassign $run name dg dd db
+            set f out_${kb}_$name.raw
+            lappend cmds [format "alter Vgx dc=%.9g" [expr {$dg * $dsign * $dvds}]] \
+                [format "alter Vdx dc=%.9g" [expr {$dd * $dsign * $dvds}]] \
+                [format "alter Vb dc=%.9g" [expr {$bsign * ([lindex $vsbv $kb] + $db * $dvds)}]] \
+                "dc Vi $imin $imax 1 Vj $jmin $jmax 1" {*}$lets "write $f [join $vecs]"
+            lappend files $f
+        }
     }
     set map [dict create JOB [job_name $dev $corner $temp] MODEL $model POLARITY [string toupper $pol] \
         SECTION mos_$corner TEMP $temp WREF [format %.9g [dict get $d wref]] NG [dict get $d ng] \
         CORNERLIB [file tail [dict get $d corner_lib]] SIGN $sign \
         VGS_PWL [pwl [dict get $grid vgs]] VDS_PWL [pwl [dict get $grid vds]] \
-        INSTANCES [join $inst \n] SAVES [join $saves] SWEEPS [join $runs \n]]
+        INSTANCES [join $inst \n] SAVES [join $saves] SWEEPS [join $cmds \n]]
     return [dict create deck [::apexgrid::ngspice::render mos_dc.sp $map] files $files vecs $vecs]
 }
 
@@ -126,8 +167,10 @@ proc apexgrid::sweep::run_cached {job deck model_files files force} {
 
 # Read the raw files of a sweep job into the incomplete-grid 1D vector of
 # every parameter (LAYOUT, by default the device's). Every value is checked
-# finite and every row's coordinates are checked against the grid.
-proc apexgrid::sweep::collect {job dir dev sweeps files {layout {}}} {
+# finite and every row's coordinates are checked against the grid (with gate,
+# drain and bulk SHIFT = {dVGS dVDS dVSB} volts off the grid in the difference
+# sweeps).
+proc apexgrid::sweep::collect {job dir dev sweeps files {layout {}} {shift {0 0 0}}} {
     variable param_expr
     variable checkvars
     set grid [::apexgrid::device_get $dev grid]
@@ -145,7 +188,7 @@ proc apexgrid::sweep::collect {job dir dev sweeps files {layout {}}} {
         set layout [::apexgrid::igrid::layout $grid $cons [dict get $cons extra_point]]
     }
     if {[llength [info commands ::apexgrid_c::raw_collect]] && ![::apexgrid::fast_disabled]} {
-        set out [collect_c $dir $dev $sweeps $files $layout $nvar]
+        set out [collect_c $dir $dev $sweeps $files $layout $nvar $shift]
         if {$out ne ""} { return $out }
     }
     foreach s $sweeps f $files {
@@ -171,9 +214,10 @@ proc apexgrid::sweep::collect {job dir dev sweeps files {layout {}}} {
         }
         # the row order and polarity, from the terminal node voltages
         set s [expr {[::apexgrid::device_get $dev polarity] eq "p" ? -1.0 : 1.0}]
-        set vb [expr {-$s * [lindex $vsbv $kb]}]
-        set egs [lrepeat [expr {$jmax - $jmin + 1}] {*}[lmap v [lrange $vgsv $imin $imax] { expr {$s * $v} }]]
-        set eds [concat {*}[lmap v [lrange $vdsv $jmin $jmax] { lrepeat $ni [expr {$s * $v}] }]]
+        lassign $shift sg sd sb
+        set vb [expr {-$s * ([lindex $vsbv $kb] + $sb)}]
+        set egs [lrepeat [expr {$jmax - $jmin + 1}] {*}[lmap v [lrange $vgsv $imin $imax] { expr {$s * ($v + $sg)} }]]
+        set eds [concat {*}[lmap v [lrange $vdsv $jmin $jmax] { lrepeat $ni [expr {$s * ($v + $sd)}] }]]
         foreach {name k exp} [list V(g) 3 $egs V(d) 2 $eds V(b) 1 [lrepeat $npt $vb]] {
             set got [set L[expr {$nvar - $k}]]
             if {[catch {::tcl::mathfunc::max {*}[lmap g $got e $exp { expr {abs($g - $e)} }]} worst] || $worst > 1e-6} {
@@ -220,7 +264,7 @@ proc apexgrid::sweep::collect {job dir dev sweeps files {layout {}}} {
 # every value finite, every row's node voltages within 1e-6) and cuts each
 # row's stored interval in C. Returns "" when any file fails a check; collect
 # then runs its Tcl reference, which raises the error it names.
-proc apexgrid::sweep::collect_c {dir dev sweeps files layout nvar} {
+proc apexgrid::sweep::collect_c {dir dev sweeps files layout nvar shift} {
     variable param_expr
     set grid [::apexgrid::device_get $dev grid]
     set vgsv [dict get $grid vgs]
@@ -233,6 +277,7 @@ proc apexgrid::sweep::collect_c {dir dev sweeps files layout nvar} {
     set s [expr {[::apexgrid::device_get $dev polarity] eq "p" ? -1.0 : 1.0}]
     set lo [dict get $layout lo]
     set hi [dict get $layout hi]
+    lassign $shift sg sd sb
     set parts {}
     foreach sw $sweeps f $files {
         lassign $sw kb imin imax jmin jmax
@@ -247,9 +292,9 @@ proc apexgrid::sweep::collect_c {dir dev sweeps files layout nvar} {
             }
         }
         set cols [::apexgrid_c::raw_collect [file join $dir $f] $nvar \
-            [lmap v [lrange $vgsv $imin $imax] { expr {$s * $v} }] \
-            [lmap v [lrange $vdsv $jmin $jmax] { expr {$s * $v} }] \
-            [expr {-$s * [lindex $vsbv $kb]}] $segs]
+            [lmap v [lrange $vgsv $imin $imax] { expr {$s * ($v + $sg)} }] \
+            [lmap v [lrange $vdsv $jmin $jmax] { expr {$s * ($v + $sd)} }] \
+            [expr {-$s * ([lindex $vsbv $kb] + $sb)}] $segs]
         if {$cols eq ""} { return "" }
         lappend parts $kb $cols
     }
@@ -266,6 +311,73 @@ proc apexgrid::sweep::collect_c {dir dev sweeps files layout nvar} {
         dict set out $p $all
         incr pi
     }
+    return $out
+}
+
+# Collect the runs of each VSB value (sweep::runs: the grid and its
+# difference points) and make the packed parameters from them: ID, the
+# capacitances from the grid run; gm = dID/dVGS, gmb = dID/dVBS, gds =
+# dID/dVDS, gmg = d2ID/dVGS2, gmx = d2ID/dVGSdVDS, gdx = d2ID/dVDS2, gdsb =
+# d2ID/dVDSdVSB and gmsb = d2ID/dVGSdVSB by difference quotients
+# of ID, central, but one-sided in VDS at VDS = 0 (see runs). Deep in
+# cut-off a difference of ID can fall under the resolution of ID itself
+# (gds of -1e-19 S at ID = 1e-17 A, LV PMOS at -40 C): such values are
+# stored as measured, signed, and the query leaves the logarithm there.
+proc apexgrid::sweep::derived {job dir dev sweeps files layout} {
+    variable dvds
+    variable runs
+    set nr [llength $runs]
+    set k 0
+    foreach run $runs {
+        lassign $run name dg dd db
+        set fl {}
+        for {set i $k} {$i < [llength $files]} {incr i $nr} { lappend fl [lindex $files $i] }
+        set c [collect $job $dir $dev $sweeps $fl $layout [lmap x [list $dg $dd $db] { expr {$x * $dvds} }]]
+        if {$name eq "g"} { set out $c }
+        set I($name) [dict get $c id]
+        incr k
+    }
+    # the VDS of each packed point: zero-VDS points take the one-sided form
+    set grid [::apexgrid::device_get $dev grid]
+    set vdsv [dict get $grid vds]
+    set nvds [llength $vdsv]
+    set zero {}
+    for {set ml 0} {$ml < [dict get $layout nl]} {incr ml} {
+        set r 0
+        foreach lo_ [dict get $layout lo] hi_ [dict get $layout hi] {
+            if {$lo_ >= 0} { lappend zero {*}[lrepeat [expr {$hi_ - $lo_ + 1}] [expr {[lindex $vdsv [expr {$r % $nvds}]] == 0}]] }
+            incr r
+        }
+    }
+    set h [expr {0.5 / $dvds}]
+    set h2 [expr {1.0 / ($dvds * $dvds)}]
+    foreach p {gm gmb gds gmg gmx gdx gdsb gmsb} { set col($p) {} }
+    set i 0
+    foreach z $zero i0 $I(g) dm $I(dm) dp $I(dp) dp2 $I(dp2) dp3 $I(dp3) gp $I(gp) gm $I(gm) bp $I(bp) bm $I(bm) \
+            gpdm $I(gpdm) gpdp $I(gpdp) gmdm $I(gmdm) gmdp $I(gmdp) gpdp2 $I(gpdp2) gmdp2 $I(gmdp2) \
+            dmbp $I(dmbp) dpbp $I(dpbp) dmbm $I(dmbm) dpbm $I(dpbm) dp2bp $I(dp2bp) dp2bm $I(dp2bm) \
+            gpbp $I(gpbp) gmbp $I(gmbp) gpbm $I(gpbm) gmbm $I(gmbm) {
+        if {$z} {
+            set d1 [expr {(4 * $dp - $dp2 - 3 * $i0) * $h}]
+            set d2 [expr {(2 * $i0 - 5 * $dp + 4 * $dp2 - $dp3) * $h2}]
+            set dx [expr {((4 * $gpdp - $gpdp2 - 3 * $gp) - (4 * $gmdp - $gmdp2 - 3 * $gm)) * $h * $h}]
+            set db [expr {((4 * $dpbp - $dp2bp - 3 * $bp) - (4 * $dpbm - $dp2bm - 3 * $bm)) * $h * $h}]
+        } else {
+            set d1 [expr {($dp - $dm) * $h}]
+            set d2 [expr {($dp - 2 * $i0 + $dm) * $h2}]
+            set dx [expr {($gpdp - $gpdm - $gmdp + $gmdm) * $h * $h}]
+            set db [expr {($dpbp - $dmbp - $dpbm + $dmbm) * $h * $h}]
+        }
+        lappend col(gdsb) $db
+        lappend col(gmsb) [expr {($gpbp - $gmbp - $gpbm + $gmbm) * $h * $h}]
+        lappend col(gm) [expr {($gp - $gm) * $h}]
+        lappend col(gmb) [expr {($bm - $bp) * $h}]
+        lappend col(gds) $d1
+        lappend col(gmg) [expr {($gp - 2 * $i0 + $gm) * $h2}]
+        lappend col(gmx) $dx
+        lappend col(gdx) $d2
+    }
+    foreach p {gm gmb gds gmg gmx gdx gdsb gmsb} { dict set out $p $col($p) }
     return $out
 }
 
@@ -295,7 +407,7 @@ proc apexgrid::char_lut {args} {
     set mfiles [concat [kit::model_files $model] [list [kit::spiceinit]]]
     lassign [sweep::run_cached $job [dict get $deck deck] $mfiles [dict get $deck files] $flags(-force)] dir key hit
     set t1 [clock microseconds]
-    set packed [sweep::collect $job $dir $dev $sweeps [dict get $deck files] $layout]
+    set packed [sweep::derived $job $dir $dev $sweeps [dict get $deck files] $layout]
     set t2 [clock microseconds]
     set hashes [lmap f $mfiles { list [file tail $f] [cache::sha256_file $f] }]
     set lut [dict create device $dev model $model wref [dict get $d wref] ng [dict get $d ng] \
