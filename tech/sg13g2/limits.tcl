@@ -90,3 +90,10 @@ kit_fact npn13G2 vce_valid_max 2.0     V    {sg13g2_hbt_mod.lib line 34: "* ic: 
 kit_fact npn13G2 ic_valid_max  3e-3    A    {sg13g2_hbt_mod.lib line 34 (per unit Nx): "* ic: <(0.003*Nx) A  vbe :(0.65 - 0.96) V  vce :(0.4 - 2.0) V"}
 kit_fact npn13G2 nx_min        1       1    {sg13g2_hbt_mod.lib line 36: "* Valid numbers: NX = 1 - 10"}
 kit_fact npn13G2 nx_max        10      1    {sg13g2_hbt_mod.lib line 36: "* Valid numbers: NX = 1 - 10"}
+# npn13G2, added with the bipolar tables (issue 7). The model file is Latin-1:
+# its degree and micro signs are written here as they read in UTF-8.
+kit_fact npn13G2 vcb_min      -0.56    V    {derived: no forward base-collector rating in kit; the most forward VBC inside the model's stated valid box (vbe 0.96 V at vce 0.4 V gives VCB = -0.56 V), sg13g2_hbt_mod.lib line 34: "* ic: <(0.003*Nx) A  vbe :(0.65 - 0.96) V  vce :(0.4 - 2.0) V"}
+kit_fact npn13G2 emitter_area  0.063e-12 m2 {sg13g2_hbt_mod.lib line 26 (per unit Nx): "* Emitter size (mask):                  Nx *(0.07 x 0.90) µm^2 with Nx = 1 - 10"}
+kit_fact npn13G2 tmin          -40     degC {sg13g2_hbt_mod.lib line 35: "* Temp: -40°C - +125°C"}
+kit_fact npn13G2 tmax          125     degC {sg13g2_hbt_mod.lib line 35: "* Temp: -40°C - +125°C"}
+kit_fact npn13G2 ft_spec_min   300e9   Hz   {SG13G2_os_process_spec.pdf p.20 (3.1 npn13g2): "NPN13G2_FT                  GHz      300     350               A.s" at "AE=4x(0.07x0.9 µm²)"; p.23 A.s: "U and h21 are measured as a function of V BE @ VCE = 1.2 V and 40 GHz."}

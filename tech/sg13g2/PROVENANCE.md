@@ -53,6 +53,23 @@ Supporting facts (not keys):
 | ic_max | 3.5 mA | spec p.20 | "NPN13G2_ICMAX mA 3.5 AE=0.07x0.9 µm²" |
 | vbe_valid 0.65–0.96 V, vce_valid 0.4–2.0 V, ic_valid < 3 mA·Nx | | hbt line 34 | "ic: <(0.003*Nx) A vbe :(0.65 - 0.96) V vce :(0.4 - 2.0) V" |
 | nx 1–10 | | hbt line 36 | "Valid numbers: NX = 1 - 10" |
+| vcb_min | −0.56 V | **derived**, hbt line 34 | the valid box's corner vbe 0.96 V at vce 0.4 V (see below) |
+| emitter_area | 0.063 µm² per Nx | hbt line 26 | "Emitter size (mask):                  Nx *(0.07 x 0.90) µm^2 with Nx = 1 - 10" |
+| tmin–tmax | −40…125 °C | hbt line 35 | "Temp: -40°C - +125°C" |
+| ft_spec_min | 300 GHz | spec p.20, p.23 | "NPN13G2_FT GHz 300 350 A.s" at "AE=4x(0.07x0.9 µm²)"; A.s: "U and h21 are measured as a function of V BE @ VCE = 1.2 V and 40 GHz." |
+
+The model file is Latin-1 (its µ and ° are single bytes); `limits.tcl` writes
+them in UTF-8. Every npn13G2 quote was checked by script against the cited
+line (read as Latin-1) or the cited page (`pdftotext -layout -f N -l N`,
+runs of white space folded).
+
+Corners: `cornerHBT.lib` sections `hbt_typ` (line 19), `hbt_bcs` (line 86) and
+`hbt_wcs` (line 130); the `_mismatch` and `_stat` sections are not process
+corners. The device: `.subckt npn13G2 c b e bn` (hbt lines 41–144), VBIC
+level 9, self-heating on (`selft=1`, line 45). The kit's other npn13G2
+subcircuits (`npn13G2_5t`, `npn13G2l`, `npn13G2l_5t`, `npn13G2v`,
+`npn13G2v_5t`) are recorded in `devices.tcl` so that `define_device` can name
+them when it refuses them.
 
 ## How the derived limits were obtained
 
@@ -82,6 +99,13 @@ instead.
   −40…125 °C is the range over which the spec says temperature coefficients
   were extracted (p.6). It is used as the best available stand-in. It is not a
   statement from the kit that the models are valid there.
+- **npn13G2 vcb_min.** The kit gives no rating for a forward-biased
+  base-collector junction (saturation). The model header states a valid box,
+  vbe 0.65–0.96 V and vce 0.4–2.0 V; its most forward base-collector bias is
+  at its corner vbe 0.96 V, vce 0.4 V: VBC = 0.56 V, VCB = −0.56 V. The
+  bipolar tables keep VCB ≥ −0.56 V (the cut that makes their grid
+  incomplete at low VCE and high VBE); VCB ≤ 3.8 V never binds under the
+  1.6 V VCE rating.
 - **npn13G2 vcb_max / veb_max.** These are the spec's *minimum* BVCBO (3.8 V)
   and BVEBO (1.0 V). Those are breakdown values, not operating ratings, so
   designers should keep a margin. For vce_max, the model-header "Maximum" of
