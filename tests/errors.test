@@ -7,7 +7,7 @@ proc small_grid {dev} {
 
 test errors-1 {unknown device model: 202 lists the known ones} -body {
     define_device x -model sg13_lv_nfet -wref 1e-6
-} -returnCodes error -result {APEXGRID-202: unknown device model 'sg13_lv_nfet'; known: sg13_hv_nmos, sg13_hv_pmos, sg13_lv_nmos, sg13_lv_pmos}
+} -returnCodes error -result {APEXGRID-202: unknown device model 'sg13_lv_nfet'; known: npn13G2, sg13_hv_nmos, sg13_hv_pmos, sg13_lv_nmos, sg13_lv_pmos}
 
 test errors-2 {reference width outside the model range: 205} -body {
     errcode { define_device x -model sg13_lv_nmos -wref 20e-6 }

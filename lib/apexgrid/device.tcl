@@ -10,13 +10,14 @@ namespace eval apexgrid {
     variable devices [dict create]
 }
 
-apexgrid::define_cmd_args define_device {NAME -model sg13_lv_nmos|sg13_lv_pmos|sg13_hv_nmos|sg13_hv_pmos -wref W ?-ng N?}
+apexgrid::define_cmd_args define_device {NAME -model sg13_lv_nmos|sg13_lv_pmos|sg13_hv_nmos|sg13_hv_pmos -wref W ?-ng N? | NAME -model npn13G2}
 
 # Define device NAME: a kit model at reference width W (total over its ng
 # fingers, ng=1 unless given; a cell's device is characterised as drawn). Redefining a
 # name replaces it and drops its grid and tables.
 proc apexgrid::define_device {args} {
     parse_key_args define_device args keys {-model -wref -ng} flags {}
+    if {[info exists keys(-model)] && [bjt::is_bipolar $keys(-model)]} { return [bjt::define_device $args [array get keys]] }
     check_required define_device keys {-model -wref}
     set name [one_positional define_device $args NAME]
     set model $keys(-model)

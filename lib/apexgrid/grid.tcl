@@ -1,11 +1,12 @@
 # Characterisation layer: grid vectors and their checks against the kit.
 
-apexgrid::define_cmd_args define_grid {DEVICE -vgs LIST -vds LIST -vsb LIST -l LIST ?-allow_negative?}
+apexgrid::define_cmd_args define_grid {DEVICE -vgs LIST -vds LIST -vsb LIST -l LIST ?-allow_negative? | BIPOLAR_DEVICE -vbe LIST -vce LIST -nx LIST}
 
 # Set the grid of DEVICE. Voltages are magnitudes in the device's conducting
 # direction (see device.tcl); L in metres. Negative VGS and VSB are refused
 # unless -allow_negative is given. Every value is checked against the kit.
 proc apexgrid::define_grid {args} {
+    if {[bjt::owns $args]} { return [bjt::define_grid {*}$args] }
     parse_key_args define_grid args keys {-vgs -vds -vsb -l} flags {-allow_negative}
     check_required define_grid keys {-vgs -vds -vsb -l}
     set dev [one_positional define_grid $args DEVICE]
@@ -77,7 +78,7 @@ proc apexgrid::grid_vector {args} {
     return $out
 }
 
-apexgrid::define_cmd_args define_constraint {DEVICE ?-vgb {MIN MAX}|MAX? ?-vdb {MIN MAX}|MAX? ?-extra_point 0|1?}
+apexgrid::define_cmd_args define_constraint {DEVICE ?-vgb {MIN MAX}|MAX? ?-vdb {MIN MAX}|MAX? ?-extra_point 0|1? | BIPOLAR_DEVICE ?-vcb {MIN MAX}|MAX? ?-extra_point 0|1?}
 
 # Constraints of the incomplete grid (equations (7)-(10)) for DEVICE. A single
 # value is a one-sided limit (maximum only); a pair is two-sided. Limits not
@@ -85,6 +86,7 @@ apexgrid::define_cmd_args define_constraint {DEVICE ?-vgb {MIN MAX}|MAX? ?-vdb {
 # provenance); none may exceed them. -extra_point (default 1) keeps the edge
 # points interpolation needs (see igrid.tcl).
 proc apexgrid::define_constraint {args} {
+    if {[bjt::owns $args]} { return [bjt::define_constraint {*}$args] }
     parse_key_args define_constraint args keys {-vgb -vdb -extra_point} flags {}
     set dev [one_positional define_constraint $args DEVICE]
     set cons [device_constraint $dev]

@@ -100,4 +100,17 @@ namespace eval apexgrid {
     msg_def 705 export "%s: no held input level (0 or vdd) leaves %s with its output %s"
     msg_def 706 export "%s: the replay case is malformed: %s"
     msg_def 707 export "job %s: the replay result has no %s"
+
+    # bipolar (1000-1049): npn13G2 (bjt.tcl, bjtstore.tcl, bjtquery.tcl, bjtcheck.tcl)
+    msg_def 1000 bipolar "model %s is a variant of %s that define_device does not accept: it accepts %s only (variants recognised and refused: %s)"
+    msg_def 1001 bipolar "%s: option %s does not apply to the bipolar model %s (its size is the emitter count Nx, a grid dimension: define_grid -nx; its temperature range is the model's own)"
+    msg_def 1002 bipolar "option -nx: %s is not a whole number of emitters within the kit's valid range %s..%s (%s)"
+    msg_def 1004 bipolar "query point VBE=%s VCE=%s is outside the valid region: VCB=%s against VCB %s (the kit's ratings, tech/sg13g2)"
+    msg_def 1005 bipolar "job %s: IC = %s A at %s is not positive; the table holds ln IC and cannot hold it (raise the lower end of the VBE grid)"
+    msg_def 1006 bipolar "job %s: VBIC operating-point capacitance %s = %s F at %s is negative (or a sum not positive; analysis %s); no value is stored"
+    msg_def 1008 bipolar "query point Nx=%s is not a whole number of emitters within the table's Nx range %s..%s"
+    msg_def 1009 bipolar "%s: option %s has %s values where -vbe has %s"
+    msg_def 1010 bipolar "%s: the bipolar table file is malformed: %s"
+    msg_def 1012 bipolar "job %s: %s at %s is %s on one DC continuation path and %s on the other (more than %s apart: a step that recovered to another solution)"
+    msg_def 1011 bipolar "%s applies to the MOSFET tables only, not to a bipolar device"
 }

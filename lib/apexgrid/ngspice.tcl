@@ -69,8 +69,11 @@ proc apexgrid::ngspice::scratch_root {} {
 }
 
 # Run DECK (text) as job JOB; returns the job folder holding deck, log and
-# whatever the deck wrote. Fails on a bad exit or a bad log line.
-proc apexgrid::ngspice::run {job deck} {
+# whatever the deck wrote. Fails on a bad exit or a bad log line. ALLOW (a
+# list of regular expressions, default none) exempts whole log lines: the
+# caller that passes it must check the results those lines concern itself
+# (bjt.tcl: the VBIC cold-start fallback, each point cross-checked).
+proc apexgrid::ngspice::run {job deck {allow {}}} {
     set e [exe]
     set dir [file join [scratch_root] $job]
     file delete -force $dir
@@ -94,17 +97,20 @@ proc apexgrid::ngspice::run {job deck} {
         }
         ::apexgrid::err 301 $status $job $log
     }
-    check_log $job $log
+    check_log $job $log $allow
     return $dir
 }
 
 # Fail job JOB on the first log line that matches a bad pattern.
-proc apexgrid::ngspice::check_log {job log} {
+proc apexgrid::ngspice::check_log {job log {allow {}}} {
     variable bad_patterns
     set f [open $log]
     set text [read $f]
     close $f
     foreach line [split $text \n] {
+        set ok 0
+        foreach re $allow { if {[regexp $re $line]} { set ok 1; break } }
+        if {$ok} continue
         foreach re $bad_patterns {
             if {[regexp $re $line]} {
                 ::apexgrid::err 302 "a problem" $job [string trim $line] $log

@@ -229,6 +229,7 @@ apexgrid::define_cmd_args query_lut {DEVICE -corner C -temp T -vgs V -vds V -vsb
 # region: the answer leans on the model beyond the rating). A point outside
 # the valid region or the grid is an error, never an extrapolation.
 proc apexgrid::query_lut {args} {
+    if {[bjt::owns $args]} { return [bjt::query_lut {*}$args] }
     parse_key_args query_lut args keys {-corner -temp -vgs -vds -vsb -l -w -param} flags {}
     check_required query_lut keys {-corner -temp -vgs -vds -vsb -l}
     set dev [one_positional query_lut $args DEVICE]
@@ -333,6 +334,7 @@ apexgrid::define_cmd_args lookup_gmid {DEVICE -corner C -temp T -gmid X -l L -vd
 # tables (a gm/ID above the peak or below the strong-inversion end of the
 # valid VGS range is an error).
 proc apexgrid::lookup_gmid {args} {
+    bjt::refuse_mos_only lookup_gmid $args
     parse_key_args lookup_gmid args keys {-corner -temp -gmid -l -vds -vsb} flags {}
     check_required lookup_gmid keys {-corner -temp -gmid -l -vds -vsb}
     set dev [one_positional lookup_gmid $args DEVICE]

@@ -118,6 +118,7 @@ apexgrid::define_cmd_args write_lut {DEVICE -corner C -temp T -file PATH ?-forma
 # the incomplete-grid file under the 50 KB budget, raw every simulated point
 # as text. Writes through a temporary file; returns the size in bytes.
 proc apexgrid::write_lut {args} {
+    if {[bjt::owns $args]} { return [bjt::write_lut {*}$args] }
     parse_key_args write_lut args keys {-corner -temp -file -format} flags {}
     check_required write_lut keys {-corner -temp -file}
     set dev [one_positional write_lut $args DEVICE]
@@ -157,6 +158,9 @@ proc apexgrid::read_lut {args} {
             lappend out [read_lut_install $lut [expr {[info exists keys(-device)] ? $keys(-device) : ""}]]
         }
         return $out
+    }
+    if {[string match "# apexgrid bipolar table*" $data]} {
+        return [bjt::install [bjt::lut_parse $path $data] [expr {[info exists keys(-device)] ? $keys(-device) : ""}]]
     }
     if {[string match "# apexgrid incomplete-grid table*" $data]} {
         set lut [store::lut_parse $path $data]

@@ -275,6 +275,7 @@ apexgrid::define_cmd_args char_lut {DEVICE -corner tt|ss|ff|sf|fs -temp T ?-extr
 # keep the table in memory (write_lut saves it). -extrapolate allows 150 C
 # (flagged 'model extrapolation'); -force skips the cache.
 proc apexgrid::char_lut {args} {
+    if {[bjt::owns $args]} { return [bjt::char_lut {*}$args] }
     parse_key_args char_lut args keys {-corner -temp} flags {-extrapolate -force}
     check_required char_lut keys {-corner -temp}
     set dev [one_positional char_lut $args DEVICE]

@@ -134,3 +134,19 @@ Every error is raised with `-errorcode {APEXGRID N}` and text `APEXGRID-N: ...`;
 | APEXGRID-957 | OpenSTA %s on %s: %s (log kept in %s) |
 | APEXGRID-958 | %s: pin %s of cell %s (instance %s) has no direction in the kit's PININFO |
 | APEXGRID-959 | %s: net %s has %s drivers; one is needed |
+
+## bipolar
+
+| number | message |
+| --- | --- |
+| APEXGRID-1000 | model %s is a variant of %s that define_device does not accept: it accepts %s only (variants recognised and refused: %s) |
+| APEXGRID-1001 | %s: option %s does not apply to the bipolar model %s (its size is the emitter count Nx, a grid dimension: define_grid -nx; its temperature range is the model's own) |
+| APEXGRID-1002 | option -nx: %s is not a whole number of emitters within the kit's valid range %s..%s (%s) |
+| APEXGRID-1004 | query point VBE=%s VCE=%s is outside the valid region: VCB=%s against VCB %s (the kit's ratings, tech/sg13g2) |
+| APEXGRID-1005 | job %s: IC = %s A at %s is not positive; the table holds ln IC and cannot hold it (raise the lower end of the VBE grid) |
+| APEXGRID-1006 | job %s: VBIC operating-point capacitance %s = %s F at %s is negative (or a sum not positive; analysis %s); no value is stored |
+| APEXGRID-1008 | query point Nx=%s is not a whole number of emitters within the table's Nx range %s..%s |
+| APEXGRID-1009 | %s: option %s has %s values where -vbe has %s |
+| APEXGRID-1010 | %s: the bipolar table file is malformed: %s |
+| APEXGRID-1011 | %s applies to the MOSFET tables only, not to a bipolar device |
+| APEXGRID-1012 | job %s: %s at %s is %s on one DC continuation path and %s on the other (more than %s apart: a step that recovered to another solution) |
