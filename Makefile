@@ -11,7 +11,7 @@ HOLDERS  := sg13g2_inv_1 sg13g2_inv_4 sg13g2_nand2_2 sg13g2_buf_8
 GCORNERS := tt ss ff
 GLITCH   := $(foreach h,$(HOLDERS),$(foreach c,$(GCORNERS),$(foreach t,$(TEMPS),build/glitch/$(h)__$(c)__$(t).res)))
 
-.PHONY: report-nldm report-path report-glitch bench-glitch report-accept report-grids all tables libs c test bench bench-query report-caps report-formulas messages clean default
+.PHONY: hbt-tables report-hbt-accept report-hbt-caps report-nldm report-path report-glitch bench-glitch report-accept report-grids all tables libs c test bench bench-query report-caps report-formulas messages clean default
 
 all: c tables libs
 
@@ -106,3 +106,21 @@ report-path: c $(LIBERTY)
 	@mkdir -p reports
 	$(TCLSH) tools/path_report.tcl $(LIBERTY) > reports/path.md.tmp && mv reports/path.md.tmp reports/path.md || { rm -f reports/path.md.tmp; exit 1; }
 	@cat reports/path.md
+
+# bipolar tables (issue 7): npn13G2 at hbt_typ/bcs/wcs x -40/27/125 C, one
+# job each (make -j hbt-tables); the more specific pattern wins over the
+# MOSFETs' $(OUT)/%.lut
+HBT_CORNERS := typ bcs wcs
+HBT_TABLES  := $(foreach c,$(HBT_CORNERS),$(foreach t,$(TEMPS),$(OUT)/npn13G2_$(c)_$(t).lut))
+
+hbt-tables: $(HBT_TABLES)
+
+$(OUT)/npn13G2_%.lut:
+	@mkdir -p $(OUT)
+	$(TCLSH) tools/hbt_job.tcl npn13G2 $(shell echo $* | sed -E 's/_/ /') $@
+
+report-hbt-accept:
+	$(TCLSH) tools/hbt_acceptance.tcl reports > reports/hbt_acceptance.md.tmp && mv reports/hbt_acceptance.md.tmp reports/hbt_acceptance.md || { rm -f reports/hbt_acceptance.md.tmp; exit 1; }
+
+report-hbt-caps:
+	$(TCLSH) tools/hbt_cap_report.tcl > reports/hbt_cap_check.md.tmp && mv reports/hbt_cap_check.md.tmp reports/hbt_cap_check.md || { rm -f reports/hbt_cap_check.md.tmp; exit 1; }
