@@ -29,7 +29,9 @@ each under 50 KB); `make libs` merges them into one library per device
 (reports/bench_char.md, reports/bench_query.md), `make -j report-glitch`
 (reports/glitch.md: crosstalk against transistor transients, about 6 min at
 -j8) and `bench-glitch` (reports/bench_glitch.md); `make messages` regenerates
-doc/messages.md. The report plots need gnuplot (Debian `gnuplot-nox`).
+doc/messages.md. The bipolar tables: `make -j hbt-tables` (tables/npn13G2_*.lut),
+`report-hbt-accept` (reports/hbt_acceptance.md) and `report-hbt-caps`
+(reports/hbt_cap_check.md), see the bipolar section below. The report plots need gnuplot (Debian `gnuplot-nox`).
 
 ## Use
 
@@ -132,7 +134,8 @@ the document, page or line, and the words that carry each
                     ngspice, device, grid, igrid (incomplete grid), sweep, store,
                     interp, query, capcheck, directop (.op reference), validate,
                     cells (kit CDL), glitch (holders, slices, glitch_estimate),
-                    glitchref (kit-netlist transient), table2d, liberty (CCSN)
+                    glitchref (kit-netlist transient), table2d, liberty (CCSN),
+                    bjt, bjtstore, bjtquery, bjtcheck (the npn13G2 tables)
     tables/         the committed tables, one per device x corner
     csrc/           C reader for ngspice raw files, the check-and-pack of
                     sweep::collect and the glitch integration kernel (Tcl
@@ -348,3 +351,110 @@ faster than the transistor transient, bound 10 %: met (our typ corner is
 the transistor-level push-out at Y with the aggressor swept in time is 26.9 ps
 (vic falling) and 35.1 ps (vic rising), against glitch_estimate's 26.1 / 32.8 ps
 that write_sdf adds on u4.
+
+## Bipolar tables: npn13G2 (issue 7)
+
+    define_device q -model npn13G2               ;# no -wref: the size is Nx, a grid dimension
+    define_grid q -vbe [grid_vector -from 0.5 -to 0.96 -step 0.01] \
+        -vce [grid_vector -from 0.1 -to 1.6 -n 60 -power 1.25] -nx {1 2 4 6 10}
+    define_constraint q -vcb {-0.56 3.8}         ;# optional: the kit's limits by default
+    char_lut q -corner typ -temp 27              ;# typ|bcs|wcs = cornerHBT.lib hbt_typ/bcs/wcs; -40..125 C
+    write_lut q -corner typ -temp 27 -file q.lut
+    read_lut -file tables/npn13G2_typ_27.lut
+    query_lut npn13G2 -corner typ -temp 27 -vbe {0.8 0.85} -vce {1.2 1.2} -nx {3 3}
+    ;# -> ic ib gm gpi go cpi cmu beta ft flag (-param picks; gu on request)
+
+- **Models.** `define_device` accepts `npn13G2` only; it names the kit's
+  other npn13G2 subcircuits (`npn13G2_5t`, `npn13G2l`, `npn13G2l_5t`,
+  `npn13G2v`, `npn13G2v_5t`) when it refuses them (APEXGRID-1000). The
+  device is the kit's four-pin VBIC subcircuit with E and bn at ground,
+  self-heating on as shipped, through `cornerHBT.lib` (`hbt_typ`,
+  `hbt_bcs`, `hbt_wcs`).
+- **Size.** Nx emitters of 0.07 x 0.90 um (1..10, whole numbers). The kit
+  scales its parameters with Nx itself (saturation currents and cjc by Nx,
+  cje by Nx^0.975, cjcp by Nx^0.8, resistances by 1/Nx, rth by Nx^-0.9), and
+  self-heating does not scale, so IC/Nx at a fixed bias is not constant
+  (measured, typ 27 C, VBE 0.96 V, VCE 1.6 V: 14 % more per emitter at Nx 10
+  than at Nx 1). Each Nx of the grid is a plane of its own; a whole Nx between
+  planes is interpolated per emitter in ln Nx (ten planes measured no better
+  than the five of the committed tables).
+- **Stored** (SI, terminal): IC, IB; gm = dIC/dVBE, gpi = dIB/dVBE, go =
+  dIC/dVCE and gu = dIB/dVCE (kept, as gmb is for the MOSFETs, because it
+  is IB's VCE derivative) as central differences of the DC solutions (0.5 mV,
+  5 mV: checked against the exact isothermal .ac within 0.01 % for gm and
+  0.4 % for go above the floor); cpi = cbe + cbex + cbeo and cmu = cbc +
+  cbcx + cbep + cbco from VBIC's operating point and the model's overlaps,
+  every component of every point checked non-negative (APEXGRID-1006).
+  Derived at query: beta = IC/IB, fT = gm / (2 pi (cpi + cmu)).
+- **Incomplete grid.** VCB = VCE - VBE within [-0.56, 3.8] V: 3.8 V is the
+  spec's minimum BVCBO; -0.56 V is derived, the most forward base-collector
+  bias inside the model header's valid box (vbe 0.96 V at vce 0.4 V), see
+  tech/sg13g2/PROVENANCE.md. VCE is at most the kit's 1.6 V, VBE at most
+  the model's valid 0.96 V. One offset per VCE row, the edge fix, the same
+  file coding as the MOSFETs (format `apexgrid-hbt 1`, header with the
+  constraint's provenance, the definitions and how the job ran). A query
+  beyond the model's stated current range (3 mA per emitter) is flagged
+  `ic_range`.
+- **Interpolation.** ln IC and IB/IC (IB changes sign where avalanche
+  current exceeds base recombination: -40 C and high VCE, 125 C and low VBE)
+  by cubic Hermite with the stored derivatives; the conductances as ratios
+  to IC and the capacitances as logarithms by monotone cubics.
+- **How a job runs.** No .op and no .ac: ngspice 45's VBIC starts every cold
+  operating point at a junction voltage computed with the nominal IS at the
+  device temperature (1.21 V at 125 C), so above about 57 C every cold start
+  diverges (measured: 55 C clean, 60 C not) and needs gmin stepping, and at
+  125 C some fail every fallback. And below the thermal pole (~30 MHz) the
+  .ac of the self-heating model disagrees with the DC derivative (typ 27 C,
+  VBE 0.8 V, VCE 1 V, Nx 1: gm 4.18 mS at 1 Hz, 4.59 mS by central difference
+  of .op, 4.38 mS isothermal; with selft=0 all agree), so Newton converges
+  poorly with its thermal coupling at 125 C. The job is therefore a DC
+  continuation (decks/hbt_dc.sp): a serpentine path through the stored
+  points, one .dc over an index source, five passes (the points and their
+  central-difference neighbours, one session each, offset by series
+  sources), one deck per Nx, tolerances reltol 1e-9, abstol 1e-14, vntol
+  1e-9; and a second path through the same points in the other direction
+  from another start, which must agree at every point and neighbour to
+  1e-6 (measured spread about 1e-8; APEXGRID-1012). Only the VBIC cold-start
+  fallback lines are let through in these decks (lib/apexgrid/bjt.tcl lists
+  them; any other warning or error fails the run), and a run that ngspice
+  aborts is repeated from another cold start or on a finer path, up to ten
+  variants; nothing from a failed run is kept. The header records the
+  cold starts that needed gmin stepping and the variants used (50 to 52 at
+  125 C, none at -40 and 27 C).
+
+Measured (`make -j hbt-tables`, about 1.5 min at -j9; `make report-hbt-accept`,
+reports/hbt_acceptance.md, about 2 min; `make report-hbt-caps`,
+reports/hbt_cap_check.md):
+
+- Tables: 9 files (3 corners x -40/27/125 C), 33.9 to 44.1 KB each (budget 50 KB),
+  VBE 47 x VCE 60 x Nx 5, 12,860 of 14,100 points stored.
+- Acceptance, 200 off-grid points per table (Nx 1..10, five of them interpolated
+  in Nx) against direct ngspice (the same checked continuation through the
+  points): 9 of 9 tables within 5 %. Worst over all: IC 0.34 %, IB 1.64 %, gm
+  0.73 %, gpi 3.72 % (hbt_bcs -40 C, VCE 1.59 V, where gpi is the small
+  difference of base recombination and avalanche slopes), go 1.48 %, cpi 0.41 %,
+  cmu 1.24 %; reported: beta 1.69 %, fT 1.02 %, gu up to 99 % (near its zero).
+  The quantisation of the file (0.33 %) is most of the IC figure.
+- Current floor, measured per corner and temperature as the largest |IC| or
+  |IB| with VBE = 0 over VCE 0.1..1.6 V and the table's Nx (junction leakage
+  and ngspice's gmin): 3.2e-12 A at -40 and 27 C, 2.3e-11 A at 125 C.
+- .ac check (27 and -40 C, 18 points per corner; 125 C left out, its cold
+  .ac starts are unreliable): cmu equals the terminal -imag(Y12)/w within
+  0.53 % at every point; cpi equals imag(Y11 + Y12)/w within 0.37 % up to
+  30 uA per emitter and 4 % up to 0.1 mA, then the stored sum exceeds the
+  terminal value (+17 % at 2.2 mA on Nx 4, +99 % at 12 mA). The terminal
+  two-port includes the series resistances, which degenerate it (inferred:
+  altering re, rbx, rbi moved the terminal value the predicted way at the
+  points tried by hand; not yet proven over the grid). The stored cpi is
+  VBIC's intrinsic one, as the MOSFET tables store PSP's sums; for the
+  terminal two-port at high current use an .ac. fT derived from the tables
+  (DC gm with its thermal feedback over the intrinsic capacitances) is within
+  26 % of f |h21| of the .ac at 3 GHz between 0.1 and 1 mA per emitter and
+  reaches 294 GHz at Nx 4, VCE 1.5 V (spec: 300..350 GHz at Nx 4, VCE 1.2 V,
+  from h21 at 40 GHz). No VBIC operating-point capacitance is negative at any
+  checked point.
+- tests/hbt.test (25 tests, about 10 s): refusals, a corner of the table grid
+  characterised afresh at 27 and 125 C against direct ngspice, the file, a
+  point with IC <= 0 and a tripped path comparison that both stop the job,
+  the derivative and capacitance checks, and planted faults caught on value
+  (an offset row shifted, capacitances written in F as fF, 125 C relabelled 27 C).
