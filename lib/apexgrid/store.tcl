@@ -121,6 +121,7 @@ apexgrid::define_cmd_args write_lut {DEVICE -corner C -temp T -file PATH ?-forma
 # all; the query uses pchip slopes where one is absent). Writes through a
 # temporary file; returns the size in bytes.
 proc apexgrid::write_lut {args} {
+    if {[bjt::owns $args]} { return [bjt::write_lut {*}$args] }
     parse_key_args write_lut args keys {-corner -temp -file -format -params} flags {}
     check_required write_lut keys {-corner -temp -file}
     set dev [one_positional write_lut $args DEVICE]
@@ -168,6 +169,9 @@ proc apexgrid::read_lut {args} {
             lappend out [read_lut_install $lut [expr {[info exists keys(-device)] ? $keys(-device) : ""}]]
         }
         return $out
+    }
+    if {[string match "# apexgrid bipolar table*" $data]} {
+        return [bjt::install [bjt::lut_parse $path $data] [expr {[info exists keys(-device)] ? $keys(-device) : ""}]]
     }
     if {[string match "# apexgrid incomplete-grid table*" $data]} {
         set lut [store::lut_parse $path $data]
@@ -273,7 +277,7 @@ proc apexgrid::store::encode {p vals} {
 # SI values of the codes CODES of a parameter read with the file's unit
 # factor K and code CODE ({log M}: log16 with step M times STEP; {lin D}:
 # lin16 with step D).
-proc apexgrid::store::decode {codes k code} {
+proc apexgrid::store::decode {codes k {code {log 1}}} {
     variable lmin
     variable step
     lassign $code kind m
@@ -305,6 +309,21 @@ proc apexgrid::store::pack_codes {codes layout} {
     }
     set b [rc_encode $out]
     return "[binary format i [string length $b]]$b"
+}
+
+# Residuals of CODES against the planar prediction, split into high and low
+# byte planes (the zlib coding of format apexgrid-lut 2, which the bipolar
+# tables keep, bjtstore.tcl).
+proc apexgrid::store::planes {codes layout} {
+    set res [predict $codes $layout 1]
+    list [binary format c* [lmap d $res { expr {$d >> 8} }]] [binary format c* [lmap d $res { expr {$d & 0xff} }]]
+}
+
+# Inverse of planes: the codes from the byte planes HI and LO.
+proc apexgrid::store::unplanes {hi lo layout} {
+    binary scan $hi cu* h
+    binary scan $lo cu* l
+    predict [lmap a $h b $l { expr {($a << 8) | $b} }] $layout 0
 }
 
 # Inverse of pack_codes for N codes in the block at byte POS of BYTES:
