@@ -11,7 +11,7 @@ HOLDERS  := sg13g2_inv_1 sg13g2_inv_4 sg13g2_nand2_2 sg13g2_buf_8
 GCORNERS := tt ss ff
 GLITCH   := $(foreach h,$(HOLDERS),$(foreach c,$(GCORNERS),$(foreach t,$(TEMPS),build/glitch/$(h)__$(c)__$(t).res)))
 
-.PHONY: report-nldm report-path report-glitch bench-glitch report-accept report-grids all tables libs c test bench bench-query report-caps report-formulas messages clean default
+.PHONY: report-mismatch report-nldm report-path report-glitch bench-glitch report-accept report-grids all tables libs c test bench bench-query report-caps report-formulas messages clean default
 
 all: c tables libs
 
@@ -106,3 +106,18 @@ report-path: c $(LIBERTY)
 	@mkdir -p reports
 	$(TCLSH) tools/path_report.tcl $(LIBERTY) > reports/path.md.tmp && mv reports/path.md.tmp reports/path.md || { rm -f reports/path.md.tmp; exit 1; }
 	@cat reports/path.md
+
+# mismatch of the glitch peak (issue 7): one job per holder x held state x
+# temperature (tt): the Pelgrom-style sum through glitch_estimate, the
+# transistor-level differences and a 100-sample Monte Carlo (one deck each)
+MSTATES  := low high
+MTEMPS   := 27 125
+MISMATCH := $(foreach h,$(HOLDERS),$(foreach s,$(MSTATES),$(foreach t,$(MTEMPS),build/mismatch/$(h)__$(s)__$(t).res)))
+
+build/mismatch/%.res: $(wildcard lib/apexgrid/*.tcl) decks/mismatch_tran.sp decks/glitch_tran.sp tools/mismatch_job.tcl | c
+	@mkdir -p build/mismatch
+	$(TCLSH) tools/mismatch_job.tcl $(shell echo $* | sed -E 's/__/ /g') $@
+
+report-mismatch: $(MISMATCH)
+	@mkdir -p reports
+	$(TCLSH) tools/mismatch_report.tcl build/mismatch > reports/mismatch.md.tmp && mv reports/mismatch.md.tmp reports/mismatch.md || { rm -f reports/mismatch.md.tmp; exit 1; }

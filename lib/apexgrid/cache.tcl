@@ -65,7 +65,17 @@ proc apexgrid::cache::store {key files} {
     set c [open [file join $tmp COMPLETE] w]
     puts $c $key
     close $c
-    file delete -force $d
-    file rename -force $tmp $d
+    # a parallel job that ran the same deck stored it first: keep that entry
+    # (another job may be reading it; the content is the same by its key)
+    if {[file exists [file join $d COMPLETE]]} {
+        file delete -force $tmp
+        return $d
+    }
+    # (an entry without COMPLETE is a crashed leftover: entries appear whole)
+    if {[file exists $d] && ![file exists [file join $d COMPLETE]]} { file delete -force $d }
+    # no -force: when a parallel job renamed its entry in meanwhile, keep that
+    # (Tcl then moves tmp into it, or fails: either way drop tmp)
+    if {[catch {file rename $tmp $d}]} { file delete -force $tmp }
+    file delete -force [file join $d [file tail $tmp]]
     return $d
 }

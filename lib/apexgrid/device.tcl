@@ -10,13 +10,13 @@ namespace eval apexgrid {
     variable devices [dict create]
 }
 
-apexgrid::define_cmd_args define_device {NAME -model sg13_lv_nmos|sg13_lv_pmos|sg13_hv_nmos|sg13_hv_pmos -wref W ?-ng N?}
+apexgrid::define_cmd_args define_device {NAME -model sg13_lv_nmos|sg13_lv_pmos|sg13_hv_nmos|sg13_hv_pmos -wref W ?-ng N? ?-shift {PARAM VALUE ..}?}
 
 # Define device NAME: a kit model at reference width W (total over its ng
 # fingers, ng=1 unless given; a cell's device is characterised as drawn). Redefining a
 # name replaces it and drops its grid and tables.
 proc apexgrid::define_device {args} {
-    parse_key_args define_device args keys {-model -wref -ng} flags {}
+    parse_key_args define_device args keys {-model -wref -ng -shift} flags {}
     check_required define_device keys {-model -wref}
     set name [one_positional define_device $args NAME]
     set model $keys(-model)
@@ -32,11 +32,15 @@ proc apexgrid::define_device {args} {
         set ng [check_int define_device -ng $keys(-ng) 1 64]
         if {$w / $ng < $wmin * (1 - 1e-9)} { err 205 -wref [expr {$w / $ng}] $wmin $wmax "$model (per finger)" }
     }
+    # -shift: the kit's mismatch parameters of this one device, absolute
+    # values added where the kit's agauss draw enters (mismatch.tcl)
+    set shift {}
+    if {[info exists keys(-shift)]} { set shift [mismatch::check_shift define_device $model $keys(-shift)] }
     variable devices
     variable luts
     dict set devices $name [dict create model $model wref $w ng $ng \
         polarity [kit::device $model polarity] \
-        corner_lib [kit::device $model corner_lib]]
+        corner_lib [kit::device $model corner_lib] shift $shift]
     array unset luts [list $name *]
     return $name
 }

@@ -20,6 +20,8 @@ namespace eval apexgrid::glitch {
     variable rtol 1e-4
     variable atol 1e-5
     variable slices [dict create]
+    # Per-transistor parameter shifts (mismatch.tcl): dict CELL {DEVICE {PARAM VALUE}}
+    variable shifts [dict create]
     variable Ut 0
 }
 
@@ -65,6 +67,10 @@ proc apexgrid::glitch::holder {cell state} {
     set devs [dict get $sub devices]
     if {[fault] eq "nmos_l2"} {
         set devs [lmap d $devs { expr {[string match *nmos* [dict get $d model]] ? [dict set d l [expr {2 * [dict get $d l]}]] : $d} }]
+    }
+    variable shifts
+    if {[dict exists $shifts $cell]} {
+        set devs [lmap d $devs { expr {[dict exists $shifts $cell [dict get $d name]] ? [dict set d shift [dict get $shifts $cell [dict get $d name]]] : $d} }]
     }
     set nodes {}
     foreach d $devs { foreach t {d g s} { lappend nodes [dict get $d $t] } }
@@ -139,8 +145,10 @@ proc apexgrid::glitch::holder_luts {h corner temp} {
     foreach d [dict get $h devices] {
         set name [format "%s_w%.0fn_l%.0fn_ng%d" [dict get $d model] \
             [expr {[dict get $d w] * 1e9}] [expr {[dict get $d l] * 1e9}] [dict get $d ng]]
+        set shift [expr {[dict exists $d shift] ? [dict get $d shift] : {}}]
+        if {[dict size $shift]} { append name _mm[string range [::apexgrid::cache::sha256_text $shift] 0 11] }
         if {![dict exists $::apexgrid::devices $name]} {
-            ::apexgrid::define_device $name -model [dict get $d model] -wref [dict get $d w] -ng [dict get $d ng]
+            ::apexgrid::define_device $name -model [dict get $d model] -wref [dict get $d w] -ng [dict get $d ng] -shift $shift
             set g {}
             foreach ax {vgs vds vsb} {
                 set spec [dict get $dev_grid $ax]
@@ -231,7 +239,7 @@ proc apexgrid::glitch::slice {h corner temp vdd mode {swpin ""}} {
     variable margin
     variable zspan
     variable slices
-    set key [list [dict get $h cell] [dict get $h state] $corner $temp $vdd $mode $swpin $ystep $zstep $margin $zspan [fault]]
+    set key [list [dict get $h cell] [dict get $h state] $corner $temp $vdd $mode $swpin $ystep $zstep $margin $zspan [fault] [shift_key [dict get $h cell]]]
     if {[dict exists $slices $key]} { return [dict get $slices $key] }
     set h [holder_luts $h $corner $temp]
     set out [dict get $h out]
@@ -723,7 +731,7 @@ proc apexgrid::glitch::case_slice {c} {
 proc apexgrid::glitch::dc_cached {S P} {
     variable dc_memo
     set key [list [dict get $S cell] [dict get $S state] [dict get $S corner] [dict get $S temp] \
-        [dict get $S vdd] [dict get $S mode] [dict get $P vi0] [llength [dict get $S yax]] [llength [dict get $S zax]] [fault]]
+        [dict get $S vdd] [dict get $S mode] [dict get $P vi0] [llength [dict get $S yax]] [llength [dict get $S zax]] [fault] [shift_key [dict get $S cell]]]
     if {![info exists dc_memo($key)]} { set dc_memo($key) [dc $S $P] }
     return $dc_memo($key)
 }
@@ -862,6 +870,12 @@ proc apexgrid::glitch::stage_caps {devs corner temp V pin node next} {
         }
     }
     list [expr {$cdd_out - $cmil}] $cmil [expr {$cgg_in - $cmil}]
+}
+
+# The shifts applied to CELL's transistors (part of the slice and DC keys).
+proc apexgrid::glitch::shift_key {cell} {
+    variable shifts
+    expr {[dict exists $shifts $cell] ? [dict get $shifts $cell] : {}}
 }
 
 # Planted fault for the acceptance check ($APEXGRID_GLITCH_FAULT): nmos_l2

@@ -63,8 +63,17 @@ proc apexgrid::sweep::mos_deck {dev corner temp sweeps} {
     set saves {}
     set lets {}
     variable param_expr
+    # a shifted device: the derived mismatch subcircuit, shifts per instance
+    set shift [expr {[dict exists $d shift] ? [dict get $d shift] : {}}]
+    set sub $model
+    set extra ""
+    if {[dict size $shift]} {
+        lappend inst ".include [::apexgrid::mismatch::derived_lib $model $corner]"
+        set sub ${model}_mm
+        set extra [::apexgrid::mismatch::instance_params $shift]
+    }
     foreach l [dict get $grid l] {
-        lappend inst [format "XM%d d g s b %s w=%.9g l=%.9g ng=%d" $k $model [dict get $d wref] $l [dict get $d ng]]
+        lappend inst [format "XM%d d g s b %s w=%.9g l=%.9g ng=%d%s" $k $sub [dict get $d wref] $l [dict get $d ng] $extra]
         set path "@n.xm$k.$inner"
         dict for {p e} $param_expr {
             lappend lets "let ${p}_$k = [string map [list %s $path] $e]"
@@ -293,6 +302,7 @@ proc apexgrid::char_lut {args} {
     set t0 [clock microseconds]
     set deck [sweep::mos_deck $dev $corner $temp $sweeps]
     set mfiles [concat [kit::model_files $model] [list [kit::spiceinit]]]
+    if {[dict exists $d shift] && [dict size [dict get $d shift]]} { lappend mfiles [dict get [mismatch::kit_stats $model $corner] model_file] }
     lassign [sweep::run_cached $job [dict get $deck deck] $mfiles [dict get $deck files] $flags(-force)] dir key hit
     set t1 [clock microseconds]
     set packed [sweep::collect $job $dir $dev $sweeps [dict get $deck files] $layout]

@@ -107,6 +107,18 @@ Every error is raised with `-errorcode {APEXGRID N}` and text `APEXGRID-N: ...`;
 | APEXGRID-804 | case %s: the integration did not settle by %s s |
 | APEXGRID-805 | option %s: %s |
 
+## mismatch
+
+| number | message |
+| --- | --- |
+| APEXGRID-870 | kit mismatch library %s: %s |
+| APEXGRID-871 | corner %s of %s has no mismatch section %s in %s |
+| APEXGRID-872 | %s: mismatch parameter '%s' is not one of the kit's (%s) |
+| APEXGRID-873 | %s: option %s: %s |
+| APEXGRID-874 | cell %s: transistor %s of the kit's CDL %s |
+| APEXGRID-875 | Monte Carlo sample %s of %s: %s |
+| APEXGRID-876 | sigma expression '%s' of %s: %s |
+
 ## liberty
 
 | number | message |
