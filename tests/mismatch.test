@@ -160,4 +160,8 @@ test mismatch-16 {a corner without a mismatch section in the kit is refused} -bo
     apexgrid::mismatch::kit_stats sg13_lv_nmos xx
 } -returnCodes error -match glob -result {APEXGRID-871: corner xx of sg13_lv_nmos has no mismatch section mos_xx_mismatch in cornerMOSlv.lib}
 
+test mismatch-17 {write_lut refuses a shifted device: the table file has no field for the shifts} -body {
+    write_lut up -corner tt -temp 27 -file [file join [temporaryDirectory] up.lut]
+} -returnCodes error -result {APEXGRID-877: write_lut: device up carries mismatch shifts (delvto 0.02); the table file has no field for them, so it is not written}
+
 cleanupTests

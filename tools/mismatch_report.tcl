@@ -160,7 +160,7 @@ foreach r $R {
     lassign [dict get $r big_fine] a b
     set dfine [expr {($a - $b) / (2.0 * $h)}]
     puts [format "| %s | %s | %s | %+.2f | %s | %s %% |" [dict get $r holder] [dict get $r state] [dict get $r temp] \
-        [expr {([dict get $r peak_tran_fine] - [dict get $r peak_tran]) * 1e6}] [dict get $r big_term] [pct [dict get $coarse dpeak] $dfine]]
+        [expr {([dict get $r peak_tran_fine] - [dict get $r peak_tran]) * 1e6}] [dict get $r big_term] [format %+.3f [expr {100.0 * ([dict get $coarse dpeak] / $dfine - 1)}]]]
 }
 
 puts "\n## Cases outside the interval\n"
@@ -178,7 +178,11 @@ if {![llength $outside]} {
     }
 }
 
-puts "\n## Run times (s, per job: one holder x state x temperature)\n"
+puts "\n## Run times\n"
+puts "Wall-clock seconds of each job under `make -j8`, measured while the 8-core machine also carried other"
+puts "sessions' work (load average about 40 throughout), so they are several times the figures of an idle"
+puts "machine. glitch_sigma re-tabulates the holder slice for every shifted transistor (the two-node slices of"
+puts "nand2_2 and buf_8 cost most); the transistor differences are two transients per term.\n"
 puts "| holder | state | T (C) | glitch_sigma | transistor differences | Monte Carlo ([dict get $r0 samples] decks) |"
 puts "| --- | --- | --- | --- | --- | --- |"
 foreach r $R {

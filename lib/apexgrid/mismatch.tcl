@@ -47,6 +47,7 @@ apexgrid::msg_def 873 mismatch "%s: option %s: %s"
 apexgrid::msg_def 874 mismatch "cell %s: transistor %s of the kit's CDL %s"
 apexgrid::msg_def 875 mismatch "Monte Carlo sample %s of %s: %s"
 apexgrid::msg_def 876 mismatch "sigma expression '%s' of %s: %s"
+apexgrid::msg_def 877 mismatch "write_lut: device %s carries mismatch shifts (%s); the table file has no field for them, so it is not written"
 
 proc apexgrid::mismatch::readfile {path} {
     if {[catch {open $path} f]} { ::apexgrid::err 501 $path $f }

@@ -125,6 +125,9 @@ proc apexgrid::write_lut {args} {
     if {[info exists keys(-format)]} { set fmt [check_one_of write_lut -format $keys(-format) {lut raw}] }
     set temp [check_temp write_lut $keys(-temp) 1]
     set lut [lut_get $dev $keys(-corner) $temp]
+    # a device with mismatch shifts (define_device -shift): the file format
+    # has no field for them, and read back it would pass for the nominal one
+    if {[dict size [device_get $dev shift]]} { err 877 $dev [device_get $dev shift] }
     if {$fmt eq "raw"} {
         set bytes [store::raw_text $lut]
         store::atomic_write $keys(-file) $bytes

@@ -29,7 +29,8 @@ each under 50 KB); `make libs` merges them into one library per device
 (reports/bench_char.md, reports/bench_query.md), `make -j report-glitch`
 (reports/glitch.md: crosstalk against transistor transients, about 6 min at
 -j8) and `bench-glitch` (reports/bench_glitch.md); `make messages` regenerates
-doc/messages.md. The report plots need gnuplot (Debian `gnuplot-nox`).
+doc/messages.md; `make -j report-mismatch` (reports/mismatch.md: sigma of the glitch peak
+from the kit's mismatch, Pelgrom sum against a 100-sample Monte Carlo). The report plots need gnuplot (Debian `gnuplot-nox`).
 
 ## Use
 
@@ -46,7 +47,7 @@ doc/messages.md. The report plots need gnuplot (Debian `gnuplot-nox`).
     query_lut sg13_lv_nmos -corner tt -temp 27 -vgs {0.5 0.6} -vds {0.6 0.6} -vsb {0 0.2} -l {0.2e-6 1e-6} -w 2e-6
     lookup_gmid sg13_lv_nmos -corner tt -temp 27 -gmid 15 -l 0.5e-6 -vds 0.6 -vsb 0
 
-Commands: `define_device`, `define_grid`, `grid_vector`, `define_constraint`, `glitch_estimate`, `char_cells`, `write_liberty`, `write_spef`, `write_sdf`,
+Commands: `define_device`, `define_grid`, `grid_vector`, `define_constraint`, `glitch_estimate`, `glitch_sigma`, `char_cells`, `write_liberty`, `write_spef`, `write_sdf`,
 `char_lut`, `write_lut`, `read_lut`, `query_lut`, `lookup_gmid`, `write_table2d`, `write_ccsn_liberty` (each prints
 its usage in its error messages; every error is numbered, see
 doc/messages.md).
@@ -348,3 +349,57 @@ faster than the transistor transient, bound 10 %: met (our typ corner is
 the transistor-level push-out at Y with the aggressor swept in time is 26.9 ps
 (vic falling) and 35.1 ps (vic rising), against glitch_estimate's 26.1 / 32.8 ps
 that write_sdf adds on u4.
+
+## Mismatch of the glitch peak (issue 7)
+
+    glitch_sigma -holder sg13g2_inv_1 -state low -cc 20e-15 -cload 20e-15 -slew 200e-12 -corner tt -temp 27
+    ;# -> peak 0.1041 sigma 0.00285 step 1 terms {{device MN0 param delvto sigma_param 0.01257 dpeak 0.178 contrib 0.00224 ..} ..}
+    ;#    options: -rwire -vdd as glitch_estimate; -step K (sigmas, default 1); -params {delvto ..}; -devices {MN0 ..}
+    define_device n1 -model sg13_lv_nmos -wref 0.74e-6 -shift {delvto 0.0126}   ;# one shifted device for char_lut
+
+- **The kit's statistics, read at run time** (lib/apexgrid/mismatch.tcl): section
+  `mos_<corner>_mismatch` of cornerMOSlv.lib (its corner `.param` lines checked equal to `mos_<corner>`'s),
+  the `_mm` values of the sigma file it includes (sg13g2_moslv_mismatch.lib) and every
+  `agauss(NOMINAL, SIGMA, ..)` of the MOS subcircuits of the model file it includes
+  (sg13g2_moslv_mod_mismatch.lib), as text, checked identical in every `.if` branch and named by the
+  `_mm` name SIGMA uses. SIGMA is evaluated with the subcircuit's own w (total), l, m:
+  delvto and factuo as `_mm/sqrt(m*l*w*1e12)`, dw and dl absolute (4 nm, 2 nm), as the kit writes them.
+  Checked against the kit's own agauss draws (400 instances per holder transistor, drawn by ngspice):
+  all 40 parsed sigmas inside the 99.9 % interval.
+- **The shift in the device.** A derived copy of the kit's mismatch subcircuits (renamed `<model>_mm`,
+  each agauss replaced by `NOMINAL + mm_<param>`, an instance parameter) is written at run time under
+  the cache folder; `define_device -shift` characterises a device on it (cached by deck hash like every
+  table; with zero shifts it gives the kit's nominal table bit for bit). glitch_estimate's holder takes
+  per-transistor shifts (`apexgrid::mismatch::with_shifts`), so the LUT engine characterises the
+  shifted transistor and the slice is built from it.
+- **glitch_sigma** (../shared/seeds/002 equations (1)-(2)): sigma^2 = sum over transistors and kit
+  parameters of (dPeak/dp x sigma_p)^2, each derivative a central difference of glitch_estimate at
+  +-1 sigma_p.
+- **Reference**: 100-sample Monte Carlo, seed 20250607 (splitmix64 + Box-Muller in Tcl, one stream per
+  cell and sample), each sample's per-transistor draws x the kit's sigmas written into its own deck
+  (decks/mismatch_tran.sp: the kit's transistor netlist of the cell on the derived subcircuit, the
+  glitchref network, reltol 1e-5); sigma's 95 % interval from chi-square with 99 degrees of freedom.
+
+Measured (reports/mismatch.md, `make -j report-mismatch`; network Cc = Cload = 20 fF, no wire, 200 ps
+aggressor, tt, 1.2 V): the Pelgrom sum lies inside the Monte Carlo's 95 % interval in all 16 cases
+(4 holders x 2 states x 27/125 C). Sigma Pelgrom / Monte Carlo (mV):
+
+| holder | low 27 C | low 125 C | high 27 C | high 125 C |
+| --- | --- | --- | --- | --- |
+| inv_1 | 2.85 / 2.65 | 3.24 / 3.12 | 3.60 / 3.60 | 3.90 / 3.88 |
+| inv_4 | 0.282 / 0.308 | 0.414 / 0.435 | 0.820 / 0.828 | 0.956 / 0.968 |
+| nand2_2 | 1.37 / 1.28 | 1.66 / 1.55 | 1.81 / 1.84 | 2.07 / 2.13 |
+| buf_8 | 0.110 / 0.105 | 0.172 / 0.167 | 0.390 / 0.377 | 0.457 / 0.441 |
+
+The same differences on the transistor transient give sums within 2.5 % of glitch_sigma's; the linear
+model evaluated on the Monte Carlo's own draws leaves a residual of 1.3-3.5 % of the Monte Carlo sigma (the peak is close
+to linear in the draws at 1 sigma). The largest terms: the holding NMOS's delvto, factuo and dl when
+held low, the holding PMOS's dl when held high (dl is absolute, so it dominates the wide devices).
+tests/mismatch.test (17 tests, inv_1): the kit parse, the parsed sigmas against 400 kit draws, the
+planted fault (an area-scaled sigma multiplied by sqrt(W L) instead of divided: caught against the
+kit's draws), zero shift = nominal table, glitch_sigma's dPeak/d(delvto) of inv_1's NMOS within 5 % of
+the central difference on the transistor transient (measured 2.5 %), draws and chi-square, and the
+numbered refusals (870-877). Left open: glitch_sigma re-tabulates the whole slice for each shifted
+transistor (about 50 s per term for nand2_2 / buf_8 on a loaded machine); switching victims (push-out)
+have no sigma yet; the kit's ngspice agauss seed could not be fixed in batch runs, so the draw check
+is statistical, not reproducible. write_lut refuses a shifted device (APEXGRID-877: the table file has no field for the shifts).

@@ -118,6 +118,7 @@ Every error is raised with `-errorcode {APEXGRID N}` and text `APEXGRID-N: ...`;
 | APEXGRID-874 | cell %s: transistor %s of the kit's CDL %s |
 | APEXGRID-875 | Monte Carlo sample %s of %s: %s |
 | APEXGRID-876 | sigma expression '%s' of %s: %s |
+| APEXGRID-877 | write_lut: device %s carries mismatch shifts (%s); the table file has no field for them, so it is not written |
 
 ## liberty
 
