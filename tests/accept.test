@@ -12,7 +12,7 @@ define_grid $dev {*}[grid_of $dev [table_choice $dev]]
 foreach {c t} [dict get $sample runs] {
     char_lut $dev -corner $c -temp $t -force
     set file($c,$t) [makeFile {} ${dev}_${c}_$t.lut]
-    write_lut $dev -corner $c -temp $t -file $file($c,$t)
+    write_lut $dev -corner $c -temp $t -file $file($c,$t) -params [dict get [table_choice $dev] params]
 }
 
 # accept the table read from PATH (as device NAME) at corner C, temp T
@@ -23,12 +23,9 @@ proc accept_file {path name c t} {
 }
 
 foreach {c t} [dict get $sample runs] {
-    test accept-$c-$t "sample $dev $c $t C: ID and gm within 5 % (absolute below the measured floor), Cgg within 25 %" -body {
+    test accept-$c-$t "sample $dev $c $t C: ID, gm and gds within 5 % (absolute below the measured floor), Cgg within 25 %" -body {
         set r [accept_file $file($c,$t) clean $c $t]
-        set out [apexgrid::validate::outside $r]
-        # gds is measured and reported (reports/acceptance.md), not yet within 5 %
-        dict unset out gds
-        set out
+        apexgrid::validate::outside $r
     } -result {}
 }
 
@@ -50,11 +47,11 @@ test accept-fault-1 {planted fault 1: one offset-array row shifted by one pushes
 
 test accept-fault-2 {planted fault 2: capacitances written in F where the header says fF} -body {
     set saved $apexgrid::store::file_units
-    dict set apexgrid::store::file_units cgg {fF 1.0}
-    dict set apexgrid::store::file_units cgd {fF 1.0}
-    dict set apexgrid::store::file_units cdd {fF 1.0}
+    dict set apexgrid::store::file_units cgg {fF 1.0 {log 2}}
+    dict set apexgrid::store::file_units cgd {fF 1.0 {log 2}}
+    dict set apexgrid::store::file_units cdd {fF 1.0 {log 2}}
     set bad [makeFile {} f2.lut]
-    catch { write_lut $dev -corner tt -temp 27 -file $bad } msg
+    catch { write_lut $dev -corner tt -temp 27 -file $bad -params [dict get [table_choice $dev] params] } msg
     set apexgrid::store::file_units $saved
     set res [accept_file $bad f2 tt 27]
     dict exists [apexgrid::validate::outside $res] cgg

@@ -160,24 +160,32 @@ set so [file normalize [file join [file dirname [info script]] .. build libapexg
 if {![llength [info commands ::apexgrid_c::raw_collect]] && [file exists $so]} { catch {load $so Apexgrid_c} }
 testConstraint cCollect [llength [info commands ::apexgrid_c::raw_collect]]
 
-test char-16 {collect: the C kernel (raw_collect) gives the Tcl reference's vectors, NMOS and PMOS} -constraints cCollect -body {
+test char-16 {collect: the C kernel (raw_collect) gives the Tcl reference's vectors, NMOS and PMOS, on the grid run and on a difference run (gate and drain shifted)} -constraints cCollect -body {
     set out {}
+    set runs $apexgrid::sweep::runs
+    set nr [llength $runs]
     foreach m {sg13_lv_nmos sg13_lv_pmos} {
         set lut [apexgrid::lut_get $m tt 27]
         set dir [apexgrid::cache::lookup [dict get $lut deck_hash]]
         set layout [dict get $lut layout]
         set sweeps [apexgrid::igrid::sweeps $layout]
         set files [dict get [apexgrid::sweep::mos_deck $m tt 27 $sweeps] files]
-        set nvar [expr {1 + 7 * [dict get $layout nl] + 3}]
-        set c [apexgrid::sweep::collect_c $dir $m $sweeps $files $layout $nvar]
-        set saved [array get ::env APEXGRID_NO_C]
-        set ::env(APEXGRID_NO_C) 1
-        set t [apexgrid::sweep::collect job $dir $m $sweeps $files $layout]
-        unset ::env(APEXGRID_NO_C)
-        array set ::env $saved
-        lappend out [expr {$c ne "" && $c eq $t}] [llength [dict get $c id]]
+        set nvar [expr {1 + [dict size $apexgrid::sweep::param_expr] * [dict get $layout nl] + 3}]
+        foreach name {g gpdm} {
+            set k [lsearch -index 0 $runs $name]
+            set shift [lmap x [lrange [lindex $runs $k] 1 3] { expr {$x * $apexgrid::sweep::dvds} }]
+            set fl {}
+            for {set i $k} {$i < [llength $files]} {incr i $nr} { lappend fl [lindex $files $i] }
+            set c [apexgrid::sweep::collect_c $dir $m $sweeps $fl $layout $nvar $shift]
+            set saved [array get ::env APEXGRID_NO_C]
+            set ::env(APEXGRID_NO_C) 1
+            set t [apexgrid::sweep::collect job $dir $m $sweeps $fl $layout $shift]
+            unset ::env(APEXGRID_NO_C)
+            array set ::env $saved
+            lappend out [expr {$c ne "" && $c eq $t}] [llength [dict get $c id]]
+        }
     }
     set out
-} -result {1 976 1 976}
+} -result {1 976 1 976 1 976 1 976}
 
 cleanupTests

@@ -143,7 +143,7 @@ proc write_raw {path names rows} {
     close $f
 }
 proc raw_names {} {
-    concat {v-sweep} [lmap p {id gm gds gmb cgg cgd cdd} { string cat ${p}_0 }] {v(g) v(d) v(b)}
+    concat {v-sweep} [lmap p [dict keys $::apexgrid::sweep::param_expr] { string cat ${p}_0 }] {v(g) v(d) v(b)}
 }
 
 test errors-17 {fewer rows than the grid: 303 names the first missing point} -setup {
@@ -151,9 +151,9 @@ test errors-17 {fewer rows than the grid: 303 names the first missing point} -se
     define_grid n -vgs {0 0.6} -vds {0 0.6} -vsb 0 -l 1e-6
     set d [makeDirectory rawcase]
     write_raw $d/out_0.raw [raw_names] {
-        {0 1e-9 1e-8 1e-9 2e-9 1e-15 1e-16 1e-15 0 0 0}
-        {1 1e-6 1e-5 1e-7 2e-9 1e-15 1e-16 1e-15 0.6 0 0}
-        {0 1e-9 1e-8 1e-9 2e-9 1e-15 1e-16 1e-15 0 0.6 0}
+        {0 1e-9 1e-8 2e-9 1e-15 1e-16 1e-15 0 0 0}
+        {1 1e-6 1e-5 2e-9 1e-15 1e-16 1e-15 0.6 0 0}
+        {0 1e-9 1e-8 2e-9 1e-15 1e-16 1e-15 0 0.6 0}
     }
 } -body {
     apexgrid::sweep::collect tjob $d n {{0 0 1 0 1}} out_0.raw
@@ -166,10 +166,10 @@ test errors-18 {a NaN value: 304 with its coordinates} -setup {
     define_grid n -vgs {0 0.6} -vds {0 0.6} -vsb 0 -l 1e-6
     set d [makeDirectory rawcase]
     write_raw $d/out_0.raw [raw_names] {
-        {0 1e-9 1e-8 1e-9 2e-9 1e-15 1e-16 1e-15 0 0 0}
-        {1 1e-6 NaN 1e-7 2e-9 1e-15 1e-16 1e-15 0.6 0 0}
-        {0 1e-9 1e-8 1e-9 2e-9 1e-15 1e-16 1e-15 0 0.6 0}
-        {1 1e-6 1e-5 1e-7 2e-9 1e-15 1e-16 1e-15 0.6 0.6 0}
+        {0 1e-9 1e-8 2e-9 1e-15 1e-16 1e-15 0 0 0}
+        {1 1e-6 NaN 2e-9 1e-15 1e-16 1e-15 0.6 0 0}
+        {0 1e-9 1e-8 2e-9 1e-15 1e-16 1e-15 0 0.6 0}
+        {1 1e-6 1e-5 2e-9 1e-15 1e-16 1e-15 0.6 0.6 0}
     }
 } -body {
     apexgrid::sweep::collect tjob $d n {{0 0 1 0 1}} out_0.raw
@@ -182,10 +182,10 @@ test errors-19 {rows out of order: 307} -setup {
     define_grid n -vgs {0 0.6} -vds {0 0.6} -vsb 0 -l 1e-6
     set d [makeDirectory rawcase]
     write_raw $d/out_0.raw [raw_names] {
-        {0 1e-9 1e-8 1e-9 2e-9 1e-15 1e-16 1e-15 0 0 0}
-        {1 1e-6 1e-5 1e-7 2e-9 1e-15 1e-16 1e-15 0 0.6 0}
-        {0 1e-9 1e-8 1e-9 2e-9 1e-15 1e-16 1e-15 0.6 0 0}
-        {1 1e-6 1e-5 1e-7 2e-9 1e-15 1e-16 1e-15 0.6 0.6 0}
+        {0 1e-9 1e-8 2e-9 1e-15 1e-16 1e-15 0 0 0}
+        {1 1e-6 1e-5 2e-9 1e-15 1e-16 1e-15 0 0.6 0}
+        {0 1e-9 1e-8 2e-9 1e-15 1e-16 1e-15 0.6 0 0}
+        {1 1e-6 1e-5 2e-9 1e-15 1e-16 1e-15 0.6 0.6 0}
     }
 } -body {
     errcode { apexgrid::sweep::collect tjob $d n {{0 0 1 0 1}} out_0.raw }
@@ -203,10 +203,10 @@ test errors-19.1 {the C collect gives up (returns "") on short, NaN and out-of-o
     define_device n -model sg13_lv_nmos -wref 1e-6
     define_grid n -vgs {0 0.6} -vds {0 0.6} -vsb 0 -l 1e-6
     set d [makeDirectory rawcase]
-    set r0 {0 1e-9 1e-8 1e-9 2e-9 1e-15 1e-16 1e-15 0 0 0}
-    set r1 {1 1e-6 1e-5 1e-7 2e-9 1e-15 1e-16 1e-15 0.6 0 0}
-    set r2 {0 1e-9 1e-8 1e-9 2e-9 1e-15 1e-16 1e-15 0 0.6 0}
-    set r3 {1 1e-6 1e-5 1e-7 2e-9 1e-15 1e-16 1e-15 0.6 0.6 0}
+    set r0 {0 1e-9 1e-8 2e-9 1e-15 1e-16 1e-15 0 0 0}
+    set r1 {1 1e-6 1e-5 2e-9 1e-15 1e-16 1e-15 0.6 0 0}
+    set r2 {0 1e-9 1e-8 2e-9 1e-15 1e-16 1e-15 0 0.6 0}
+    set r3 {1 1e-6 1e-5 2e-9 1e-15 1e-16 1e-15 0.6 0.6 0}
     write_raw $d/good.raw [raw_names] [list $r0 $r1 $r2 $r3]
     write_raw $d/short.raw [raw_names] [list $r0 $r1 $r2]
     write_raw $d/nan.raw [raw_names] [list $r0 [lreplace $r1 2 2 NaN] $r2 $r3]
@@ -215,7 +215,7 @@ test errors-19.1 {the C collect gives up (returns "") on short, NaN and out-of-o
     set layout [apexgrid::igrid::layout [apexgrid::device_get n grid] [apexgrid::device_constraint n] 1]
     set out {}
     foreach f {good short nan order} {
-        lappend out [apexgrid::sweep::collect_c $d n {{0 0 1 0 1}} $f.raw $layout 11]
+        lappend out [apexgrid::sweep::collect_c $d n {{0 0 1 0 1}} $f.raw $layout 10 {0 0 0}]
     }
     lappend out [string equal [lindex $out 0] [apexgrid::sweep::collect tjob $d n {{0 0 1 0 1}} good.raw]]
 } -cleanup {

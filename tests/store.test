@@ -19,19 +19,24 @@ test store-1 {the incomplete grid stores fewer points than the full grid and sim
         [expr {[dict get $charinfo simulated] == [dict get $charinfo stored]}]
 } -result {1 1 1}
 
-test store-2 {round trip: grid, constraints, offsets equal; every value within the 0.33 % code step} -body {
+test store-2 {round trip: grid, constraints, offsets equal; every value within half its code step (0.33 % for ID, gm, gds; 0.65 % for the capacitances; 1.3 % for the slopes)} -body {
     read_lut -file $lutfile -device back
     set a [apexgrid::lut_get n tt 27]
     set b [apexgrid::lut_get back tt 27]
-    set worst 0
-    foreach p {id gm gds cgg cgd cdd} {
+    set bad {}
+    foreach p $apexgrid::lut_params {
+        set m [lindex [dict get $apexgrid::store::file_units $p] 2 1]
+        set tol [expr {(pow(10, $apexgrid::store::step * $m / 2) - 1) * 1.0001}]
+        set worst 0
         foreach x [dict get $a packed $p] y [dict get $b packed $p] {
-            if {$x != 0} { set worst [expr {max($worst, abs($y / $x - 1))}] } elseif {$y != 0} { set worst 1 }
+            # below 1e-40 a value is written as zero
+            if {abs($x) > 1e-40} { set worst [expr {max($worst, abs($y / $x - 1))}] } elseif {$y != 0} { set worst 1 }
         }
+        if {$worst > $tol} { lappend bad $p $worst }
     }
-    list [expr {$worst < 0.0033}] [string equal [dict get $a grid] [dict get $b grid]] \
+    list $bad [string equal [dict get $a grid] [dict get $b grid]] \
         [string equal [dict get $a layout os] [dict get $b layout os]] [dict get $b corner] [dict get $b temp]
-} -result {1 1 1 tt 27}
+} -result {{} 1 1 tt 27}
 
 test store-3 {the header carries what a reader needs} -body {
     set h [slurp $lutfile]
@@ -75,7 +80,7 @@ test store-7 {read_lut refuses a truncated payload, another version and a foreig
 } -body {
     spit $bad [string range $d 0 end-10]
     set a [errcode { read_lut -file $bad -device x }]
-    spit $bad [string map {"format apexgrid-lut 2" "format apexgrid-lut 9"} $d]
+    spit $bad [string map {"format apexgrid-lut 3" "format apexgrid-lut 9"} $d]
     set b [errcode { read_lut -file $bad -device x }]
     spit $bad "hello\n"
     set c [errcode { read_lut -file $bad -device x }]
@@ -153,11 +158,14 @@ test store-15 {gm/ID look-up: the VGS it returns gives that gm/ID; beyond the pe
         [errcode { lookup_gmid n -corner tt -temp 27 -gmid 80 -l 0.5e-6 -vds 0.6 -vsb 0 }]
 } -result {1 1 {APEXGRID 606}}
 
-test store-16 {query on the table grid against direct ngspice .op at 20 off-grid points: ID and gm within 5 % above the floor} -setup {
+test store-16 {query on the table grid against direct ngspice .op at 20 off-grid points: ID, gm and gds within 5 % above the floor} -setup {
     source [file join $::repo tools grids.tcl]
     define_device t -model sg13_lv_nmos -wref 1e-6
     define_grid t {*}[grid_of sg13_lv_nmos [table_choice]]
     char_lut t -corner tt -temp 27
+    set tf [makeFile {} t_tt_27.lut]
+    write_lut t -corner tt -temp 27 -file $tf -params [dict get [table_choice] params]
+    read_lut -file $tf -device t
 } -body {
     set lut [apexgrid::lut_get t tt 27]
     set pts [apexgrid::validate::points $lut 20 3]
@@ -168,7 +176,7 @@ test store-16 {query on the table grid against direct ngspice .op at 20 off-grid
         -vds [lmap p $pts { lindex $p 1 }] -vsb [lmap p $pts { lindex $p 2 }] -l [lmap p $pts { lindex $p 3 }]]
     set worst 0
     foreach a $ref b $q {
-        foreach p {id gm} { set worst [expr {max($worst, [apexgrid::validate::deviation $p [dict get $a $p] [dict get $b $p] $floor $T])}] }
+        foreach p {id gm gds} { set worst [expr {max($worst, [apexgrid::validate::deviation $p [dict get $a $p] [dict get $b $p] $floor $T])}] }
     }
     if {$worst >= 0.05} { puts "worst $worst" }
     expr {$worst < 0.05}
@@ -183,5 +191,72 @@ test store-17 {a device library holds the 15 corner tables and reads back} -setu
 } -body {
     lsort [read_lut -file $libf -device libdev]
 } -result {{libdev ss 27} {libdev tt 27}}
+
+test store-18 {the range coder: C and Tcl give the same bytes and the same residuals back; a cut block is refused} -body {
+    set lut [apexgrid::lut_get n tt 27]
+    set res [apexgrid::store::predict [apexgrid::store::encode gds [dict get $lut packed gds]] [dict get $lut layout] 1]
+    set res [lmap r $res { expr {$r >= 32768 ? $r - 65536 : $r} }]
+    lappend res 131071 -131071 0 1 -1
+    set c [apexgrid::store::rc_encode $res]
+    set saved [array get ::env APEXGRID_NO_C]
+    set ::env(APEXGRID_NO_C) 1
+    set t [apexgrid::store::rc_encode $res]
+    set back [apexgrid::store::rc_decode $c [llength $res]]
+    set cut [catch { apexgrid::store::rc_decode [string range $c 0 end-8] [llength $res] }]
+    unset ::env(APEXGRID_NO_C)
+    array set ::env $saved
+    list [expr {[llength [info commands ::apexgrid_c::rc_encode]] == 0 || $c eq $t}] [expr {$back eq $res}] $cut
+} -cleanup {
+    unset -nocomplain ::env(APEXGRID_NO_C)
+} -result {1 1 1}
+
+test store-19 {the stored derivatives are the channel current's: against direct .op (gds within the 0.33 % code step and 0.07 % more) and its differences at 5 mV (second derivatives 2 %)} -body {
+    set lut [apexgrid::lut_get n tt 27]
+    set g [dict get $lut grid]
+    set out {}
+    # nodes (ig, jd, kb, ml) in moderate and strong inversion, saturation and triode
+    foreach node {{5 3 1 2} {7 5 0 1} {8 2 2 3}} {
+        lassign $node ig jd kb ml
+        set v [list [lindex [dict get $g vgs] $ig] [lindex [dict get $g vds] $jd] [lindex [dict get $g vsb] $kb] [lindex [dict get $g l] $ml]]
+        set pts [list $v]
+        foreach {k d} {0 0.005 0 -0.005 1 0.005 1 -0.005 2 0.005 2 -0.005} {
+            set p $v
+            lset p $k [expr {[lindex $p $k] + $d}]
+            lappend pts $p
+        }
+        set r [apexgrid::directop::run sg13_lv_nmos tt 27 1e-6 $pts 1]
+        lassign $r c gp gm dp dm bp bm
+        set want [dict create gds [dict get $c gds] \
+            gmg [expr {([dict get $gp gm] - [dict get $gm gm]) / 0.01}] \
+            gmx [expr {([dict get $dp gm] - [dict get $dm gm]) / 0.01}] \
+            gdx [expr {([dict get $dp gds] - [dict get $dm gds]) / 0.01}] \
+            gdsb [expr {([dict get $bp gds] - [dict get $bm gds]) / 0.01}]]
+        dict for {p w} $want {
+            set got [apexgrid::query::node $lut $p $ig $jd $kb $ml]
+            set tol [expr {$p eq "gds" ? 0.004 : 0.02}]
+            if {abs($got / $w - 1) > $tol} { lappend out [list $node $p $got $w] }
+        }
+    }
+    set out
+} -result {}
+
+test store-20 {write_lut -params: the seven values and gmx, gdx are required (507); an unknown name is refused; a file without gmg and gdsb reads and queries} -body {
+    set f [makeFile {} n9.lut]
+    set a [errcode { write_lut n -corner tt -temp 27 -file $f -params {id gm gds gmb cgg cgd cdd gmx} }]
+    set b [errcode { write_lut n -corner tt -temp 27 -file $f -params {id gm gds gmb cgg cgd cdd gmx gdx vth} }]
+    write_lut n -corner tt -temp 27 -file $f -params {id gm gds gmb cgg cgd cdd gmx gdx}
+    read_lut -file $f -device n9
+    set q9 [query_lut n9 -corner tt -temp 27 -vgs 0.63 -vds 0.41 -vsb 0.1 -l 0.7e-6]
+    set q [query_lut n -corner tt -temp 27 -vgs 0.63 -vds 0.41 -vsb 0.1 -l 0.7e-6]
+    list $a $b [lsort [dict keys [dict get [apexgrid::lut_get n9 tt 27] packed]]] \
+        [expr {abs([dict get $q9 id] / [dict get $q id] - 1) < 0.02}]
+} -result {{APEXGRID 507} {APEXGRID 107} {cdd cgd cgg gds gdx gm gmb gmx id} 1}
+
+test store-21 {grid_vector -expo: geometric steps from -from to -to; -expo with -power is refused} -body {
+    set v [grid_vector -from 0 -to 1.5 -n 5 -expo 2]
+    set r [expr {([lindex $v 2] - [lindex $v 1]) / ([lindex $v 1] - [lindex $v 0])}]
+    list [lindex $v 0] [lindex $v end] [format %.4f $r] [format %.4f [expr {exp(0.5)}]] \
+        [errcode { grid_vector -from 0 -to 1 -n 5 -expo 2 -power 2 }]
+} -result {0.0 1.5 1.6487 1.6487 {APEXGRID 403}}
 
 cleanupTests

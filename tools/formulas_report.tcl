@@ -164,7 +164,9 @@ proc fr_main {} {
     puts "(paper section 4, figure 13; on in every table) adds the cell corners interpolation needs.\n"
 
     # -- 1. stored tables -------------------------------------------------
-    set files [lsort [glob -nocomplain -directory [file join $repo tables] *.lut]]
+    set files [lsort [glob -nocomplain -directory [file join $repo tables] sg13_*.lut]]
+    # N: the parameters the committed tables store (their header's params)
+    if {[llength $files]} { set N [llength [dict get [fr_lut_header [lindex $files 0]] params]] }
     set tabgrids [dict create]
     puts "## 1. Point counts on the stored tables (tables/*.lut)\n"
     if {![llength $files]} {

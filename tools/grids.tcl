@@ -1,34 +1,38 @@
 # Grid choices for the trade-off study and the committed tables. Voltages
 # scale with the kit's limits of each device, lengths start at its minimum.
 
-# The grid choices studied, each a dict: name, text, and the generator args.
+# The grid choices studied, each a dict: name, text, the generator args and
+# the stored parameters (all of them at the committed table grid T, with the
+# VDS axis and the slope parameters varied).
 proc grid_choices {model} {
+    set t [table_choice $model]
+    set core {id gm gds gmb cgg cgd cdd gmx gdx}
+    set all $::apexgrid::lut_params
+    set hv [string match *_hv_* $model]
+    set old [expr {$hv ? 12 : 15}]
     list \
-        [dict create name A text "VGS 23 uniform, VDS 16 (power 2), VSB 5, L 9 from Lmin to 5 um" \
-            vgs 23 vds 16 vdsp 2 vsb 5 l {1 1.15 1.4 1.75 2.3 3.5 6 15 38}] \
-        [dict create name B text "VGS 17 uniform, VDS 16 (power 2), VSB 5, L 13 from Lmin to 77 Lmin" \
-            vgs 17 vds 16 vdsp 2 vsb 5 l {1 1.15 1.4 1.7 2 2.5 3.5 5.4 9.2 17 31 54 77}] \
-        [dict create name C text "VGS 23 uniform, VDS 20 (power 1.7), VSB 4, L 10 from Lmin to 38 Lmin" \
-            vgs 23 vds 20 vdsp 1.7 vsb 4 l {1 1.15 1.4 1.75 2.3 3.3 5 9 18 38}] \
-        [table_choice $model] \
-        [dict create name D text "VGS 34 uniform, VDS 24 (power 1.5), VSB 6, L 13 (fine; over budget)" \
-            vgs 34 vds 24 vdsp 1.5 vsb 6 l {1 1.15 1.4 1.7 2 2.5 3.5 5.4 9.2 17 31 54 77}]
+        [dict remove [dict merge $t [dict create name A text "T's VGS, VSB, L; VDS $old (power 1.7, the axis of format 2), the seven values and gmx, gdx" \
+            vds $old vdsp 1.7 params $core]] vdsx] \
+        [dict merge $t [dict create name B text "T's grid, the seven values and gmx, gdx only" params $core]] \
+        $t \
+        [dict merge $t [dict create name C text "T's grid with every slope (gmg, gmx, gdx, gdsb; over budget)" params $all]] \
+        [dict merge $t [dict create name D text "T with 4 more VDS values and every slope (over budget)" vds [expr {[dict get $t vds] + 4}] params $all]]
 }
 
-# The grid of the committed tables (tables/*.lut) for MODEL: the best
-# studied choice that keeps every corner under the 50 KB budget. The HV
-# devices span twice the voltage, so they trade VDS and L points for VSB
-# points: 6 VSB values (0.53 V steps) with 24 VGS, 12 VDS and 9 L values
-# (ten choices measured at the acceptance points, reports/acceptance_notes.md:
-# 8 L values put HV NMOS Cgg outside its 25 % bound; 5 VSB values left
-# more ID and gm points out).
+# The grid and stored parameters of the committed tables (tables/*.lut) for
+# MODEL: the best measured choice that keeps every corner under the 50 KB
+# budget. LV: 17 VDS values spaced geometrically (dense at the knee of gds,
+# 16 mV first step) and gmg (the VGS slope of gm/ID) beside the VDS slopes
+# gmx, gdx. HV: the same at twice the voltage does not fit; 12 VDS values
+# (expo 2), 6 VSB values, and gdsb (the VSB slope of gds) instead of gmg,
+# which moved more HV points inside the bounds (reports/acceptance_notes.md).
 proc table_choice {{model sg13_lv_nmos}} {
     if {[string match *_hv_* $model]} {
-        return [dict create name T text "HV: VGS 24 uniform, VDS 12 (power 1.7), VSB 6, L 9 from Lmin to 22 Lmin (the committed tables)" \
-            vgs 24 vds 12 vdsp 1.7 vsb 6 l {1 1.15 1.4 1.75 2.3 3.3 5.5 13 22}]
+        return [dict create name T text "HV: VGS 24 uniform, VDS 12 (expo 2), VSB 6, L 9 from Lmin to 22 Lmin, + gdsb (the committed tables)" \
+            vgs 24 vds 12 vdsx 2 vsb 6 l {1 1.15 1.4 1.75 2.3 3.3 5.5 13 22} params {id gm gds gmb cgg cgd cdd gmx gdx gdsb}]
     }
-    dict create name T text "LV: VGS 23 uniform, VDS 15 (power 1.7), VSB 4, L 10 from Lmin to 38 Lmin (the committed tables)" \
-        vgs 23 vds 15 vdsp 1.7 vsb 4 l {1 1.15 1.4 1.75 2.3 3.3 5 9 18 38}
+    dict create name T text "LV: VGS 23 uniform, VDS 17 (expo 3), VSB 4, L 10 from Lmin to 38 Lmin, + gmg (the committed tables)" \
+        vgs 23 vds 17 vdsx 3 vsb 4 l {1 1.15 1.4 1.75 2.3 3.3 5 9 18 38} params {id gm gds gmb cgg cgd cdd gmg gmx gdx}
 }
 
 # define_grid arguments of CHOICE for MODEL: VGS and VDS from 0 to the kit's
@@ -40,7 +44,7 @@ proc grid_of {model choice} {
     set lmin [apexgrid::kit::fact $model lmin]
     set lmax [apexgrid::kit::fact $model lmax]
     list -vgs [apexgrid::grid_vector -from 0 -to $vg -n [dict get $choice vgs]] \
-        -vds [apexgrid::grid_vector -from 0 -to $vd -n [dict get $choice vds] -power [dict get $choice vdsp]] \
+        -vds [expr {[dict exists $choice vdsx] ? [apexgrid::grid_vector -from 0 -to $vd -n [dict get $choice vds] -expo [dict get $choice vdsx]] : [apexgrid::grid_vector -from 0 -to $vd -n [dict get $choice vds] -power [dict get $choice vdsp]]}] \
         -vsb [apexgrid::grid_vector -from 0 -to [expr {0.8 * $vb}] -n [dict get $choice vsb]] \
         -l [lsort -real -unique [lmap m [dict get $choice l] { expr {min($lmax, double([format %.3g [expr {$m * $lmin}]]))} }]]
 }

@@ -23,32 +23,34 @@ proc apexgrid::query::node {lut p ig jd kb ml} {
 # R = gm/ID, Sd = dF/dVDS, gds, the three capacitances, B = dF/dVSB =
 # -gmb/ID, Sx = dSd/dVGS and Rv = dR/dVDS (equal: both are the mixed
 # derivative of F), gmx = dgds/dVGS, gdx = dgds/dVDS, Rg = dR/dVGS =
-# gmg/ID - R^2, gdsb = dgds/dVSB and Rs = dR/dVSB = (gmsb + R gmb)/ID; ""
-# when the node is not stored. At VDS = 0 (ID = 0) the limits are used: F = ln(gds T), R =
+# gmg/ID - R^2 and gdsb = dgds/dVSB; "" when the node is not stored (and
+# gmg, gdsb where the file does not hold them). At VDS = 0 (ID = 0) the limits are used: F = ln(gds T), R =
 # gmx/gds, Sd = gdx/(2 gds) + 1/(2 T); B, Sx and Rv are "" there.
 proc apexgrid::query::tnode {lut ig jd kb ml T} {
-    set id [node $lut id $ig $jd $kb $ml]
-    if {$id eq ""} { return "" }
+    set layout [dict get $lut layout]
+    set nvgs [dict get $layout nvgs]
+    set nvds [dict get $layout nvds]
+    if {$ig < 0 || $ig >= $nvgs || $jd < 0 || $jd >= $nvds || $kb < 0 || $kb >= [dict get $layout nvsb]} { return "" }
+    set r [expr {$jd + $nvds * $kb}]
+    set lo [lindex [dict get $layout lo] $r]
+    if {$lo < 0 || $ig < $lo || $ig > [lindex [dict get $layout hi] $r]} { return "" }
+    set x [expr {$ig + $nvgs * $r + [lindex [dict get $layout os] $r] + $ml * [dict get $layout n3]}]
+    set packed [dict get $lut packed]
+    foreach p {id gm gds gmb cgg cgd cdd gmx gdx} { set $p [lindex [dict get $packed $p] $x] }
+    foreach p {gmg gdsb} { set $p [expr {[dict exists $packed $p] ? [lindex [dict get $packed $p] $x] : ""}] }
     set vds [lindex [dict get $lut grid vds] $jd]
-    set gds [node $lut gds $ig $jd $kb $ml]
-    set gmx [node $lut gmx $ig $jd $kb $ml]
-    set gdx [node $lut gdx $ig $jd $kb $ml]
     if {$vds > 0} {
         set e [expr {exp(-$vds / $T)}]
         set n [expr {1.0 - $e}]
         set F [expr {log($id / $n)}]
-        set R [expr {[node $lut gm $ig $jd $kb $ml] / $id}]
+        set R [expr {$gm / $id}]
         set Sd [expr {$gds / $id - $e / ($T * $n)}]
-        set B [expr {-[node $lut gmb $ig $jd $kb $ml] / $id}]
+        set B [expr {-$gmb / $id}]
         set Sx [expr {($gmx - $gds * $R) / $id}]
         set Rv $Sx
-        set gmg [node $lut gmg $ig $jd $kb $ml]
-        set gmsb [node $lut gmsb $ig $jd $kb $ml]
         set Rg [expr {$gmg eq "" ? "" : $gmg / $id - $R * $R}]
-        set Rs [expr {$gmsb eq "" ? "" : ($gmsb + $R * [node $lut gmb $ig $jd $kb $ml]) / $id}]
     } else {
         set Rg ""
-        set Rs ""
         set F [expr {log($gds * $T)}]
         set R [expr {$gmx / $gds}]
         set Sd [expr {0.5 * $gdx / $gds + 0.5 / $T}]
@@ -56,16 +58,15 @@ proc apexgrid::query::tnode {lut ig jd kb ml T} {
         set Sx ""
         set Rv ""
     }
-    list $F $R $Sd $gds [node $lut cgg $ig $jd $kb $ml] \
-        [node $lut cgd $ig $jd $kb $ml] [node $lut cdd $ig $jd $kb $ml] $B $Sx $Rv $gmx $gdx $Rg \
-        [node $lut gdsb $ig $jd $kb $ml] $Rs
+    list $F $R $Sd $gds $cgg $cgd $cdd $B $Sx $Rv $gmx $gdx $Rg $gdsb
 }
 
 # Interpolate in (VGS, VDS) on the plane (kb, ml): returns {F R gds cgg cgd
-# cdd B gsp rsp} at (vgs, vds) given brackets i, j; "" if a cell corner is
-# missing. gsp and rsp are the VSB slopes of gds and R along the path of
-# constant ID through the plane (VGS moving by ETA per volt of VSB): gdsb +
-# ETA gmx and Rs + ETA Rg ("" where a node lacks them).
+# cdd B gsp} at (vgs, vds) given brackets i, j; "" if a cell corner is
+# missing. gsp is the VSB slope of ln gds along the path of constant ID
+# through the plane (VGS moving by ETA per volt of VSB): (gdsb + ETA
+# gmx)/gds ("" where a node lacks gdsb or its gds is not positive); it varies
+# slowly where gdsb itself moves exponentially.
 # F is cubic Hermite with its exact slopes in both directions (R, Sd; the
 # VDS slope carried to the query's VGS by Hermite with Sx), R is Hermite
 # with Rg in VGS (pchip on the VDS = 0 row) and with Rv in VDS, gds is Hermite with gmx, gdx on ln gds
@@ -151,13 +152,13 @@ proc apexgrid::query::plane {lut i j kb ml vgs vds T {eta 0.0}} {
     for {set b -1} {$b <= 2} {incr b} {
         for {set a -1} {$a <= 2} {incr a} {
             if {$t($a,$b) eq ""} continue
-            lassign $t($a,$b) - - - - - - - - - - gmx - Rg gdsb Rs
-            lappend t($a,$b) [expr {$gdsb eq "" ? "" : $gdsb + $eta * $gmx}] [expr {$Rs eq "" || $Rg eq "" ? "" : $Rs + $eta * $Rg}]
+            lassign $t($a,$b) - - - g - - - - - - gmx - Rg gdsb
+            lappend t($a,$b) [expr {$gdsb eq "" || !($g > 0) ? "" : ($gdsb + $eta * $gmx) / $g}]
         }
     }
     set ys [::apexgrid::interp::stencil $dv $j]
     set out [list $F $R $G]
-    foreach q {4 5 6 7 15 16} {
+    foreach q {4 5 6 7 14} {
         set col {}
         for {set b -1} {$b <= 2} {incr b} {
             set row {}
@@ -181,8 +182,9 @@ proc apexgrid::query::row_cubic {tv b q xs vgs} {
 }
 
 # The body-effect slope eta = gmb/gm (dVGS/dVSB at constant ID) at the
-# stored node of LUT nearest to (vgs, vsb) in the cell (i, j, k, m), within
-# [0, 1.5]; 0 when the node is missing or gm is not positive.
+# stored node of LUT nearest to (vgs, vsb) in the cell (i, j, k, m) (on the
+# cell's upper VDS row when its lower one is VDS = 0), within [0, 1.5]; 0
+# when the node is missing or gm is not positive.
 proc apexgrid::query::body_slope {lut i j k m vgs vsb} {
     set gv [dict get $lut grid vgs]
     set sv [dict get $lut grid vsb]
@@ -190,8 +192,11 @@ proc apexgrid::query::body_slope {lut i j k m vgs vsb} {
     if {$i + 1 < [llength $gv] && $vgs - [lindex $gv $i] > [lindex $gv $i+1] - $vgs} { incr ia }
     set ka $k
     if {$k + 1 < [llength $sv] && $vsb - [lindex $sv $k] > [lindex $sv $k+1] - $vsb} { incr ka }
-    set gm [node $lut gm $ia $j $ka $m]
-    set gmb [node $lut gmb $ia $j $ka $m]
+    # at VDS = 0 gm and gmb vanish: their ratio is taken on the next VDS row
+    set ja $j
+    if {[lindex [dict get $lut grid vds] $j] == 0 && $j + 1 < [llength [dict get $lut grid vds]]} { incr ja }
+    set gm [node $lut gm $ia $ja $ka $m]
+    set gmb [node $lut gmb $ia $ja $ka $m]
     if {$gm eq "" || $gmb eq "" || !($gm > 0) || !($gmb > 0)} { return 0.0 }
     expr {min(1.5, $gmb / $gm)}
 }
@@ -251,10 +256,10 @@ proc apexgrid::query::vsb_l {lut i j k m vgs vds vsb l T eta} {
         }
         set xs [::apexgrid::interp::stencil $vsbv $k]
         # Hermite in VSB with the slopes along the path: F with B + eta R (B =
-        # -gmb/ID, R = gm/ID), R with rsp, gds with gsp (on ln gds where both
-        # are positive); pchip where a slope is missing, and for the rest
-        lassign [lindex $kcol 1] F0 R0 g0 - - - B0 gs0 rs0
-        lassign [lindex $kcol 2] F1 R1 g1 - - - B1 gs1 rs1
+        # -gmb/ID, R = gm/ID), ln gds with gsp (where both gds are positive);
+        # pchip where a slope is missing, and for the rest
+        lassign [lindex $kcol 1] F0 R0 g0 - - - B0 gs0
+        lassign [lindex $kcol 2] F1 R1 g1 - - - B1 gs1
         set y0 [lindex $xs 1]
         set y1 [lindex $xs 2]
         if {$B0 ne "" && $B1 ne ""} {
@@ -263,18 +268,12 @@ proc apexgrid::query::vsb_l {lut i j k m vgs vds vsb l T eta} {
         } else {
             set vals [list [cubic_q $xs $kcol 0 $vsb]]
         }
-        if {$rs0 ne "" && $rs1 ne ""} {
-            lappend vals [::apexgrid::interp::hermite $y0 $y1 $R0 $R1 $rs0 $rs1 $vsb]
-        } else {
-            lappend vals [cubic_q $xs $kcol 1 $vsb]
-        }
-        if {$gs0 eq "" || $gs1 eq ""} {
+        lappend vals [cubic_q $xs $kcol 1 $vsb]
+        if {$gs0 eq "" || $gs1 eq "" || !($g0 > 0) || !($g1 > 0)} {
             lappend vals [cubic_q $xs $kcol 2 $vsb]
-        } elseif {$g0 > 0 && $g1 > 0} {
-            lappend vals [expr {exp([::apexgrid::interp::hermite $y0 $y1 [expr {log($g0)}] [expr {log($g1)}] \
-                [expr {$gs0 / $g0}] [expr {$gs1 / $g1}] $vsb])}]
         } else {
-            lappend vals [::apexgrid::interp::hermite_free $y0 $y1 $g0 $g1 $gs0 $gs1 $vsb]
+            lappend vals [expr {exp([::apexgrid::interp::hermite $y0 $y1 [expr {log($g0)}] [expr {log($g1)}] \
+                $gs0 $gs1 $vsb])}]
         }
         for {set q 3} {$q < 6} {incr q} {
             lappend vals [cubic_q $xs $kcol $q $vsb]

@@ -7,7 +7,7 @@ namespace eval apexgrid::store {
     # Header keys every raw file carries, in this order.
     variable raw_keys {device model wref polarity corner section temp extrapolation
         corner_lib model_files ngspice deck_hash grid constraint}
-    variable units {vgs V vds V vsb V l m wref m id A gm S gds S gmb S cgg F cgd F cdd F gmg S/V gmx S/V gdx S/V gdsb S/V gmsb S/V}
+    variable units {vgs V vds V vsb V l m wref m id A gm S gds S gmb S cgg F cgd F cdd F gmg S/V gmx S/V gdx S/V gdsb S/V}
 }
 
 # Write TEXT to PATH through a temporary file and a rename, so a failure
@@ -117,8 +117,8 @@ apexgrid::define_cmd_args write_lut {DEVICE -corner C -temp T -file PATH ?-forma
 # Write the table of DEVICE at CORNER/TEMP to PATH: format lut (default) is
 # the incomplete-grid file under the 50 KB budget, raw every simulated point
 # as text. -params (format lut) names the stored parameters: the seven
-# values and gmx, gdx always, of gmg, gdsb and gmsb those listed (default
-# all; the query uses pchip slopes where one is absent). Writes through a
+# values and gmx, gdx always, of gmg and gdsb those listed (default all; the
+# query uses pchip slopes where one is absent). Writes through a
 # temporary file; returns the size in bytes.
 proc apexgrid::write_lut {args} {
     if {[bjt::owns $args]} { return [bjt::write_lut {*}$args] }
@@ -229,8 +229,8 @@ proc apexgrid::read_lut_install {lut dev} {
 # off-state ID reaches 5e-31 A); twice that for the capacitances (at most
 # 0.65 %, against capacitance errors of several % from interpolation and
 # finger scaling, reports/acceptance.md); four times that for the second
-# derivatives gmg, gmx, gdx, gdsb and gmsb, which are only Hermite slopes
-# (1.3 %). A
+# derivatives gmg, gmx, gdx and gdsb, which are only Hermite slopes (1.3 %).
+# A
 # magnitude below 1e-40 is written as zero (25 decades under every current
 # floor). A value outside the code range is refused, never clamped.
 # Capacitances are stored in fF. (The codec also has linear 16-bit codes,
@@ -247,8 +247,7 @@ namespace eval apexgrid::store {
     # code: {log M} (log16, step M times STEP) or {lin D} (lin16, step D)
     variable file_units {id {A 1.0 {log 1}} gm {S 1.0 {log 1}} gds {S 1.0 {log 1}} gmb {S 1.0 {log 1}}
         cgg {fF 1e15 {log 2}} cgd {fF 1e15 {log 2}} cdd {fF 1e15 {log 2}}
-        gmg {S/V 1.0 {log 4}} gmx {S/V 1.0 {log 4}} gdx {S/V 1.0 {log 4}}
-        gdsb {S/V 1.0 {log 4}} gmsb {S/V 1.0 {log 4}}}
+        gmg {S/V 1.0 {log 4}} gmx {S/V 1.0 {log 4}} gdx {S/V 1.0 {log 4}} gdsb {S/V 1.0 {log 4}}}
 }
 
 # 16-bit codes of the SI values VALS of parameter P.

@@ -19,12 +19,14 @@ namespace eval apexgrid {
     # kept beside the six a designer asks for because it is the VSB
     # derivative of ID: with it ID interpolates in VSB by Hermite as it does
     # in VGS (gm) and VDS (gds). The second derivatives gmg = dgm/dVGS, gmx =
-    # dgm/dVDS (= dgds/dVGS), gdx = dgds/dVDS, gdsb = dgds/dVSB and gmsb =
-    # dgm/dVSB give gm and gds their own Hermite slopes in VGS, VDS and VSB:
-    # the triode-saturation knee of gds is too sharp for slopes guessed from
+    # dgm/dVDS (= dgds/dVGS), gdx = dgds/dVDS and gdsb = dgds/dVSB give gm/ID
+    # and gds their own Hermite slopes in VGS, VDS and VSB: the
+    # triode-saturation knee of gds is too sharp for slopes guessed from
     # neighbouring nodes (reports/acceptance_notes.md), and along VSB the
-    # grid is coarse and cut by the VDB rating.
-    variable lut_params {id gm gds gmb cgg cgd cdd gmg gmx gdx gdsb gmsb}
+    # grid is coarse and cut by the VDB rating. A table file holds the seven
+    # values, gmx and gdx, and of gmg and gdsb those its grid's budget takes
+    # (write_lut -params; tools/grids.tcl).
+    variable lut_params {id gm gds gmb cgg cgd cdd gmg gmx gdx gdsb}
 }
 
 namespace eval apexgrid::sweep {
@@ -54,7 +56,7 @@ namespace eval apexgrid::sweep {
     # The step of the difference quotients (V) and the runs of every sweep,
     # as {name dVGS dVDS dVSB} in steps: the grid itself, then the points
     # that give gm, gmb, gds, gmg = d2ID/dVGS2, gdx = d2ID/dVDS2, gmx =
-    # d2ID/dVGSdVDS, gdsb = d2ID/dVDSdVSB and gmsb = d2ID/dVGSdVSB.
+    # d2ID/dVGSdVDS and gdsb = d2ID/dVDSdVSB.
     # Central differences (error (dv / 20 mV)^2 / 6 at the sharpest knee,
     # under 0.05 %), but one-sided in VDS (second order, the same error) at
     # VDS = 0: below it PSP reports the operating point in the source-drain
@@ -65,7 +67,6 @@ namespace eval apexgrid::sweep {
         {gp 1 0 0} {gm -1 0 0} {bp 0 0 1} {bm 0 0 -1}
         {gpdm 1 -1 0} {gpdp 1 1 0} {gmdm -1 -1 0} {gmdp -1 1 0} {gpdp2 1 2 0} {gmdp2 -1 2 0}
         {dmbp 0 -1 1} {dpbp 0 1 1} {dmbm 0 -1 -1} {dpbm 0 1 -1} {dp2bp 0 2 1} {dp2bm 0 2 -1}
-        {gpbp 1 0 1} {gmbp -1 0 1} {gpbm 1 0 -1} {gmbm -1 0 -1}
     }
     variable dvds 1e-3
 }
@@ -326,8 +327,8 @@ proc apexgrid::sweep::collect_c {dir dev sweeps files layout nvar shift} {
 # Collect the runs of each VSB value (sweep::runs: the grid and its
 # difference points) and make the packed parameters from them: ID, the
 # capacitances from the grid run; gm = dID/dVGS, gmb = dID/dVBS, gds =
-# dID/dVDS, gmg = d2ID/dVGS2, gmx = d2ID/dVGSdVDS, gdx = d2ID/dVDS2, gdsb =
-# d2ID/dVDSdVSB and gmsb = d2ID/dVGSdVSB by difference quotients
+# dID/dVDS, gmg = d2ID/dVGS2, gmx = d2ID/dVGSdVDS, gdx = d2ID/dVDS2 and
+# gdsb = d2ID/dVDSdVSB by difference quotients
 # of ID, central, but one-sided in VDS at VDS = 0 (see runs). Deep in
 # cut-off a difference of ID can fall under the resolution of ID itself
 # (gds of -1e-19 S at ID = 1e-17 A, LV PMOS at -40 C): such values are
@@ -360,12 +361,11 @@ proc apexgrid::sweep::derived {job dir dev sweeps files layout} {
     }
     set h [expr {0.5 / $dvds}]
     set h2 [expr {1.0 / ($dvds * $dvds)}]
-    foreach p {gm gmb gds gmg gmx gdx gdsb gmsb} { set col($p) {} }
+    foreach p {gm gmb gds gmg gmx gdx gdsb} { set col($p) {} }
     set i 0
     foreach z $zero i0 $I(g) dm $I(dm) dp $I(dp) dp2 $I(dp2) dp3 $I(dp3) gp $I(gp) gm $I(gm) bp $I(bp) bm $I(bm) \
             gpdm $I(gpdm) gpdp $I(gpdp) gmdm $I(gmdm) gmdp $I(gmdp) gpdp2 $I(gpdp2) gmdp2 $I(gmdp2) \
-            dmbp $I(dmbp) dpbp $I(dpbp) dmbm $I(dmbm) dpbm $I(dpbm) dp2bp $I(dp2bp) dp2bm $I(dp2bm) \
-            gpbp $I(gpbp) gmbp $I(gmbp) gpbm $I(gpbm) gmbm $I(gmbm) {
+            dmbp $I(dmbp) dpbp $I(dpbp) dmbm $I(dmbm) dpbm $I(dpbm) dp2bp $I(dp2bp) dp2bm $I(dp2bm) {
         if {$z} {
             set d1 [expr {(4 * $dp - $dp2 - 3 * $i0) * $h}]
             set d2 [expr {(2 * $i0 - 5 * $dp + 4 * $dp2 - $dp3) * $h2}]
@@ -378,7 +378,6 @@ proc apexgrid::sweep::derived {job dir dev sweeps files layout} {
             set db [expr {($dpbp - $dmbp - $dpbm + $dmbm) * $h * $h}]
         }
         lappend col(gdsb) $db
-        lappend col(gmsb) [expr {($gpbp - $gmbp - $gpbm + $gmbm) * $h * $h}]
         lappend col(gm) [expr {($gp - $gm) * $h}]
         lappend col(gmb) [expr {($bm - $bp) * $h}]
         lappend col(gds) $d1
@@ -386,7 +385,7 @@ proc apexgrid::sweep::derived {job dir dev sweeps files layout} {
         lappend col(gmx) $dx
         lappend col(gdx) $d2
     }
-    foreach p {gm gmb gds gmg gmx gdx gdsb gmsb} { dict set out $p $col($p) }
+    foreach p {gm gmb gds gmg gmx gdx gdsb} { dict set out $p $col($p) }
     return $out
 }
 

@@ -63,10 +63,20 @@ Conventions:
 - **Reference width** is given with `-wref`, ng = 1; the kit's subcircuit
   computes AS/AD/PS/PD from W.
 - **Units** SI inside and in the files: V, m, A, S, F.
-- **ID** is PSP's channel current `ids` (drain terminal current less gate and
-  junction leakage). Capacitances are totals: Cgg = cgg + cgsol + cgdol +
-  cgbov, Cgd = cgd + cgdol, Cdd = cdd + cgdol + cjd, proved against .ac in
-  reports/cap_check.md.
+- **ID** is the channel current, PSP's `ids` plus its impact-ionisation
+  current `iavl` (which the channel drives into the bulk: up to 0.4 % of ID
+  and 5 to 9 % of gds on the HV devices at VDS = 3 V): the drain terminal
+  current less gate tunnelling, junction and GIDL currents, which do not
+  scale with the fingers. **gm, gds, gmb** are its derivatives, difference
+  quotients of ID at 1 mV (central; one-sided in VDS at VDS = 0, where PSP
+  swaps source and drain below): PSP's own gm/gds/gmb are derivatives of the
+  whole drain current, whose gds holds the junction and GIDL conductance
+  (6e-16 S against a channel 2e-21 S in HV NMOS cut-off; 6.6 times the
+  channel's at VGS = 0, VDS = 1.5 V in LV NMOS at -40 C). Deep in cut-off a difference of ID can fall
+  under the resolution of ID itself (gds of -1e-19 S at ID = 1e-17 A, LV
+  PMOS at -40 C): it is stored as measured, signed. Capacitances are totals:
+  Cgg = cgg + cgsol + cgdol + cgbov, Cgd = cgd + cgdol, Cdd = cdd + cgdol +
+  cjd, proved against .ac in reports/cap_check.md.
 - **Temperature** -40..125 C; 150 C only with `-extrapolate`, and such tables
   carry the flag `model extrapolation` in their header.
 - **Width.** A table holds one finger of the reference width; `query_lut -w`
@@ -74,8 +84,11 @@ Conventions:
   model is not linear in finger width (at L = 0.13 um one 10 um finger carries
   1.2 to 2.6 times the current of ten 1 um fingers), so another finger width
   needs its own table (`define_device -wref`).
-- **gmb** is stored beside ID, gm, gds, Cgg, Cgd, Cdd: it is the VSB
-  derivative of ID and lets ID interpolate by Hermite in VSB.
+- **Stored beside ID, gm, gds, Cgg, Cgd, Cdd**: gmb (the VSB derivative of
+  ID) and the second derivatives gmx = dgm/dVDS (= dgds/dVGS), gdx =
+  dgds/dVDS, and per device family gmg = dgm/dVGS (LV) or gdsb = dgds/dVSB
+  (HV): each a Hermite slope, so ID, gm/ID and gds interpolate with their
+  exact slopes (tools/grids.tcl, `write_lut -params`).
 
 ## The incomplete-grid store
 
@@ -89,20 +102,29 @@ offset array does not grow). The edge fix is on by default: each row also
 keeps the point past each end of its valid interval and the valid points of
 its eight neighbour rows, so every corner of the interpolation cell of any
 valid query is stored. The characterisation sweeps only the stored points
-(per VSB value a rectangle in VGS x VDS). Files (format apexgrid-lut 2): a
+(per VSB value a rectangle in VGS x VDS). Files (format apexgrid-lut 3): a
 text header (format version, device, model files and hashes, corner,
-temperature, grid, constraints with provenance, units, encoding, counts,
-ngspice version, 'model extrapolation' where it applies) and a zlib payload:
-the offset array and 16-bit log codes (0.33 % step) coded against a planar
-prediction; write_lut refuses a file over 51,200 bytes (APEXGRID-504),
-read_lut refuses one whose header, offsets or point count disagree with its
-grid and constraints.
+temperature, grid, constraints with provenance, units, encoding, the stored
+parameters, counts, ngspice version, 'model extrapolation' where it applies)
+and a zlib payload: the offset array and per parameter a block of 16-bit
+codes (log codes: 0.33 % step for ID, gm, gds, gmb; 0.65 % for the
+capacitances; 1.3 % for the second derivatives, which are only slopes),
+predicted planar in (VGS, VDS) and then from the same point one L plane
+down, the residuals coded by an adaptive binary range coder with 8 contexts
+(csrc/rangecode.c, with the Tcl reference in store.tcl giving the same
+bytes; 17 to 20 % smaller than zlib on the same residuals). write_lut
+refuses a file over 51,200 bytes (APEXGRID-504), read_lut refuses one whose
+header, offsets, parameters or point count disagree with its grid and
+constraints.
 
 Queries interpolate ID as F = ln(ID / (1 - exp(-VDS/UT))) (straight in weak
-inversion, finite at VDS = 0) by cubic Hermite with the stored derivatives
-(gm in VGS, gds in VDS, gmb in VSB), monotone-limited; gm as gm/ID, gds as
-ln gds, capacitances as they are, by monotone cubic (PCHIP) in each
-dimension, ln L for length; along VSB each (VGS, VDS) plane is taken at
+inversion, finite at VDS = 0) by cubic Hermite with its exact slopes (gm/ID
+in VGS, dF/dVDS in VDS, carried across VGS by Hermite with the mixed
+derivative from gmx, -gmb/ID in VSB), monotone-limited; gm as gm/ID by
+Hermite (slope from gmg where stored, dR/dVDS from gmx); gds as ln gds by
+Hermite with gmx/gds, gdx/gds and (HV) gdsb/gds (as gds itself where a cell
+holds a non-positive gds); capacitances as they are by monotone cubic
+(PCHIP), ln L for length. Along VSB each (VGS, VDS) plane is taken at
 VGS + (gmb/gm)(VSB(k) - VSB), the path of constant ID, so the body effect
 does not smear the interpolation. A point outside the valid region or the grid is
 an error (APEXGRID-602/603), never an extrapolation; a point whose
@@ -115,6 +137,8 @@ One ngspice session per device x corner x temperature: the deck
 (decks/mos_dc.sp) loads the models once; VGS (inner) and VDS (outer) sweep in
 one `.dc` through index sources and PWL B-sources (so non-uniform grids sweep
 too), VSB steps in the control loop with `alter`, each L is its own instance.
+Each sweep runs 21 times, with gate, drain or bulk moved by -1..3 mV through
+series sources (sweep::runs), for the difference quotients of ID.
 The deck runs in a scratch folder outside the repository beside a copy of the
 kit's `.spiceinit`, with `PDK=ihp-sg13g2`. The run fails, with the point's
 coordinates and nothing filled in, on a bad exit, any error or warning line in

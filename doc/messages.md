@@ -71,6 +71,7 @@ Every error is raised with `-errorcode {APEXGRID N}` and text `APEXGRID-N: ...`;
 | APEXGRID-504 | %s would be %s bytes, over the %s byte budget |
 | APEXGRID-505 | %s: format version %s is not supported (this is %s) |
 | APEXGRID-506 | %s value %s is outside the range the table file encodes (1e-40 to 1e6 in file units) |
+| APEXGRID-507 | write_lut: -params lacks %s; a table file always holds %s |
 
 ## query
 
