@@ -58,14 +58,16 @@ proc worst_ratio {rows lut ps k} {
 }
 
 foreach m {sg13_lv_nmos sg13_lv_pmos} {
-    test directop-1-$m "$m tt 27: direct .op equals the char_lut table to 1e-6 on all 80 grid points" -body {
+    test directop-1-$m "$m tt 27: direct .op equals the char_lut table on all 80 grid points: ID and the capacitances to 1e-6, gm and gds (difference quotients) to 1e-5" -body {
         char_lut $m -corner tt -temp 27
         set lut [apexgrid::lut_get $m tt 27]
         set rows [apexgrid::directop::run $m tt 27 [dict get $lut wref] $allpts]
-        # measured: worst 2.9e-10 (nmos), 2.7e-10 (pmos), both gm at VDS = 0;
-        # 5e-11 elsewhere (the 11 printed digits)
-        list [llength $rows] [expr {[worst_ratio $rows $lut {id gm gds cgg cgd cdd} 1] < 1e-6}]
-    } -result {80 1}
+        # measured: ID and capacitances within 5e-11 (the 11 printed digits);
+        # gm within 3e-8, gds within 2e-6 (pmos, cut-off, VDS = 1.2 V: the
+        # difference of two printed 11-digit currents 2 mV apart)
+        list [llength $rows] [expr {[worst_ratio $rows $lut {id cgg cgd cdd} 1] < 1e-6}] \
+            [expr {[worst_ratio $rows $lut {gm gds} 1] < 1e-5}]
+    } -result {80 1 1}
 
     # Linear width scaling holds for Cgg only. Measured on these points at
     # W = 2*wref: Cgg within 1.84% (nmos) / 0.66% (pmos); over the whole
@@ -91,12 +93,13 @@ foreach m {sg13_lv_nmos sg13_lv_pmos} {
                 if {![string is double -strict $v] || [catch {expr {abs($v) > 1e300}} big] || $big} { incr bad }
             }
         }
-        # one session: its deck holds all 100 operating points
+        # one session: its deck holds all 100 operating points, each with
+        # the four beside it that give gm and gds
         set f [open [file join $::env(APEXGRID_SCRATCH) directop_${m}_tt_27 deck.sp]]
         set nop [llength [lsearch -all -exact [split [read $f] \n] op]]
         close $f
         list [llength $rows] $bad $nop
-    } -result {100 0 100}
+    } -result {100 0 500}
 
     test directop-4-$m "$m: print carries at least 9 significant digits (numdgt=10)" -body {
         set rows [apexgrid::directop::run $m tt 27 1e-6 {{0.7 0.6 0.2 0.5e-6}}]
@@ -150,7 +153,7 @@ cat > op.txt <<EOF
 
 test directop-9 {a non-finite value is 304, a short result file 303, a wrong node voltage 307} -setup {
     set saved [expr {[info exists ::env(APEXGRID_NGSPICE)] ? $::env(APEXGRID_NGSPICE) : ""}]
-    set vals "p_id = nan\np_gm = 1e-4\np_gds = 1e-5\np_gmb = 1e-6\np_cgg = 1e-15\np_cgd = 1e-16\np_cdd = 1e-15\np_leak = 1e-14\np_l = 1.3e-07\np_w = 1e-06\nc_vg = 6e-01\nc_vd = 6e-01\nc_vb = 0"
+    set vals "p_idg = 1.1e-5\np_idh = 1.2e-5\np_ida = 1.1e-5\np_idb = 1.2e-5\np_id = nan\np_gm = 1e-4\np_gmb = 1e-6\np_cgg = 1e-15\np_cgd = 1e-16\np_cdd = 1e-15\np_leak = 1e-14\np_l = 1.3e-07\np_w = 1e-06\nc_vg = 6e-01\nc_vd = 6e-01\nc_vb = 0"
 } -body {
     set ::env(APEXGRID_NGSPICE) [fake_ngspice fake_nan.sh $vals]
     set a [errcode { apexgrid::directop::run sg13_lv_nmos tt 27 1e-6 {{0.6 0.6 0 0.13e-6}} }]

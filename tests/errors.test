@@ -220,7 +220,7 @@ test errors-19.1 {the C collect gives up (returns "") on short, NaN and out-of-o
     lappend out [string equal [lindex $out 0] [apexgrid::sweep::collect tjob $d n {{0 0 1 0 1}} good.raw]]
 } -cleanup {
     removeDirectory rawcase
-} -result {{id {1e-9 1e-6 1e-9 1e-6} gm {1e-8 1e-5 1e-8 1e-5} gds {1e-9 1e-7 1e-9 1e-7} gmb {2e-9 2e-9 2e-9 2e-9} cgg {1e-15 1e-15 1e-15 1e-15} cgd {1e-16 1e-16 1e-16 1e-16} cdd {1e-15 1e-15 1e-15 1e-15}} {} {} {} 1}
+} -result {{id {1e-9 1e-6 1e-9 1e-6} gm {1e-8 1e-5 1e-8 1e-5} gmb {2e-9 2e-9 2e-9 2e-9} cgg {1e-15 1e-15 1e-15 1e-15} cgd {1e-16 1e-16 1e-16 1e-16} cdd {1e-15 1e-15 1e-15 1e-15}} {} {} {} 1}
 
 test errors-20 {read_lut refuses a file whose point count disagrees with its grid: 503} -setup {
     define_device n -model sg13_lv_nmos -wref 1e-6

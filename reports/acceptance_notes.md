@@ -1,38 +1,49 @@
-## Why the other tables fail (measured)
+## What changed, and why the HV tables still fail (measured)
 
-Measured on the committed tables with the failing points of this report, each re-simulated by direct ngspice
-.op with all but one coordinate snapped to the nearest grid node, so that the error of each interpolation
-direction shows alone (VGS, VDS, VSB, L; the snapped point itself is within 0.35 % on ID, gm and gds):
+**The LV tables now pass** (14 of 14, worst ID 3.66 %, gm 3.54 %, gds 4.79 %; before: 4 of 14, gds up to
+11.2 %). Three changes, each measured on the acceptance points before it was kept:
 
-- **LV gds, the triode-saturation knee (VDS direction).** Worst LV point sg13_lv_nmos tt -40 C at VGS 0.463,
-  VDS 0.151, VSB 0.134, L 3.13 um (moderate inversion, gm/ID 10): -10.2 % in all; -11.5 % from VDS alone,
-  -2.5 % VGS, +6.9 % VSB, +0.2 % L. Along VDS ln gds falls by a factor 10 within 0.1 V (between the nodes 0.109,
-  0.178 and 0.261 V) and then flattens: an S-shaped knee that a cubic over 0.07-0.08 V steps cannot follow
-  (measured profile at VGS 0.45 V, L 2.34 um, ss: -11 % at 0.15 V, +14 % at 0.21 V, within 0.5 % elsewhere).
-  The knee moves with VGS from about 0.1 V (weak and moderate inversion) to 1.0-1.2 V (VGS 1.4-1.65 V, long L):
-  a VDS grid with 0.027 V steps up to 0.18 V (same byte budget, measured before the VSB change below) cut the low knee but put gds 23-49 % off at the
-  high one. Not fixed by interpolation alone (each measured on all 14 LV tables against 400 .op points):
-  gds from the VDS derivative of the Hermite of ln ID: worst 52-141 % per table (the saturated ID changes by a few % over
-  a step, below what its 16-bit code and cubic resolve for a derivative); gds = ID (dF/dVDS + ...) with dF/dVDS
-  interpolated: worst 10-30 % per table; ln gds corrected to the ID step over the VDS cell (the integral of gds): 3-4 passing
-  tables, no gain (the step in ID across a saturated cell is a few % of ID, against a 0.33 % code step).
-  What would fix it: a VDS axis that follows the knee (VDS / Vdsat(VGS, VSB, L) per row), which the one shared
-  VDS vector of the incomplete-grid format does not hold, or about twice the VDS points (over the 50 KB budget).
-- **HV gds (VDS direction, the same knee on a 3.3 V axis).** sg13_hv_nmos tt -40 C at VGS 0.697, VDS 0.100,
-  VSB 1.537, L 3.27 um: +81 % in all, +75 % from VDS alone (VGS -1.1 %, VSB +0.3 %, L -1.0 %); sg13_hv_nmos tt
-  27 C at VGS 1.162, VDS 0.266, VSB 1.510, L 4.96 um: +36 % in all, +42 % from VDS alone. The HV VDS nodes
-  0.056, 0.182, 0.362 V put the knee inside one step of 0.13-0.18 V. 12 VDS values are what fits 50 KB beside
-  24 VGS, 6 VSB and 9 L values.
-- **HV gm and ID at small VDS.** sg13_hv_pmos tt -40 C at VGS 1.024, VDS 0.031, VSB 0.274, L 2.0 um: gm +43 %,
-  ID +4.7 %; from VDS alone gm +7.5 %, from VGS alone +3.9 %, in the first VDS cell (0 to 0.056 V).
+- **Exact slopes for gds.** The knee of gds between triode and saturation is too sharp for slopes guessed
+  from neighbouring nodes: on dense ngspice sweeps (5 mV in VDS, 10 mV in VGS, sg13_lv_nmos tt 27 C and
+  -40 C, L = 0.13, 0.52 and 3 um) ln gds interpolated along VDS by pchip on the old 15-node VDS axis missed
+  by up to 21 % (27 C) and 28 % (-40 C), and along VGS on the 75 mV axis by up to 12 % and 14 %; with the
+  exact slopes of ln gds at the same nodes, 9 % and 11 % along VDS, 2 % and 4 % along VGS. The tables now hold the second derivatives
+  gmx = d2ID/dVGSdVDS and gdx = d2ID/dVDS2 (and, LV, gmg = d2ID/dVGS2 for gm/ID along VGS), by difference
+  quotients at 1 mV (sweep::runs).
+- **A VDS axis spaced geometrically** (17 values, first step 16 mV, `grid_vector -expo 3`): with exact
+  slopes, the worst 1-D error of ln gds along VDS over the dense sweeps fell from 8.7 % / 11.4 % (15 values,
+  power 1.7) to 2.4 % / 3.1 %.
+- **Channel quantities.** ID = ids + iavl and gds = dID/dVDS: PSP's own gds is the derivative of the whole
+  drain current, junction and GIDL conductance included, which does not scale with the finger count (HV
+  NMOS, tt -40 C, VGS 0.16 V, VDS 2.43 V: PSP gds 6.4e-16 S, channel 2.5e-21 S; two fingers carry 0.26 x
+  twice one finger's PSP gds); the acceptance's two-finger references then missed by about 7 % of the gds
+  floor in HV cut-off. gm and gmb are difference quotients of the same ID.
 
-The HV grid of the committed tables (tools/grids.tcl) was chosen among ten measured choices (against the same
-400 .op points per table): 6 VSB values instead of 5 and 9 L values (8 put Cgg of sg13_hv_nmos up to 32 %,
-outside its 25 % bound), 24 VGS and 12 VDS values.
+The bytes for the new parameters came from the coder: the residuals are now also predicted from the L
+plane below and range-coded with contexts (17 to 20 % smaller than the zlib byte planes of format 2 on the
+same tables), so the LV files hold 10 parameters on a 23 x 17 x 4 x 10 grid in 41.5 to 48.9 KB (HV: 10 on 24 x 12 x 6 x 9
+in 45.6 to 50.3 KB).
 
-Change with these tables: along VSB the query takes each (VGS, VDS) plane at VGS + eta (VSB(k) - VSB), eta =
-gmb/gm at the nearest node (the path of constant ID), so the threshold shift of the body effect no longer smears
-the VSB interpolation (lib/apexgrid/query.tcl, vsb_l). Points out of bounds over the 7 tables of each device,
-before and after (with the HV grid change): LV NMOS gds 20 to 17; LV PMOS gds 18 to 7; HV NMOS ID 23 to 18,
-gm 99 to 36, gds 351 to 225, Cgg 6 to 1; HV PMOS ID 51 to 5, gm 172 to 18, gds 220 to 92. The query costs about
-7 ms a point instead of 5 (reports/grid_tradeoff.md).
+**The HV tables fail** (0 of 14; worst HV NMOS ID 7.4 %, gm 14.8 %, gds 15.1 %; HV PMOS ID 5.8 %, gm 7.5 %,
+gds 23.5 %; before: gm 43 %, gds 81 %). Measured on the committed tables at the failing points of HV NMOS tt
+-40 C, each re-simulated with all but one coordinate snapped to a grid node (the error of one
+interpolation direction alone):
+
+- **gm along VGS** (13.5 to 14.6 % from VGS alone at VGS 1.06 to 1.09 V, moderate inversion): the HV VGS
+  step is 0.14 V and the HV files do not hold gmg, so gm/ID is a pchip in VGS. gmg is what fixed the same
+  direction on LV (gm 4.6 % to 3.5 %).
+- **gds along VDS** (13.6 to 14.0 % from VDS alone at VDS 0.068 to 0.077 V, weak inversion): the knee lies
+  between the HV VDS nodes 0.051 and 0.110 V; 12 VDS values is what fits.
+- **ID along L** (6.0 % from L alone at L = 0.459 um, between the first two L nodes 0.45 and 0.517 um,
+  where the threshold rolls off): L has no stored slope.
+- **The budget.** The HV grid spans twice the voltage of LV at the same 50 KB. gmg beside gdsb on the HV
+  grid 24 x 12 x 6 x 9 takes 52.0 to 54.5 KB (four HV tables measured; budget 51,200 bytes). The grid
+  study (reports/grid_tradeoff.md, HV PMOS tt 27 C, its own 200 points) puts the committed choice T at gds
+  30.4 % in 47.2 KB, and 16 VDS values with every slope (choice D) at gds 7.1 % in 62.4 KB: VDS points are
+  what HV gds needs, and they do not fit. gdsb, the VSB slope of gds, took HV PMOS gds from 20 % to 8 to 9 %
+  on the acceptance points at 27 C (54 % to 30 % in the grid study) and is kept instead of gmg.
+
+What would fix HV: a derivative in L (a second instance per length at L(1 + e)), gmg for HV, and about 16
+VDS values, which needs roughly 1.5 times the present bytes per HV file; the next step is fewer stored
+values where they are not needed (the capacitances are smooth enough for every other VGS node, which the
+single offset array of the method does not allow without a second layout).
