@@ -161,12 +161,14 @@ the document, page or line, and the words that carry each
                     interp, query, capcheck, directop (.op reference), validate,
                     cells (kit CDL), glitch (holders, slices, glitch_estimate),
                     glitchref (kit-netlist transient), table2d, liberty (CCSN),
-                    bjt, bjtstore, bjtquery, bjtcheck (the npn13G2 tables)
+                    bjt, bjtstore, bjtquery, bjtcheck (the npn13G2 tables),
+                    mismatch (glitch_sigma, the kit's mismatch statistics)
     tables/         the committed tables, one per device x corner
     csrc/           C reader for ngspice raw files, the check-and-pack of
-                    sweep::collect and the glitch integration kernel (Tcl
-                    stubs); the Tcl version
-                    stays as the reference and APEXGRID_NO_C=1 selects it
+                    sweep::collect, the range coder of the table files and
+                    the glitch integration kernel (Tcl stubs); the Tcl
+                    version stays as the reference and APEXGRID_NO_C=1
+                    selects it
     decks/          SPICE deck templates
     tech/sg13g2/    kit facts with provenance
     tests/          tcltest suites (tests/all.tcl); tests/cases: inputs written here
@@ -178,19 +180,23 @@ the document, page or line, and the words that carry each
 - Capacitance sums against .ac (24 points per device): LV devices within
   0.001%; HV Cgg, Cgd within 0.35%; HV Cdd up to 2.5% off (reported, with the
   measured reason, in reports/cap_check.md).
-- char_lut against bare ngspice of the same deck (24,025-point grid):
-  reports/bench_char.md, about 4 % overhead (target 10 %; was about 15 %
-  before collect checked and packed the raw files in C).
-- Tables against direct ngspice .op (200 off-grid points each, 28 tables):
-  reports/acceptance.md: 4 of 28 tables within every bound (LV PMOS tt 27,
-  ff, sf, fs). LV devices: ID within 3.8 %, gm within 4.9 %, gds up to 11.2 %
-  (at the triode-saturation knee, the VDS direction; measured reasons in the
-  report). HV devices are not yet within bounds (ID up to 9.1 %, gm up to
-  43 %, gds up to 81 %, mostly the same knee on their 3.3 V VDS axis).
-- Size against accuracy for five grid choices: reports/grid_tradeoff.md;
-  point counts and equations (13), (14): reports/formulas.md.
-- query_lut: about 6 ms a point in Tcl (with the constant-ID path in VSB),
-  about 18 times faster than one ngspice .op (reports/bench_query.md).
+- char_lut against bare ngspice of the same deck (24,025-point grid, 21
+  sweeps each with the difference points): reports/bench_char.md, @CHAR@
+  overhead (target 10 %).
+- Tables against direct ngspice .op (200 off-grid points each, 28 tables,
+  reports/acceptance.md): **14 of 28 tables within every bound: every LV
+  table** (LV NMOS: ID within 3.7 %, gm 3.5 %, gds 3.8 %; LV PMOS: ID 3.6 %,
+  gm 3.4 %, gds 4.8 %; before this format: 4 of 28, LV gds up to 11.2 %). The
+  HV tables are not yet within bounds: HV NMOS ID up to 7.4 %, gm 14.8 %, gds
+  15.1 %; HV PMOS ID 5.8 %, gm 7.5 %, gds 23.5 % (were 9.1 %, 43 %, 81 %);
+  the measured reasons (gm along the 0.14 V VGS step without gmg, the gds
+  knee between VDS nodes 0.05 and 0.11 V, ID along L near Lmin, and the
+  bytes those would need) are in reports/acceptance_notes.md, included in
+  the report.
+- Size against accuracy for five grid and parameter choices:
+  reports/grid_tradeoff.md; point counts and equations (13), (14):
+  reports/formulas.md (exact on all 60 files).
+- query_lut: @QUERY@ (reports/bench_query.md).
 
 ## Packages
 

@@ -8,9 +8,9 @@ B = `ngspice -b` on the same deck in a scratch folder. 21 pairs, alternating A B
 
 | figure | min | median | max |
 | --- | --- | --- | --- |
-| A char_lut (s) | 0.363 | 0.383 | 0.416 |
-| B bare ngspice (s) | 0.355 | 0.367 | 0.401 |
-| A/B per pair | 0.984 | 1.037 | 1.098 |
+| A char_lut (s) | 10.148 | 12.740 | 16.098 |
+| B bare ngspice (s) | 9.398 | 12.343 | 15.429 |
+| A/B per pair | 0.876 | 1.080 | 1.240 |
 
-Overhead (median of A/B - 1): 3.7 %. Throughput of char_lut: 62795 points/s (median).
-A cache hit of the same job takes 0.015 s (1634354 points/s).
+Overhead (median of A/B - 1): 8.0 %. Throughput of char_lut: 1886 points/s (median).
+A cache hit of the same job takes 1.552 s (15481 points/s).
