@@ -21,5 +21,6 @@ foreach f $files {
     }
 }
 file delete -force $::env(APEXGRID_TEST_TMP)
-puts "$passed passed, $failed failed, $skipped skipped"
+puts "$skipped skipped"
+puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
