@@ -53,15 +53,11 @@ proc grid_of {model choice} {
 proc validation_points {lut n seed} { apexgrid::validate::points $lut $n $seed }
 proc check_error {p ref q floor T} { apexgrid::validate::deviation $p $ref $q $floor $T }
 
-# HV study choices: 16 VDS values with every slope, paid for by fewer VSB
-# planes, fewer VGS nodes and coarser codes for the capacitances (log 4) and
-# the second derivatives (log 8).
 proc hv_study {t all} {
     set coarse {cgg {fF 1e15 {log 4}} cgd {fF 1e15 {log 4}} cdd {fF 1e15 {log 4}}
         gmg {S/V 1.0 {log 8}} gmx {S/V 1.0 {log 8}} gdx {S/V 1.0 {log 8}} gdsb {S/V 1.0 {log 8}}}
-    set l10 {1 1.08 1.18 1.35 1.7 2.3 3.5 6 12 22}
     list \
-        [dict merge $t [dict create name E text "VGS 20, VDS 16 (expo 2), VSB 4, L 10, every slope, coarse codes" vgs 20 vds 16 vdsx 2 vsb 4 l $l10 params $all units $coarse]] \
-        [dict merge $t [dict create name F text "VGS 20, VDS 16 (expo 3), VSB 4, L 10, every slope, coarse codes" vgs 20 vds 16 vdsx 3 vsb 4 l $l10 params $all units $coarse]] \
-        [dict merge $t [dict create name G text "VGS 18, VDS 16 (expo 2), VSB 5, L 10, every slope, coarse codes" vgs 18 vds 16 vdsx 2 vsb 5 l $l10 params $all units $coarse]]
+        [dict merge $t [dict create name E text "T with VDS expo 3.5" vdsx 3.5]] \
+        [dict merge $t [dict create name F text "T with VDS 13, expo 4" vds 13 vdsx 4]] \
+        [dict merge $t [dict create name G text "T with VDS 14, expo 4, every slope, coarse codes" vds 14 vdsx 4 params $all units $coarse]]
 }

@@ -181,7 +181,7 @@ the document, page or line, and the words that carry each
   0.001%; HV Cgg, Cgd within 0.35%; HV Cdd up to 2.5% off (reported, with the
   measured reason, in reports/cap_check.md).
 - char_lut against bare ngspice of the same deck (24,025-point grid, 21
-  sweeps each with the difference points): reports/bench_char.md, @CHAR@
+  sweeps each with the difference points): reports/bench_char.md, 2.4 %
   overhead (target 10 %).
 - Tables against direct ngspice .op (200 off-grid points each, 28 tables,
   reports/acceptance.md): **14 of 28 tables within every bound: every LV
@@ -190,10 +190,10 @@ the document, page or line, and the words that carry each
   HV tables are not yet within bounds: HV NMOS ID up to 7.4 %, gm 14.8 %, gds
   15.1 %; HV PMOS ID 5.8 %, gm 7.5 %, gds 23.5 % (were 9.1 %, 43 %, 81 %);
   the measured reasons (gm along the 0.14 V VGS step without gmg, the gds
-  knee between VDS nodes 0.05 and 0.11 V, ID along L near Lmin, and the
+  knee in the first two HV VDS cells (0 to 0.23 V), ID along L near Lmin, and the
   bytes those would need) are in reports/acceptance_notes.md, included in
   the report.
-- Size against accuracy for five grid and parameter choices:
+- Size against accuracy for eight grid and parameter choices:
   reports/grid_tradeoff.md; point counts and equations (13), (14):
   reports/formulas.md (exact on all 60 files).
 - query_lut: @QUERY@ (reports/bench_query.md).

@@ -33,7 +33,7 @@ interpolation direction alone):
   step is 0.14 V and the HV files do not hold gmg, so gm/ID is a pchip in VGS. gmg is what fixed the same
   direction on LV (gm 4.6 % to 3.5 %).
 - **gds along VDS** (13.6 to 14.0 % from VDS alone at VDS 0.068 to 0.077 V, weak inversion): the knee lies
-  between the HV VDS nodes 0.051 and 0.110 V; 12 VDS values is what fits.
+  in the first two HV VDS cells (nodes 0, 0.103 and 0.227 V); 12 VDS values is what fits.
 - **ID along L** (6.0 % from L alone at L = 0.459 um, between the first two L nodes 0.45 and 0.517 um,
   where the threshold rolls off): L has no stored slope.
 - **The budget.** The HV grid spans twice the voltage of LV at the same 50 KB. gmg beside gdsb on the HV
@@ -47,3 +47,23 @@ What would fix HV: a derivative in L (a second instance per length at L(1 + e)),
 VDS values, which needs roughly 1.5 times the present bytes per HV file; the next step is fewer stored
 values where they are not needed (the capacitances are smooth enough for every other VGS node, which the
 single offset array of the method does not allow without a second layout).
+
+**Tried since, measured, not kept** (tools/lut_diag.tcl snaps one coordinate of each worst point to its
+node and re-simulates; tools/grid_study.tcl with STUDY_TEMP; HV NMOS tt -40 C and HV PMOS tt 27 C, 200
+points each, worst gds of choice T: 21.0 % and 30.4 %):
+
+- *gds through the excess conductance* H = gds - ID exp(-VDS/T)/(T n(VDS)): on a dense sweep (HV NMOS,
+  -40 C, VGS 0.613 V, VSB 0.628 V, L 3.7 um) weak-inversion gds falls with an e-fold of 17.7 mV, not the
+  thermal voltage 20.1 mV, so H turns negative between VDS 0.03 and 0.12 V and the transform does not
+  apply where it is needed (worst gds unchanged, 21.0 % and 30.4 %).
+- *An exponential-plus-linear interpolant for gds in VDS* where the gds slope shrinks by more than e across
+  the cell (the decay constant from the two stored slopes): worst gds 21.0 % to 17.4 % on HV NMOS but more
+  points over 5 % (12 to 14), and LV NMOS 27 C from 2.7 % to 3.2 %.
+- *Denser VDS at the start* (grid_tradeoff.md, choices E, F, G: expo 3.5; 13 values at expo 4; 14 values
+  at expo 4 with every slope and coarser codes for the capacitances and second derivatives): worst gds
+  17.1 %, 11.2 %, 8.5 % on HV PMOS at 47.4, 50.5 and 52.8 KB; on HV NMOS -40 C 17.8 %, 17.9 %, 17.3 %.
+- *Fewer VSB planes to pay for 16 VDS values* (4 VSB, 16 VDS, 10 L, every slope, coarse codes, 41 to
+  43 KB): worst ID 16 to 25 %, the 0.88 V VSB step is too coarse for ID.
+- *Predicting gm and gds in the coder from the ID values' differences* instead of the planar predictor:
+  order-0 entropy of the residuals 4.1 and 7.6 bits per value against 3.1 and 4.6 bits now (HV NMOS tt
+  -40 C): no bytes to win there.

@@ -8,9 +8,9 @@ B = `ngspice -b` on the same deck in a scratch folder. 21 pairs, alternating A B
 
 | figure | min | median | max |
 | --- | --- | --- | --- |
-| A char_lut (s) | 10.148 | 12.740 | 16.098 |
-| B bare ngspice (s) | 9.398 | 12.343 | 15.429 |
-| A/B per pair | 0.876 | 1.080 | 1.240 |
+| A char_lut (s) | 14.408 | 16.182 | 23.271 |
+| B bare ngspice (s) | 14.129 | 15.939 | 19.584 |
+| A/B per pair | 0.862 | 1.024 | 1.213 |
 
-Overhead (median of A/B - 1): 8.0 %. Throughput of char_lut: 1886 points/s (median).
-A cache hit of the same job takes 1.552 s (15481 points/s).
+Overhead (median of A/B - 1): 2.4 %. Throughput of char_lut: 1485 points/s (median).
+A cache hit of the same job takes 1.285 s (18700 points/s).

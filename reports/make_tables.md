@@ -28,8 +28,8 @@ incomplete-grid deck of the same table grid, mos_tt, 27 C, 5 alternating pairs, 
 
 | device | full-grid points | simulated points | saving in points | full sweep (s) | incomplete sweep (s) | saving in time |
 | --- | --- | --- | --- | --- | --- | --- |
-| sg13_lv_nmos | 13800 | 10540 | 23.6 % | 0.243 | 0.218 | 10.4 % |
-| sg13_hv_nmos | 13455 | 9594 | 28.7 % | 0.237 | 0.199 | 16.0 % |
+| sg13_lv_nmos | 15640 | 12520 | 19.9 % | 24.460 | 20.040 | 18.1 % |
+| sg13_hv_nmos | 15552 | 11025 | 29.1 % | 24.882 | 20.040 | 19.5 % |
 
 The saving in points is small because the kit's ratings cut off only the corner where VGS + VSB or
 VDS + VSB exceeds the limit, and the edge fix keeps the neighbours of that boundary; the time saved is
