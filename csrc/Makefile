@@ -9,7 +9,7 @@ ALL_CFLAGS = $(CFLAGS) -fPIC -Wall -DUSE_TCL_STUBS -I$(TCL_INC)
 
 BUILD = ../build
 LIB   = $(BUILD)/libapexgrid_c.so
-SRCS  = rawcol.c glitchode.c rangecode.c
+SRCS  = rawcol.c glitchode.c rangecode.c mosquery.c
 
 .PHONY: all clean
 

@@ -282,6 +282,7 @@ static int RawColumnsCmd(ClientData cd, Tcl_Interp *interp, int objc,
 
 int Apexgrid_glitch_Register(Tcl_Interp *ip);
 void Apexgrid_rangecode_Register(Tcl_Interp *ip);
+void Apexgrid_mosquery_Register(Tcl_Interp *ip);
 /*
  * ::apexgrid_c::raw_collect PATH NVAR EGS EDS VB SEGS
  *
@@ -388,6 +389,7 @@ int Apexgrid_c_Init(Tcl_Interp *interp)
                          NULL, NULL);
     Apexgrid_glitch_Register(interp);
     Apexgrid_rangecode_Register(interp);
+    Apexgrid_mosquery_Register(interp);
     Tcl_CreateObjCommand(interp, "::apexgrid_c::raw_collect", RawCollectCmd,
                          NULL, NULL);
     return Tcl_PkgProvide(interp, "apexgrid_c", "0.1");

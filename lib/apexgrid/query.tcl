@@ -341,11 +341,36 @@ proc apexgrid::query_lut {args} {
             err 605 $w [dict get $lut wref]
         }
     }
-    set out {}
-    foreach vgs $keys(-vgs) vds $keys(-vds) vsb $keys(-vsb) l $keys(-l) {
-        lappend out [query::point $lut $vgs $vds $vsb $l $scale $params]
-    }
+    set out [query::points $lut $keys(-vgs) $keys(-vds) $keys(-vsb) $keys(-l) $scale $params]
     if {$n == 1} { return [lindex $out 0] }
+    return $out
+}
+
+# The result dicts of query::point for the points of the lists VGSL VDSL
+# VSBL LL, in order. The C kernel ::apexgrid_c::query_mos (csrc/mosquery.c)
+# evaluates them all in one call when loaded; a point it marks "tcl" (every
+# point on which the reference raises an error, and every point of a table
+# with integer values) goes to the Tcl reference query::point, which then
+# raises the reference's error.
+proc apexgrid::query::points {lut vgsl vdsl vsbl ll scale params} {
+    if {![llength [info commands ::apexgrid_c::query_mos]] || [::apexgrid::fast_disabled]} {
+        return [lmap vgs $vgsl vds $vdsl vsb $vsbl l $ll { point $lut $vgs $vds $vsb $l $scale $params }]
+    }
+    variable k_over_q
+    set T [expr {$k_over_q * ([dict get $lut temp] + 273.15)}]
+    set r [::apexgrid_c::query_mos $lut $T $scale [expr {$::apexgrid::interp::slope_mode eq "pchip"}] \
+        $vgsl $vdsl $vsbl $ll]
+    set out {}
+    foreach {flag id gm gds cgg cgd cdd gmid} $r vgs $vgsl vds $vdsl vsb $vsbl l $ll {
+        if {$flag eq "tcl"} {
+            lappend out [point $lut $vgs $vds $vsb $l $scale $params]
+            continue
+        }
+        set res {}
+        foreach p $params { dict set res $p [set $p] }
+        dict set res flag $flag
+        lappend out $res
+    }
     return $out
 }
 

@@ -1,0 +1,773 @@
+/*
+ * MOSFET table query kernel: the C twin of apexgrid::query::point and the
+ * procs under it (lib/apexgrid/query.tcl: body_slope, vsb_l, plane, tnode,
+ * cubic_q, row_cubic; lib/apexgrid/interp.tcl: hermite, hermite_free,
+ * cubic4, pslope, slope3, stencil, bracket; igrid::valid), which stay the
+ * reference. Every operation is done in the reference's order, so results
+ * agree to the last bit on IEEE doubles (this file is compiled without
+ * floating-point contraction).
+ *
+ * ::apexgrid_c::query_mos LUT T SCALE PCHIP VGS VDS VSB L
+ *   LUT    the table dict of a MOSFET (grid, layout, constraint, packed)
+ *   T      thermal voltage kT/q of the table's temperature
+ *   SCALE  width scale (W / wref)
+ *   PCHIP  1 when interp::slope_mode is pchip, 0 for three-point slopes
+ *   VGS .. L  equal-length lists of query coordinates
+ * Returns a flat list of 8 items per point: flag (ok | near | tcl), id, gm,
+ * gds, cgg, cgd, cdd, gmid. "tcl" (values empty) marks a point the Tcl
+ * reference must evaluate: every point on which the reference raises an
+ * error (602, 603, 604, or a Tcl arithmetic error: a NaN anywhere, an empty
+ * operand), and every point of a table the kernel does not take (integer
+ * grid or table values, where Tcl's integer arithmetic would differ, or a
+ * malformed dict).
+ *
+ * Tcl's expr raises an error on every NaN result and "" operands raise too;
+ * here "" (a node or value not stored) is a NaN sentinel and any NaN result
+ * sets an error flag, which ends the evaluation the way the reference's
+ * error does: inside a shifted plane (caught by vsb_l) the plane is
+ * missing, elsewhere the point goes to the Tcl reference.
+ *
+ * The unpacked table, with the transformed nodes (tnode) of every stored
+ * point computed once, is cached per interpreter, keyed by the LUT Tcl_Obj
+ * (held by a reference, so the key cannot be reused for another value and
+ * the value cannot change); an entry is dropped when only the cache still
+ * holds its object.
+ */
+#include <tcl.h>
+#include <math.h>
+#include <stdlib.h>
+#include <string.h>
+
+#pragma GCC optimize ("fp-contract=off")
+
+#define MISS NAN
+#define IS_MISS(x) isnan(x)
+
+/* packed parameters: the 9 every MOSFET table holds, then the optional two */
+enum { P_ID, P_GM, P_GDS, P_GMB, P_CGG, P_CGD, P_CDD, P_GMX, P_GDX, P_GMG, P_GDSB, NPAR };
+static const char *const par_names[NPAR] = {
+    "id", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "gmx", "gdx", "gmg", "gdsb"
+};
+
+/* transformed node: tnode's 14 values, slot 14 for plane's gsp */
+enum { T_F, T_R, T_SD, T_GDS, T_CGG, T_CGD, T_CDD, T_B, T_SX, T_RV, T_GMX, T_GDX, T_RG, T_GDSB, T_GSP, NT };
+
+typedef struct {
+    double v[NT];
+    int err;                    /* the reference's tnode raises an error */
+} TNode;
+
+typedef struct {
+    Tcl_Obj *key;               /* the LUT dict, referenced */
+    int tclonly;                /* the kernel does not take this table */
+    int ngv, ndv, nsv, nl, n3;
+    double *gv, *dv, *sv, *lv, *lnl;
+    int *lo, *hi, *os;
+    int hasb[4];                /* vgb min, vgb max, vdb min, vdb max present */
+    double bnd[4];
+    double *par[NPAR];          /* NULL for an optional parameter not stored */
+    double T;                   /* thermal voltage the nodes were made for */
+    TNode *tn;                  /* n3 * nl nodes, NULL until first use */
+} Lut;
+
+typedef struct {
+    Tcl_HashTable luts;         /* Tcl_Obj * -> Lut * */
+} Cache;
+
+typedef struct {
+    const Lut *L;
+    int pchip;
+    int err;                    /* a NaN arose: the reference raises here */
+} Ctx;
+
+/* Record an error when X is NaN (an error of Tcl's expr); returns X. */
+static inline double ck(Ctx *c, double x)
+{
+    if (isnan(x)) c->err = 1;
+    return x;
+}
+
+/* ---- the table ---------------------------------------------------- */
+
+static void lut_free(Lut *L)
+{
+    int p;
+    if (L->key) Tcl_DecrRefCount(L->key);
+    free(L->gv); free(L->dv); free(L->sv); free(L->lv); free(L->lnl);
+    free(L->lo); free(L->hi); free(L->os); free(L->tn);
+    for (p = 0; p < NPAR; p++) free(L->par[p]);
+    free(L);
+}
+
+/* Value of KEY in dict D, NULL when absent or D is not a dict. */
+static Tcl_Obj *dget(Tcl_Obj *d, const char *key)
+{
+    Tcl_Obj *k = Tcl_NewStringObj(key, -1), *v = NULL;
+    Tcl_IncrRefCount(k);
+    if (d == NULL || Tcl_DictObjGet(NULL, d, k, &v) != TCL_OK) v = NULL;
+    Tcl_DecrRefCount(k);
+    return v;
+}
+
+/* Is O a value Tcl's expr takes as an integer? */
+static int is_integer(Tcl_Obj *o)
+{
+    Tcl_WideInt w;
+    return Tcl_GetWideIntFromObj(NULL, o, &w) == TCL_OK;
+}
+
+/* List O as N doubles into *OUT (malloc'ed); 0 when O is no list of
+ * doubles or holds an integer (Tcl's integer arithmetic would differ). */
+static int dlist(Tcl_Obj *o, int *n, double **out)
+{
+    Tcl_Obj **el;
+    int i, m;
+    if (o == NULL || Tcl_ListObjGetElements(NULL, o, &m, &el) != TCL_OK) return 0;
+    *out = malloc(sizeof(double) * (m ? m : 1));
+    for (i = 0; i < m; i++) {
+        if (is_integer(el[i]) || Tcl_GetDoubleFromObj(NULL, el[i], &(*out)[i]) != TCL_OK) return 0;
+    }
+    *n = m;
+    return 1;
+}
+
+/* List O as N ints into *OUT (malloc'ed); 0 when it is not that. */
+static int ilist(Tcl_Obj *o, int *n, int **out)
+{
+    Tcl_Obj **el;
+    int i, m;
+    if (o == NULL || Tcl_ListObjGetElements(NULL, o, &m, &el) != TCL_OK) return 0;
+    *out = malloc(sizeof(int) * (m ? m : 1));
+    for (i = 0; i < m; i++) {
+        if (Tcl_GetIntFromObj(NULL, el[i], &(*out)[i]) != TCL_OK) return 0;
+    }
+    *n = m;
+    return 1;
+}
+
+static int iget(Tcl_Obj *d, const char *key, int *v)
+{
+    Tcl_Obj *o = dget(d, key);
+    return o != NULL && Tcl_GetIntFromObj(NULL, o, v) == TCL_OK;
+}
+
+/* A constraint pair {min max} of CONS (entries may be empty: no bound). */
+static int bound_pair(Tcl_Obj *cons, const char *key, int *has, double *b)
+{
+    Tcl_Obj *o = dget(cons, key), **el;
+    int m, s, len;
+    if (o == NULL || Tcl_ListObjGetElements(NULL, o, &m, &el) != TCL_OK) return 0;
+    for (s = 0; s < 2; s++) {
+        has[s] = 0;
+        if (s >= m) continue;
+        Tcl_GetStringFromObj(el[s], &len);
+        if (len == 0) continue;
+        if (Tcl_GetDoubleFromObj(NULL, el[s], &b[s]) != TCL_OK) return 0;
+        has[s] = 1;
+    }
+    return 1;
+}
+
+/* Unpack the table dict into L; 0 (L->tclonly) when the kernel cannot take
+ * it exactly as the reference does. */
+static int lut_load(Lut *L, Tcl_Obj *lut)
+{
+    Tcl_Obj *grid = dget(lut, "grid"), *lay = dget(lut, "layout");
+    Tcl_Obj *cons = dget(lut, "constraint"), *packed = dget(lut, "packed");
+    int n, i, p, nvgs, nvds, nvsb, nl, nr;
+    if (!dlist(dget(grid, "vgs"), &L->ngv, &L->gv) || !dlist(dget(grid, "vds"), &L->ndv, &L->dv)
+            || !dlist(dget(grid, "vsb"), &L->nsv, &L->sv) || !dlist(dget(grid, "l"), &L->nl, &L->lv)) return 0;
+    if (L->ngv < 1 || L->ndv < 1 || L->nsv < 1 || L->nl < 1) return 0;
+    if (!iget(lay, "nvgs", &nvgs) || !iget(lay, "nvds", &nvds) || !iget(lay, "nvsb", &nvsb)
+            || !iget(lay, "n3", &L->n3) || !iget(lay, "nl", &nl)) return 0;
+    if (nvgs != L->ngv || nvds != L->ndv || nvsb != L->nsv || nl != L->nl || L->n3 < 0) return 0;
+    nr = nvds * nvsb;
+    if (!ilist(dget(lay, "lo"), &n, &L->lo) || n != nr || !ilist(dget(lay, "hi"), &n, &L->hi) || n != nr
+            || !ilist(dget(lay, "os"), &n, &L->os) || n != nr) return 0;
+    /* every stored index must fall inside the packed vectors */
+    for (i = 0; i < nr; i++) {
+        if (L->lo[i] < 0) continue;
+        if (L->hi[i] >= nvgs || L->lo[i] > L->hi[i]) return 0;
+        if (L->lo[i] + nvgs * i + L->os[i] < 0 || L->hi[i] + nvgs * i + L->os[i] >= L->n3) return 0;
+    }
+    if (!bound_pair(cons, "vgb", L->hasb, L->bnd) || !bound_pair(cons, "vdb", L->hasb + 2, L->bnd + 2)) return 0;
+    for (p = 0; p < NPAR; p++) {
+        Tcl_Obj *o = dget(packed, par_names[p]);
+        if (o == NULL && p >= P_GMG) continue;
+        if (!dlist(o, &n, &L->par[p]) || n != L->n3 * L->nl) return 0;
+    }
+    L->lnl = malloc(sizeof(double) * L->nl);
+    for (i = 0; i < L->nl; i++) L->lnl[i] = log(L->lv[i]);
+    return 1;
+}
+
+/* Incomplete-grid index of (ig, jd, kb, ml), -1 when not stored
+ * (query::tnode's checks). */
+static int node_index(const Lut *L, int ig, int jd, int kb, int ml)
+{
+    int r;
+    if (ig < 0 || ig >= L->ngv || jd < 0 || jd >= L->ndv || kb < 0 || kb >= L->nsv) return -1;
+    if (ml < 0 || ml >= L->nl) return -1;
+    r = jd + L->ndv * kb;
+    if (L->lo[r] < 0 || ig < L->lo[r] || ig > L->hi[r]) return -1;
+    return ig + L->ngv * r + L->os[r] + ml * L->n3;
+}
+
+/* query::tnode of the stored node X on VDS row JD, into N. */
+static void tnode_make(const Lut *L, int x, int jd, double T, TNode *N)
+{
+    Ctx c = { L, 1, 0 };
+    double id = L->par[P_ID][x], gm = L->par[P_GM][x], gds = L->par[P_GDS][x];
+    double gmb = L->par[P_GMB][x], gmx = L->par[P_GMX][x], gdx = L->par[P_GDX][x];
+    double gmg = L->par[P_GMG] ? L->par[P_GMG][x] : MISS;
+    double vds = L->dv[jd], *v = N->v;
+    int q;
+    for (q = 0; q < NT; q++) v[q] = MISS;
+    if (vds > 0) {
+        double e = ck(&c, exp(ck(&c, -vds / T)));
+        double n = ck(&c, 1.0 - e);
+        v[T_F] = ck(&c, log(ck(&c, id / n)));
+        v[T_R] = ck(&c, gm / id);
+        v[T_SD] = ck(&c, gds / id - e / (T * n));
+        v[T_B] = ck(&c, -gmb / id);
+        v[T_SX] = ck(&c, (gmx - gds * v[T_R]) / id);
+        v[T_RV] = v[T_SX];
+        if (!IS_MISS(gmg)) v[T_RG] = ck(&c, gmg / id - v[T_R] * v[T_R]);
+    } else {
+        v[T_F] = ck(&c, log(ck(&c, gds * T)));
+        v[T_R] = ck(&c, gmx / gds);
+        v[T_SD] = ck(&c, 0.5 * gdx / gds + 0.5 / T);
+    }
+    v[T_GDS] = gds;
+    v[T_CGG] = L->par[P_CGG][x];
+    v[T_CGD] = L->par[P_CGD][x];
+    v[T_CDD] = L->par[P_CDD][x];
+    v[T_GMX] = gmx;
+    v[T_GDX] = gdx;
+    v[T_GDSB] = L->par[P_GDSB] ? L->par[P_GDSB][x] : MISS;
+    N->err = c.err;
+}
+
+/* Make the transformed nodes of every stored point for thermal voltage T. */
+static void lut_nodes(Lut *L, double T)
+{
+    int ml, kb, jd, ig;
+    if (L->tn != NULL && L->T == T) return;
+    if (L->tn == NULL) L->tn = malloc(sizeof(TNode) * ((size_t) L->n3 * L->nl + 1));
+    L->T = T;
+    for (ml = 0; ml < L->nl; ml++)
+        for (kb = 0; kb < L->nsv; kb++)
+            for (jd = 0; jd < L->ndv; jd++)
+                for (ig = 0; ig < L->ngv; ig++) {
+                    int x = node_index(L, ig, jd, kb, ml);
+                    if (x >= 0) tnode_make(L, x, jd, T, &L->tn[x]);
+                }
+}
+
+/* The transformed node at (ig, jd, kb, ml), NULL when not stored. */
+static const TNode *tnode(const Lut *L, int ig, int jd, int kb, int ml)
+{
+    int x = node_index(L, ig, jd, kb, ml);
+    return x < 0 ? NULL : &L->tn[x];
+}
+
+/* ---- interp.tcl kernels ----------------------------------------------- */
+
+/* interp::hermite: monotonicity-limited cubic Hermite. */
+static double hermite(Ctx *c, double x0, double x1, double y0, double y1, double s0, double s1, double x)
+{
+    double h = ck(c, x1 - x0), d = ck(c, (y1 - y0) / h), t, t2, t3;
+    if (d == 0) {
+        s0 = 0.0;
+        s1 = 0.0;
+    } else {
+        double a = ck(c, s0 / d), b = ck(c, s1 / d), r;
+        if (a < 0) a = 0.0;
+        if (b < 0) b = 0.0;
+        r = ck(c, a * a + b * b);
+        if (r > 9) {
+            double tau = ck(c, 3.0 / ck(c, sqrt(r)));
+            a = ck(c, a * tau);
+            b = ck(c, b * tau);
+        }
+        s0 = ck(c, a * d);
+        s1 = ck(c, b * d);
+    }
+    t = ck(c, (x - x0) / h);
+    t2 = ck(c, t * t);
+    t3 = ck(c, t2 * t);
+    return ck(c, (2 * t3 - 3 * t2 + 1) * y0 + (t3 - 2 * t2 + t) * h * s0
+              + (-2 * t3 + 3 * t2) * y1 + (t3 - t2) * h * s1);
+}
+
+/* interp::hermite_free: cubic Hermite with the slopes as given. */
+static double hermite_free(Ctx *c, double x0, double x1, double y0, double y1, double s0, double s1, double x)
+{
+    double h = ck(c, x1 - x0), t = ck(c, (x - x0) / h), t2 = ck(c, t * t), t3 = ck(c, t2 * t);
+    return ck(c, (2 * t3 - 3 * t2 + 1) * y0 + (t3 - 2 * t2 + t) * h * s0
+              + (-2 * t3 + 3 * t2) * y1 + (t3 - t2) * h * s1);
+}
+
+/* interp::pslope: monotone slope at node B (A or C may be missing). */
+static double pslope(Ctx *c, double xa, double ya, double xb, double yb, double xc, double yc)
+{
+    double h0, h1, d0, d1, w1, w2;
+    if (IS_MISS(xa) || IS_MISS(ya)) return ck(c, (yc - yb) / (xc - xb));
+    if (IS_MISS(xc) || IS_MISS(yc)) return ck(c, (yb - ya) / (xb - xa));
+    h0 = ck(c, xb - xa);
+    h1 = ck(c, xc - xb);
+    d0 = ck(c, (yb - ya) / h0);
+    d1 = ck(c, (yc - yb) / h1);
+    if (ck(c, d0 * d1) <= 0) return 0.0;
+    w1 = ck(c, 2 * h1 + h0);
+    w2 = ck(c, h1 + 2 * h0);
+    return ck(c, (w1 + w2) / (w1 / d0 + w2 / d1));
+}
+
+/* interp::slope3: three-point slope at node B (A or C may be missing). */
+static double slope3(Ctx *c, double xa, double ya, double xb, double yb, double xc, double yc)
+{
+    double h0, h1;
+    if (IS_MISS(xa) || IS_MISS(ya)) return ck(c, (yc - yb) / (xc - xb));
+    if (IS_MISS(xc) || IS_MISS(yc)) return ck(c, (yb - ya) / (xb - xa));
+    h0 = ck(c, xb - xa);
+    h1 = ck(c, xc - xb);
+    return ck(c, (h0 * (yc - yb) / h1 + h1 * (yb - ya) / h0) / (h0 + h1));
+}
+
+/* interp::cubic4 on the stencil XS, YS (missing outer nodes allowed). */
+static double cubic4(Ctx *c, const double xs[4], const double ys[4], double x)
+{
+    double xa = IS_MISS(ys[0]) ? MISS : xs[0], xd = IS_MISS(ys[3]) ? MISS : xs[3], s0, s1;
+    if (c->pchip) {
+        s0 = pslope(c, xa, ys[0], xs[1], ys[1], xs[2], ys[2]);
+        s1 = pslope(c, xs[1], ys[1], xs[2], ys[2], xd, ys[3]);
+    } else {
+        s0 = slope3(c, xa, ys[0], xs[1], ys[1], xs[2], ys[2]);
+        s1 = slope3(c, xs[1], ys[1], xs[2], ys[2], xd, ys[3]);
+    }
+    return hermite(c, xs[1], xs[2], ys[1], ys[2], s0, s1, x);
+}
+
+/* interp::bracket: index of the bracket of V (N values) holding X. */
+static int bracket(const double *v, int n, double x)
+{
+    int lo = 0, hi = n - 1;
+    if (n < 2) return 0;
+    while (hi - lo > 1) {
+        int mid = (lo + hi) / 2;
+        if (x < v[mid]) hi = mid; else lo = mid;
+    }
+    return lo;
+}
+
+/* interp::stencil: the 4 nodes around bracket I of V, missing outside. */
+static void stencil(const double *v, int n, int i, double xs[4])
+{
+    int a;
+    for (a = 0; a < 4; a++) {
+        int k = i - 1 + a;
+        xs[a] = k >= 0 && k < n ? v[k] : MISS;
+    }
+}
+
+/* igrid::valid with both VGS and VDS given. */
+static int valid(const Lut *L, double vgs, double vds, double vsb)
+{
+    double e = 1e-9, vgb = vgs + vsb, vdb = vds + vsb;
+    if ((L->hasb[1] && vgb > L->bnd[1] + e) || (L->hasb[0] && vgb < L->bnd[0] - e)) return 0;
+    if ((L->hasb[3] && vdb > L->bnd[3] + e) || (L->hasb[2] && vdb < L->bnd[2] - e)) return 0;
+    return 1;
+}
+
+/* ---- query.tcl -------------------------------------------------------- */
+
+enum { ST_OK, ST_EMPTY, ST_ERR };
+
+/* query::row_cubic: quantity Q of row B of the stencil T by cubic4. */
+static double row_cubic(Ctx *c, double t[4][4][NT], const int have[4][4], int b, int q, const double xs[4], double vgs)
+{
+    double row[4];
+    int a;
+    for (a = 0; a < 4; a++) row[a] = have[a][b] ? t[a][b][q] : MISS;
+    if (IS_MISS(row[1]) || IS_MISS(row[2])) return MISS;
+    return cubic4(c, xs, row, vgs);
+}
+
+/* query::plane: {F R gds cgg cgd cdd B gsp} at (vgs, vds) on plane (kb, ml)
+ * from the cell (i, j); ST_EMPTY when a cell corner is missing, ST_ERR
+ * where the reference raises an error. Stencil index a + 1, b + 1. */
+static int plane(Ctx *c, int i, int j, int kb, int ml, double vgs, double vds, double eta, double out[8])
+{
+    const Lut *L = c->L;
+    double t[4][4][NT], xs[4], ys[4], x0, x1, y0, y1;
+    double Fq[2], Gq[2], Gvq[2], Sq[2], Rq[2], Rvq[2], F, G, R;
+    int have[4][4], a, b, logg, bi, qi;
+    static const int qs[5] = { T_CGG, T_CGD, T_CDD, T_B, T_GSP };
+    stencil(L->gv, L->ngv, i, xs);
+    for (b = 0; b < 4; b++)
+        for (a = 0; a < 4; a++) {
+            const TNode *N = tnode(L, i + a - 1, j + b - 1, kb, ml);
+            have[a][b] = N != NULL;
+            if (N == NULL) continue;
+            if (N->err) return ST_ERR;
+            memcpy(t[a][b], N->v, sizeof(N->v));
+        }
+    if (!have[1][1] || !have[2][1] || !have[1][2] || !have[2][2]) return ST_EMPTY;
+    c->err = 0;
+    /* at the VDS = 0 nodes: B = dF/dVSB by three points along VSB */
+    for (b = 0; b < 4; b++) {
+        int jb = j + b - 1;
+        if (jb < 0 || jb >= L->ndv || L->dv[jb] != 0) continue;
+        for (a = 0; a < 4; a++) {
+            const TNode *na, *nc;
+            double fa, fc;
+            if (!have[a][b]) continue;
+            na = tnode(L, i + a - 1, jb, kb - 1, ml);
+            if (na && na->err) return ST_ERR;
+            nc = tnode(L, i + a - 1, jb, kb + 1, ml);
+            if (nc && nc->err) return ST_ERR;
+            fa = na ? na->v[T_F] : MISS;
+            fc = nc ? nc->v[T_F] : MISS;
+            if (!IS_MISS(fa) || !IS_MISS(fc)) {
+                t[a][b][T_B] = slope3(c, IS_MISS(fa) ? MISS : L->sv[kb - 1], fa, L->sv[kb], t[a][b][T_F],
+                                      IS_MISS(fc) ? MISS : L->sv[kb + 1], fc);
+            }
+        }
+    }
+    x0 = L->gv[i];
+    x1 = L->gv[i + 1];
+    y0 = L->dv[j];
+    y1 = L->dv[j + 1];
+    logg = t[1][1][T_GDS] > 0 && t[2][1][T_GDS] > 0 && t[1][2][T_GDS] > 0 && t[2][2][T_GDS] > 0;
+    for (bi = 0; bi < 2; bi++) {
+        double *n0 = t[1][bi + 1], *n1 = t[2][bi + 1];
+        b = bi + 1;
+        Fq[bi] = hermite(c, x0, x1, n0[T_F], n1[T_F], n0[T_R], n1[T_R], vgs);
+        if (logg) {
+            double l0 = ck(c, log(n0[T_GDS])), l1 = ck(c, log(n1[T_GDS]));
+            double s0 = ck(c, n0[T_GMX] / n0[T_GDS]), s1 = ck(c, n1[T_GMX] / n1[T_GDS]), gl[4];
+            Gq[bi] = hermite(c, x0, x1, l0, l1, s0, s1, vgs);
+            for (a = 0; a < 4; a++) {
+                gl[a] = have[a][b] && t[a][b][T_GDS] > 0 ? ck(c, t[a][b][T_GDX] / t[a][b][T_GDS]) : MISS;
+            }
+            Gvq[bi] = cubic4(c, xs, gl, vgs);
+        } else {
+            Gq[bi] = hermite_free(c, x0, x1, n0[T_GDS], n1[T_GDS], n0[T_GMX], n1[T_GMX], vgs);
+            Gvq[bi] = row_cubic(c, t, have, b, T_GDX, xs, vgs);
+        }
+        if (!IS_MISS(n0[T_SX]) && !IS_MISS(n1[T_SX])) {
+            Sq[bi] = hermite_free(c, x0, x1, n0[T_SD], n1[T_SD], n0[T_SX], n1[T_SX], vgs);
+        } else {
+            Sq[bi] = row_cubic(c, t, have, b, T_SD, xs, vgs);
+        }
+        if (!IS_MISS(n0[T_RG]) && !IS_MISS(n1[T_RG])) {
+            Rq[bi] = hermite(c, x0, x1, n0[T_R], n1[T_R], n0[T_RG], n1[T_RG], vgs);
+        } else {
+            Rq[bi] = row_cubic(c, t, have, b, T_R, xs, vgs);
+        }
+        Rvq[bi] = row_cubic(c, t, have, b, T_RV, xs, vgs);
+        if (c->err) return ST_ERR;
+    }
+    F = hermite(c, y0, y1, Fq[0], Fq[1], Sq[0], Sq[1], vds);
+    if (logg) {
+        G = ck(c, exp(hermite(c, y0, y1, Gq[0], Gq[1], Gvq[0], Gvq[1], vds)));
+    } else {
+        G = hermite_free(c, y0, y1, Gq[0], Gq[1], Gvq[0], Gvq[1], vds);
+    }
+    /* R along VDS: Hermite with Rv; at a VDS = 0 end the secant slope */
+    if (IS_MISS(Rvq[0]) || IS_MISS(Rvq[1])) {
+        double sec = ck(c, (Rq[1] - Rq[0]) / (y1 - y0));
+        if (IS_MISS(Rvq[0])) Rvq[0] = sec;
+        if (IS_MISS(Rvq[1])) Rvq[1] = sec;
+    }
+    R = hermite(c, y0, y1, Rq[0], Rq[1], Rvq[0], Rvq[1], vds);
+    /* the capacitances, B and the VSB slopes: pchip in VGS, then in VDS */
+    for (b = 0; b < 4; b++)
+        for (a = 0; a < 4; a++) {
+            double *n = t[a][b];
+            if (!have[a][b]) continue;
+            n[T_GSP] = IS_MISS(n[T_GDSB]) || !(n[T_GDS] > 0) ? MISS : ck(c, (n[T_GDSB] + eta * n[T_GMX]) / n[T_GDS]);
+        }
+    if (c->err) return ST_ERR;
+    stencil(L->dv, L->ndv, j, ys);
+    out[0] = F;
+    out[1] = R;
+    out[2] = G;
+    for (qi = 0; qi < 5; qi++) {
+        double col[4];
+        for (b = 0; b < 4; b++) col[b] = row_cubic(c, t, have, b, qs[qi], xs, vgs);
+        out[3 + qi] = IS_MISS(col[1]) || IS_MISS(col[2]) ? MISS : cubic4(c, ys, col, vds);
+    }
+    return c->err ? ST_ERR : ST_OK;
+}
+
+/* query::cubic_q: quantity Q of the 4 result vectors COLS (missing entries
+ * NaN) by cubic4 at X; gds (Q = 2) on ln gds where all present are > 0. */
+static double cubic_q(Ctx *c, const double xs[4], double cols[4][8], int q, double x)
+{
+    double ys[4];
+    int a, pos = 1;
+    for (a = 0; a < 4; a++) {
+        ys[a] = cols[a][q];
+        if (!(IS_MISS(ys[a]) || ys[a] > 0)) pos = 0;
+    }
+    if (q == 2 && pos) {
+        for (a = 0; a < 4; a++) if (!IS_MISS(ys[a])) ys[a] = ck(c, log(ys[a]));
+        return ck(c, exp(cubic4(c, xs, ys, x)));
+    }
+    return cubic4(c, xs, ys, x);
+}
+
+/* query::vsb_l: {F R gds cgg cgd cdd} from the VSB x L stencil of planes
+ * around (k, m); ST_EMPTY is the reference's "" (eta > 0), ST_ERR its
+ * errors (604 included). */
+static int vsb_l(Ctx *c, int i, int j, int k, int m, double vgs, double vds, double vsb, double l,
+                 double eta, double v[6], int *shift_near)
+{
+    const Lut *L = c->L;
+    double lcol[4][8], xs[4];
+    int mi, ki, q, a, b;
+    for (mi = 0; mi < 4; mi++) {
+        int mm = m - 1 + mi;
+        double kcol[4][8], y0, y1, *p0, *p1;
+        for (q = 0; q < 8; q++) lcol[mi][q] = MISS;
+        if (mm < 0 || mm >= L->nl || (L->nl == 1 && mm != 0)) continue;
+        for (ki = 0; ki < 4; ki++) {
+            int kk = k - 1 + ki, inner = ki == 1 || ki == 2, st;
+            for (q = 0; q < 8; q++) kcol[ki][q] = MISS;
+            if (kk < 0 || kk >= L->nsv) continue;
+            if (eta > 0) {
+                double vk;
+                int ik;
+                c->err = 0;
+                vk = ck(c, vgs + eta * (L->sv[kk] - vsb));
+                if (c->err) return ST_ERR;
+                if (vk < L->gv[0] || vk > L->gv[L->ngv - 1]) {
+                    if (inner) return ST_EMPTY;
+                    continue;
+                }
+                ik = bracket(L->gv, L->ngv, vk);
+                /* a shifted cell that reaches past the valid region flags
+                 * the answer near */
+                if (inner) {
+                    for (a = 0; a < 2; a++)
+                        for (b = 0; b < 2; b++) {
+                            int ia = ik + a < L->ngv - 1 ? ik + a : L->ngv - 1;
+                            int jb = j + b < L->ndv - 1 ? j + b : L->ndv - 1;
+                            if (!valid(L, L->gv[ia], L->dv[jb], L->sv[kk])) *shift_near = 1;
+                        }
+                }
+                /* the reference catches a plane's error: the plane is missing */
+                st = plane(c, ik, j, kk, mm, vk, vds, eta, kcol[ki]);
+                if (st != ST_OK) {
+                    for (q = 0; q < 8; q++) kcol[ki][q] = MISS;
+                    if (inner) return ST_EMPTY;
+                }
+            } else {
+                st = plane(c, i, j, kk, mm, vgs, vds, 0.0, kcol[ki]);
+                if (st == ST_ERR) return ST_ERR;
+                if (st == ST_EMPTY) for (q = 0; q < 8; q++) kcol[ki][q] = MISS;
+            }
+        }
+        c->err = 0;
+        if (L->nsv == 1) {
+            memcpy(lcol[mi], kcol[1], sizeof(kcol[1]));
+            continue;
+        }
+        if (IS_MISS(kcol[1][0]) || IS_MISS(kcol[2][0])) return ST_ERR;  /* error 604 */
+        stencil(L->sv, L->nsv, k, xs);
+        /* Hermite in VSB with the slopes along the path; pchip where a slope
+         * is missing, and for the rest */
+        p0 = kcol[1];
+        p1 = kcol[2];
+        y0 = xs[1];
+        y1 = xs[2];
+        if (!IS_MISS(p0[6]) && !IS_MISS(p1[6])) {
+            double s0 = ck(c, p0[6] + eta * p0[1]), s1 = ck(c, p1[6] + eta * p1[1]);
+            lcol[mi][0] = hermite(c, y0, y1, p0[0], p1[0], s0, s1, vsb);
+        } else {
+            lcol[mi][0] = cubic_q(c, xs, kcol, 0, vsb);
+        }
+        lcol[mi][1] = cubic_q(c, xs, kcol, 1, vsb);
+        if (IS_MISS(p0[7]) || IS_MISS(p1[7]) || !(p0[2] > 0) || !(p1[2] > 0)) {
+            lcol[mi][2] = cubic_q(c, xs, kcol, 2, vsb);
+        } else {
+            double l0 = ck(c, log(p0[2])), l1 = ck(c, log(p1[2]));
+            lcol[mi][2] = ck(c, exp(hermite(c, y0, y1, l0, l1, p0[7], p1[7], vsb)));
+        }
+        for (q = 3; q < 6; q++) lcol[mi][q] = cubic_q(c, xs, kcol, q, vsb);
+        if (c->err) return ST_ERR;
+    }
+    if (L->nl == 1) {
+        memcpy(v, lcol[1], sizeof(double) * 6);
+        return IS_MISS(v[0]) ? ST_EMPTY : ST_OK;
+    }
+    stencil(L->lnl, L->nl, m, xs);
+    c->err = 0;
+    for (q = 0; q < 6; q++) v[q] = cubic_q(c, xs, lcol, q, ck(c, log(l)));
+    return c->err ? ST_ERR : ST_OK;
+}
+
+/* query::body_slope: eta = gmb/gm at the nearest stored node, in [0, 1.5];
+ * NaN when the reference raises. */
+static double body_slope(Ctx *c, int i, int j, int k, int m, double vgs, double vsb)
+{
+    const Lut *L = c->L;
+    int ia = i, ka = k, ja = j, x;
+    double gm, gmb, r;
+    if (i + 1 < L->ngv && vgs - L->gv[i] > L->gv[i + 1] - vgs) ia++;
+    if (k + 1 < L->nsv && vsb - L->sv[k] > L->sv[k + 1] - vsb) ka++;
+    if (L->dv[j] == 0 && j + 1 < L->ndv) ja++;
+    x = node_index(L, ia, ja, ka, m);
+    if (x < 0) return 0.0;
+    gm = L->par[P_GM][x];
+    gmb = L->par[P_GMB][x];
+    if (!(gm > 0) || !(gmb > 0)) return 0.0;
+    r = ck(c, gmb / gm);
+    return r < 1.5 ? r : 1.5;
+}
+
+/* query::point: OUT = {id gm gds cgg cgd cdd gmid}, *NEAR the flag;
+ * 0 when the point is left to the Tcl reference. */
+static int point(Ctx *c, double vgs, double vds, double vsb, double l, double T, double scale,
+                 double out[7], int *near)
+{
+    const Lut *L = c->L;
+    const double *g[4] = { L->gv, L->dv, L->sv, L->lv };
+    const int ng[4] = { L->ngv, L->ndv, L->nsv, L->nl };
+    double vq[4] = { vgs, vds, vsb, l }, v[6], e, id;
+    int d, i, j, k, m, a, b, cc, shift_near = 0, st = ST_EMPTY;
+    double eta;
+    for (d = 0; d < 4; d++) {
+        if (vq[d] < g[d][0] - 1e-12 || vq[d] > g[d][ng[d] - 1] + 1e-12) return 0;   /* 602 */
+    }
+    if (!valid(L, vgs, vds, vsb)) return 0;                                          /* 603 */
+    i = bracket(L->gv, L->ngv, vgs);
+    j = bracket(L->dv, L->ndv, vds);
+    k = bracket(L->sv, L->nsv, vsb);
+    m = bracket(L->lnl, L->nl, log(l));
+    /* near: a corner of the cell is stored but not valid */
+    *near = 0;
+    for (a = 0; a < 2; a++)
+        for (b = 0; b < 2; b++)
+            for (cc = 0; cc < 2; cc++) {
+                int ia = i + a < L->ngv - 1 ? i + a : L->ngv - 1;
+                int jb = j + b < L->ndv - 1 ? j + b : L->ndv - 1;
+                int kc = k + cc < L->nsv - 1 ? k + cc : L->nsv - 1;
+                if (!valid(L, L->gv[ia], L->dv[jb], L->sv[kc])) *near = 1;
+            }
+    c->err = 0;
+    eta = body_slope(c, i, j, k, m, vgs, vsb);
+    if (c->err) return 0;
+    if (eta > 0) {
+        st = vsb_l(c, i, j, k, m, vgs, vds, vsb, l, eta, v, &shift_near);
+        if (st == ST_ERR) return 0;
+        if (st == ST_OK && shift_near) *near = 1;
+    }
+    if (st != ST_OK) {
+        st = vsb_l(c, i, j, k, m, vgs, vds, vsb, l, 0.0, v, &shift_near);
+        if (st != ST_OK) return 0;
+    }
+    c->err = 0;
+    e = ck(c, exp(ck(c, -vds / T)));
+    id = ck(c, exp(v[0]) * (1.0 - e) * scale);
+    out[0] = id;
+    out[1] = ck(c, v[1] * id);
+    out[2] = ck(c, v[2] * scale);
+    out[3] = ck(c, v[3] * scale);
+    out[4] = ck(c, v[4] * scale);
+    out[5] = ck(c, v[5] * scale);
+    out[6] = v[1];
+    return !c->err;
+}
+
+/* ---- the command ------------------------------------------------------ */
+
+/* The cache entry of LUT (made on first use); drops entries whose object
+ * only the cache still holds. */
+static Lut *lut_lookup(Cache *C, Tcl_Obj *lut)
+{
+    Tcl_HashSearch s;
+    Tcl_HashEntry *h;
+    Lut *L;
+    int isnew;
+    for (h = Tcl_FirstHashEntry(&C->luts, &s); h != NULL; h = Tcl_NextHashEntry(&s)) {
+        L = Tcl_GetHashValue(h);
+        if (L->key != lut && L->key->refCount <= 1) {
+            Tcl_DeleteHashEntry(h);
+            lut_free(L);
+        }
+    }
+    h = Tcl_CreateHashEntry(&C->luts, (char *) lut, &isnew);
+    if (!isnew) return Tcl_GetHashValue(h);
+    L = calloc(1, sizeof(Lut));
+    L->key = lut;
+    Tcl_IncrRefCount(lut);
+    L->tclonly = !lut_load(L, lut);
+    Tcl_SetHashValue(h, L);
+    return L;
+}
+
+static int QueryMosCmd(ClientData cd, Tcl_Interp *ip, int objc, Tcl_Obj *const objv[])
+{
+    Cache *C = cd;
+    Lut *L;
+    Tcl_Obj **lists[4], *res, *empty, *flag[3];
+    int n[4], pchip, p, d;
+    double T, scale;
+    if (objc != 9) {
+        Tcl_WrongNumArgs(ip, 1, objv, "lut T scale pchip vgs vds vsb l");
+        return TCL_ERROR;
+    }
+    if (Tcl_GetDoubleFromObj(ip, objv[2], &T) != TCL_OK || Tcl_GetDoubleFromObj(ip, objv[3], &scale) != TCL_OK
+            || Tcl_GetBooleanFromObj(ip, objv[4], &pchip) != TCL_OK) return TCL_ERROR;
+    for (d = 0; d < 4; d++) {
+        if (Tcl_ListObjGetElements(ip, objv[5 + d], &n[d], &lists[d]) != TCL_OK) return TCL_ERROR;
+        if (n[d] != n[0]) {
+            Tcl_SetObjResult(ip, Tcl_NewStringObj("coordinate lists differ in length", -1));
+            return TCL_ERROR;
+        }
+    }
+    L = lut_lookup(C, objv[1]);
+    if (!L->tclonly) lut_nodes(L, T);
+    res = Tcl_NewListObj(0, NULL);
+    empty = Tcl_NewObj();
+    flag[0] = Tcl_NewStringObj("ok", -1);
+    flag[1] = Tcl_NewStringObj("near", -1);
+    flag[2] = Tcl_NewStringObj("tcl", -1);
+    Tcl_IncrRefCount(empty);
+    for (d = 0; d < 3; d++) Tcl_IncrRefCount(flag[d]);
+    for (p = 0; p < n[0]; p++) {
+        double q[4], out[7];
+        int near = 0, ok = !L->tclonly, r;
+        Ctx c = { L, pchip, 0 };
+        for (d = 0; d < 4 && ok; d++) {
+            if (Tcl_GetDoubleFromObj(NULL, lists[d][p], &q[d]) != TCL_OK || isnan(q[d])) ok = 0;
+        }
+        if (ok) ok = point(&c, q[0], q[1], q[2], q[3], T, scale, out, &near);
+        Tcl_ListObjAppendElement(NULL, res, flag[ok ? near : 2]);
+        for (r = 0; r < 7; r++) Tcl_ListObjAppendElement(NULL, res, ok ? Tcl_NewDoubleObj(out[r]) : empty);
+    }
+    Tcl_DecrRefCount(empty);
+    for (d = 0; d < 3; d++) Tcl_DecrRefCount(flag[d]);
+    Tcl_SetObjResult(ip, res);
+    return TCL_OK;
+}
+
+static void QueryMosDelete(ClientData cd)
+{
+    Cache *C = cd;
+    Tcl_HashSearch s;
+    Tcl_HashEntry *h;
+    for (h = Tcl_FirstHashEntry(&C->luts, &s); h != NULL; h = Tcl_NextHashEntry(&s)) lut_free(Tcl_GetHashValue(h));
+    Tcl_DeleteHashTable(&C->luts);
+    free(C);
+}
+
+void Apexgrid_mosquery_Register(Tcl_Interp *ip)
+{
+    Cache *C = malloc(sizeof(Cache));
+    Tcl_InitHashTable(&C->luts, TCL_ONE_WORD_KEYS);
+    Tcl_CreateObjCommand(ip, "::apexgrid_c::query_mos", QueryMosCmd, C, QueryMosDelete);
+}
