@@ -165,8 +165,9 @@ the document, page or line, and the words that carry each
                     mismatch (glitch_sigma, the kit's mismatch statistics)
     tables/         the committed tables, one per device x corner
     csrc/           C reader for ngspice raw files, the check-and-pack of
-                    sweep::collect, the range coder of the table files and
-                    the glitch integration kernel (Tcl stubs); the Tcl
+                    sweep::collect, the range coder of the table files,
+                    the glitch integration kernel and the MOSFET query
+                    kernel of query_lut (Tcl stubs); the Tcl
                     version stays as the reference and APEXGRID_NO_C=1
                     selects it
     decks/          SPICE deck templates
@@ -196,7 +197,12 @@ the document, page or line, and the words that carry each
 - Size against accuracy for five grid and parameter choices:
   reports/grid_tradeoff.md; point counts and equations (13), (14):
   reports/formulas.md (exact on all 60 files).
-- query_lut: @QUERY@ (reports/bench_query.md).
+- query_lut (LV NMOS tt 27 C, 10,000 off-grid points in one call): Tcl
+  reference 95 points/s, C kernel (csrc/mosquery.c) 20,849 points/s, 219
+  times faster and equal to the last bit on all 10,000 points; per point,
+  21 (Tcl) and 4480 (C) times faster than a fresh ngspice .op, 3.7 and 805
+  times faster than ngspice amortised over 100 points
+  (reports/bench_query.md).
 
 ## Packages
 
