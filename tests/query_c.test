@@ -378,4 +378,27 @@ test query_c-5.4 {query_lut: a missing row gives the reference's 604} -setup {
     set apexgrid::luts([list q_sg13_lv_nmos_tt_27 tt 27]) $saved
 } -result {1 1 APEXGRID-604}
 
+test query_c-6.1 {lookup_gmid through the kernel = lookup_gmid on the Tcl reference (APEXGRID_NO_C=1), answers and the 606 refusal} -constraints cKernel -setup {
+    set saved [array get ::env APEXGRID_NO_C]
+} -body {
+    set cases {
+        q_sg13_lv_nmos_tt_27 tt 27 12 0.5e-6 0.6 0
+        q_sg13_lv_nmos_tt_27 tt 27 18 1e-6 0.3 0.2
+        q_sg13_hv_pmos_fs_27 fs 27 10 1e-6 1.0 0.5
+        q_sg13_lv_nmos_tt_27 tt 27 80 0.5e-6 0.6 0
+    }
+    set out {}
+    foreach {dev c t g l vds vsb} $cases {
+        set ::env(APEXGRID_NO_C) 0
+        set rc [catch {lookup_gmid $dev -corner $c -temp $t -gmid $g -l $l -vds $vds -vsb $vsb} got]
+        set ::env(APEXGRID_NO_C) 1
+        set rr [catch {lookup_gmid $dev -corner $c -temp $t -gmid $g -l $l -vds $vds -vsb $vsb} want]
+        lappend out $rc $rr [expr {$got eq $want}]
+    }
+    set out
+} -cleanup {
+    unset -nocomplain ::env(APEXGRID_NO_C)
+    array set ::env $saved
+} -result {0 0 1 0 0 1 0 0 1 1 1 1}
+
 cleanupTests

@@ -433,6 +433,12 @@ proc apexgrid::query::point {lut vgs vds vsb l scale params} {
     return $res
 }
 
+# The result dict of one point at the reference width, through query::points
+# (the C kernel when loaded).
+proc apexgrid::query::at {lut vgs vds vsb l params} {
+    lindex [points $lut [list $vgs] [list $vds] [list $vsb] [list $l] 1.0 $params] 0
+}
+
 apexgrid::define_cmd_args lookup_gmid {DEVICE -corner C -temp T -gmid X -l L -vds V -vsb V}
 
 # The gm/ID design look-up: given gm/ID (1/V), L, VDS and VSB, the VGS that
@@ -441,7 +447,8 @@ apexgrid::define_cmd_args lookup_gmid {DEVICE -corner C -temp T -gmid X -l L -vd
 # frequency gm/(2 pi Cgg). gm/ID falls with VGS above its weak-inversion
 # peak; the answer is on that branch, found by bisection on the interpolated
 # tables (a gm/ID above the peak or below the strong-inversion end of the
-# valid VGS range is an error).
+# valid VGS range is an error). The points go through query::points (the C
+# kernel when loaded; the 65-point scan in one call).
 proc apexgrid::lookup_gmid {args} {
     bjt::refuse_mos_only lookup_gmid $args
     parse_key_args lookup_gmid args keys {-corner -temp -gmid -l -vds -vsb} flags {}
@@ -466,12 +473,15 @@ proc apexgrid::lookup_gmid {args} {
     set n 64
     set best $lo
     set bestv -1
-    for {set i 0} {$i <= $n} {incr i} {
-        set v [expr {$lo + ($hi - $lo) * $i / $n}]
-        set r [dict get [query::point $lut $v $vds $vsb $l 1.0 gmid] gmid]
+    set vs {}
+    for {set i 0} {$i <= $n} {incr i} { lappend vs [expr {$lo + ($hi - $lo) * $i / $n}] }
+    set qs [query::points $lut [linsert $vs end $hi] [lrepeat [expr {$n + 2}] $vds] \
+        [lrepeat [expr {$n + 2}] $vsb] [lrepeat [expr {$n + 2}] $l] 1.0 gmid]
+    foreach v $vs q [lrange $qs 0 end-1] {
+        set r [dict get $q gmid]
         if {$r > $bestv} { set bestv $r; set best $v }
     }
-    set vend [dict get [query::point $lut $hi $vds $vsb $l 1.0 gmid] gmid]
+    set vend [dict get [lindex $qs end] gmid]
     if {$target > $bestv || $target < $vend} {
         err 606 $target [format %.4g $vend] [format %.4g $bestv] $vds $vsb $l
     }
@@ -479,10 +489,10 @@ proc apexgrid::lookup_gmid {args} {
     set b $hi
     for {set k 0} {$k < 60 && $b - $a > 1e-7} {incr k} {
         set m [expr {($a + $b) / 2}]
-        if {[dict get [query::point $lut $m $vds $vsb $l 1.0 gmid] gmid] > $target} { set a $m } else { set b $m }
+        if {[dict get [query::at $lut $m $vds $vsb $l gmid] gmid] > $target} { set a $m } else { set b $m }
     }
     set vgs [expr {($a + $b) / 2}]
-    set q [query::point $lut $vgs $vds $vsb $l 1.0 {id gm gds cgg cgd cdd gmid}]
+    set q [query::at $lut $vgs $vds $vsb $l {id gm gds cgg cgd cdd gmid}]
     set w [dict get $lut wref]
     dict create vgs $vgs gmid [dict get $q gmid] id_w [expr {[dict get $q id] / $w}] \
         gm_w [expr {[dict get $q gm] / $w}] gds_w [expr {[dict get $q gds] / $w}] \
