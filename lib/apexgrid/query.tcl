@@ -341,11 +341,36 @@ proc apexgrid::query_lut {args} {
             err 605 $w [dict get $lut wref]
         }
     }
-    set out {}
-    foreach vgs $keys(-vgs) vds $keys(-vds) vsb $keys(-vsb) l $keys(-l) {
-        lappend out [query::point $lut $vgs $vds $vsb $l $scale $params]
-    }
+    set out [query::points $lut $keys(-vgs) $keys(-vds) $keys(-vsb) $keys(-l) $scale $params]
     if {$n == 1} { return [lindex $out 0] }
+    return $out
+}
+
+# The result dicts of query::point for the points of the lists VGSL VDSL
+# VSBL LL, in order. The C kernel ::apexgrid_c::query_mos (csrc/mosquery.c)
+# evaluates them all in one call when loaded; a point it marks "tcl" (every
+# point on which the reference raises an error, and every point of a table
+# with integer values) goes to the Tcl reference query::point, which then
+# raises the reference's error.
+proc apexgrid::query::points {lut vgsl vdsl vsbl ll scale params} {
+    if {![llength [info commands ::apexgrid_c::query_mos]] || [::apexgrid::fast_disabled]} {
+        return [lmap vgs $vgsl vds $vdsl vsb $vsbl l $ll { point $lut $vgs $vds $vsb $l $scale $params }]
+    }
+    variable k_over_q
+    set T [expr {$k_over_q * ([dict get $lut temp] + 273.15)}]
+    set r [::apexgrid_c::query_mos $lut $T $scale [expr {$::apexgrid::interp::slope_mode eq "pchip"}] \
+        $vgsl $vdsl $vsbl $ll]
+    set out {}
+    foreach {flag id gm gds cgg cgd cdd gmid} $r vgs $vgsl vds $vdsl vsb $vsbl l $ll {
+        if {$flag eq "tcl"} {
+            lappend out [point $lut $vgs $vds $vsb $l $scale $params]
+            continue
+        }
+        set res {}
+        foreach p $params { dict set res $p [set $p] }
+        dict set res flag $flag
+        lappend out $res
+    }
     return $out
 }
 
@@ -408,6 +433,12 @@ proc apexgrid::query::point {lut vgs vds vsb l scale params} {
     return $res
 }
 
+# The result dict of one point at the reference width, through query::points
+# (the C kernel when loaded).
+proc apexgrid::query::at {lut vgs vds vsb l params} {
+    lindex [points $lut [list $vgs] [list $vds] [list $vsb] [list $l] 1.0 $params] 0
+}
+
 apexgrid::define_cmd_args lookup_gmid {DEVICE -corner C -temp T -gmid X -l L -vds V -vsb V}
 
 # The gm/ID design look-up: given gm/ID (1/V), L, VDS and VSB, the VGS that
@@ -416,7 +447,8 @@ apexgrid::define_cmd_args lookup_gmid {DEVICE -corner C -temp T -gmid X -l L -vd
 # frequency gm/(2 pi Cgg). gm/ID falls with VGS above its weak-inversion
 # peak; the answer is on that branch, found by bisection on the interpolated
 # tables (a gm/ID above the peak or below the strong-inversion end of the
-# valid VGS range is an error).
+# valid VGS range is an error). The points go through query::points (the C
+# kernel when loaded; the 65-point scan in one call).
 proc apexgrid::lookup_gmid {args} {
     bjt::refuse_mos_only lookup_gmid $args
     parse_key_args lookup_gmid args keys {-corner -temp -gmid -l -vds -vsb} flags {}
@@ -441,12 +473,15 @@ proc apexgrid::lookup_gmid {args} {
     set n 64
     set best $lo
     set bestv -1
-    for {set i 0} {$i <= $n} {incr i} {
-        set v [expr {$lo + ($hi - $lo) * $i / $n}]
-        set r [dict get [query::point $lut $v $vds $vsb $l 1.0 gmid] gmid]
+    set vs {}
+    for {set i 0} {$i <= $n} {incr i} { lappend vs [expr {$lo + ($hi - $lo) * $i / $n}] }
+    set qs [query::points $lut [linsert $vs end $hi] [lrepeat [expr {$n + 2}] $vds] \
+        [lrepeat [expr {$n + 2}] $vsb] [lrepeat [expr {$n + 2}] $l] 1.0 gmid]
+    foreach v $vs q [lrange $qs 0 end-1] {
+        set r [dict get $q gmid]
         if {$r > $bestv} { set bestv $r; set best $v }
     }
-    set vend [dict get [query::point $lut $hi $vds $vsb $l 1.0 gmid] gmid]
+    set vend [dict get [lindex $qs end] gmid]
     if {$target > $bestv || $target < $vend} {
         err 606 $target [format %.4g $vend] [format %.4g $bestv] $vds $vsb $l
     }
@@ -454,10 +489,10 @@ proc apexgrid::lookup_gmid {args} {
     set b $hi
     for {set k 0} {$k < 60 && $b - $a > 1e-7} {incr k} {
         set m [expr {($a + $b) / 2}]
-        if {[dict get [query::point $lut $m $vds $vsb $l 1.0 gmid] gmid] > $target} { set a $m } else { set b $m }
+        if {[dict get [query::at $lut $m $vds $vsb $l gmid] gmid] > $target} { set a $m } else { set b $m }
     }
     set vgs [expr {($a + $b) / 2}]
-    set q [query::point $lut $vgs $vds $vsb $l 1.0 {id gm gds cgg cgd cdd gmid}]
+    set q [query::at $lut $vgs $vds $vsb $l {id gm gds cgg cgd cdd gmid}]
     set w [dict get $lut wref]
     dict create vgs $vgs gmid [dict get $q gmid] id_w [expr {[dict get $q id] / $w}] \
         gm_w [expr {[dict get $q gm] / $w}] gds_w [expr {[dict get $q gds] / $w}] \
