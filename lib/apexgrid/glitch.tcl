@@ -210,13 +210,13 @@ proc apexgrid::glitch::device_eval {d lut V states} {
     if {$gmax ne ""} { set a [expr {min($a, $gmax - $e)}] }
     if {$dmax ne ""} { set c [expr {min($c, $dmax - $e)}] }
     set l [lindex [dict get $grid l] 0]
-    set r [::apexgrid::query::point $lut $a $c $e $l 1.0 {id cgg cgd cdd}]
+    set r [::apexgrid::query::at $lut $a $c $e $l {id cgg cgd cdd}]
     set drain [dict get $d [expr {$sw ? "s" : "d"}]]
     set other [dict get $d [expr {$sw ? "d" : "s"}]]
     set css 0.0
     set cgs 0.0
     if {$other in $states} {
-        set q [::apexgrid::query::point $lut $a 0.0 $e $l 1.0 {cdd cgd}]
+        set q [::apexgrid::query::at $lut $a 0.0 $e $l {cdd cgd}]
         set css [dict get $q cdd]
         set cgs [dict get $q cgd]
     }
