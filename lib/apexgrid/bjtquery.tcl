@@ -46,16 +46,6 @@ proc apexgrid::bjt::tnode {lut i j m} {
         [expr {log($cpi)}] [expr {log($cmu)}]
 }
 
-# Plain cubic Hermite on [x0, x1] at X.
-proc apexgrid::bjt::hermite {x0 x1 y0 y1 s0 s1 x} {
-    set h [expr {$x1 - $x0}]
-    set t [expr {($x - $x0) / $h}]
-    set t2 [expr {$t * $t}]
-    set t3 [expr {$t2 * $t}]
-    expr {(2*$t3 - 3*$t2 + 1) * $y0 + ($t3 - 2*$t2 + $t) * $h * $s0
-          + (-2*$t3 + 3*$t2) * $y1 + ($t3 - $t2) * $h * $s1}
-}
-
 # Interpolated transformed values {F R a p o u lcpi lcmu} on plane M at
 # (vbe, vce) in the cell (i, j).
 proc apexgrid::bjt::plane {lut i j m vbe vce} {
@@ -82,12 +72,12 @@ proc apexgrid::bjt::plane {lut i j m vbe vce} {
         foreach b {0 1} {
             set n0 $t(0,$b)
             set n1 $t(1,$b)
-            set val($b) [hermite $x0 $x1 [lindex $n0 $v] [lindex $n1 $v] [lindex $n0 $sb] [lindex $n1 $sb] $vbe]
+            set val($b) [::apexgrid::interp::hermite_free $x0 $x1 [lindex $n0 $v] [lindex $n1 $v] [lindex $n0 $sb] [lindex $n1 $sb] $vbe]
             set row {}
             for {set a -1} {$a <= 2} {incr a} { lappend row [expr {$t($a,$b) eq "" ? "" : [lindex $t($a,$b) $sc]}] }
             set slope($b) [::apexgrid::interp::cubic4 $xs $row $vbe]
         }
-        lappend out [hermite [lindex $cv $j] [lindex $cv [expr {$j + 1}]] $val(0) $val(1) $slope(0) $slope(1) $vce]
+        lappend out [::apexgrid::interp::hermite_free [lindex $cv $j] [lindex $cv [expr {$j + 1}]] $val(0) $val(1) $slope(0) $slope(1) $vce]
     }
     # the rest: cubic in VBE on rows j-1..j+2, then in VCE
     foreach q {6 7 8 9 10 11} {

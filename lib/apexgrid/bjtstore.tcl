@@ -102,27 +102,8 @@ proc apexgrid::bjt::write_lut {args} {
 proc apexgrid::bjt::lut_parse {path data} {
     variable hbt_version
     variable file_units
-    set pos [string first "\npayload " $data]
-    if {![string match "# apexgrid bipolar table*" $data] || $pos < 0} {
-        ::apexgrid::err 502 $path "no apexgrid-hbt header"
-    }
-    set eol [string first \n $data [expr {$pos + 1}]]
-    set nbytes [lindex [string range $data $pos $eol] 1]
-    set lut [dict create]
-    foreach line [lrange [split [string range $data 0 $pos-1] \n] 1 end] {
-        if {[catch {llength $line} n] || $n < 2} { ::apexgrid::err 502 $path "bad header line" }
-        dict set lut [lindex $line 0] [lindex $line 1]
-    }
-    if {![dict exists $lut format] || [dict get $lut format] ne "apexgrid-hbt"} { ::apexgrid::err 502 $path "no format line" }
-    regexp {\nformat apexgrid-hbt (\S+)} $data -> ver
-    if {$ver != $hbt_version} { ::apexgrid::err 505 $path $ver $hbt_version }
-    foreach k {device model kind corner temp grid constraint params rows n3 nl points units method} {
-        if {![dict exists $lut $k]} { ::apexgrid::err 503 $path "header lacks '$k'" }
-    }
-    set payload [string range $data [expr {$eol + 1}] end]
-    if {![string is integer -strict $nbytes] || [string length $payload] != $nbytes} {
-        ::apexgrid::err 503 $path "payload is [string length $payload] bytes, the header says $nbytes"
-    }
+    lassign [::apexgrid::store::header $path $data "bipolar table" apexgrid-hbt $hbt_version \
+        {device model kind corner temp grid constraint params rows n3 nl points units method}] lut payload
     set cons [dict get $lut constraint]
     set layout [layout [dict get $lut grid] $cons [dict get $cons extra_point]]
     set rows [llength [dict get $layout os]]

@@ -434,15 +434,14 @@ proc apexgrid::store::lut_bytes {lut {params {}}} {
     return "[lut_header $lut $params]\npayload [string length $payload]\n$payload"
 }
 
-# Parse a lut file's bytes; refuses a header that disagrees with its own grid
-# and constraints (offset array, point count) or a payload of the wrong size.
-proc apexgrid::store::lut_parse {path data} {
-    variable lut_version
-    variable file_units
-    variable core_params
+# The header of a table file's bytes DATA as a dict, and its payload: the
+# first line must start with "# apexgrid TITLE", a "format NAME VERSION"
+# line must match, every key of KEYS must be there and the payload must have
+# the size the header gives (errors 502, 503, 505 name PATH).
+proc apexgrid::store::header {path data title name version keys} {
     set pos [string first "\npayload " $data]
-    if {![string match "# apexgrid incomplete-grid table*" $data] || $pos < 0} {
-        ::apexgrid::err 502 $path "no apexgrid-lut header"
+    if {![string match "# apexgrid $title*" $data] || $pos < 0} {
+        ::apexgrid::err 502 $path "no $name header"
     }
     set eol [string first \n $data [expr {$pos + 1}]]
     set nbytes [lindex [string range $data $pos $eol] 1]
@@ -451,17 +450,30 @@ proc apexgrid::store::lut_parse {path data} {
         if {[catch {llength $line} n] || $n < 2} { ::apexgrid::err 502 $path "bad header line" }
         dict set lut [lindex $line 0] [lindex $line 1]
     }
-    if {[dict get $lut format] ne "apexgrid-lut"} { ::apexgrid::err 502 $path "format [dict get $lut format]" }
-    set ver [lindex [string range $data 0 $pos] 2]
-    regexp {\nformat apexgrid-lut (\S+)} $data -> ver
-    if {$ver != $lut_version} { ::apexgrid::err 505 $path $ver $lut_version }
-    foreach k {device model wref polarity corner temp grid constraint params rows n3 nl points units} {
+    if {![dict exists $lut format] || [dict get $lut format] ne $name} {
+        ::apexgrid::err 502 $path "format [expr {[dict exists $lut format] ? [dict get $lut format] : {line missing}}]"
+    }
+    set ver ""
+    regexp "\nformat $name (\\S+)" $data -> ver
+    if {$ver != $version} { ::apexgrid::err 505 $path $ver $version }
+    foreach k $keys {
         if {![dict exists $lut $k]} { ::apexgrid::err 503 $path "header lacks '$k'" }
     }
     set payload [string range $data [expr {$eol + 1}] end]
     if {![string is integer -strict $nbytes] || [string length $payload] != $nbytes} {
         ::apexgrid::err 503 $path "payload is [string length $payload] bytes, the header says $nbytes"
     }
+    list $lut $payload
+}
+
+# Parse a lut file's bytes; refuses a header that disagrees with its own grid
+# and constraints (offset array, point count) or a payload of the wrong size.
+proc apexgrid::store::lut_parse {path data} {
+    variable lut_version
+    variable file_units
+    variable core_params
+    lassign [header $path $data "incomplete-grid table" apexgrid-lut $lut_version \
+        {device model wref polarity corner temp grid constraint params rows n3 nl points units}] lut payload
     set cons [dict get $lut constraint]
     set layout [::apexgrid::igrid::layout [dict get $lut grid] $cons [dict get $cons extra_point]]
     set rows [llength [dict get $layout os]]
