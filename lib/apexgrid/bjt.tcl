@@ -249,18 +249,7 @@ proc apexgrid::bjt::layout {grid cons extra} {
         lappend lo $a
         lappend hi $b
     }
-    set os {}
-    set cum 0
-    set r 0
-    foreach l $lo h $hi {
-        if {$l < 0} {
-            lappend os [expr {$cum - $nb * $r}]
-        } else {
-            lappend os [expr {$cum - $l - $nb * $r}]
-            incr cum [expr {$h - $l + 1}]
-        }
-        incr r
-    }
+    lassign [::apexgrid::igrid::offsets $lo $hi $nb] os cum
     dict create nvgs $nb nvds $nc nvsb 1 nl [llength [dict get $grid nx]] \
         vlo $vlo vhi $vhi lo $lo hi $hi os $os n3 $cum nvalid3 $nvalid
 }

@@ -107,20 +107,7 @@ proc apexgrid::igrid::layout {grid cons extra} {
             lappend hi $b
         }
     }
-    # offsets: IG = FG + OS(r); an empty row gets the offset its first point
-    # would have had, so OS stays monotone and the array is complete
-    set os {}
-    set cum 0
-    set r 0
-    foreach l $lo h $hi {
-        if {$l < 0} {
-            lappend os [expr {$cum - $nvgs * $r}]
-        } else {
-            lappend os [expr {$cum - $l - $nvgs * $r}]
-            incr cum [expr {$h - $l + 1}]
-        }
-        incr r
-    }
+    lassign [offsets $lo $hi $nvgs] os cum
     dict create nvgs $nvgs nvds $nvds nvsb $nvsb nl [llength [dict get $grid l]] \
         vlo $vlo vhi $vhi lo $lo hi $hi os $os n3 $cum nvalid3 $nvalid
 }
@@ -228,4 +215,24 @@ proc apexgrid::igrid::os_overhead {nparams ncorners nl nvgs} {
 # Memory saving, equation (14), in percent.
 proc apexgrid::igrid::saving {full incomplete} {
     expr {100.0 * ($full - $incomplete) / $full}
+}
+
+# The offset array of rows stored from LO to HI (-1: empty row) with N
+# points per full row: IG = FG + OS(r); an empty row gets the offset its
+# first point would have had, so OS stays monotone and complete. Returns
+# {os stored_points}.
+proc apexgrid::igrid::offsets {lo hi n} {
+    set os {}
+    set cum 0
+    set r 0
+    foreach l $lo h $hi {
+        if {$l < 0} {
+            lappend os [expr {$cum - $n * $r}]
+        } else {
+            lappend os [expr {$cum - $l - $n * $r}]
+            incr cum [expr {$h - $l + 1}]
+        }
+        incr r
+    }
+    list $os $cum
 }
