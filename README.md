@@ -27,8 +27,8 @@ each under 50 KB); `make libs` merges them into one library per device
 `report-formulas` (reports/formulas.md: point counts, equations (13), (14)),
 `report-caps` (reports/cap_check.md), `bench` and `bench-query`
 (reports/bench_char.md, reports/bench_query.md), `make -j report-glitch`
-(reports/glitch.md: crosstalk against transistor transients, about 6 min at
--j8) and `bench-glitch` (reports/bench_glitch.md); `make messages` regenerates
+(reports/glitch.md: crosstalk against transistor transients, about an hour at
+-j8 on this machine while it ran other jobs, 2026-12-16) and `bench-glitch` (reports/bench_glitch.md); `make messages` regenerates
 doc/messages.md. The bipolar tables: `make -j hbt-tables` (tables/npn13G2_*.lut),
 `report-hbt-accept` (reports/hbt_acceptance.md) and `report-hbt-caps`
 (reports/hbt_cap_check.md), see the bipolar section below; `make -j report-mismatch`
