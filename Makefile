@@ -11,7 +11,7 @@ HOLDERS  := sg13g2_inv_1 sg13g2_inv_4 sg13g2_nand2_2 sg13g2_buf_8
 GCORNERS := tt ss ff
 GLITCH   := $(foreach h,$(HOLDERS),$(foreach c,$(GCORNERS),$(foreach t,$(TEMPS),build/glitch/$(h)__$(c)__$(t).res)))
 
-.PHONY: report-nldm report-path report-glitch bench-glitch report-accept report-grids all tables libs c test bench bench-query report-caps report-formulas messages clean default
+.PHONY: report-nldm report-nldm-loads report-path report-path-slow report-path-fast report-glitch bench-glitch report-accept report-grids all tables libs c test bench bench-query report-caps report-formulas messages clean default
 
 all: c tables libs
 
@@ -89,6 +89,24 @@ build/nldm/%.res: $(wildcard lib/apexgrid/*.tcl) decks/cell_tran.sp tools/nldm_j
 report-nldm: $(NLDM)
 	$(TCLSH) tools/nldm_report.tcl build/nldm > reports/nldm.md.tmp && mv reports/nldm.md.tmp reports/nldm.md || { rm -f reports/nldm.md.tmp; exit 1; }
 
+# how many loads to insert into the kit's first load cell (reports/nldm_loads.md):
+# one job per cell x slew at typ (tools/nldm_load_common.tcl: 33 slews)
+LSLEWS   := $(shell seq 0 32)
+NLOADS   := $(foreach h,$(HOLDERS),$(foreach s,$(LSLEWS),build/nldm_loads/$(h)__typ__$(s).dat))
+
+build/nldm_loads/%.dat: lib/apexgrid/nldm.tcl decks/cell_tran.sp tools/nldm_load_job.tcl tools/nldm_load_common.tcl | c
+	@mkdir -p build/nldm_loads
+	$(TCLSH) tools/nldm_load_job.tcl $(shell echo $* | sed -E 's/__/ /g') $@
+
+# part 3: one slew inserted into the kit's last slew cell, per cell x corner
+NLAST    := $(foreach h,$(HOLDERS),$(foreach c,$(NCORNERS),build/nldm_last/$(h)__$(c).res))
+build/nldm_last/%.res: $(wildcard lib/apexgrid/*.tcl) decks/cell_tran.sp tools/nldm_last_job.tcl | c
+	@mkdir -p build/nldm_last
+	$(TCLSH) tools/nldm_last_job.tcl $(shell echo $* | sed -E 's/__/ /g') $@
+
+report-nldm-loads: $(NLOADS) $(NLAST)
+	$(TCLSH) tools/nldm_load_report.tcl build/nldm_loads build/nldm_last > reports/nldm_loads.md.tmp && mv reports/nldm_loads.md.tmp reports/nldm_loads.md || { rm -f reports/nldm_loads.md.tmp; exit 1; }
+
 messages:
 	$(TCLSH) tools/gen_messages.tcl > doc/messages.md
 
@@ -99,10 +117,16 @@ clean:
 # (default our own typ Liberty of the four cells; LIBERTY=... for another,
 # e.g. the kit's typ Liberty as a reference)
 LIBERTY ?= build/nldm/apexgrid_typ_4cells.lib
-build/nldm/apexgrid_typ_4cells.lib: $(wildcard lib/apexgrid/*.tcl) decks/cell_tran.sp | c
-	$(TCLSH) tools/typ_library.tcl $@
+build/nldm/apexgrid_%_4cells.lib: $(wildcard lib/apexgrid/*.tcl) decks/cell_tran.sp tools/typ_library.tcl | c
+	$(TCLSH) tools/typ_library.tcl $@ $*
 
 report-path: c $(LIBERTY)
 	@mkdir -p reports
 	$(TCLSH) tools/path_report.tcl $(LIBERTY) > reports/path.md.tmp && mv reports/path.md.tmp reports/path.md || { rm -f reports/path.md.tmp; exit 1; }
 	@cat reports/path.md
+
+# the same path at the slow and fast corners with our own Liberty of that corner
+report-path-slow report-path-fast: report-path-%: c build/nldm/apexgrid_%_4cells.lib
+	@mkdir -p reports
+	$(TCLSH) tools/path_report.tcl build/nldm/apexgrid_$*_4cells.lib $* > reports/path_$*.md.tmp && mv reports/path_$*.md.tmp reports/path_$*.md || { rm -f reports/path_$*.md.tmp; exit 1; }
+	@cat reports/path_$*.md

@@ -23,8 +23,13 @@ test nldm-1 {char_cells / write_liberty: strict options and numbered errors} -bo
         [errcode {char_cells -cells sg13g2_nope_1 -corner typ}] \
         [errcode {char_cells -corner typ}] \
         [errcode {write_liberty -file [file join $::dir x.lib]}] \
-        [errcode {write_liberty -file x.lib -corner slow}]
-} -result {{APEXGRID 100} {APEXGRID 107} {APEXGRID 900} {APEXGRID 103} {APEXGRID 903} {APEXGRID 903}}
+        [errcode {write_liberty -file x.lib -corner slow}] \
+        [errcode {char_cells -cells sg13g2_inv_1 -corner typ -insert_loads -1}] \
+        [errcode {char_cells -cells sg13g2_inv_1 -corner typ -insert_loads two}] \
+        [errcode {char_cells -cells sg13g2_inv_1 -corner typ -insert_slews 21}] \
+        [errcode {char_cells -cells sg13g2_inv_1 -corner typ -insert_slews {0 2 last 1}}] \
+        [errcode {char_cells -cells sg13g2_inv_1 -corner typ -insert_slews {0 2 6 1}}]
+} -result {{APEXGRID 100} {APEXGRID 107} {APEXGRID 900} {APEXGRID 103} {APEXGRID 903} {APEXGRID 903} {APEXGRID 105} {APEXGRID 104} {APEXGRID 105} {APEXGRID 104} {APEXGRID 905}}
 
 set ::t0 [clock milliseconds]
 char_cells -cells sg13g2_inv_1 -corner typ
@@ -34,31 +39,52 @@ set ::t1 [clock milliseconds]
 # nand2_2 and buf_8 added for the Yosys map: ABC refuses a library of fewer
 # than three cell classes ("Library with only 2 cell classes cannot be
 # used"). CCSN groups left out: their holder surfaces cost more than this
-# sample.s budget.
-char_cells -cells {sg13g2_nand2_2 sg13g2_buf_8} -corner typ
+# sample.s budget. buf_8 on the kit's index alone (its heavy loads at the
+# inserted fast slews are the slowest transients of the sample), so this
+# library holds both table shapes for OpenSTA and Yosys/ABC.
+char_cells -cells sg13g2_nand2_2 -corner typ
+char_cells -cells sg13g2_buf_8 -corner typ -insert_loads 0 -insert_slews 0
 set ::lib2 [write_liberty -file [file join $::dir typ2.lib] -library apexgrid_ci2 -ccsn 0]
 set ::text [slurp $::lib]
 puts "nldm: characterised and written in [expr {$::t1 - $::t0}] ms, nand2_2 in [expr {[clock milliseconds] - $::t1}] ms"
 
-test nldm-2 {the written library: kit thresholds, operating conditions before the cells, 7x7 tables, area, function, sense} -body {
+test nldm-2 {the written library: kit thresholds, operating conditions before the cells, (7 + inserted) x (7 + inserted) tables holding the kit's index values, area, function, sense} -body {
     set kh [apexgrid::nldm::header [apexgrid::nldm::readfile [apexgrid::nldm::kitlib_path typ]] kit]
     set ours [apexgrid::nldm::header $::text ours]
     set same [expr {[dict remove $kh time_unit capacitive_load_unit] eq [dict remove $ours time_unit capacitive_load_unit]}]
     set inv [apexgrid::nldm::lib_cell $::text sg13g2_inv_1 ours]
     set nand [apexgrid::nldm::lib_cell [slurp $::lib2] sg13g2_nand2_2 ours]
     set a [lindex [dict get $inv arcs] 0]
-    list $same [expr {[string first operating_conditions $::text] < [string first "cell (" $::text]}] \
+    set ka [lindex [dict get [apexgrid::nldm::kit_cell typ sg13g2_inv_1] arcs] 0]
+    # per axis: the kit's values all present; in each kit cell the number of values the spec inserts
+    set ok {}
+    foreach ax {index_1 index_2} spec [list $apexgrid::nldm::insert_slews $apexgrid::nldm::insert_loads] {
+        set xs [dict get $a tables cell_rise $ax]
+        set kx [dict get $ka tables cell_rise $ax]
+        set kitin [expr {[llength [lmap x $kx { expr {[apexgrid::nldm::on_axis $x $xs] ? 1 : [continue]} }]] == 7}]
+        set want [lrepeat 6 0]
+        foreach {c n} $spec { lset want [expr {$c eq "end" ? 5 : $c}] $n }
+        set got {}
+        for {set c 0} {$c < 6} {incr c} {
+            lappend got [llength [lmap x $xs { expr {$x > [lindex $kx $c] * (1 + 1e-6) && $x < [lindex $kx $c+1] * (1 - 1e-6) ? 1 : [continue]} }]]
+        }
+        lappend ok $kitin [expr {$got eq $want}]
+    }
+    list {*}$ok $same [expr {[string first operating_conditions $::text] < [string first "cell (" $::text]}] \
         [llength [dict get $a tables cell_rise values]] [llength [lindex [dict get $a tables cell_fall values] 0]] \
         [dict get $inv area] [dict get $inv pins Y function] [dict get $nand pins Y function] [dict get $a sense] \
         [llength [dict get $nand arcs]] [regexp {ccsn_first_stage} $::text] \
         [expr {[dict get $inv pins A capacitance] > 0.001 && [dict get $inv pins A capacitance] < 0.01}]
-} -result {1 1 7 7 5.4432 !A !(A&B) negative_unate 2 1 1}
+} -result [list 1 1 1 1 1 1 [expr {7 + [apexgrid::nldm::insert_count $apexgrid::nldm::insert_slews]}] [expr {7 + [apexgrid::nldm::insert_count $apexgrid::nldm::insert_loads]}] 5.4432 !A !(A&B) negative_unate 2 1 1]
 
 test nldm-3 {OpenSTA reads the written library with no warning or error} -constraints sta -body {
     set s [spit [file join $::dir r.tcl] "read_liberty $::lib\nread_liberty $::lib2\nreport_lib_cell apexgrid_ci2/sg13g2_nand2_2\n"]
     catch {exec sta -no_init -no_splash -exit $s 2>@1} out
-    list [regexp -nocase {warning|error} $out] [regexp {A -> Y} $out] [regexp {B -> Y} $out]
-} -result {0 1 1}
+    # lib2 holds inv_1's and nand2_2's tables with the inserted values (their own
+    # load axes) and buf_8's 7 x 7: three templates
+    list [regexp -nocase {warning|error} $out] [regexp {A -> Y} $out] [regexp {B -> Y} $out] \
+        [regexp -all {lu_table_template \(nldm_t} [slurp $::lib2]]
+} -result {0 1 1 3}
 
 # KNOWN FAILURE (skipped): ABC 1.01 in this Yosys reads the library (2 cells, 0
 # skipped) but &nf stops with "Current library is not available"; not solved yet.
@@ -78,6 +104,26 @@ test nldm-5 {the written tables read back agree with direct transients off the g
     set w [tcl::mathfunc::max {*}[dict values [dict get $r worst]]]
     list [expr {$w < 0.05}] [dict get $r sense_ok]
 } -result {1 1}
+
+test nldm-5c {in the kit's first load and slew cells (where values are inserted): within 5 % at written-cell and kit-cell centres} -body {
+    set a [lindex [dict get [apexgrid::nldm::lib_cell $::text sg13g2_inv_1 ours] arcs] 0]
+    set i1 [dict get $a tables cell_rise index_1]
+    set i2 [dict get $a tables cell_rise index_2]
+    # the slowest slew cell and the first (inserted) slew cell, light loads
+    set s [expr {0.5 * ([lindex $i1 end-1] + [lindex $i1 end])}]
+    set s0 [expr {0.5 * ([lindex $i1 0] + [lindex $i1 1])}]
+    set pts [list [list $s [expr {0.5 * ([lindex $i2 0] + [lindex $i2 1])}]] [list $s [expr {0.5 * ([lindex $i2 1] + [lindex $i2 2])}]] \
+        [list $s [expr {0.5 * (0.001e-12 + 0.0234e-12)}]] [list $s0 [expr {0.5 * ([lindex $i2 0] + [lindex $i2 1])}]] \
+        [list [expr {0.5 * (0.0186e-9 + 0.0966e-9)}] [expr {0.5 * (0.001e-12 + 0.0234e-12)}]]]
+    set r [apexgrid::nldm::check_direct $::lib sg13g2_inv_1 typ $pts]
+    set w [tcl::mathfunc::max {*}[dict values [dict get $r worst]]]
+    if {$w >= 0.05} { return "worst [format %.3f $w]" }
+    return ok
+} -result ok
+
+test nldm-5b {check_direct refuses a point of the table itself (the check is off the grid)} -body {
+    errcode {apexgrid::nldm::check_direct $::lib sg13g2_inv_1 typ {{0.0966e-9 0.0234e-12}}}
+} -result {APEXGRID 907}
 
 test nldm-6 {planted fault: cell_rise and cell_fall swapped on inv_1 is caught against the transients} -body {
     set t [string map {"cell_rise (" "cell_XX (" "cell_fall (" "cell_rise ("} $::text]

@@ -74,43 +74,77 @@ foreach r $res {
 puts ""
 puts "## 3. The written tables against direct transients off the grid"
 puts ""
-puts "Each written library is read back (its own units), its tables interpolated bilinearly as"
-puts "STA does, at the centre of every table cell (arithmetic midpoint of both axes: the point"
-puts "furthest from the grid), and compared with a direct ngspice transient of the kit netlist at"
-puts "that slew and load. Issue bound: worst <= 5 %."
+proc spec_text {spec} {
+    if {[string is entier -strict $spec]} { set spec [list 0 $spec] }
+    set t {}
+    foreach {c n} $spec {
+        if {$n == 0} continue
+        lappend t "$n in its [expr {$c eq "end" ? "last" : ($c == 0 ? "first" : "cell [expr {$c + 1}]")}] cell"
+    }
+    expr {[llength $t] ? [join $t ", "] : "none"}
+}
+set ins [lsort -unique [lmap r $res { dict get $r insert }]]
+set inss [lsort -unique [lmap r $res { dict get $r insert_s }]]
+set dims [lsort -unique [lmap r $res { string cat [llength [dict get $r index_1]] " x " [llength [dict get $r index_2]] }]]
+puts "Axes written and characterised: the kit's 7 index_1 values (slews) with values inserted, evenly"
+puts "in log (rounded to 4 significant digits in ns): [join [lmap x $inss { spec_text $x }] { / }]; the kit's 7 index_2"
+puts "values (loads) with: [join [lmap x $ins { spec_text $x }] { / }] (4 significant digits in pF). Each table is"
+puts "[join $dims { / }]. Why these: reports/nldm_loads.md."
 puts ""
-puts "| cell | corner | points | worst all cells | worst where load >= 2nd index_2 | points > 5 % |"
-puts "|---|---|---|---|---|---|"
+puts "Each written library is read back (its own units), its tables interpolated bilinearly in"
+puts "the Liberty index as OpenSTA does, and compared with a direct ngspice transient of the kit"
+puts "netlist at that slew and load. Points, per arc and edge: the centre (arithmetic midpoint of"
+puts "both axes: the point furthest from the grid for bilinear interpolation) of every cell of"
+puts "the written table (\"written\"), and the centre of every cell of the kit's 7 x 7 table"
+puts "(\"kit\": the points this check used before values were inserted). No point is a"
+puts "characterised point (check_direct refuses one). Issue bound: worst <= 5 %."
+puts ""
+puts "| cell | corner | points | worst, written centres | worst, kit centres | worst in the kit's first load cell | worst in the kit's first slew cell | worst elsewhere | median | points > 5 % | char s | check s |"
+puts "|---|---|---|---|---|---|---|---|---|---|---|---|"
 set W 0.0
-set W2 0.0
+set Wf 0.0
+set Ws 0.0
+set We 0.0
 set N 0
 set N5 0
-set first0 {}
+set allerr {}
+proc wmax {a b} { expr {max($a, $b)} }
 foreach r $res {
-    set w 0.0
-    set w2 0.0
+    set w(written) 0.0
+    set w(kit) 0.0
+    set wf 0.0
+    set ws 0.0
+    set we 0.0
     set n5 0
+    set errs {}
     set pts [dict get $r direct]
-    # the smallest load centre of each arc (first index_2 cell)
-    set lmin [lindex [lsort -real [lmap p $pts { lindex $p 3 }]] 0]
+    # the kit's second load (the end of its first load cell)
+    set l1 [expr {[lindex [dict get $r kit_index_2] 1] * 1e12}]
+    set s1 [expr {[lindex [dict get $r kit_index_1] 1] * 1e9}]
     foreach p $pts {
-        lassign $p pin k s l lib sim
+        lassign $p pin k s l lib sim tag
         set e [expr {abs($lib / $sim - 1)}]
-        set w [expr {max($w, $e)}]
-        if {$l > $lmin * 1.0001} { set w2 [expr {max($w2, $e)}] }
+        lappend errs $e
+        foreach t $tag { set w($t) [wmax $w($t) $e] }
+        set inl [expr {$l * 1e12 < $l1 * (1 - 1e-9)}]
+        set insl [expr {$s * 1e9 < $s1 * (1 - 1e-9)}]
+        if {$inl} { set wf [wmax $wf $e] }
+        if {$insl} { set ws [wmax $ws $e] }
+        if {!$inl && !$insl} { set we [wmax $we $e] }
         if {$e > 0.05} { incr n5 }
     }
+    lappend allerr {*}$errs
     incr N [llength $pts]
     incr N5 $n5
-    set W [expr {max($W, $w)}]
-    set W2 [expr {max($W2, $w2)}]
-    if {![dict get $r sense_ok]} { puts "| [dict get $r cell] | [dict get $r corner] | timing_sense disagrees with the transients |||| " }
-    puts "| [dict get $r cell] | [dict get $r corner] | [llength $pts] | [pct $w] | [pct $w2] | $n5 |"
+    set W [wmax $W [wmax $w(written) $w(kit)]]
+    set Wf [wmax $Wf $wf]
+    set Ws [wmax $Ws $ws]
+    set We [wmax $We $we]
+    if {![dict get $r sense_ok]} { puts "| [dict get $r cell] | [dict get $r corner] | timing_sense disagrees with the transients |||||||| " }
+    puts "| [dict get $r cell] | [dict get $r corner] | [llength $pts] | [pct $w(written)] | [pct $w(kit)] | [pct $wf] | [pct $ws] | [pct $we] | [format %.2f [expr {100 * [median $errs]}]] | $n5 | [format %.0f [dict get $r tchar]] | [format %.0f [dict get $r tcheck]] |"
 }
 puts ""
-puts "Overall: $N points, worst [pct $W] %, $N5 points over 5 %; worst outside the first load"
-puts "cell [pct $W2] %. The bound worst <= 5 % is [expr {$W <= 0.05 ? "met" : "NOT met"}] over all points."
-puts "The points over 5 % lie in the first load cell of the kit's index_2 (0.001 pF to the second"
-puts "index value, a span of 20x or more), where delay and transition are concave in the load:"
-puts "a property of the kit's grid and of bilinear interpolation, not of the characterisation"
-puts "(on the grid points the tables hold the transient values themselves)."
+puts "Overall: $N points (each a table value at a slew and load never simulated for the table),"
+puts "worst [pct $W] %, median [format %.2f [expr {100 * [median $allerr]}]] %, $N5 points over 5 %; worst in the kit's first"
+puts "load cell [pct $Wf] %, in its first slew cell [pct $Ws] %, elsewhere [pct $We] %. The bound worst <= 5 % is"
+puts "[expr {$W <= 0.05 ? "met" : "NOT met"}] over all points."

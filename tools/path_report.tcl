@@ -4,19 +4,23 @@
 # times it with Liberty LIB (argument; default the kit's typ Liberty, a
 # PLACEHOLDER until apexgrid's own write_liberty lands) against a
 # transistor-level ngspice transient of the same netlist and parasitics
-# (decks/path_tran.sp, one session), tt, 27 C, 1.2 V.
-# Usage: tclsh tools/path_report.tcl ?LIB? > reports/path.md
+# (decks/path_tran.sp, one session) at CORNER: typ = tt, 27 C, 1.2 V (the
+# Liberty's typ is 25 C; kept at 27 C as the glitch report's temperatures),
+# slow = ss, 125 C, 1.08 V, fast = ff, -40 C, 1.32 V (the Liberty's own).
+# Usage: tclsh tools/path_report.tcl ?LIB? ?typ|slow|fast? > reports/path.md
 set repo [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $repo lib]
 package require apexgrid
 namespace import apexgrid::*
 
-set kitlib [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
-set lib [expr {[llength $argv] ? [file normalize [lindex $argv 0]] : $kitlib}]
+set pcorner [expr {[llength $argv] > 1 ? [lindex $argv 1] : "typ"}]
+lassign [dict get {typ {tt 27 1.2} slow {ss 125 1.08} fast {ff -40 1.32}} $pcorner] mos temp vdd
+set kitlib [apexgrid::nldm::kitlib_path $pcorner]
+set lib [expr {[llength $argv] && [lindex $argv 0] ne "" ? [file normalize [lindex $argv 0]] : $kitlib}]
 set placeholder [expr {$lib eq $kitlib}]
 set design [file join $repo tests cases xtalk_path.v]
 set D [apexgrid::sta::read_verilog path_report $design]
-set work [file join $repo build path]
+set work [file join $repo build [expr {$pcorner eq "typ" ? "path" : "path_$pcorner"}]]
 file mkdir $work
 set ::env(APEXGRID_SCRATCH) [file join $work scratch]
 
@@ -25,7 +29,6 @@ set cc 6e-15
 set cg {vic 10e-15 agg 8e-15 n1 3e-15 n2 3e-15 n3 4e-15 n5 3e-15}
 set rvic 100.0
 set spef [write_spef -design $design -file [file join $work xtalk_path.spef] -coupling [list vic agg $cc] -ground $cg -res [list vic $rvic]]
-set vdd 1.2
 set slew 50e-12 ;# input transition at A, 10-90 % of the ngspice ramp
 
 # The input transition in the Liberty's own slew thresholds (a convention
@@ -56,18 +59,26 @@ set staF [sta_arrivals [lindex $parts 1]]
 
 # push-out of the victim (glitch_estimate, as write_sdf adds it)
 set skews {0 25e-12 50e-12 75e-12 100e-12 150e-12}
-set po [apexgrid::sta::pushout sg13g2_inv_1 $cc 10e-15 [expr {$rvic / 2}] $slew tt 27 $skews]
-set prf [list [format %.6f [dict get $po rise]] [format %.6f [dict get $po fall]]]
-# SDF: OpenSTA's own arc delays plus the push-out on u4's A->Y, read back
-set arcs [sta_arc_delays -liberty $lib -design $design -spef $spef -input_transition $sta_tr]
-set sdf [write_sdf -design $design -file [file join $work xtalk_path.sdf] -delays $arcs -pushout [list u4 Y $prf]]
-set rep2 [apexgrid::sta::run path_sta_sdf "[apexgrid::sta::load_script $lib $D $spef $sta_tr]
+# (glitch_estimate's holder tables reach VDD 1.2 V: at the fast corner's
+# 1.32 V it refuses, APEXGRID-105, and the SDF columns are left out)
+if {[catch {apexgrid::sta::pushout sg13g2_inv_1 $cc 10e-15 [expr {$rvic / 2}] $slew $mos $temp $skews $vdd} po]} {
+    set nopo $po
+    set po ""
+    set sdfR [dict create u6/X {NaN -}]
+    set sdfF $sdfR
+} else {
+    set prf [list [format %.6f [dict get $po rise]] [format %.6f [dict get $po fall]]]
+    # SDF: OpenSTA's own arc delays plus the push-out on u4's A->Y, read back
+    set arcs [sta_arc_delays -liberty $lib -design $design -spef $spef -input_transition $sta_tr]
+    set sdf [write_sdf -design $design -file [file join $work xtalk_path.sdf] -delays $arcs -pushout [list u4 Y $prf]]
+    set rep2 [apexgrid::sta::run path_sta_sdf "[apexgrid::sta::load_script $lib $D $spef $sta_tr]
 read_sdf [list $sdf]
 report_checks -rise_from A -to Y -digits 6
 report_checks -fall_from A -to Y -digits 6"]
-set parts2 [regexp -all -inline {Startpoint:.*?data arrival time} $rep2]
-set sdfR [sta_arrivals [lindex $parts2 0]]
-set sdfF [sta_arrivals [lindex $parts2 1]]
+    set parts2 [regexp -all -inline {Startpoint:.*?data arrival time} $rep2]
+    set sdfR [sta_arrivals [lindex $parts2 0]]
+    set sdfF [sta_arrivals [lindex $parts2 1]]
+}
 
 # ngspice: every case starts from one DC state (A 0, EN VDD, AGGIN 0); the
 # fall cases first raise A (and AGGIN) at 0 and fall at t0f. Quiet cases for
@@ -90,9 +101,9 @@ foreach e {rise fall} {
         lappend cases [dict create name $e@$s ramps [list A [rampat $e $vdd $ta $tfull] AGGIN [rampat $e $vdd [expr {$ta + $s}] $tfull]]]
     }
 }
-set d [apexgrid::pathref::deck $D $spef tt 27 $vdd 3.5e-9 0.25e-12 $start $cases]
+set d [apexgrid::pathref::deck $D $spef $mos $temp $vdd 3.5e-9 0.25e-12 $start $cases]
 set waves [apexgrid::pathref::run $d]
-proc x50 {w n} { apexgrid::glitch::crossing [dict get $w t] [dict get $w $n] 0.6 }
+proc x50 {w n} { apexgrid::glitch::crossing [dict get $w t] [dict get $w $n] [expr {0.5 * $::vdd}] }
 set tins [dict create rise [expr {$t0 + 0.5 * $tfull}] fall [expr {$t0f + 0.5 * $tfull}]]
 set nodes {a u1_x u2_y u3_y u4_y u5_y u6_x}
 
@@ -102,12 +113,12 @@ lappend out "Generated by tools/path_report.tcl (`make report-path`)."
 if {$placeholder} {
     lappend out "\n**PLACEHOLDER LIBRARY.** OpenSTA times the path with the kit's typ Liberty\n($lib),\nused only until apexgrid's own write_liberty lands; its figures are the kit's, shown as a\nreference to compare with, not this project's numbers. Run\n`tclsh tools/path_report.tcl OUR.lib` for the check against our Liberty."
 } else {
-    lappend out "\nLiberty: [string map [list $repo/ {}] $lib] (apexgrid's own when written by char_cells + write_liberty: its typ corner is 25 C, this transient 27 C). Bound for the whole path (issue 6): 10 %; the last row of each table below is the path end."
+    lappend out "\nLiberty: [string map [list $repo/ {}] $lib] (apexgrid's own when written by char_cells + write_liberty[expr {$pcorner eq "typ" ? ": its typ corner is 25 C, this transient 27 C" : ""}]). Bound for the whole path (issue 6): 10 %; the last row of each table below is the path end."
 }
-lappend out "\nParasitics: SPEF written by write_spef (build/path/xtalk_path.spef): ground caps $cg (F),"
+lappend out "\nParasitics: SPEF written by write_spef ([string map [list $repo/ {}] $spef]): ground caps $cg (F),"
 lappend out "Cc(vic, agg) = $cc F, R(vic) = $rvic ohm (two branches of [expr {$rvic / 2}]), 10 ohm on every other net."
 lappend out "Input A: linear ramp, 10-90 % $slew s (full ramp $tfull s), OpenSTA input transition [format %.4f $sta_tr] ns"
-lappend out "in the Liberty's $lo-$hi % thresholds. EN held at VDD, AGGIN quiet at 0 unless said; A falls at 1.5 ns after a rise at 0 (one DC start for all cases). tt, 27 C, 1.2 V."
+lappend out "in the Liberty's $lo-$hi % thresholds. EN held at VDD, AGGIN quiet at 0 unless said; A falls at 1.5 ns after a rise at 0 (one DC start for all cases). $mos, $temp C, $vdd V."
 lappend out "Transistor level: the kit's sg13g2_stdcell.spice cells with the same R and C (decks/path_tran.sp), one ngspice session."
 lappend out "OpenSTA has no SI: it treats Cc as grounded (Miller factor 1).\n"
 foreach e {rise fall} sa [list $staR $staF] w [lrange $waves 0 1] {
@@ -126,8 +137,13 @@ foreach e {rise fall} sa [list $staR $staF] w [lrange $waves 0 1] {
 lappend out "## Crosstalk push-out on the victim net vic\n"
 lappend out "glitch_estimate (holder sg13g2_inv_1, Cc $cc F, Cload 10e-15 F (the SPEF ground cap; the receiver's gate is not in it),"
 lappend out "Rwire [expr {$rvic / 2}] ohm, slews $slew s, worst of skews $skews s): rise (vic rising, aggressor falling)"
-lappend out "[format %.2f [expr {[dict get $po rise] * 1e3}]] ps, fall [format %.2f [expr {[dict get $po fall] * 1e3}]] ps."
-lappend out "write_sdf adds the rise figure to u4's IOPATH A->Y rise delay and the fall figure to its fall delay; nothing else carries it.\n"
+if {$po ne ""} {
+    lappend out "[format %.2f [expr {[dict get $po rise] * 1e3}]] ps, fall [format %.2f [expr {[dict get $po fall] * 1e3}]] ps."
+    lappend out "write_sdf adds the rise figure to u4's IOPATH A->Y rise delay and the fall figure to its fall delay; nothing else carries it.\n"
+} else {
+    lappend out "not available at this corner: [lindex [split $nopo \n] 0]"
+    lappend out "(the holder tables glitch_estimate uses reach VDD 1.2 V). The SDF columns are left out (NaN).\n"
+}
 lappend out "| A edge | vic edge | OpenSTA A->Y, Liberty+SPEF (ps) | OpenSTA A->Y, SDF with push-out (ps) | SDF minus Liberty (ps) | ngspice A->Y quiet (ps) | ngspice A->Y, worst aggressor (ps) | ngspice push-out at Y (ps) | worst AGGIN offset (ps) |"
 lappend out "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"
 set k 2

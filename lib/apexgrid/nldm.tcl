@@ -1,7 +1,8 @@
 # Cell timing layer (NLDM): the kit's transistor netlist of a standard cell in
 # ngspice transients (decks/cell_tran.sp, one session per cell x corner, one
 # transient per arc x slew x load x edge), measured with the kit Liberty's
-# own thresholds on the kit Liberty's own index values (read at run time).
+# own thresholds on the kit Liberty's own index values (read at run time),
+# with values inserted into some of its cells (insert_slews, insert_loads).
 # The kit Liberty is read for axes, thresholds and units only; its table
 # values are used nowhere here (tools/nldm_report.tcl compares against them).
 #
@@ -12,6 +13,8 @@
 #   divided by slew_derate_from_library; the input is a linear ramp whose
 #   transition measured the same way equals index_1, so its 0-100 % time is
 #   index_1 * derate / ((upper - lower) / 100);
+# - index: the kit Liberty's values with insert_slews / insert_loads values
+#   added inside some of its cells (index_axis);
 # - input pin capacitance: the charge the input source delivers into the pin
 #   over a whole transient (before the ramp until the output has settled),
 #   divided by VDD, at the smallest slew and load of the arc's table; rise
@@ -25,7 +28,7 @@
 #   CDL transistors (glitch::switch_eval).
 
 namespace eval apexgrid {
-    define_cmd_args char_cells {-cells CELLS -corner typ|slow|fast}
+    define_cmd_args char_cells {-cells CELLS -corner typ|slow|fast [-insert_loads SPEC] [-insert_slews SPEC]}
     define_cmd_args write_liberty {-file FILE [-library NAME] [-corner typ|slow|fast] [-ccsn 0|1]}
 }
 
@@ -41,6 +44,18 @@ namespace eval apexgrid::nldm {
     variable netlist ""
     variable kitcache [dict create]
     variable kinds {cell_rise cell_fall rise_transition fall_transition}
+    # Values inserted, evenly in log, into cells of the kit's index: a list
+    # of {CELL COUNT} pairs, CELL the index of the kit's cell (0: between its
+    # values 1 and 2; "end": the last cell). Loads: 5 into the first load
+    # cell (a span of 23x to 187x where delay and transition are concave in
+    # the load). Slews: 2 into the first slew cell (0.0186 to 0.0966 ns, where
+    # the output transition at light loads is not linear in the input slew)
+    # and 1 into the last (1.263 to 2.507 ns, where nand2_2's delay at light
+    # loads runs towards zero). Measured in reports/nldm_loads.md, checked in
+    # reports/nldm.md section 3. char_cells -insert_loads / -insert_slews
+    # override them (0 0: the kit's index values alone; a plain N means {0 N}).
+    variable insert_loads {0 5}
+    variable insert_slews {0 2 end 1}
 }
 
 apexgrid::msg_def 900 liberty "%s: cell '%s' is not in the kit's transistor netlist %s"
@@ -279,6 +294,51 @@ proc apexgrid::nldm::sensitise {tt p} {
     return {0 {}}
 }
 
+# An insertion spec of option OPT of CMD checked and normalised: a list of
+# {CELL COUNT} pairs (CELL an integer >= 0 or "end", COUNT 0..20), or a
+# plain COUNT meaning {0 COUNT}.
+proc apexgrid::nldm::insert_spec {cmd opt value} {
+    if {[string is entier -strict $value]} { set value [list 0 $value] }
+    if {[catch {llength $value} n] || $n % 2} { ::apexgrid::err 104 $cmd $opt "a count or a list of {cell count} pairs" $value }
+    set out {}
+    foreach {c k} $value {
+        if {$c ne "end" && (![string is entier -strict $c] || $c < 0)} { ::apexgrid::err 104 $cmd $opt "a cell index >= 0 or end" $c }
+        lappend out $c [::apexgrid::check_int $cmd $opt $k 0 20]
+    }
+    return $out
+}
+
+# Number of values SPEC inserts.
+proc apexgrid::nldm::insert_count {spec} {
+    set n 0
+    foreach {c k} $spec { incr n $k }
+    return $n
+}
+
+# An axis written and characterised: the kit's index values KIT (SI) plus,
+# per {CELL COUNT} of SPEC, COUNT values spaced evenly in log inside the
+# kit's cell CELL, each rounded to 4 significant digits in UNIT (pF for
+# loads, ns for slews), so the value written is the value simulated. The
+# kit's own values stay in the axis (the kit comparison is made at them).
+proc apexgrid::nldm::index_axis {kit spec {unit 1e-12}} {
+    set out $kit
+    foreach {c n} $spec {
+        if {$c eq "end"} { set c [expr {[llength $kit] - 2}] }
+        if {$c > [llength $kit] - 2} { return -code error "axis $kit has no cell $c" }
+        set x0 [lindex $kit $c]
+        set x1 [lindex $kit $c+1]
+        for {set k 1} {$k <= $n} {incr k} {
+            set x [expr {$x0 * pow($x1 / $x0, double($k) / ($n + 1))}]
+            lappend out [expr {[format %.4g [expr {$x / $unit}]] * $unit}]
+        }
+    }
+    set sorted [lsort -real $out]
+    if {[llength [lsort -real -unique $out]] != [llength $out]} {
+        return -code error "axis $sorted is not strictly increasing"
+    }
+    return $sorted
+}
+
 # Input ramp 0-100 % time of a library transition S (s) with header H.
 proc apexgrid::nldm::ramp_time {h s edge} {
     set lo [dict get $h slew_lower_threshold_pct_$edge]
@@ -287,8 +347,11 @@ proc apexgrid::nldm::ramp_time {h s edge} {
 }
 
 # Simulated time after the ramp: long enough for the output to settle
-# (checked on the waveform, not assumed).
-proc apexgrid::nldm::settle {c} { expr {2e-9 + $c * 40e-9 / 1e-12} }
+# (checked on the waveform, not assumed: measure refuses a run whose output
+# has not reached 99 % of the rail). 0.5 ns plus 40 ns per pF; it was 2 ns
+# plus 40 ns per pF, which gave bit-identical measurements at 2.8 times the
+# run time (inv_1 slow, slews 18.6 ps to 2.5 ns, loads 1 and 5 fF).
+proc apexgrid::nldm::settle {c} { expr {0.5e-9 + $c * 40e-9 / 1e-12} }
 
 # Transient cases of an arc: list of dicts pin side slew load edge.
 # Deck text for CELL at CORNER with CASES (each: pin side slew load edge)
@@ -429,8 +492,13 @@ proc apexgrid::nldm::simulate {job cell corner cases tt h} {
 # Characterise CELL at CORNER: dict cell corner inputs out function area
 # arcs {list of dicts pin side sense index_1 index_2 tables} pins {pin ->
 # {rise fall cap}} leakage {code -> W} leakage_avg.
-proc apexgrid::nldm::characterise {cell corner} {
+proc apexgrid::nldm::characterise {cell corner {insert ""} {insert_s ""}} {
+    # INSERT / INSERT_S: insertion specs of the load / slew axis
     variable kinds
+    variable insert_loads
+    variable insert_slews
+    if {$insert eq ""} { set insert $insert_loads }
+    if {$insert_s eq ""} { set insert_s $insert_slews }
     set kit [kit_cell $corner $cell]
     set h [dict get $kit header]
     set tt [truth $cell]
@@ -450,10 +518,12 @@ proc apexgrid::nldm::characterise {cell corner} {
             }
         }
         set first [llength $cases]
-        foreach s [dict get $t0 index_1] { foreach c [dict get $t0 index_2] { foreach e {rise fall} {
+        if {[catch {index_axis [dict get $t0 index_1] $insert_s 1e-9} i1]} { ::apexgrid::err 905 $cell "slews: $i1" }
+        if {[catch {index_axis [dict get $t0 index_2] $insert} i2]} { ::apexgrid::err 905 $cell "loads: $i2" }
+        foreach s $i1 { foreach c $i2 { foreach e {rise fall} {
             lappend cases [dict create pin $p side $side slew $s load $c edge $e]
         } } }
-        lappend arcs [dict create pin $p side $side index_1 [dict get $t0 index_1] index_2 [dict get $t0 index_2] first $first]
+        lappend arcs [dict create pin $p side $side index_1 $i1 index_2 $i2 first $first]
     }
     set job [string map {. p - m} nldm_${cell}_$corner]
     lassign [simulate $job $cell $corner $cases $tt $h] meas leak
@@ -498,20 +568,24 @@ proc apexgrid::nldm::characterise {cell corner} {
         header $h truth $tt
 }
 
-# char_cells -cells CELLS -corner typ|slow|fast
+# char_cells -cells CELLS -corner typ|slow|fast ?-insert_loads SPEC? ?-insert_slews SPEC?
 proc apexgrid::char_cells {args} {
     set cmd char_cells
-    parse_key_args $cmd args keys {-cells -corner} flags {}
+    parse_key_args $cmd args keys {-cells -corner -insert_loads -insert_slews} flags {}
     check_no_positional $cmd $args
     check_required $cmd keys {-cells -corner}
     set corner [check_one_of $cmd -corner $keys(-corner) {typ slow fast}]
+    set insert $nldm::insert_loads
+    if {[info exists keys(-insert_loads)]} { set insert [nldm::insert_spec $cmd -insert_loads $keys(-insert_loads)] }
+    set insert_s $nldm::insert_slews
+    if {[info exists keys(-insert_slews)]} { set insert_s [nldm::insert_spec $cmd -insert_slews $keys(-insert_slews)] }
     if {[catch {llength $keys(-cells)} n] || $n == 0} { err 104 $cmd -cells "a non-empty list of cell names" $keys(-cells) }
     foreach c $keys(-cells) {
         check_identifier $cmd -cells $c
         nldm::spice_pins $cmd $c
     }
     foreach c $keys(-cells) {
-        dict set nldm::results $corner $c [nldm::characterise $c $corner]
+        dict set nldm::results $corner $c [nldm::characterise $c $corner $insert $insert_s]
     }
     return $keys(-cells)
 }
@@ -532,7 +606,8 @@ proc apexgrid::nldm::library_text {lib corner cells surfaces} {
     set n ::apexgrid::liberty::num
     set t "/* apexgrid NLDM library $lib: corner $corner ([dict get $C section], [dict get $C vdd] V, [dict get $C temp] C),\n"
     append t " * every number from apexgrid's own ngspice transients of the kit's transistor netlists;\n"
-    append t " * index values and thresholds are the kit Liberty's ([dict get $C lib]).\n"
+    append t " * thresholds and index values are the kit Liberty's ([dict get $C lib]), with\n"
+    append t " * values inserted (evenly in log) into some of its cells (see char_cells).\n"
     append t " * Units: 1ns, 1pF, 1V, 1mA, 1nW. Pin capacitance: charge into the pin while\n"
     append t " * the input ramps, over VDD (smallest slew and load). Leakage: static power per\n"
     append t " * input state, cell_leakage_power their mean. */\n"
@@ -650,30 +725,66 @@ proc apexgrid::nldm::offgrid {i1 i2} {
     return $out
 }
 
+# 1 when X is one of the values XS (relative 1e-6).
+proc apexgrid::nldm::on_axis {x xs} {
+    foreach v $xs { if {abs($x - $v) <= 1e-6 * abs($v)} { return 1 } }
+    return 0
+}
+
 # Check Liberty file PATH's cell CELL (read back with this file's own reader,
 # units from its header) against direct transients of the KIT's transistor
-# netlist at the off-grid points of each arc, at CORNER. Returns dict
-# worst {kind -> largest relative error}, sense_ok (the file's timing_sense
-# matches the simulated edges), points (list of {pin kind slew load lib sim}).
+# netlist at CORNER. Points: POINTS ({slew load} pairs, tag "given") or by
+# default the centre of every cell of the file's own table (tag "written")
+# and the centre of every cell of the kit's table of the same arc (tag
+# "kit": the points of the check before loads were inserted; "written kit"
+# when both). A point that
+# is a characterised (table) point is refused: the check is off the grid.
+# Returns dict worst {kind -> largest relative error}, sense_ok (the file's
+# timing_sense matches the simulated edges), points (list of {pin kind slew
+# load lib sim tag}).
 proc apexgrid::nldm::check_direct {path cell corner {points {}}} {
     variable kinds
     if {[catch {open $path} f]} { ::apexgrid::err 501 $path $f }
     set text [read $f]
     close $f
     set lc [lib_cell $text $cell $path]
-    set h [dict get [kit_cell $corner $cell] header]
+    set kc [kit_cell $corner $cell]
+    set h [dict get $kc header]
     set tt [truth $cell]
     set cases {}
+    set tags {}
     set arcs [dict get $lc arcs]
     foreach a $arcs {
         set p [dict get $a related]
         lassign [sensitise $tt $p] ok side
         set t0 [dict get $a tables cell_rise]
-        set pts $points
-        if {![llength $pts]} { set pts [offgrid [dict get $t0 index_1] [dict get $t0 index_2]] }
-        foreach pt $pts { foreach e {rise fall} {
-            lappend cases [dict create pin $p side $side slew [lindex $pt 0] load [lindex $pt 1] edge $e]
-        } }
+        if {[llength $points]} {
+            set pts [lmap pt $points { list {*}$pt given }]
+        } else {
+            # a centre of both tables is simulated once, tagged "written kit"
+            set pd [dict create]
+            foreach pt [offgrid [dict get $t0 index_1] [dict get $t0 index_2]] { dict set pd [lmap x $pt { format %.6g $x }] [list {*}$pt written] }
+            foreach ka [dict get $kc arcs] {
+                if {[dict get $ka related] ne $p} continue
+                set kt [dict get $ka tables cell_rise]
+                foreach pt [offgrid [dict get $kt index_1] [dict get $kt index_2]] {
+                    set key [lmap x $pt { format %.6g $x }]
+                    if {[dict exists $pd $key]} { dict set pd $key [list {*}[lrange [dict get $pd $key] 0 1] {written kit}]
+                    } else { dict set pd $key [list {*}$pt kit] }
+                }
+            }
+            set pts [dict values $pd]
+        }
+        foreach pt $pts {
+            lassign $pt s c tag
+            if {[on_axis $s [dict get $t0 index_1]] && [on_axis $c [dict get $t0 index_2]]} {
+                ::apexgrid::err 907 $path "check point slew [si $s] s, load [si $c] F of $cell is a table point, not off the grid"
+            }
+            foreach e {rise fall} {
+                lappend cases [dict create pin $p side $side slew $s load $c edge $e]
+                lappend tags $tag
+            }
+        }
     }
     set saved $::apexgrid::nldm::netlist
     set ::apexgrid::nldm::netlist ""
@@ -685,7 +796,7 @@ proc apexgrid::nldm::check_direct {path cell corner {points {}}} {
     foreach k $kinds { dict set worst $k 0.0 }
     set sense_ok 1
     set rows {}
-    foreach c $cases m $meas {
+    foreach c $cases m $meas tag $tags {
         set a [lindex $arcs [lsearch -index 1 [lmap x $arcs { list related [dict get $x related] }] [dict get $c pin]]]
         set oe [dict get $m oedge]
         set want [expr {[dict get $c edge] eq $oe ? "positive_unate" : "negative_unate"}]
@@ -695,7 +806,7 @@ proc apexgrid::nldm::check_direct {path cell corner {points {}}} {
             set lib [::apexgrid::interp::bilinear [dict get $tb index_1] [dict get $tb index_2] [dict get $tb values] [dict get $c slew] [dict get $c load]]
             set e [expr {abs($lib - $v) / abs($v)}]
             if {$e > [dict get $worst $k]} { dict set worst $k $e }
-            lappend rows [list [dict get $c pin] $k [dict get $c slew] [dict get $c load] $lib $v]
+            lappend rows [list [dict get $c pin] $k [dict get $c slew] [dict get $c load] $lib $v $tag]
         }
     }
     dict create worst $worst sense_ok $sense_ok points $rows

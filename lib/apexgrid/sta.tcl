@@ -365,11 +365,11 @@ proc apexgrid::sta_arc_delays {args} {
 # input's), the worst over SKEWS (s). Returns a dict: rise and fall (ns;
 # rise: victim output rising, aggressor falling), and the glitch_estimate
 # results of each.
-proc apexgrid::sta::pushout {holder cc cload rwire slew corner temp skews} {
+proc apexgrid::sta::pushout {holder cc cload rwire slew corner temp skews {vdd 1.2}} {
     set out [dict create]
     foreach e {rise fall} {
         set r [::apexgrid::glitch_estimate -holder $holder -cc $cc -cload $cload -rwire $rwire \
-            -slew $slew -corner $corner -temp $temp -victim_switching $e -skew_sweep $skews]
+            -slew $slew -corner $corner -temp $temp -vdd $vdd -victim_switching $e -skew_sweep $skews]
         dict set out $e [expr {[dict get $r pushout] * 1e9}]
         dict set out ${e}_case $r
     }
