@@ -1,11 +1,12 @@
 # Characterisation layer: grid vectors and their checks against the kit.
 
-apexgrid::define_cmd_args define_grid {DEVICE -vgs LIST -vds LIST -vsb LIST -l LIST ?-allow_negative?}
+apexgrid::define_cmd_args define_grid {DEVICE -vgs LIST -vds LIST -vsb LIST -l LIST ?-allow_negative? | BIPOLAR_DEVICE -vbe LIST -vce LIST -nx LIST}
 
 # Set the grid of DEVICE. Voltages are magnitudes in the device's conducting
 # direction (see device.tcl); L in metres. Negative VGS and VSB are refused
 # unless -allow_negative is given. Every value is checked against the kit.
 proc apexgrid::define_grid {args} {
+    if {[bjt::owns $args]} { return [bjt::define_grid {*}$args] }
     parse_key_args define_grid args keys {-vgs -vds -vsb -l} flags {-allow_negative}
     check_required define_grid keys {-vgs -vds -vsb -l}
     set dev [one_positional define_grid $args DEVICE]
@@ -43,13 +44,16 @@ proc apexgrid::define_grid {args} {
     return $grid
 }
 
-apexgrid::define_cmd_args grid_vector {-from V -to V (-step S | -n N) ?-power P?}
+apexgrid::define_cmd_args grid_vector {-from V -to V (-step S | -n N) ?-power P | -expo K?}
 
 # A grid vector from -from to -to, either with a uniform -step or with -n
 # points; -power P > 1 packs the points densely near -from
-# (v_i = from + (to - from) * (i/(n-1))^P). Values keep 9 significant digits.
+# (v_i = from + (to - from) * (i/(n-1))^P), -expo K > 0 spaces them
+# geometrically (v_i = from + (to - from) * (e^(K t) - 1) / (e^K - 1), t =
+# i/(n-1): steps growing by e^(K/(n-1)) each, dense where the knee of gds
+# lies and coarse where nothing bends). Values keep 9 significant digits.
 proc apexgrid::grid_vector {args} {
-    parse_key_args grid_vector args keys {-from -to -step -n -power} flags {}
+    parse_key_args grid_vector args keys {-from -to -step -n -power -expo} flags {}
     check_required grid_vector keys {-from -to}
     check_no_positional grid_vector $args
     set a [check_float grid_vector -from $keys(-from)]
@@ -57,6 +61,11 @@ proc apexgrid::grid_vector {args} {
     if {$b <= $a} { err 105 grid_vector -to $b "(-from, inf)" }
     set p 1.0
     if {[info exists keys(-power)]} { set p [check_float grid_vector -power $keys(-power) 1.0 10.0] }
+    set ex 0.0
+    if {[info exists keys(-expo)]} {
+        if {[info exists keys(-power)]} { err 403 grid_vector "give at most one of -power and -expo" }
+        set ex [check_float grid_vector -expo $keys(-expo) 0.01 20.0]
+    }
     if {[info exists keys(-step)] == [info exists keys(-n)]} {
         err 403 grid_vector "give exactly one of -step and -n"
     }
@@ -71,13 +80,18 @@ proc apexgrid::grid_vector {args} {
     }
     set out {}
     for {set i 0} {$i < $n} {incr i} {
-        set v [expr {$a + ($b - $a) * pow(double($i) / ($n - 1), $p)}]
+        set t [expr {double($i) / ($n - 1)}]
+        if {$ex > 0} {
+            set v [expr {$i == $n - 1 ? $b : $a + ($b - $a) * (exp($ex * $t) - 1) / (exp($ex) - 1)}]
+        } else {
+            set v [expr {$a + ($b - $a) * pow($t, $p)}]
+        }
         lappend out [expr {double([format %.9g $v])}]
     }
     return $out
 }
 
-apexgrid::define_cmd_args define_constraint {DEVICE ?-vgb {MIN MAX}|MAX? ?-vdb {MIN MAX}|MAX? ?-extra_point 0|1?}
+apexgrid::define_cmd_args define_constraint {DEVICE ?-vgb {MIN MAX}|MAX? ?-vdb {MIN MAX}|MAX? ?-extra_point 0|1? | BIPOLAR_DEVICE ?-vcb {MIN MAX}|MAX? ?-extra_point 0|1?}
 
 # Constraints of the incomplete grid (equations (7)-(10)) for DEVICE. A single
 # value is a one-sided limit (maximum only); a pair is two-sided. Limits not
@@ -85,6 +99,7 @@ apexgrid::define_cmd_args define_constraint {DEVICE ?-vgb {MIN MAX}|MAX? ?-vdb {
 # provenance); none may exceed them. -extra_point (default 1) keeps the edge
 # points interpolation needs (see igrid.tcl).
 proc apexgrid::define_constraint {args} {
+    if {[bjt::owns $args]} { return [bjt::define_constraint {*}$args] }
     parse_key_args define_constraint args keys {-vgb -vdb -extra_point} flags {}
     set dev [one_positional define_constraint $args DEVICE]
     set cons [device_constraint $dev]

@@ -29,7 +29,11 @@ each under 50 KB); `make libs` merges them into one library per device
 (reports/bench_char.md, reports/bench_query.md), `make -j report-glitch`
 (reports/glitch.md: crosstalk against transistor transients, about 6 min at
 -j8) and `bench-glitch` (reports/bench_glitch.md); `make messages` regenerates
-doc/messages.md. The report plots need gnuplot (Debian `gnuplot-nox`).
+doc/messages.md. The bipolar tables: `make -j hbt-tables` (tables/npn13G2_*.lut),
+`report-hbt-accept` (reports/hbt_acceptance.md) and `report-hbt-caps`
+(reports/hbt_cap_check.md), see the bipolar section below; `make -j report-mismatch`
+(reports/mismatch.md: sigma of the glitch peak from the kit's mismatch, Pelgrom sum
+against a 100-sample Monte Carlo). The report plots need gnuplot (Debian `gnuplot-nox`).
 
 ## Use
 
@@ -46,7 +50,7 @@ doc/messages.md. The report plots need gnuplot (Debian `gnuplot-nox`).
     query_lut sg13_lv_nmos -corner tt -temp 27 -vgs {0.5 0.6} -vds {0.6 0.6} -vsb {0 0.2} -l {0.2e-6 1e-6} -w 2e-6
     lookup_gmid sg13_lv_nmos -corner tt -temp 27 -gmid 15 -l 0.5e-6 -vds 0.6 -vsb 0
 
-Commands: `define_device`, `define_grid`, `grid_vector`, `define_constraint`, `glitch_estimate`, `char_cells`, `write_liberty`, `write_spef`, `write_sdf`,
+Commands: `define_device`, `define_grid`, `grid_vector`, `define_constraint`, `glitch_estimate`, `glitch_sigma`, `char_cells`, `write_liberty`, `write_spef`, `write_sdf`,
 `char_lut`, `write_lut`, `read_lut`, `query_lut`, `lookup_gmid`, `write_table2d`, `write_ccsn_liberty` (each prints
 its usage in its error messages; every error is numbered, see
 doc/messages.md).
@@ -59,10 +63,20 @@ Conventions:
 - **Reference width** is given with `-wref`, ng = 1; the kit's subcircuit
   computes AS/AD/PS/PD from W.
 - **Units** SI inside and in the files: V, m, A, S, F.
-- **ID** is PSP's channel current `ids` (drain terminal current less gate and
-  junction leakage). Capacitances are totals: Cgg = cgg + cgsol + cgdol +
-  cgbov, Cgd = cgd + cgdol, Cdd = cdd + cgdol + cjd, proved against .ac in
-  reports/cap_check.md.
+- **ID** is the channel current, PSP's `ids` plus its impact-ionisation
+  current `iavl` (which the channel drives into the bulk: up to 0.4 % of ID
+  and 5 to 9 % of gds on the HV devices at VDS = 3 V): the drain terminal
+  current less gate tunnelling, junction and GIDL currents, which do not
+  scale with the fingers. **gm, gds, gmb** are its derivatives, difference
+  quotients of ID at 1 mV (central; one-sided in VDS at VDS = 0, where PSP
+  swaps source and drain below): PSP's own gm/gds/gmb are derivatives of the
+  whole drain current, whose gds holds the junction and GIDL conductance
+  (6e-16 S against a channel 2e-21 S in HV NMOS cut-off; 6.6 times the
+  channel's at VGS = 0, VDS = 1.5 V in LV NMOS at -40 C). Deep in cut-off a difference of ID can fall
+  under the resolution of ID itself (gds of -1e-19 S at ID = 1e-17 A, LV
+  PMOS at -40 C): it is stored as measured, signed. Capacitances are totals:
+  Cgg = cgg + cgsol + cgdol + cgbov, Cgd = cgd + cgdol, Cdd = cdd + cgdol +
+  cjd, proved against .ac in reports/cap_check.md.
 - **Temperature** -40..125 C; 150 C only with `-extrapolate`, and such tables
   carry the flag `model extrapolation` in their header.
 - **Width.** A table holds one finger of the reference width; `query_lut -w`
@@ -70,8 +84,11 @@ Conventions:
   model is not linear in finger width (at L = 0.13 um one 10 um finger carries
   1.2 to 2.6 times the current of ten 1 um fingers), so another finger width
   needs its own table (`define_device -wref`).
-- **gmb** is stored beside ID, gm, gds, Cgg, Cgd, Cdd: it is the VSB
-  derivative of ID and lets ID interpolate by Hermite in VSB.
+- **Stored beside ID, gm, gds, Cgg, Cgd, Cdd**: gmb (the VSB derivative of
+  ID) and the second derivatives gmx = dgm/dVDS (= dgds/dVGS), gdx =
+  dgds/dVDS, and per device family gmg = dgm/dVGS (LV) or gdsb = dgds/dVSB
+  (HV): each a Hermite slope, so ID, gm/ID and gds interpolate with their
+  exact slopes (tools/grids.tcl, `write_lut -params`).
 
 ## The incomplete-grid store
 
@@ -85,20 +102,29 @@ offset array does not grow). The edge fix is on by default: each row also
 keeps the point past each end of its valid interval and the valid points of
 its eight neighbour rows, so every corner of the interpolation cell of any
 valid query is stored. The characterisation sweeps only the stored points
-(per VSB value a rectangle in VGS x VDS). Files (format apexgrid-lut 2): a
+(per VSB value a rectangle in VGS x VDS). Files (format apexgrid-lut 3): a
 text header (format version, device, model files and hashes, corner,
-temperature, grid, constraints with provenance, units, encoding, counts,
-ngspice version, 'model extrapolation' where it applies) and a zlib payload:
-the offset array and 16-bit log codes (0.33 % step) coded against a planar
-prediction; write_lut refuses a file over 51,200 bytes (APEXGRID-504),
-read_lut refuses one whose header, offsets or point count disagree with its
-grid and constraints.
+temperature, grid, constraints with provenance, units, encoding, the stored
+parameters, counts, ngspice version, 'model extrapolation' where it applies)
+and a zlib payload: the offset array and per parameter a block of 16-bit
+codes (log codes: 0.33 % step for ID, gm, gds, gmb; 0.65 % for the
+capacitances; 1.3 % for the second derivatives, which are only slopes),
+predicted planar in (VGS, VDS) and then from the same point one L plane
+down, the residuals coded by an adaptive binary range coder with 8 contexts
+(csrc/rangecode.c, with the Tcl reference in store.tcl giving the same
+bytes; 17 to 20 % smaller than zlib on the same residuals). write_lut
+refuses a file over 51,200 bytes (APEXGRID-504), read_lut refuses one whose
+header, offsets, parameters or point count disagree with its grid and
+constraints.
 
 Queries interpolate ID as F = ln(ID / (1 - exp(-VDS/UT))) (straight in weak
-inversion, finite at VDS = 0) by cubic Hermite with the stored derivatives
-(gm in VGS, gds in VDS, gmb in VSB), monotone-limited; gm as gm/ID, gds as
-ln gds, capacitances as they are, by monotone cubic (PCHIP) in each
-dimension, ln L for length; along VSB each (VGS, VDS) plane is taken at
+inversion, finite at VDS = 0) by cubic Hermite with its exact slopes (gm/ID
+in VGS, dF/dVDS in VDS, carried across VGS by Hermite with the mixed
+derivative from gmx, -gmb/ID in VSB), monotone-limited; gm as gm/ID by
+Hermite (slope from gmg where stored, dR/dVDS from gmx); gds as ln gds by
+Hermite with gmx/gds, gdx/gds and (HV) gdsb/gds (as gds itself where a cell
+holds a non-positive gds); capacitances as they are by monotone cubic
+(PCHIP), ln L for length. Along VSB each (VGS, VDS) plane is taken at
 VGS + (gmb/gm)(VSB(k) - VSB), the path of constant ID, so the body effect
 does not smear the interpolation. A point outside the valid region or the grid is
 an error (APEXGRID-602/603), never an extrapolation; a point whose
@@ -111,6 +137,8 @@ One ngspice session per device x corner x temperature: the deck
 (decks/mos_dc.sp) loads the models once; VGS (inner) and VDS (outer) sweep in
 one `.dc` through index sources and PWL B-sources (so non-uniform grids sweep
 too), VSB steps in the control loop with `alter`, each L is its own instance.
+Each sweep runs 21 times, with gate, drain or bulk moved by -1..3 mV through
+series sources (sweep::runs), for the difference quotients of ID.
 The deck runs in a scratch folder outside the repository beside a copy of the
 kit's `.spiceinit`, with `PDK=ihp-sg13g2`. The run fails, with the point's
 coordinates and nothing filled in, on a bad exit, any error or warning line in
@@ -132,12 +160,15 @@ the document, page or line, and the words that carry each
                     ngspice, device, grid, igrid (incomplete grid), sweep, store,
                     interp, query, capcheck, directop (.op reference), validate,
                     cells (kit CDL), glitch (holders, slices, glitch_estimate),
-                    glitchref (kit-netlist transient), table2d, liberty (CCSN)
+                    glitchref (kit-netlist transient), table2d, liberty (CCSN),
+                    bjt, bjtstore, bjtquery, bjtcheck (the npn13G2 tables),
+                    mismatch (glitch_sigma, the kit's mismatch statistics)
     tables/         the committed tables, one per device x corner
     csrc/           C reader for ngspice raw files, the check-and-pack of
-                    sweep::collect and the glitch integration kernel (Tcl
-                    stubs); the Tcl version
-                    stays as the reference and APEXGRID_NO_C=1 selects it
+                    sweep::collect, the range coder of the table files and
+                    the glitch integration kernel (Tcl stubs); the Tcl
+                    version stays as the reference and APEXGRID_NO_C=1
+                    selects it
     decks/          SPICE deck templates
     tech/sg13g2/    kit facts with provenance
     tests/          tcltest suites (tests/all.tcl); tests/cases: inputs written here
@@ -149,19 +180,23 @@ the document, page or line, and the words that carry each
 - Capacitance sums against .ac (24 points per device): LV devices within
   0.001%; HV Cgg, Cgd within 0.35%; HV Cdd up to 2.5% off (reported, with the
   measured reason, in reports/cap_check.md).
-- char_lut against bare ngspice of the same deck (24,025-point grid):
-  reports/bench_char.md, about 4 % overhead (target 10 %; was about 15 %
-  before collect checked and packed the raw files in C).
-- Tables against direct ngspice .op (200 off-grid points each, 28 tables):
-  reports/acceptance.md: 4 of 28 tables within every bound (LV PMOS tt 27,
-  ff, sf, fs). LV devices: ID within 3.8 %, gm within 4.9 %, gds up to 11.2 %
-  (at the triode-saturation knee, the VDS direction; measured reasons in the
-  report). HV devices are not yet within bounds (ID up to 9.1 %, gm up to
-  43 %, gds up to 81 %, mostly the same knee on their 3.3 V VDS axis).
-- Size against accuracy for five grid choices: reports/grid_tradeoff.md;
-  point counts and equations (13), (14): reports/formulas.md.
-- query_lut: about 6 ms a point in Tcl (with the constant-ID path in VSB),
-  about 18 times faster than one ngspice .op (reports/bench_query.md).
+- char_lut against bare ngspice of the same deck (24,025-point grid, 21
+  sweeps each with the difference points): reports/bench_char.md, @CHAR@
+  overhead (target 10 %).
+- Tables against direct ngspice .op (200 off-grid points each, 28 tables,
+  reports/acceptance.md): **14 of 28 tables within every bound: every LV
+  table** (LV NMOS: ID within 3.7 %, gm 3.5 %, gds 3.8 %; LV PMOS: ID 3.6 %,
+  gm 3.4 %, gds 4.8 %; before this format: 4 of 28, LV gds up to 11.2 %). The
+  HV tables are not yet within bounds: HV NMOS ID up to 7.4 %, gm 14.8 %, gds
+  15.1 %; HV PMOS ID 5.8 %, gm 7.5 %, gds 23.5 % (were 9.1 %, 43 %, 81 %);
+  the measured reasons (gm along the 0.14 V VGS step without gmg, the gds
+  knee between VDS nodes 0.05 and 0.11 V, ID along L near Lmin, and the
+  bytes those would need) are in reports/acceptance_notes.md, included in
+  the report.
+- Size against accuracy for five grid and parameter choices:
+  reports/grid_tradeoff.md; point counts and equations (13), (14):
+  reports/formulas.md (exact on all 60 files).
+- query_lut: @QUERY@ (reports/bench_query.md).
 
 ## Packages
 
@@ -348,3 +383,164 @@ faster than the transistor transient, bound 10 %: met (our typ corner is
 the transistor-level push-out at Y with the aggressor swept in time is 26.9 ps
 (vic falling) and 35.1 ps (vic rising), against glitch_estimate's 26.1 / 32.8 ps
 that write_sdf adds on u4.
+
+## Bipolar tables: npn13G2 (issue 7)
+
+    define_device q -model npn13G2               ;# no -wref: the size is Nx, a grid dimension
+    define_grid q -vbe [grid_vector -from 0.5 -to 0.96 -step 0.01] \
+        -vce [grid_vector -from 0.1 -to 1.6 -n 60 -power 1.25] -nx {1 2 4 6 10}
+    define_constraint q -vcb {-0.56 3.8}         ;# optional: the kit's limits by default
+    char_lut q -corner typ -temp 27              ;# typ|bcs|wcs = cornerHBT.lib hbt_typ/bcs/wcs; -40..125 C
+    write_lut q -corner typ -temp 27 -file q.lut
+    read_lut -file tables/npn13G2_typ_27.lut
+    query_lut npn13G2 -corner typ -temp 27 -vbe {0.8 0.85} -vce {1.2 1.2} -nx {3 3}
+    ;# -> ic ib gm gpi go cpi cmu beta ft flag (-param picks; gu on request)
+
+- **Models.** `define_device` accepts `npn13G2` only; it names the kit's
+  other npn13G2 subcircuits (`npn13G2_5t`, `npn13G2l`, `npn13G2l_5t`,
+  `npn13G2v`, `npn13G2v_5t`) when it refuses them (APEXGRID-1000). The
+  device is the kit's four-pin VBIC subcircuit with E and bn at ground,
+  self-heating on as shipped, through `cornerHBT.lib` (`hbt_typ`,
+  `hbt_bcs`, `hbt_wcs`).
+- **Size.** Nx emitters of 0.07 x 0.90 um (1..10, whole numbers). The kit
+  scales its parameters with Nx itself (saturation currents and cjc by Nx,
+  cje by Nx^0.975, cjcp by Nx^0.8, resistances by 1/Nx, rth by Nx^-0.9), and
+  self-heating does not scale, so IC/Nx at a fixed bias is not constant
+  (measured, typ 27 C, VBE 0.96 V, VCE 1.6 V: 14 % more per emitter at Nx 10
+  than at Nx 1). Each Nx of the grid is a plane of its own; a whole Nx between
+  planes is interpolated per emitter in ln Nx (ten planes measured no better
+  than the five of the committed tables).
+- **Stored** (SI, terminal): IC, IB; gm = dIC/dVBE, gpi = dIB/dVBE, go =
+  dIC/dVCE and gu = dIB/dVCE (kept, as gmb is for the MOSFETs, because it
+  is IB's VCE derivative) as central differences of the DC solutions (0.5 mV,
+  5 mV: checked against the exact isothermal .ac within 0.01 % for gm and
+  0.4 % for go above the floor); cpi = cbe + cbex + cbeo and cmu = cbc +
+  cbcx + cbep + cbco from VBIC's operating point and the model's overlaps,
+  every component of every point checked non-negative (APEXGRID-1006).
+  Derived at query: beta = IC/IB, fT = gm / (2 pi (cpi + cmu)).
+- **Incomplete grid.** VCB = VCE - VBE within [-0.56, 3.8] V: 3.8 V is the
+  spec's minimum BVCBO; -0.56 V is derived, the most forward base-collector
+  bias inside the model header's valid box (vbe 0.96 V at vce 0.4 V), see
+  tech/sg13g2/PROVENANCE.md. VCE is at most the kit's 1.6 V, VBE at most
+  the model's valid 0.96 V. One offset per VCE row, the edge fix, the same
+  file coding as the MOSFETs (format `apexgrid-hbt 1`, header with the
+  constraint's provenance, the definitions and how the job ran). A query
+  beyond the model's stated current range (3 mA per emitter) is flagged
+  `ic_range`.
+- **Interpolation.** ln IC and IB/IC (IB changes sign where avalanche
+  current exceeds base recombination: -40 C and high VCE, 125 C and low VBE)
+  by cubic Hermite with the stored derivatives; the conductances as ratios
+  to IC and the capacitances as logarithms by monotone cubics.
+- **How a job runs.** No .op and no .ac: ngspice 45's VBIC starts every cold
+  operating point at a junction voltage computed with the nominal IS at the
+  device temperature (1.21 V at 125 C), so above about 57 C every cold start
+  diverges (measured: 55 C clean, 60 C not) and needs gmin stepping, and at
+  125 C some fail every fallback. And below the thermal pole (~30 MHz) the
+  .ac of the self-heating model disagrees with the DC derivative (typ 27 C,
+  VBE 0.8 V, VCE 1 V, Nx 1: gm 4.18 mS at 1 Hz, 4.59 mS by central difference
+  of .op, 4.38 mS isothermal; with selft=0 all agree), so Newton converges
+  poorly with its thermal coupling at 125 C. The job is therefore a DC
+  continuation (decks/hbt_dc.sp): a serpentine path through the stored
+  points, one .dc over an index source, five passes (the points and their
+  central-difference neighbours, one session each, offset by series
+  sources), one deck per Nx, tolerances reltol 1e-9, abstol 1e-14, vntol
+  1e-9; and a second path through the same points in the other direction
+  from another start, which must agree at every point and neighbour to
+  1e-6 (measured spread about 1e-8; APEXGRID-1012). Only the VBIC cold-start
+  fallback lines are let through in these decks (lib/apexgrid/bjt.tcl lists
+  them; any other warning or error fails the run), and a run that ngspice
+  aborts is repeated from another cold start or on a finer path, up to ten
+  variants; nothing from a failed run is kept. The header records the
+  cold starts that needed gmin stepping and the variants used (50 to 52 at
+  125 C, none at -40 and 27 C).
+
+Measured (`make -j hbt-tables`, about 1.5 min at -j9; `make report-hbt-accept`,
+reports/hbt_acceptance.md, about 2 min; `make report-hbt-caps`,
+reports/hbt_cap_check.md):
+
+- Tables: 9 files (3 corners x -40/27/125 C), 33.9 to 44.1 KB each (budget 50 KB),
+  VBE 47 x VCE 60 x Nx 5, 12,860 of 14,100 points stored.
+- Acceptance, 200 off-grid points per table (Nx 1..10, five of them interpolated
+  in Nx) against direct ngspice (the same checked continuation through the
+  points): 9 of 9 tables within 5 %. Worst over all: IC 0.34 %, IB 1.64 %, gm
+  0.73 %, gpi 3.72 % (hbt_bcs -40 C, VCE 1.59 V, where gpi is the small
+  difference of base recombination and avalanche slopes), go 1.48 %, cpi 0.41 %,
+  cmu 1.24 %; reported: beta 1.69 %, fT 1.02 %, gu up to 99 % (near its zero).
+  The quantisation of the file (0.33 %) is most of the IC figure.
+- Current floor, measured per corner and temperature as the largest |IC| or
+  |IB| with VBE = 0 over VCE 0.1..1.6 V and the table's Nx (junction leakage
+  and ngspice's gmin): 3.2e-12 A at -40 and 27 C, 2.3e-11 A at 125 C.
+- .ac check (27 and -40 C, 18 points per corner; 125 C left out, its cold
+  .ac starts are unreliable): cmu equals the terminal -imag(Y12)/w within
+  0.53 % at every point; cpi equals imag(Y11 + Y12)/w within 0.37 % up to
+  30 uA per emitter and 4 % up to 0.1 mA, then the stored sum exceeds the
+  terminal value (+17 % at 2.2 mA on Nx 4, +99 % at 12 mA). The terminal
+  two-port includes the series resistances, which degenerate it (inferred:
+  altering re, rbx, rbi moved the terminal value the predicted way at the
+  points tried by hand; not yet proven over the grid). The stored cpi is
+  VBIC's intrinsic one, as the MOSFET tables store PSP's sums; for the
+  terminal two-port at high current use an .ac. fT derived from the tables
+  (DC gm with its thermal feedback over the intrinsic capacitances) is within
+  26 % of f |h21| of the .ac at 3 GHz between 0.1 and 1 mA per emitter and
+  reaches 294 GHz at Nx 4, VCE 1.5 V (spec: 300..350 GHz at Nx 4, VCE 1.2 V,
+  from h21 at 40 GHz). No VBIC operating-point capacitance is negative at any
+  checked point.
+- tests/hbt.test (25 tests, about 10 s): refusals, a corner of the table grid
+  characterised afresh at 27 and 125 C against direct ngspice, the file, a
+  point with IC <= 0 and a tripped path comparison that both stop the job,
+  the derivative and capacitance checks, and planted faults caught on value
+  (an offset row shifted, capacitances written in F as fF, 125 C relabelled 27 C).
+
+## Mismatch of the glitch peak (issue 7)
+
+    glitch_sigma -holder sg13g2_inv_1 -state low -cc 20e-15 -cload 20e-15 -slew 200e-12 -corner tt -temp 27
+    ;# -> peak 0.1041 sigma 0.00285 step 1 terms {{device MN0 param delvto sigma_param 0.01257 dpeak 0.178 contrib 0.00224 ..} ..}
+    ;#    options: -rwire -vdd as glitch_estimate; -step K (sigmas, default 1); -params {delvto ..}; -devices {MN0 ..}
+    define_device n1 -model sg13_lv_nmos -wref 0.74e-6 -shift {delvto 0.0126}   ;# one shifted device for char_lut
+
+- **The kit's statistics, read at run time** (lib/apexgrid/mismatch.tcl): section
+  `mos_<corner>_mismatch` of cornerMOSlv.lib (its corner `.param` lines checked equal to `mos_<corner>`'s),
+  the `_mm` values of the sigma file it includes (sg13g2_moslv_mismatch.lib) and every
+  `agauss(NOMINAL, SIGMA, ..)` of the MOS subcircuits of the model file it includes
+  (sg13g2_moslv_mod_mismatch.lib), as text, checked identical in every `.if` branch and named by the
+  `_mm` name SIGMA uses. SIGMA is evaluated with the subcircuit's own w (total), l, m:
+  delvto and factuo as `_mm/sqrt(m*l*w*1e12)`, dw and dl absolute (4 nm, 2 nm), as the kit writes them.
+  Checked against the kit's own agauss draws (400 instances per holder transistor, drawn by ngspice):
+  all 40 parsed sigmas inside the 99.9 % interval.
+- **The shift in the device.** A derived copy of the kit's mismatch subcircuits (renamed `<model>_mm`,
+  each agauss replaced by `NOMINAL + mm_<param>`, an instance parameter) is written at run time under
+  the cache folder; `define_device -shift` characterises a device on it (cached by deck hash like every
+  table; with zero shifts it gives the kit's nominal table bit for bit). glitch_estimate's holder takes
+  per-transistor shifts (`apexgrid::mismatch::with_shifts`), so the LUT engine characterises the
+  shifted transistor and the slice is built from it.
+- **glitch_sigma** (../shared/seeds/002 equations (1)-(2)): sigma^2 = sum over transistors and kit
+  parameters of (dPeak/dp x sigma_p)^2, each derivative a central difference of glitch_estimate at
+  +-1 sigma_p.
+- **Reference**: 100-sample Monte Carlo, seed 20250607 (splitmix64 + Box-Muller in Tcl, one stream per
+  cell and sample), each sample's per-transistor draws x the kit's sigmas written into its own deck
+  (decks/mismatch_tran.sp: the kit's transistor netlist of the cell on the derived subcircuit, the
+  glitchref network, reltol 1e-5); sigma's 95 % interval from chi-square with 99 degrees of freedom.
+
+Measured (reports/mismatch.md, `make -j report-mismatch`; network Cc = Cload = 20 fF, no wire, 200 ps
+aggressor, tt, 1.2 V): the Pelgrom sum lies inside the Monte Carlo's 95 % interval in all 16 cases
+(4 holders x 2 states x 27/125 C). Sigma Pelgrom / Monte Carlo (mV):
+
+| holder | low 27 C | low 125 C | high 27 C | high 125 C |
+| --- | --- | --- | --- | --- |
+| inv_1 | 2.85 / 2.65 | 3.24 / 3.12 | 3.60 / 3.60 | 3.90 / 3.88 |
+| inv_4 | 0.282 / 0.308 | 0.414 / 0.435 | 0.820 / 0.828 | 0.956 / 0.968 |
+| nand2_2 | 1.37 / 1.28 | 1.66 / 1.55 | 1.81 / 1.84 | 2.07 / 2.13 |
+| buf_8 | 0.110 / 0.105 | 0.172 / 0.167 | 0.390 / 0.377 | 0.457 / 0.441 |
+
+The same differences on the transistor transient give sums within 2.5 % of glitch_sigma's; the linear
+model evaluated on the Monte Carlo's own draws leaves a residual of 1.3-3.5 % of the Monte Carlo sigma (the peak is close
+to linear in the draws at 1 sigma). The largest terms: the holding NMOS's delvto, factuo and dl when
+held low, the holding PMOS's dl when held high (dl is absolute, so it dominates the wide devices).
+tests/mismatch.test (17 tests, inv_1): the kit parse, the parsed sigmas against 400 kit draws, the
+planted fault (an area-scaled sigma multiplied by sqrt(W L) instead of divided: caught against the
+kit's draws), zero shift = nominal table, glitch_sigma's dPeak/d(delvto) of inv_1's NMOS within 5 % of
+the central difference on the transistor transient (measured 2.5 %), draws and chi-square, and the
+numbered refusals (870-877). Left open: glitch_sigma re-tabulates the whole slice for each shifted
+transistor (about 50 s per term for nand2_2 / buf_8 on a loaded machine); switching victims (push-out)
+have no sigma yet; the kit's ngspice agauss seed could not be fixed in batch runs, so the draw check
+is statistical, not reproducible. write_lut refuses a shifted device (APEXGRID-877: the table file has no field for the shifts).

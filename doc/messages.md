@@ -71,6 +71,7 @@ Every error is raised with `-errorcode {APEXGRID N}` and text `APEXGRID-N: ...`;
 | APEXGRID-504 | %s would be %s bytes, over the %s byte budget |
 | APEXGRID-505 | %s: format version %s is not supported (this is %s) |
 | APEXGRID-506 | %s value %s is outside the range the table file encodes (1e-40 to 1e6 in file units) |
+| APEXGRID-507 | write_lut: -params lacks %s; a table file always holds %s |
 
 ## query
 
@@ -107,6 +108,19 @@ Every error is raised with `-errorcode {APEXGRID N}` and text `APEXGRID-N: ...`;
 | APEXGRID-804 | case %s: the integration did not settle by %s s |
 | APEXGRID-805 | option %s: %s |
 
+## mismatch
+
+| number | message |
+| --- | --- |
+| APEXGRID-870 | kit mismatch library %s: %s |
+| APEXGRID-871 | corner %s of %s has no mismatch section %s in %s |
+| APEXGRID-872 | %s: mismatch parameter '%s' is not one of the kit's (%s) |
+| APEXGRID-873 | %s: option %s: %s |
+| APEXGRID-874 | cell %s: transistor %s of the kit's CDL %s |
+| APEXGRID-875 | Monte Carlo sample %s of %s: %s |
+| APEXGRID-876 | sigma expression '%s' of %s: %s |
+| APEXGRID-877 | write_lut: device %s carries mismatch shifts (%s); the table file has no field for them, so it is not written |
+
 ## liberty
 
 | number | message |
@@ -134,3 +148,19 @@ Every error is raised with `-errorcode {APEXGRID N}` and text `APEXGRID-N: ...`;
 | APEXGRID-957 | OpenSTA %s on %s: %s (log kept in %s) |
 | APEXGRID-958 | %s: pin %s of cell %s (instance %s) has no direction in the kit's PININFO |
 | APEXGRID-959 | %s: net %s has %s drivers; one is needed |
+
+## bipolar
+
+| number | message |
+| --- | --- |
+| APEXGRID-1000 | model %s is a variant of %s that define_device does not accept: it accepts %s only (variants recognised and refused: %s) |
+| APEXGRID-1001 | %s: option %s does not apply to the bipolar model %s (its size is the emitter count Nx, a grid dimension: define_grid -nx; its temperature range is the model's own) |
+| APEXGRID-1002 | option -nx: %s is not a whole number of emitters within the kit's valid range %s..%s (%s) |
+| APEXGRID-1004 | query point VBE=%s VCE=%s is outside the valid region: VCB=%s against VCB %s (the kit's ratings, tech/sg13g2) |
+| APEXGRID-1005 | job %s: IC = %s A at %s is not positive; the table holds ln IC and cannot hold it (raise the lower end of the VBE grid) |
+| APEXGRID-1006 | job %s: VBIC operating-point capacitance %s = %s F at %s is negative (or a sum not positive; analysis %s); no value is stored |
+| APEXGRID-1008 | query point Nx=%s is not a whole number of emitters within the table's Nx range %s..%s |
+| APEXGRID-1009 | %s: option %s has %s values where -vbe has %s |
+| APEXGRID-1010 | %s: the bipolar table file is malformed: %s |
+| APEXGRID-1011 | %s applies to the MOSFET tables only, not to a bipolar device |
+| APEXGRID-1012 | job %s: %s at %s is %s on one DC continuation path and %s on the other (more than %s apart: a step that recovered to another solution) |
