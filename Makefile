@@ -117,8 +117,9 @@ clean:
 # (default our own typ Liberty of the four cells; LIBERTY=... for another,
 # e.g. the kit's typ Liberty as a reference)
 LIBERTY ?= build/nldm/apexgrid_typ_4cells.lib
-build/nldm/apexgrid_%_4cells.lib: $(wildcard lib/apexgrid/*.tcl) decks/cell_tran.sp tools/typ_library.tcl | c
-	$(TCLSH) tools/typ_library.tcl $@ $*
+# written from the per-cell jobs' characterised data (build/nldm/CELL__CORNER.char)
+build/nldm/apexgrid_%_4cells.lib: $(foreach h,$(HOLDERS),build/nldm/$(h)__%.res) tools/typ_library.tcl | c
+	$(TCLSH) tools/typ_library.tcl $@ $* $(foreach h,$(HOLDERS),build/nldm/$(h)__$*.char)
 
 report-path: c $(LIBERTY)
 	@mkdir -p reports

@@ -4,7 +4,7 @@
 # file read back and checked against direct transients of the kit netlist at
 # the centre of every cell of its own table and of the kit's table, and the kit's shipped tables for the same
 # cell/arcs/corner (read here only as the comparison reference).
-# Writes one result dict to OUT.
+# Writes one result dict to OUT and the characterised data to OUT's .char.
 # Usage: tclsh tools/nldm_job.tcl CELL CORNER OUT ?INSERT_LOADS INSERT_SLEWS?
 # (char_cells -insert_loads / -insert_slews specs; default the package's choice)
 set repo [file dirname [file dirname [file normalize [info script]]]]
@@ -18,6 +18,11 @@ set t0 [clock milliseconds]
 apexgrid::char_cells -cells $cell -corner $corner -insert_loads $insert -insert_slews $insert_s
 set tchar [expr {([clock milliseconds] - $t0) / 1000.0}]
 set lib [file rootname $out].lib
+# the characterised data as char_cells left it (a Tcl dict, doubles kept
+# exactly), for tools/typ_library.tcl: the four-cell libraries of the path
+# check are written from these instead of characterising the cells again
+apexgrid::store::atomic_write [file normalize [file rootname $out].char] \
+    [list $corner $cell [dict get $apexgrid::nldm::results $corner $cell]]\n
 apexgrid::write_liberty -file $lib -corner $corner -library apexgrid_${cell}_$corner
 set ours [apexgrid::nldm::lib_cell [read [set f [open $lib]]][close $f] $cell $lib]
 set kit [apexgrid::nldm::kit_cell $corner $cell]
