@@ -86,8 +86,8 @@ test nldm-3 {OpenSTA reads the written library with no warning or error} -constr
         [regexp -all {lu_table_template \(nldm_t} [slurp $::lib2]]
 } -result {0 1 1 3}
 
-# KNOWN FAILURE (skipped): ABC 1.01 in this Yosys reads the library (2 cells, 0
-# skipped) but &nf stops with "Current library is not available"; not solved yet.
+# ABC needs at least three cell classes in the library (with two, &nf stops
+# with "Current library is not available"): lib2 holds inv_1, nand2_2, buf_8.
 test nldm-4 {Yosys/ABC maps a 4-bit adder onto the written library (inv_1, nand2_2, buf_8)} -constraints yosys -body {
     set v [file join $::testdir cases add4.v]
     set st [file join $::dir stat.txt]
