@@ -99,12 +99,14 @@ puts "the written table (\"written\"), and the centre of every cell of the kit's
 puts "(\"kit\": the points this check used before values were inserted). No point is a"
 puts "characterised point (check_direct refuses one). Issue bound: worst <= 5 %."
 puts ""
-puts "| cell | corner | points | worst, written centres | worst, kit centres | worst in the kit's first load cell | worst in the kit's first slew cell | worst elsewhere | median | points > 5 % | char s | check s |"
-puts "|---|---|---|---|---|---|---|---|---|---|---|---|"
+puts "| cell | corner | points | worst, written centres | worst, kit centres | worst in the kit's first load cell | worst in the kit's first slew cell | worst in the kit's last slew cell | worst elsewhere | median | points > 5 % | char s | check s |"
+puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
 set W 0.0
 set Wf 0.0
 set Ws 0.0
+set Wl 0.0
 set We 0.0
+set Wat ""
 set N 0
 set N5 0
 set allerr {}
@@ -114,6 +116,7 @@ foreach r $res {
     set w(kit) 0.0
     set wf 0.0
     set ws 0.0
+    set wl 0.0
     set we 0.0
     set n5 0
     set errs {}
@@ -121,6 +124,8 @@ foreach r $res {
     # the kit's second load (the end of its first load cell)
     set l1 [expr {[lindex [dict get $r kit_index_2] 1] * 1e12}]
     set s1 [expr {[lindex [dict get $r kit_index_1] 1] * 1e9}]
+    # the kit's second last slew (the start of its last slew cell)
+    set sl [expr {[lindex [dict get $r kit_index_1] end-1] * 1e9}]
     foreach p $pts {
         lassign $p pin k s l lib sim tag
         set e [expr {abs($lib / $sim - 1)}]
@@ -128,10 +133,17 @@ foreach r $res {
         foreach t $tag { set w($t) [wmax $w($t) $e] }
         set inl [expr {$l * 1e12 < $l1 * (1 - 1e-9)}]
         set insl [expr {$s * 1e9 < $s1 * (1 - 1e-9)}]
+        set inll [expr {$s * 1e9 > $sl * (1 + 1e-9)}]
         if {$inl} { set wf [wmax $wf $e] }
         if {$insl} { set ws [wmax $ws $e] }
-        if {!$inl && !$insl} { set we [wmax $we $e] }
+        if {$inll} { set wl [wmax $wl $e] }
+        if {!$inl && !$insl && !$inll} { set we [wmax $we $e] }
         if {$e > 0.05} { incr n5 }
+        if {$e > $W} {
+            set W $e
+            set Wat [format "%s %s, arc %s %s, slew %.4g ns, load %.4g pF: table %.4g ps, transient %.4g ps" \
+                [dict get $r cell] [dict get $r corner] $pin $k [expr {$s * 1e9}] [expr {$l * 1e12}] [expr {$lib * 1e12}] [expr {$sim * 1e12}]]
+        }
     }
     lappend allerr {*}$errs
     incr N [llength $pts]
@@ -139,12 +151,14 @@ foreach r $res {
     set W [wmax $W [wmax $w(written) $w(kit)]]
     set Wf [wmax $Wf $wf]
     set Ws [wmax $Ws $ws]
+    set Wl [wmax $Wl $wl]
     set We [wmax $We $we]
     if {![dict get $r sense_ok]} { puts "| [dict get $r cell] | [dict get $r corner] | timing_sense disagrees with the transients |||||||| " }
-    puts "| [dict get $r cell] | [dict get $r corner] | [llength $pts] | [pct $w(written)] | [pct $w(kit)] | [pct $wf] | [pct $ws] | [pct $we] | [format %.2f [expr {100 * [median $errs]}]] | $n5 | [format %.0f [dict get $r tchar]] | [format %.0f [dict get $r tcheck]] |"
+    puts "| [dict get $r cell] | [dict get $r corner] | [llength $pts] | [pct $w(written)] | [pct $w(kit)] | [pct $wf] | [pct $ws] | [pct $wl] | [pct $we] | [format %.2f [expr {100 * [median $errs]}]] | $n5 | [format %.0f [dict get $r tchar]] | [format %.0f [dict get $r tcheck]] |"
 }
 puts ""
 puts "Overall: $N points (each a table value at a slew and load never simulated for the table),"
 puts "worst [pct $W] %, median [format %.2f [expr {100 * [median $allerr]}]] %, $N5 points over 5 %; worst in the kit's first"
-puts "load cell [pct $Wf] %, in its first slew cell [pct $Ws] %, elsewhere [pct $We] %. The bound worst <= 5 % is"
-puts "[expr {$W <= 0.05 ? "met" : "NOT met"}] over all points."
+puts "load cell [pct $Wf] %, in its first slew cell [pct $Ws] %, in its last slew cell [pct $Wl] %, elsewhere"
+puts "[pct $We] % (a point in two of these regions counts in both). The worst point: $Wat."
+puts "The bound worst <= 5 % is [expr {$W <= 0.05 ? "met" : "NOT met"}] over all points."
