@@ -14,18 +14,18 @@ Issue bound: median <= 25 %.
 
 | cell | corner | char s | cell_rise med / worst | cell_fall med / worst | rise_transition med / worst | fall_transition med / worst |
 |---|---|---|---|---|---|---|
-| sg13g2_buf_8 | typ | 146 | -5.8 / 20.6 | -7.8 / 18.0 | -2.1 / 25.7 | -3.9 / 26.0 |
-| sg13g2_buf_8 | slow | 160 | -6.3 / 20.4 | -7.3 / 18.6 | -1.7 / 28.2 | -3.0 / 25.7 |
-| sg13g2_buf_8 | fast | 145 | -5.5 / 20.7 | -7.0 / 18.4 | -2.5 / 21.4 | -4.5 / 20.7 |
-| sg13g2_inv_1 | typ | 39 | -3.2 / 9.3 | -4.6 / 12.1 | -3.7 / 13.4 | -4.6 / 20.8 |
-| sg13g2_inv_1 | slow | 43 | -3.1 / 9.4 | -4.8 / 12.1 | -2.6 / 14.4 | -5.1 / 19.7 |
-| sg13g2_inv_1 | fast | 41 | -3.1 / 9.3 | -4.0 / 11.4 | -3.4 / 13.3 | -4.3 / 17.0 |
-| sg13g2_inv_4 | typ | 93 | -5.8 / 14.9 | -6.4 / 13.5 | -4.4 / 18.1 | -6.0 / 23.7 |
-| sg13g2_inv_4 | slow | 87 | -5.6 / 14.0 | -7.6 / 17.0 | -3.8 / 22.3 | -6.5 / 28.8 |
-| sg13g2_inv_4 | fast | 92 | -5.0 / 40.7 | -7.0 / 12.5 | -4.4 / 13.7 | -5.8 / 18.0 |
-| sg13g2_nand2_2 | typ | 161 | -4.8 / 12.6 | -5.1 / 15.3 | -4.2 / 18.2 | -4.5 / 17.4 |
-| sg13g2_nand2_2 | slow | 149 | -5.6 / 12.4 | -5.2 / 14.4 | -3.4 / 14.9 | -2.7 / 17.7 |
-| sg13g2_nand2_2 | fast | 164 | -5.2 / 98.4 | -4.9 / 13.5 | -4.0 / 18.6 | -4.8 / 21.1 |
+| sg13g2_buf_8 | typ | 1880 | -5.8 / 20.6 | -7.8 / 18.0 | -2.1 / 25.7 | -3.9 / 26.0 |
+| sg13g2_buf_8 | slow | 2023 | -6.3 / 20.4 | -7.3 / 18.6 | -1.7 / 28.2 | -3.0 / 25.7 |
+| sg13g2_buf_8 | fast | 1918 | -5.5 / 20.7 | -7.0 / 18.4 | -2.5 / 21.4 | -4.5 / 20.7 |
+| sg13g2_inv_1 | typ | 482 | -3.2 / 9.3 | -4.6 / 12.1 | -3.7 / 13.4 | -4.6 / 20.8 |
+| sg13g2_inv_1 | slow | 41 | -3.1 / 9.4 | -4.8 / 12.1 | -2.6 / 14.4 | -5.1 / 19.7 |
+| sg13g2_inv_1 | fast | 249 | -3.1 / 9.3 | -4.0 / 11.4 | -3.4 / 13.3 | -4.3 / 17.0 |
+| sg13g2_inv_4 | typ | 425 | -5.8 / 14.9 | -6.4 / 13.5 | -4.4 / 18.1 | -6.0 / 23.7 |
+| sg13g2_inv_4 | slow | 787 | -5.6 / 14.0 | -7.6 / 17.0 | -3.8 / 22.3 | -6.5 / 28.8 |
+| sg13g2_inv_4 | fast | 425 | -5.0 / 40.7 | -7.0 / 12.5 | -4.4 / 13.7 | -5.8 / 18.0 |
+| sg13g2_nand2_2 | typ | 1286 | -4.8 / 12.6 | -5.1 / 15.3 | -4.2 / 18.2 | -4.5 / 17.4 |
+| sg13g2_nand2_2 | slow | 1262 | -5.6 / 12.4 | -5.2 / 14.4 | -3.4 / 14.9 | -2.7 / 17.7 |
+| sg13g2_nand2_2 | fast | 1258 | -5.2 / 98.4 | -4.9 / 13.5 | -4.0 / 18.6 | -4.8 / 21.1 |
 
 All cells and corners:
 
@@ -59,29 +59,36 @@ Leakage: static power of all sources per input state (.op), cell_leakage_power =
 
 ## 3. The written tables against direct transients off the grid
 
-Each written library is read back (its own units), its tables interpolated bilinearly as
-STA does, at the centre of every table cell (arithmetic midpoint of both axes: the point
-furthest from the grid), and compared with a direct ngspice transient of the kit netlist at
-that slew and load. Issue bound: worst <= 5 %.
+Axes written and characterised: the kit's 7 index_1 values (slews) with values inserted, evenly
+in log (rounded to 4 significant digits in ns): 2 in its first cell, 1 in its last cell; the kit's 7 index_2
+values (loads) with: 5 in its first cell (4 significant digits in pF). Each table is
+10 x 12. Why these: reports/nldm_loads.md.
 
-| cell | corner | points | worst all cells | worst where load >= 2nd index_2 | points > 5 % |
-|---|---|---|---|---|---|
-| sg13g2_buf_8 | typ | 144 | 6.0 | 1.4 | 7 |
-| sg13g2_buf_8 | slow | 144 | 6.3 | 1.3 | 6 |
-| sg13g2_buf_8 | fast | 144 | 5.7 | 1.6 | 9 |
-| sg13g2_inv_1 | typ | 144 | 14.1 | 2.6 | 22 |
-| sg13g2_inv_1 | slow | 144 | 14.6 | 2.6 | 19 |
-| sg13g2_inv_1 | fast | 144 | 14.4 | 3.0 | 24 |
-| sg13g2_inv_4 | typ | 144 | 18.3 | 2.6 | 23 |
-| sg13g2_inv_4 | slow | 144 | 19.1 | 2.7 | 22 |
-| sg13g2_inv_4 | fast | 144 | 18.4 | 3.2 | 22 |
-| sg13g2_nand2_2 | typ | 288 | 16.4 | 2.7 | 38 |
-| sg13g2_nand2_2 | slow | 288 | 16.3 | 2.7 | 32 |
-| sg13g2_nand2_2 | fast | 288 | 18.8 | 2.7 | 43 |
+Each written library is read back (its own units), its tables interpolated bilinearly in
+the Liberty index as OpenSTA does, and compared with a direct ngspice transient of the kit
+netlist at that slew and load. Points, per arc and edge: the centre (arithmetic midpoint of
+both axes: the point furthest from the grid for bilinear interpolation) of every cell of
+the written table ("written"), and the centre of every cell of the kit's 7 x 7 table
+("kit": the points this check used before values were inserted). No point is a
+characterised point (check_direct refuses one). Issue bound: worst <= 5 %.
 
-Overall: 2160 points, worst 19.1 %, 267 points over 5 %; worst outside the first load
-cell 3.2 %. The bound worst <= 5 % is NOT met over all points.
-The points over 5 % lie in the first load cell of the kit's index_2 (0.001 pF to the second
-index value, a span of 20x or more), where delay and transition are concave in the load:
-a property of the kit's grid and of bilinear interpolation, not of the characterisation
-(on the grid points the tables hold the transient values themselves).
+| cell | corner | points | worst, written centres | worst, kit centres | worst in the kit's first load cell | worst in the kit's first slew cell | worst in the kit's last slew cell | worst elsewhere | median | points > 5 % | char s | check s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_buf_8 | typ | 460 | 2.9 | 1.7 | 2.9 | 2.9 | 1.0 | 1.2 | 0.30 | 0 | 1880 | 240 |
+| sg13g2_buf_8 | slow | 460 | 3.3 | 1.7 | 3.3 | 0.5 | 1.5 | 1.2 | 0.25 | 0 | 2023 | 222 |
+| sg13g2_buf_8 | fast | 460 | 3.1 | 1.8 | 3.1 | 2.4 | 1.1 | 1.3 | 0.37 | 0 | 1918 | 244 |
+| sg13g2_inv_1 | typ | 460 | 2.5 | 2.5 | 2.5 | 2.2 | 1.4 | 2.5 | 0.98 | 0 | 482 | 98 |
+| sg13g2_inv_1 | slow | 460 | 2.6 | 2.6 | 2.5 | 2.3 | 1.4 | 2.6 | 0.75 | 0 | 41 | 16 |
+| sg13g2_inv_1 | fast | 460 | 2.5 | 2.5 | 2.4 | 2.0 | 1.4 | 2.5 | 1.08 | 0 | 249 | 331 |
+| sg13g2_inv_4 | typ | 460 | 3.4 | 2.6 | 3.4 | 2.6 | 2.2 | 2.6 | 1.10 | 0 | 425 | 707 |
+| sg13g2_inv_4 | slow | 460 | 3.5 | 2.6 | 3.5 | 3.3 | 2.3 | 2.6 | 0.94 | 0 | 787 | 234 |
+| sg13g2_inv_4 | fast | 460 | 3.3 | 2.5 | 3.3 | 2.5 | 2.2 | 2.5 | 1.11 | 0 | 425 | 752 |
+| sg13g2_nand2_2 | typ | 920 | 3.0 | 2.6 | 3.0 | 2.8 | 1.8 | 2.6 | 0.79 | 0 | 1286 | 1134 |
+| sg13g2_nand2_2 | slow | 920 | 3.0 | 2.5 | 3.0 | 2.5 | 1.8 | 2.5 | 0.43 | 0 | 1262 | 1122 |
+| sg13g2_nand2_2 | fast | 920 | 3.0 | 2.6 | 3.0 | 2.1 | 2.9 | 2.6 | 0.92 | 0 | 1258 | 1116 |
+
+Overall: 6900 points (each a table value at a slew and load never simulated for the table),
+worst 3.5 %, median 0.72 %, 0 points over 5 %; worst in the kit's first
+load cell 3.5 %, in its first slew cell 3.3 %, in its last slew cell 2.9 %, elsewhere
+2.6 % (a point in two of these regions counts in both). The worst point: sg13g2_inv_4 slow, arc A cell_rise, slew 0.9519 ns, load 0.06876 pF: table 380.6 ps, transient 394.4 ps.
+The bound worst <= 5 % is met over all points.
