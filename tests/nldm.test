@@ -1,5 +1,5 @@
 # NLDM characterisation and Liberty writer (issue 6A) on a CI sample:
-# sg13g2_inv_1 and sg13g2_nand2_2 at typ, characterised afresh from the kit's
+# sg13g2_inv_1 (with nand2_1 and buf_1 for the ABC map) at typ, characterised afresh from the kit's
 # transistor netlist; the written library read by OpenSTA and mapped onto by
 # Yosys/ABC; the written tables read back and checked against direct
 # transients; and planted faults, each caught on value.
@@ -36,24 +36,27 @@ char_cells -cells sg13g2_inv_1 -corner typ
 # inv_1 with its CCSN stages (holder surface, output held low, typ)
 set ::lib [write_liberty -file [file join $::dir typ.lib] -library apexgrid_ci]
 set ::t1 [clock milliseconds]
-# nand2_2 and buf_8 added for the Yosys map: ABC refuses a library of fewer
+# nand2_1 and buf_1 added for the Yosys map: ABC refuses a library of fewer
 # than three cell classes ("Library with only 2 cell classes cannot be
-# used"). CCSN groups left out: their holder surfaces cost more than this
-# sample.s budget. buf_8 on the kit's index alone (its heavy loads at the
-# inserted fast slews are the slowest transients of the sample), so this
-# library holds both table shapes for OpenSTA and Yosys/ABC.
-char_cells -cells sg13g2_nand2_2 -corner typ
-char_cells -cells sg13g2_buf_8 -corner typ -insert_loads 0 -insert_slews 0
+# used"). The _1 sizes: the kit's loads for them reach 0.3 pF (nand2_2's
+# 0.6 pF, buf_8's 2.4 pF), and a transient's length grows with its load
+# (settle); with nand2_2 and buf_8 this step took 35 minutes of the test's
+# 36 on a loaded 8-core machine. CCSN groups left out: their holder surfaces
+# cost more than this sample's budget. buf_1 on the kit's index alone, so
+# this library holds both table shapes (10 x 12 with inserted values, 7 x 7)
+# for OpenSTA and Yosys/ABC.
+char_cells -cells sg13g2_nand2_1 -corner typ
+char_cells -cells sg13g2_buf_1 -corner typ -insert_loads 0 -insert_slews 0
 set ::lib2 [write_liberty -file [file join $::dir typ2.lib] -library apexgrid_ci2 -ccsn 0]
 set ::text [slurp $::lib]
-puts "nldm: characterised and written in [expr {$::t1 - $::t0}] ms, nand2_2 in [expr {[clock milliseconds] - $::t1}] ms"
+puts "nldm: characterised and written in [expr {$::t1 - $::t0}] ms, nand2_1 and buf_1 in [expr {[clock milliseconds] - $::t1}] ms"
 
 test nldm-2 {the written library: kit thresholds, operating conditions before the cells, (7 + inserted) x (7 + inserted) tables holding the kit's index values, area, function, sense} -body {
     set kh [apexgrid::nldm::header [apexgrid::nldm::readfile [apexgrid::nldm::kitlib_path typ]] kit]
     set ours [apexgrid::nldm::header $::text ours]
     set same [expr {[dict remove $kh time_unit capacitive_load_unit] eq [dict remove $ours time_unit capacitive_load_unit]}]
     set inv [apexgrid::nldm::lib_cell $::text sg13g2_inv_1 ours]
-    set nand [apexgrid::nldm::lib_cell [slurp $::lib2] sg13g2_nand2_2 ours]
+    set nand [apexgrid::nldm::lib_cell [slurp $::lib2] sg13g2_nand2_1 ours]
     set a [lindex [dict get $inv arcs] 0]
     set ka [lindex [dict get [apexgrid::nldm::kit_cell typ sg13g2_inv_1] arcs] 0]
     # per axis: the kit's values all present; in each kit cell the number of values the spec inserts
@@ -78,17 +81,17 @@ test nldm-2 {the written library: kit thresholds, operating conditions before th
 } -result [list 1 1 1 1 1 1 [expr {7 + [apexgrid::nldm::insert_count $apexgrid::nldm::insert_slews]}] [expr {7 + [apexgrid::nldm::insert_count $apexgrid::nldm::insert_loads]}] 5.4432 !A !(A&B) negative_unate 2 1 1]
 
 test nldm-3 {OpenSTA reads the written library with no warning or error} -constraints sta -body {
-    set s [spit [file join $::dir r.tcl] "read_liberty $::lib\nread_liberty $::lib2\nreport_lib_cell apexgrid_ci2/sg13g2_nand2_2\n"]
+    set s [spit [file join $::dir r.tcl] "read_liberty $::lib\nread_liberty $::lib2\nreport_lib_cell apexgrid_ci2/sg13g2_nand2_1\n"]
     catch {exec sta -no_init -no_splash -exit $s 2>@1} out
-    # lib2 holds inv_1's and nand2_2's tables with the inserted values (their own
-    # load axes) and buf_8's 7 x 7: three templates
+    # lib2 holds inv_1's and nand2_1's tables with the inserted values (one
+    # template: the kit gives both the same axes) and buf_1's 7 x 7: two templates
     list [regexp -nocase {warning|error} $out] [regexp {A -> Y} $out] [regexp {B -> Y} $out] \
         [regexp -all {lu_table_template \(nldm_t} [slurp $::lib2]]
-} -result {0 1 1 3}
+} -result {0 1 1 2}
 
 # ABC needs at least three cell classes in the library (with two, &nf stops
-# with "Current library is not available"): lib2 holds inv_1, nand2_2, buf_8.
-test nldm-4 {Yosys/ABC maps a 4-bit adder onto the written library (inv_1, nand2_2, buf_8)} -constraints yosys -body {
+# with "Current library is not available"): lib2 holds inv_1, nand2_1, buf_1.
+test nldm-4 {Yosys/ABC maps a 4-bit adder onto the written library (inv_1, nand2_1, buf_1)} -constraints yosys -body {
     set v [file join $::testdir cases add4.v]
     set st [file join $::dir stat.txt]
     catch {exec yosys -p "read_verilog $v; synth -top add4; abc -liberty $::lib2; tee -o $st stat -liberty $::lib2" 2>@1} out
@@ -96,7 +99,7 @@ test nldm-4 {Yosys/ABC maps a 4-bit adder onto the written library (inv_1, nand2
     # ABC's own script note and Yosys's liberty-cache fallback are not about the library
     set bad [lmap l [split $out \n] { expr {[regexp -nocase {warning|error} $l] && ![regexp {network is combinational|scl|liberty format} $l] ? $l : [continue]} }]
     regexp {(\d+) cells} $s -> n
-    list $bad [expr {$n > 10}] [regexp {sg13g2_nand2_2} $s] [regexp {sg13g2_inv_1} $s] [regexp {\$_} $s] [regexp {Chip area} $s]
+    list $bad [expr {$n > 10}] [regexp {sg13g2_nand2_1} $s] [regexp {sg13g2_inv_1} $s] [regexp {\$_} $s] [regexp {Chip area} $s]
 } -result {{} 1 1 1 0 1}
 
 test nldm-5 {the written tables read back agree with direct transients off the grid within 5 %, sense as simulated} -body {
