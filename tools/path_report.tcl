@@ -64,8 +64,8 @@ set skews {0 25e-12 50e-12 75e-12 100e-12 150e-12}
 if {[catch {apexgrid::sta::pushout sg13g2_inv_1 $cc 10e-15 [expr {$rvic / 2}] $slew $mos $temp $skews $vdd} po]} {
     set nopo $po
     set po ""
-    set sdfR [dict create u6/X {NaN -}]
-    set sdfF $sdfR
+    set sdfR {}
+    set sdfF {}
 } else {
     set prf [list [format %.6f [dict get $po rise]] [format %.6f [dict get $po fall]]]
     # SDF: OpenSTA's own arc delays plus the push-out on u4's A->Y, read back
@@ -142,7 +142,7 @@ if {$po ne ""} {
     lappend out "write_sdf adds the rise figure to u4's IOPATH A->Y rise delay and the fall figure to its fall delay; nothing else carries it.\n"
 } else {
     lappend out "not available at this corner: [lindex [split $nopo \n] 0]"
-    lappend out "(the holder tables glitch_estimate uses reach VDD 1.2 V). The SDF columns are left out (NaN).\n"
+    lappend out "(the holder tables glitch_estimate uses reach VDD 1.2 V). The SDF columns are left out (n/a).\n"
 }
 lappend out "| A edge | vic edge | OpenSTA A->Y, Liberty+SPEF (ps) | OpenSTA A->Y, SDF with push-out (ps) | SDF minus Liberty (ps) | ngspice A->Y quiet (ps) | ngspice A->Y, worst aggressor (ps) | ngspice push-out at Y (ps) | worst AGGIN offset (ps) |"
 lappend out "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"
@@ -156,8 +156,14 @@ foreach e {rise fall} sa [list $staR $staF] sd [list $sdfR $sdfF] w [lrange $wav
         if {$t > $worst} { set worst $t; set wo $s }
         incr k
     }
-    lappend out [format "| %s | %s | %.1f | %.1f | %.1f | %.1f | %.1f | %.1f | %.0f |" $e [expr {$e eq "rise" ? "fall" : "rise"}] \
-        [expr {[lindex [dict get $sa u6/X] 0] * 1e3}] [expr {[lindex [dict get $sd u6/X] 0] * 1e3}] [expr {([lindex [dict get $sd u6/X] 0] - [lindex [dict get $sa u6/X] 0]) * 1e3}] $q $worst [expr {$worst - $q}] [expr {$wo * 1e12}]]
+    set ts [expr {[lindex [dict get $sa u6/X] 0] * 1e3}]
+    # no push-out at this corner: the SDF columns say so (no number is made up)
+    if {$po eq ""} { set sdfc {n/a | n/a} } else {
+        set td [expr {[lindex [dict get $sd u6/X] 0] * 1e3}]
+        set sdfc [format "%.1f | %.1f" $td [expr {$td - $ts}]]
+    }
+    lappend out [format "| %s | %s | %.1f | %s | %.1f | %.1f | %.1f | %.0f |" $e [expr {$e eq "rise" ? "fall" : "rise"}] \
+        $ts $sdfc $q $worst [expr {$worst - $q}] [expr {$wo * 1e12}]]
 }
 lappend out "\nThe ngspice aggressor sweep moves AGGIN's ramp start from [format %.0f [expr {[lindex $aoffs 0]*1e12}]] to [format %.0f [expr {[lindex $aoffs end]*1e12}]] ps (25 ps steps) relative to A's;"
 lappend out "its push-out includes the receiver's gate and the slews as the path makes them, so it is a system-level figure, not the same case as glitch_estimate's."
