@@ -15,35 +15,35 @@ OpenSTA has no SI: it treats Cc as grounded (Miller factor 1).
 
 | pin | edge | OpenSTA arrival (ps) | ngspice arrival (ps) | difference |
 | --- | --- | --- | --- | --- |
-| u1/X | rise | 55.2 | 56.8 | -3.0 % |
-| u2/Y | fall | 105.2 | 105.7 | -0.5 % |
-| u3/Y | rise | 130.3 | 138.0 | -5.6 % |
-| u4/Y | fall | 205.3 | 214.4 | -4.3 % |
-| u5/Y | rise | 241.5 | 261.8 | -7.8 % |
-| u6/X | rise | 289.3 | 316.3 | -8.5 % |
+| u1/X | rise | 56.8 | 56.8 | -0.0 % |
+| u2/Y | fall | 107.5 | 105.7 | +1.7 % |
+| u3/Y | rise | 137.3 | 138.0 | -0.6 % |
+| u4/Y | fall | 212.2 | 214.4 | -1.0 % |
+| u5/Y | rise | 256.8 | 261.8 | -1.9 % |
+| u6/X | rise | 305.2 | 316.3 | -3.5 % |
 
 ## A fall, aggressor quiet
 
 | pin | edge | OpenSTA arrival (ps) | ngspice arrival (ps) | difference |
 | --- | --- | --- | --- | --- |
-| u1/X | fall | 62.1 | 63.8 | -2.7 % |
-| u2/Y | rise | 98.4 | 98.8 | -0.4 % |
-| u3/Y | fall | 120.6 | 126.3 | -4.5 % |
-| u4/Y | rise | 211.0 | 214.8 | -1.8 % |
-| u5/Y | fall | 251.1 | 268.1 | -6.3 % |
-| u6/X | fall | 305.8 | 328.9 | -7.0 % |
+| u1/X | fall | 64.2 | 63.8 | +0.5 % |
+| u2/Y | rise | 100.7 | 98.8 | +1.9 % |
+| u3/Y | fall | 126.2 | 126.3 | -0.0 % |
+| u4/Y | rise | 216.4 | 214.8 | +0.7 % |
+| u5/Y | fall | 265.5 | 268.1 | -1.0 % |
+| u6/X | fall | 321.2 | 328.9 | -2.3 % |
 
 ## Crosstalk push-out on the victim net vic
 
 glitch_estimate (holder sg13g2_inv_1, Cc 6e-15 F, Cload 10e-15 F (the SPEF ground cap; the receiver's gate is not in it),
 Rwire 50.0 ohm, slews 50e-12 s, worst of skews 0 25e-12 50e-12 75e-12 100e-12 150e-12 s): rise (vic rising, aggressor falling)
-32.79 ps, fall 26.12 ps.
+32.78 ps, fall 26.12 ps.
 write_sdf adds the rise figure to u4's IOPATH A->Y rise delay and the fall figure to its fall delay; nothing else carries it.
 
 | A edge | vic edge | OpenSTA A->Y, Liberty+SPEF (ps) | OpenSTA A->Y, SDF with push-out (ps) | SDF minus Liberty (ps) | ngspice A->Y quiet (ps) | ngspice A->Y, worst aggressor (ps) | ngspice push-out at Y (ps) | worst AGGIN offset (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| rise | fall | 289.3 | 315.5 | 26.1 | 316.3 | 343.2 | 26.9 | 150 |
-| fall | rise | 305.8 | 338.6 | 32.8 | 328.9 | 364.0 | 35.1 | 150 |
+| rise | fall | 305.2 | 331.3 | 26.1 | 316.3 | 343.2 | 26.9 | 150 |
+| fall | rise | 321.2 | 354.0 | 32.8 | 328.9 | 364.0 | 35.1 | 150 |
 
 The ngspice aggressor sweep moves AGGIN's ramp start from -100 to 250 ps (25 ps steps) relative to A's;
 its push-out includes the receiver's gate and the slews as the path makes them, so it is a system-level figure, not the same case as glitch_estimate's.
