@@ -306,31 +306,51 @@ synthetic, not device data).
 
 - Corners: typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C, fast = mos_ff
   1.32 V -40 C. One ngspice session per cell x corner on the kit's transistor
-  netlist (decks/cell_tran.sp), `alter` over the kit's own index values (7
-  input transitions x 7 loads per arc, read from the kit's Liberty at run time
-  as axis values only, with its thresholds: 50 % delays, 20-80 % transitions,
-  derate 1); other inputs at their non-controlling level.
+  netlist (decks/cell_tran.sp), `alter` over the kit's own index values (read
+  from the kit's Liberty at run time as axis values only, with its
+  thresholds: 50 % delays, 20-80 % transitions, derate 1) with values
+  inserted evenly in log where bilinear interpolation needs them: 2 slews in
+  the kit's first slew cell, 1 in its last, 5 loads in its first load cell
+  (`-insert_slews` / `-insert_loads`; 10 x 12 tables; why: reports/nldm_loads.md);
+  other inputs at their non-controlling level.
 - Pin capacitance: the charge the input source delivers over an input
   transition / VDD (rise and fall, mean written); leakage: an `op` per input
   state, `leakage_power` with `when` per state, `cell_leakage_power` the mean;
   function from the CDL's switch-level truth table; area from the kit's LEF.
 - NLDM groups in Liberty's own names plus the holder's CCS-noise groups
   (holder surface, output held low, at the library's corner).
-- Measured (reports/nldm.md, `make -j report-nldm`): against the kit's shipped
-  tables, medians -5.0 % (cell_rise), -6.0 % (cell_fall), -3.2 % / -4.4 %
-  (transitions), bound 25 %: met; worst 98 % (nand2_2 fast cell_rise, one
-  point: slew 2.5 ns, load 1 fF, where ours is 0.6 ps and the kit's table
-  holds a constant 37.4 ps for every slew from 0.64 to 2.5 ns at that load;
-  the output crosses 50 % as the slow input does, a near-zero delay). Against direct transients at the centre of every
-  table cell (2160 points): worst 19 %, all in the first load cell (0.001 pF to
-  the kit's second load, a 20x span where delay is concave in load); outside it
-  worst 3.2 %. The 5 % bound is not met there: the kit's load axis is too
-  coarse for bilinear interpolation at light loads.
-- tests/nldm.test (CI sample: inv_1, nand2_2, buf_8 at typ, afresh): OpenSTA
-  reads the library with no warning, Yosys imports it and ABC maps a 4-bit
-  adder on it (ABC refuses fewer than three cell classes), tables within 5 % of
-  direct transients at interior points, and four planted faults caught on
-  value (rise/fall swapped, time unit off by 1000, wrong timing_sense, an NMOS
+- Measured (reports/nldm.md, `make -j8 report-nldm`, 12 jobs of cell x corner,
+  about 50 minutes on 8 shared cores): against the kit's shipped tables, at
+  the kit's own index points only, medians -5.0 % (cell_rise), -6.0 %
+  (cell_fall), -3.2 % / -4.4 % (transitions), bound 25 %: met; worst 98 %
+  (nand2_2 fast cell_rise, one point: slew 2.5 ns, load 1 fF, where ours is
+  0.6 ps and the kit's table holds a constant 37.4 ps for every slew from 0.64
+  to 2.5 ns at that load; the output crosses 50 % as the slow input does, a
+  near-zero delay). Against direct transients at the centre of every cell of
+  the written table and of the kit's 7 x 7 table (6900 points, none a
+  characterised point): worst 3.5 % (inv_4 slow cell_rise, 0.95 ns, 0.069 pF),
+  median 0.72 %, none over 5 %, bound 5 %: met.
+- Why the inserted values: with the kit's index alone the worst was 19 %, in
+  its first load cell (0.001 pF to its second load, 23x to 187x, where delay
+  and transition are concave in the load) and its first slew cell (output
+  transition not linear in the input slew at light loads). With loads and
+  first-cell slews inserted, one cell remained over 5 %: nand2_2 fast, arc A
+  cell_rise (input falls, B high), at the centre of the kit's last slew cell
+  (1.263 to 2.507 ns) at light loads, 6.7 % (1.885 ns, 1.449 fF: table 18.6
+  ps, transient 19.9 ps). There the output switches before the slow input
+  reaches 50 %, so the delay runs towards zero and bends down ever faster
+  (1 fF: 26.7 ps at 1.263 ns, 17.0 at 1.78, 0.59 at 2.507); the chord lies
+  below the curve and the error is relative to a small delay. One slew
+  inserted in that cell brings it to 2.9 % (reports/nldm_loads.md part 3).
+  The measurement is converged there (tools/nldm_step_check.tcl): a 10x
+  smaller maximum time step moves the delays at 1.263 and 1.885 ns by under
+  0.05 % and the transitions by 0.1 % (the 0.59 ps delay by 0.003 ps).
+- tests/nldm.test (CI sample: inv_1 at typ with the inserted values, afresh;
+  nand2_1 and buf_1 beside it for ABC; 78 s): OpenSTA reads the libraries
+  with no warning, Yosys imports one and ABC maps a 4-bit adder on it (ABC
+  refuses fewer than three cell classes), tables within 5 % of direct
+  transients off the grid (interior points and the inserted cells), and four
+  planted faults caught on value (rise/fall swapped, time unit off by 1000, wrong timing_sense, an NMOS
   length doubled in a run-time copy of the netlist).
 
 ## SPEF, SDF and the timed path (issue 6 part B)
@@ -374,11 +394,14 @@ library to link the design; the cell delays they give write_sdf are synthetic.
 OpenSTA against a transistor-level ngspice transient of the same netlist and
 SPEF R/C (decks/path_tran.sp, one session, 30 cases). The default Liberty is
 our own typ library of the four cells (build/nldm/apexgrid_typ_4cells.lib,
-tools/typ_library.tcl; `LIBERTY=...` for another). Measured (tt, 27 C, 1.2 V,
-50 ps input): over the six-cell path A -> Y OpenSTA with our Liberty and SPEF
-is 8.5 % (A rise: 289.3 vs 316.3 ps) and 7.0 % (A fall: 305.8 vs 328.9 ps)
-faster than the transistor transient, bound 10 %: met (our typ corner is
-25 C against the transient's 27 C). With the kit's typ Liberty instead it is
+written by tools/typ_library.tcl from the `make report-nldm` jobs' data;
+`LIBERTY=...` for another). Measured (tt, 27 C, 1.2 V, 50 ps input): over the
+six-cell path A -> Y OpenSTA with our Liberty and SPEF is 3.5 % (A rise:
+305.2 vs 316.3 ps) and 2.3 % (A fall: 321.2 vs 328.9 ps) faster than the
+transistor transient, bound 10 %: met (our typ corner is 25 C against the
+transient's 27 C). `make report-path-slow` / `report-path-fast` (our slow
+and fast libraries): -6.1 % / -5.2 % (ss, 125 C) and -0.4 % / +0.1 % (ff,
+-40 C; no push-out there: glitch_estimate's holder tables stop at 1.2 V). With the kit's typ Liberty instead it is
 11.2 % / 9.2 % slower (351.6, 359.2 ps);
 the transistor-level push-out at Y with the aggressor swept in time is 26.9 ps
 (vic falling) and 35.1 ps (vic rising), against glitch_estimate's 26.1 / 32.8 ps
