@@ -42,46 +42,46 @@ interval is the chi-square 99.9 % interval of the sample's sigma: by chance one 
 
 | transistor geometry | parameter | sigma parsed | sigma of the kit's draws | 99.9 % interval | parsed inside |
 | --- | --- | --- | --- | --- | --- |
-| sg13_lv_nmos W=0.74 um L=0.13 um ng=1 | delvto | 0.01257 | 0.01266 | 0.01133..0.0143 | yes |
-| sg13_lv_nmos W=0.74 um L=0.13 um ng=1 | dl | 2e-09 | 2.126e-09 | 1.902e-09..2.402e-09 | yes |
-| sg13_lv_nmos W=0.74 um L=0.13 um ng=1 | dw | 4e-09 | 4.014e-09 | 3.591e-09..4.535e-09 | yes |
-| sg13_lv_nmos W=0.74 um L=0.13 um ng=1 | factuo | 0.01612 | 0.01629 | 0.01458..0.01841 | yes |
-| sg13_lv_pmos W=1.12 um L=0.13 um ng=1 | delvto | 0.005766 | 0.005673 | 0.005075..0.006409 | yes |
-| sg13_lv_pmos W=1.12 um L=0.13 um ng=1 | dl | 2e-09 | 2.049e-09 | 1.833e-09..2.315e-09 | yes |
-| sg13_lv_pmos W=1.12 um L=0.13 um ng=1 | dw | 4e-09 | 4.159e-09 | 3.721e-09..4.699e-09 | yes |
-| sg13_lv_pmos W=1.12 um L=0.13 um ng=1 | factuo | 0.008648 | 0.009083 | 0.008126..0.01026 | yes |
-| sg13_lv_pmos W=4.48 um L=0.13 um ng=4 | delvto | 0.002883 | 0.002757 | 0.002466..0.003115 | yes |
-| sg13_lv_pmos W=4.48 um L=0.13 um ng=4 | dl | 2e-09 | 1.804e-09 | 1.614e-09..2.038e-09 | yes |
-| sg13_lv_pmos W=4.48 um L=0.13 um ng=4 | dw | 4e-09 | 3.931e-09 | 3.517e-09..4.442e-09 | yes |
-| sg13_lv_pmos W=4.48 um L=0.13 um ng=4 | factuo | 0.004324 | 0.004391 | 0.003929..0.004962 | yes |
-| sg13_lv_nmos W=2.96 um L=0.13 um ng=4 | delvto | 0.006287 | 0.006047 | 0.00541..0.006832 | yes |
-| sg13_lv_nmos W=2.96 um L=0.13 um ng=4 | dl | 2e-09 | 1.997e-09 | 1.786e-09..2.256e-09 | yes |
-| sg13_lv_nmos W=2.96 um L=0.13 um ng=4 | dw | 4e-09 | 4.074e-09 | 3.644e-09..4.603e-09 | yes |
-| sg13_lv_nmos W=2.96 um L=0.13 um ng=4 | factuo | 0.00806 | 0.008042 | 0.007194..0.009086 | yes |
-| sg13_lv_pmos W=2.24 um L=0.13 um ng=2 | delvto | 0.004077 | 0.003775 | 0.003377..0.004265 | yes |
-| sg13_lv_pmos W=2.24 um L=0.13 um ng=2 | dl | 2e-09 | 1.982e-09 | 1.773e-09..2.24e-09 | yes |
-| sg13_lv_pmos W=2.24 um L=0.13 um ng=2 | dw | 4e-09 | 3.922e-09 | 3.509e-09..4.432e-09 | yes |
-| sg13_lv_pmos W=2.24 um L=0.13 um ng=2 | factuo | 0.006115 | 0.006153 | 0.005505..0.006952 | yes |
-| sg13_lv_nmos W=1.44 um L=0.13 um ng=2 | delvto | 0.009014 | 0.009269 | 0.008292..0.01047 | yes |
-| sg13_lv_nmos W=1.44 um L=0.13 um ng=2 | dl | 2e-09 | 1.853e-09 | 1.657e-09..2.093e-09 | yes |
-| sg13_lv_nmos W=1.44 um L=0.13 um ng=2 | dw | 4e-09 | 3.826e-09 | 3.423e-09..4.323e-09 | yes |
-| sg13_lv_nmos W=1.44 um L=0.13 um ng=2 | factuo | 0.01156 | 0.01082 | 0.00968..0.01223 | yes |
-| sg13_lv_nmos W=2.22 um L=0.13 um ng=3 | delvto | 0.00726 | 0.007369 | 0.006592..0.008326 | yes |
-| sg13_lv_nmos W=2.22 um L=0.13 um ng=3 | dl | 2e-09 | 1.949e-09 | 1.743e-09..2.202e-09 | yes |
-| sg13_lv_nmos W=2.22 um L=0.13 um ng=3 | dw | 4e-09 | 4.313e-09 | 3.858e-09..4.873e-09 | yes |
-| sg13_lv_nmos W=2.22 um L=0.13 um ng=3 | factuo | 0.009307 | 0.00916 | 0.008195..0.01035 | yes |
-| sg13_lv_nmos W=5.92 um L=0.13 um ng=8 | delvto | 0.004446 | 0.004332 | 0.003875..0.004894 | yes |
-| sg13_lv_nmos W=5.92 um L=0.13 um ng=8 | dl | 2e-09 | 2.139e-09 | 1.913e-09..2.417e-09 | yes |
-| sg13_lv_nmos W=5.92 um L=0.13 um ng=8 | dw | 4e-09 | 4.055e-09 | 3.627e-09..4.581e-09 | yes |
-| sg13_lv_nmos W=5.92 um L=0.13 um ng=8 | factuo | 0.0057 | 0.005436 | 0.004863..0.006142 | yes |
-| sg13_lv_pmos W=8.96 um L=0.13 um ng=8 | delvto | 0.002038 | 0.002052 | 0.001836..0.002318 | yes |
-| sg13_lv_pmos W=8.96 um L=0.13 um ng=8 | dl | 2e-09 | 1.884e-09 | 1.686e-09..2.129e-09 | yes |
-| sg13_lv_pmos W=8.96 um L=0.13 um ng=8 | dw | 4e-09 | 4.02e-09 | 3.597e-09..4.542e-09 | yes |
-| sg13_lv_pmos W=8.96 um L=0.13 um ng=8 | factuo | 0.003058 | 0.002976 | 0.002662..0.003362 | yes |
-| sg13_lv_pmos W=3.36 um L=0.13 um ng=3 | delvto | 0.003329 | 0.003459 | 0.003094..0.003908 | yes |
-| sg13_lv_pmos W=3.36 um L=0.13 um ng=3 | dl | 2e-09 | 1.996e-09 | 1.786e-09..2.255e-09 | yes |
-| sg13_lv_pmos W=3.36 um L=0.13 um ng=3 | dw | 4e-09 | 4.028e-09 | 3.604e-09..4.552e-09 | yes |
-| sg13_lv_pmos W=3.36 um L=0.13 um ng=3 | factuo | 0.004993 | 0.005102 | 0.004564..0.005764 | yes |
+| sg13_lv_nmos W=0.74 um L=0.13 um ng=1 | delvto | 0.01257 | 0.01248 | 0.01117..0.0141 | yes |
+| sg13_lv_nmos W=0.74 um L=0.13 um ng=1 | dl | 2e-09 | 2.051e-09 | 1.835e-09..2.318e-09 | yes |
+| sg13_lv_nmos W=0.74 um L=0.13 um ng=1 | dw | 4e-09 | 3.802e-09 | 3.401e-09..4.295e-09 | yes |
+| sg13_lv_nmos W=0.74 um L=0.13 um ng=1 | factuo | 0.01612 | 0.0159 | 0.01422..0.01796 | yes |
+| sg13_lv_pmos W=1.12 um L=0.13 um ng=1 | delvto | 0.005766 | 0.005648 | 0.005053..0.006382 | yes |
+| sg13_lv_pmos W=1.12 um L=0.13 um ng=1 | dl | 2e-09 | 1.994e-09 | 1.783e-09..2.253e-09 | yes |
+| sg13_lv_pmos W=1.12 um L=0.13 um ng=1 | dw | 4e-09 | 4.124e-09 | 3.689e-09..4.659e-09 | yes |
+| sg13_lv_pmos W=1.12 um L=0.13 um ng=1 | factuo | 0.008648 | 0.008367 | 0.007485..0.009453 | yes |
+| sg13_lv_pmos W=4.48 um L=0.13 um ng=4 | delvto | 0.002883 | 0.002924 | 0.002616..0.003304 | yes |
+| sg13_lv_pmos W=4.48 um L=0.13 um ng=4 | dl | 2e-09 | 2.027e-09 | 1.813e-09..2.29e-09 | yes |
+| sg13_lv_pmos W=4.48 um L=0.13 um ng=4 | dw | 4e-09 | 3.861e-09 | 3.454e-09..4.362e-09 | yes |
+| sg13_lv_pmos W=4.48 um L=0.13 um ng=4 | factuo | 0.004324 | 0.004199 | 0.003756..0.004744 | yes |
+| sg13_lv_nmos W=2.96 um L=0.13 um ng=4 | delvto | 0.006287 | 0.006478 | 0.005795..0.007319 | yes |
+| sg13_lv_nmos W=2.96 um L=0.13 um ng=4 | dl | 2e-09 | 2.155e-09 | 1.928e-09..2.434e-09 | yes |
+| sg13_lv_nmos W=2.96 um L=0.13 um ng=4 | dw | 4e-09 | 3.911e-09 | 3.499e-09..4.419e-09 | yes |
+| sg13_lv_nmos W=2.96 um L=0.13 um ng=4 | factuo | 0.00806 | 0.007849 | 0.007022..0.008868 | yes |
+| sg13_lv_pmos W=2.24 um L=0.13 um ng=2 | delvto | 0.004077 | 0.004258 | 0.003809..0.004811 | yes |
+| sg13_lv_pmos W=2.24 um L=0.13 um ng=2 | dl | 2e-09 | 1.918e-09 | 1.716e-09..2.167e-09 | yes |
+| sg13_lv_pmos W=2.24 um L=0.13 um ng=2 | dw | 4e-09 | 3.967e-09 | 3.549e-09..4.482e-09 | yes |
+| sg13_lv_pmos W=2.24 um L=0.13 um ng=2 | factuo | 0.006115 | 0.006209 | 0.005555..0.007016 | yes |
+| sg13_lv_nmos W=1.44 um L=0.13 um ng=2 | delvto | 0.009014 | 0.008754 | 0.007831..0.009891 | yes |
+| sg13_lv_nmos W=1.44 um L=0.13 um ng=2 | dl | 2e-09 | 2.076e-09 | 1.857e-09..2.346e-09 | yes |
+| sg13_lv_nmos W=1.44 um L=0.13 um ng=2 | dw | 4e-09 | 4.113e-09 | 3.68e-09..4.647e-09 | yes |
+| sg13_lv_nmos W=1.44 um L=0.13 um ng=2 | factuo | 0.01156 | 0.01168 | 0.01045..0.01319 | yes |
+| sg13_lv_nmos W=2.22 um L=0.13 um ng=3 | delvto | 0.00726 | 0.007406 | 0.006625..0.008367 | yes |
+| sg13_lv_nmos W=2.22 um L=0.13 um ng=3 | dl | 2e-09 | 1.886e-09 | 1.687e-09..2.13e-09 | yes |
+| sg13_lv_nmos W=2.22 um L=0.13 um ng=3 | dw | 4e-09 | 3.933e-09 | 3.518e-09..4.444e-09 | yes |
+| sg13_lv_nmos W=2.22 um L=0.13 um ng=3 | factuo | 0.009307 | 0.008768 | 0.007844..0.009907 | yes |
+| sg13_lv_nmos W=5.92 um L=0.13 um ng=8 | delvto | 0.004446 | 0.004718 | 0.004221..0.005331 | yes |
+| sg13_lv_nmos W=5.92 um L=0.13 um ng=8 | dl | 2e-09 | 1.995e-09 | 1.785e-09..2.254e-09 | yes |
+| sg13_lv_nmos W=5.92 um L=0.13 um ng=8 | dw | 4e-09 | 3.941e-09 | 3.526e-09..4.453e-09 | yes |
+| sg13_lv_nmos W=5.92 um L=0.13 um ng=8 | factuo | 0.0057 | 0.006043 | 0.005406..0.006827 | yes |
+| sg13_lv_pmos W=8.96 um L=0.13 um ng=8 | delvto | 0.002038 | 0.002089 | 0.001869..0.002361 | yes |
+| sg13_lv_pmos W=8.96 um L=0.13 um ng=8 | dl | 2e-09 | 1.907e-09 | 1.706e-09..2.155e-09 | yes |
+| sg13_lv_pmos W=8.96 um L=0.13 um ng=8 | dw | 4e-09 | 3.89e-09 | 3.48e-09..4.395e-09 | yes |
+| sg13_lv_pmos W=8.96 um L=0.13 um ng=8 | factuo | 0.003058 | 0.002981 | 0.002667..0.003368 | yes |
+| sg13_lv_pmos W=3.36 um L=0.13 um ng=3 | delvto | 0.003329 | 0.003437 | 0.003075..0.003883 | yes |
+| sg13_lv_pmos W=3.36 um L=0.13 um ng=3 | dl | 2e-09 | 2.007e-09 | 1.795e-09..2.267e-09 | yes |
+| sg13_lv_pmos W=3.36 um L=0.13 um ng=3 | dw | 4e-09 | 3.918e-09 | 3.505e-09..4.427e-09 | yes |
+| sg13_lv_pmos W=3.36 um L=0.13 um ng=3 | factuo | 0.004993 | 0.004722 | 0.004225..0.005336 | yes |
 
 ## Method
 
@@ -117,7 +117,7 @@ interval is the chi-square 99.9 % interval of the sample's sigma: by chance one 
 | sg13g2_inv_4 | low | 125 | 28.927 | 28.846 | 0.414 | 0.435 | 0.382..0.506 | yes | 0.407 | 0.443 | 0.011 |
 | sg13g2_inv_4 | high | 27 | -42.476 | -42.377 | 0.820 | 0.828 | 0.727..0.962 | yes | 0.825 | 0.821 | 0.011 |
 | sg13g2_inv_4 | high | 125 | -46.135 | -46.079 | 0.956 | 0.968 | 0.850..1.125 | yes | 0.967 | 0.956 | 0.015 |
-| sg13g2_nand2_2 | low | 27 | 104.956 | 104.756 | 1.372 | 1.278 | 1.122..1.484 | yes | 1.355 | 1.293 | 0.045 |
+| sg13g2_nand2_2 | low | 27 | 104.955 | 104.756 | 1.372 | 1.278 | 1.122..1.484 | yes | 1.355 | 1.293 | 0.045 |
 | sg13g2_nand2_2 | low | 125 | 126.776 | 126.349 | 1.664 | 1.553 | 1.364..1.804 | yes | 1.637 | 1.583 | 0.054 |
 | sg13g2_nand2_2 | high | 27 | -87.542 | -87.407 | 1.811 | 1.840 | 1.615..2.137 | yes | 1.808 | 1.844 | 0.030 |
 | sg13g2_nand2_2 | high | 125 | -95.010 | -94.919 | 2.068 | 2.133 | 1.872..2.477 | yes | 2.088 | 2.113 | 0.036 |
@@ -144,7 +144,7 @@ Parsed sigmas outside the 99.9 % interval of the kit's own draws: 0.
 | sg13g2_nand2_2 | low | 27 | MN0/delvto +0.822 / +0.802 | MN1/delvto +0.689 / +0.689 | MN0/factuo -0.522 / -0.510 | +1.2 % |
 | sg13g2_nand2_2 | low | 125 | MN0/delvto +0.839 / +0.839 | MN1/delvto +0.739 / +0.710 | MN1/dl +0.626 / +0.613 | +1.7 % |
 | sg13g2_nand2_2 | high | 27 | MP0/dl -1.722 / -1.719 | MP0/delvto -0.422 / -0.420 | MP0/factuo +0.336 / +0.335 | +0.2 % |
-| sg13g2_nand2_2 | high | 125 | MP0/dl -1.990 / -2.009 | MP0/delvto -0.402 / -0.405 | MP0/factuo +0.356 / +0.360 | -0.9 % |
+| sg13g2_nand2_2 | high | 125 | MP0/dl -1.991 / -2.009 | MP0/delvto -0.402 / -0.405 | MP0/factuo +0.356 / +0.360 | -0.9 % |
 | sg13g2_buf_8 | low | 27 | MN1/delvto +0.070 / +0.068 | MN1/dl +0.068 / +0.069 | MN1/factuo -0.051 / -0.051 | +0.3 % |
 | sg13g2_buf_8 | low | 125 | MN1/dl +0.141 / +0.142 | MN1/delvto +0.074 / +0.073 | MN1/factuo -0.063 / -0.063 | -0.5 % |
 | sg13g2_buf_8 | high | 27 | MP1/dl -0.385 / -0.389 | MP1/delvto -0.044 / -0.044 | MP1/factuo +0.037 / +0.038 | -1.0 % |
@@ -187,19 +187,19 @@ nand2_2 and buf_8 cost most); the transistor differences are two transients per 
 
 | holder | state | T (C) | glitch_sigma | transistor differences | Monte Carlo (100 decks) |
 | --- | --- | --- | --- | --- | --- |
-| sg13g2_inv_1 | low | 27 | 62.0 | 165.6 | 693.1 |
-| sg13g2_inv_1 | low | 125 | 61.9 | 105.8 | 757.3 |
-| sg13g2_inv_1 | high | 27 | 56.9 | 192.4 | 637.2 |
-| sg13g2_inv_1 | high | 125 | 66.0 | 171.8 | 612.2 |
-| sg13g2_inv_4 | low | 27 | 61.6 | 168.0 | 172.6 |
-| sg13g2_inv_4 | low | 125 | 55.0 | 171.0 | 165.5 |
-| sg13g2_inv_4 | high | 27 | 64.3 | 115.8 | 188.2 |
-| sg13g2_inv_4 | high | 125 | 64.0 | 123.6 | 141.1 |
-| sg13g2_nand2_2 | low | 27 | 3211.1 | 221.4 | 801.8 |
-| sg13g2_nand2_2 | low | 125 | 3312.0 | 207.9 | 814.9 |
-| sg13g2_nand2_2 | high | 27 | 3228.4 | 248.5 | 798.1 |
-| sg13g2_nand2_2 | high | 125 | 3330.0 | 231.5 | 836.9 |
-| sg13g2_buf_8 | low | 27 | 2620.9 | 118.9 | 540.2 |
-| sg13g2_buf_8 | low | 125 | 2785.9 | 253.2 | 610.4 |
-| sg13g2_buf_8 | high | 27 | 2622.7 | 135.2 | 514.8 |
-| sg13g2_buf_8 | high | 125 | 2826.1 | 241.4 | 579.2 |
+| sg13g2_inv_1 | low | 27 | 1063.1 | 0.9 | 4.7 |
+| sg13g2_inv_1 | low | 125 | 1158.6 | 1.0 | 5.1 |
+| sg13g2_inv_1 | high | 27 | 1101.3 | 0.9 | 4.6 |
+| sg13g2_inv_1 | high | 125 | 1166.4 | 1.1 | 5.5 |
+| sg13g2_inv_4 | low | 27 | 1149.0 | 0.8 | 4.5 |
+| sg13g2_inv_4 | low | 125 | 1239.0 | 1.1 | 4.2 |
+| sg13g2_inv_4 | high | 27 | 1188.4 | 1.1 | 3.9 |
+| sg13g2_inv_4 | high | 125 | 1183.3 | 0.7 | 5.5 |
+| sg13g2_nand2_2 | low | 27 | 1058.1 | 1.3 | 4.2 |
+| sg13g2_nand2_2 | low | 125 | 1283.9 | 0.9 | 3.4 |
+| sg13g2_nand2_2 | high | 27 | 1200.6 | 1.1 | 3.6 |
+| sg13g2_nand2_2 | high | 125 | 1235.0 | 1.2 | 3.2 |
+| sg13g2_buf_8 | low | 27 | 1288.5 | 1.1 | 3.0 |
+| sg13g2_buf_8 | low | 125 | 1286.9 | 1.0 | 2.8 |
+| sg13g2_buf_8 | high | 27 | 1266.5 | 1.1 | 3.1 |
+| sg13g2_buf_8 | high | 125 | 1232.7 | 1.0 | 2.8 |
