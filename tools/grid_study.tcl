@@ -68,7 +68,9 @@ foreach model $models {
     puts ""
 }
 puts "Grid choices (tools/grids.tcl):\n"
-foreach choice [grid_choices [lindex $models 0]] {
-    puts "- [dict get $choice name]: [dict get $choice text]"
+foreach model $models {
+    foreach choice [grid_choices $model] {
+        puts "- $model [dict get $choice name]: [dict get $choice text]"
+    }
 }
 file delete -force $::env(APEXGRID_SCRATCH)

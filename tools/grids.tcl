@@ -44,8 +44,19 @@ proc grid_of {model choice} {
     set vb [apexgrid::kit::fact $model vsb_max]
     set lmin [apexgrid::kit::fact $model lmin]
     set lmax [apexgrid::kit::fact $model lmax]
-    list -vgs [apexgrid::grid_vector -from 0 -to $vg -n [dict get $choice vgs]] \
-        -vds [expr {[dict exists $choice vdsx] ? [apexgrid::grid_vector -from 0 -to $vd -n [dict get $choice vds] -expo [dict get $choice vdsx]] : [apexgrid::grid_vector -from 0 -to $vd -n [dict get $choice vds] -power [dict get $choice vdsp]]}] \
+    if {[dict exists $choice vgsf]} {
+        set vgsv [lmap x [dict get $choice vgsf] { expr {double([format %.4g [expr {$x * $vg}]])} }]
+    } else {
+        set vgsv [apexgrid::grid_vector -from 0 -to $vg -n [dict get $choice vgs]]
+    }
+    if {[dict exists $choice vdsf]} {
+        set vdsv [lmap x [dict get $choice vdsf] { expr {double([format %.4g [expr {$x * $vd}]])} }]
+    } elseif {[dict exists $choice vdsx]} {
+        set vdsv [apexgrid::grid_vector -from 0 -to $vd -n [dict get $choice vds] -expo [dict get $choice vdsx]]
+    } else {
+        set vdsv [apexgrid::grid_vector -from 0 -to $vd -n [dict get $choice vds] -power [dict get $choice vdsp]]
+    }
+    list -vgs $vgsv -vds $vdsv \
         -vsb [apexgrid::grid_vector -from 0 -to [expr {0.8 * $vb}] -n [dict get $choice vsb]] \
         -l [lsort -real -unique [lmap m [dict get $choice l] { expr {min($lmax, double([format %.3g [expr {$m * $lmin}]]))} }]]
 }
@@ -56,8 +67,19 @@ proc check_error {p ref q floor T} { apexgrid::validate::deviation $p $ref $q $f
 proc hv_study {t all} {
     set coarse {cgg {fF 1e15 {log 4}} cgd {fF 1e15 {log 4}} cdd {fF 1e15 {log 4}}
         gmg {S/V 1.0 {log 8}} gmx {S/V 1.0 {log 8}} gdx {S/V 1.0 {log 8}} gdsb {S/V 1.0 {log 8}}}
+    # VGS: 0.1 V steps from 0.35 to 2.15 V (weak and moderate inversion at
+    # every VSB), coarse above; VDS: dense below 0.25 V (the weak-inversion
+    # knee), as fractions of the 3.3 V ratings
+    set vg {0 0.2}
+    for {set k 0} {$k <= 18} {incr k} { lappend vg [expr {0.35 + 0.1 * $k}] }
+    lappend vg 2.5 2.9 3.3
+    set vgf [lmap v $vg { expr {$v / 3.3} }]
+    set vdf [lmap v {0 0.04 0.09 0.15 0.23 0.34 0.5 0.72 1.0 1.4 1.9 2.55 3.3} { expr {$v / 3.3} }]
     list \
         [dict merge $t [dict create name E text "T with VDS expo 3.5" vdsx 3.5]] \
         [dict merge $t [dict create name F text "T with VDS 13, expo 4" vds 13 vdsx 4]] \
-        [dict merge $t [dict create name G text "T with VDS 14, expo 4, every slope, coarse codes" vds 14 vdsx 4 params $all units $coarse]]
+        [dict merge $t [dict create name G text "T with VDS 14, expo 4, every slope, coarse codes" vds 14 vdsx 4 params $all units $coarse]] \
+        [dict merge $t [dict create name H text "T with VGS 24 in 0.1 V steps from 0.35 to 2.15 V, coarse above" vgsf $vgf]] \
+        [dict merge $t [dict create name I text "H with VDS 13 dense below 0.25 V" vgsf $vgf vdsf $vdf]] \
+        [dict merge $t [dict create name J text "I with VSB 5 and every slope, coarse codes" vgsf $vgf vdsf $vdf vsb 5 params $all units $coarse]]
 }

@@ -275,3 +275,13 @@ points each, worst gds of choice T: 21.0 % and 30.4 %):
 - *Predicting gm and gds in the coder from the ID values' differences* instead of the planar predictor:
   order-0 entropy of the residuals 4.1 and 7.6 bits per value against 3.1 and 4.6 bits now (HV NMOS tt
   -40 C): no bytes to win there.
+- *A non-uniform VGS axis* (choice H: 24 values, 0.1 V steps from 0.35 to 2.15 V where weak and moderate
+  inversion lie at every VSB, 0.4 V steps above) and *a VDS axis dense below 0.25 V* (choice I: 13 values),
+  measured at tt on all four HV cases (NMOS -40 / 27 C, PMOS -40 / 27 C), worst ID, gm, gds in %:
+  T 9.2, 10.0, 21.0 / 8.5, 8.4, 9.9 / 4.5, 9.9, 26.2 / 9.3, 8.7, 30.4;
+  H 7.5, 7.9, 20.4 / 13.1, 11.8, 10.7 / 5.5, 5.0, 30.9 / 5.9, 5.5, 33.5 (51.5 to 54.4 KB);
+  I 7.4, 7.7, 13.4 / 12.3, 11.0, 13.4 / 4.8, 4.3, 9.8 / 6.0, 5.5, 8.4 (54.9 to 58.0 KB);
+  the same with 5 VSB planes and every slope (J, 47.4 to 50.6 KB) 7.8, 7.8, 12.7 / 15.5, 13.7, 13.7 /
+  6.2, 5.4, 13.3 / 8.2, 7.4, 10.4. The denser VGS middle helps ID and gm on three of the four cases and
+  hurts HV NMOS at 27 C (the coarse steps above 2.15 V); no choice is within 5 % on gds, and the better
+  ones do not fit 50 KB.

@@ -11,29 +11,43 @@ against 5 % of the floor (gm and gds against 5 % of floor/UT), the floor is meas
 
 | grid | VGS x VDS x VSB x L | parameters | stored points | file bytes | bytes/value | worst ID | worst gm | worst gds | >5% (ID, gm, gds) | worst Cgg | worst Cgd | worst Cdd | ms/query |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | 23 x 15 x 4 x 10 | 9 | 10540 | 35597 | 0.38 | 3.69 % | 2.88 % | 6.00 % | 0, 0, 2 | 18.3 % | 32.3 % | 39.5 % | 11.7 |
-| B | 23 x 17 x 4 x 10 | 9 | 12520 | 40414 | 0.36 | 3.89 % | 3.00 % | 2.73 % | 0, 0, 0 | 18.2 % | 23.4 % | 39.3 % | 10.1 |
-| T | 23 x 17 x 4 x 10 | 10 | 12520 | 46481 | 0.37 | 3.95 % | 3.62 % | 2.73 % | 0, 0, 0 | 18.2 % | 23.4 % | 39.3 % | 9.4 |
-| C | 23 x 17 x 4 x 10 | 11 | 12520 | 50693 | 0.37 | 3.95 % | 3.62 % | 2.99 % | 0, 0, 0 | 18.2 % | 23.4 % | 39.3 % | 12.9 |
-| D | 23 x 21 x 4 x 10 | 11 | 15470 | 59184 | 0.35 | 3.90 % | 4.06 % | 2.99 % | 0, 0, 0 | 18.1 % | 29.6 % | 38.9 % | 12.8 |
+| A | 23 x 15 x 4 x 10 | 9 | 10540 | 35597 | 0.38 | 3.69 % | 2.88 % | 6.00 % | 0, 0, 2 | 18.3 % | 32.3 % | 39.5 % | 0.1 |
+| B | 23 x 17 x 4 x 10 | 9 | 12520 | 40414 | 0.36 | 3.89 % | 3.00 % | 2.73 % | 0, 0, 0 | 18.2 % | 23.4 % | 39.3 % | 0.0 |
+| T | 23 x 17 x 4 x 10 | 10 | 12520 | 46481 | 0.37 | 3.95 % | 3.62 % | 2.73 % | 0, 0, 0 | 18.2 % | 23.4 % | 39.3 % | 0.1 |
+| C | 23 x 17 x 4 x 10 | 11 | 12520 | 50693 | 0.37 | 3.95 % | 3.62 % | 2.99 % | 0, 0, 0 | 18.2 % | 23.4 % | 39.3 % | 0.1 |
+| D | 23 x 21 x 4 x 10 | 11 | 15470 | 59184 | 0.35 | 3.90 % | 4.06 % | 2.99 % | 0, 0, 0 | 18.1 % | 29.6 % | 38.9 % | 0.1 |
 
 ## sg13_hv_pmos
 
 | grid | VGS x VDS x VSB x L | parameters | stored points | file bytes | bytes/value | worst ID | worst gm | worst gds | >5% (ID, gm, gds) | worst Cgg | worst Cgd | worst Cdd | ms/query |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | 24 x 12 x 6 x 9 | 9 | 10566 | 39483 | 0.42 | 9.07 % | 8.32 % | 50.10 % | 2, 4, 10 | 5.7 % | 246.1 % | 189.2 % | 10.8 |
-| B | 24 x 12 x 6 x 9 | 9 | 11025 | 41266 | 0.42 | 9.28 % | 8.74 % | 53.91 % | 2, 4, 11 | 5.5 % | 28.3 % | 48.0 % | 11.1 |
-| T | 24 x 12 x 6 x 9 | 10 | 11025 | 47209 | 0.43 | 9.28 % | 8.74 % | 30.37 % | 2, 4, 7 | 5.5 % | 28.3 % | 48.0 % | 13.0 |
-| C | 24 x 12 x 6 x 9 | 11 | 11025 | 51748 | 0.43 | 9.36 % | 8.69 % | 30.37 % | 2, 3, 7 | 5.5 % | 28.3 % | 48.0 % | 13.7 |
-| D | 24 x 16 x 6 x 9 | 11 | 14193 | 62399 | 0.40 | 9.22 % | 8.14 % | 7.14 % | 2, 3, 2 | 5.7 % | 20.0 % | 45.6 % | 13.1 |
-| E | 24 x 12 x 6 x 9 | 10 | 11232 | 47434 | 0.42 | 8.71 % | 8.21 % | 17.11 % | 2, 4, 7 | 5.5 % | 78.6 % | 84.5 % | 12.7 |
-| F | 24 x 13 x 6 x 9 | 10 | 12303 | 50526 | 0.41 | 8.86 % | 8.35 % | 11.19 % | 2, 4, 6 | 5.5 % | 25.6 % | 45.2 % | 13.2 |
-| G | 24 x 14 x 6 x 9 | 11 | 13077 | 52774 | 0.37 | 9.13 % | 8.54 % | 8.46 % | 2, 2, 7 | 5.1 % | 23.4 % | 45.8 % | 13.4 |
+| A | 24 x 12 x 6 x 9 | 9 | 10566 | 39483 | 0.42 | 9.07 % | 8.32 % | 50.10 % | 2, 4, 10 | 5.7 % | 246.1 % | 189.2 % | 0.1 |
+| B | 24 x 12 x 6 x 9 | 9 | 11025 | 41266 | 0.42 | 9.28 % | 8.74 % | 53.91 % | 2, 4, 11 | 5.5 % | 28.3 % | 48.0 % | 0.1 |
+| T | 24 x 12 x 6 x 9 | 10 | 11025 | 47209 | 0.43 | 9.28 % | 8.74 % | 30.37 % | 2, 4, 7 | 5.5 % | 28.3 % | 48.0 % | 0.1 |
+| C | 24 x 12 x 6 x 9 | 11 | 11025 | 51748 | 0.43 | 9.36 % | 8.69 % | 30.37 % | 2, 3, 7 | 5.5 % | 28.3 % | 48.0 % | 0.1 |
+| D | 24 x 16 x 6 x 9 | 11 | 14193 | 62399 | 0.40 | 9.22 % | 8.14 % | 7.14 % | 2, 3, 2 | 5.7 % | 20.0 % | 45.6 % | 0.1 |
+| E | 24 x 12 x 6 x 9 | 10 | 11232 | 47434 | 0.42 | 8.71 % | 8.21 % | 17.11 % | 2, 4, 7 | 5.5 % | 78.6 % | 84.5 % | 0.1 |
+| F | 24 x 13 x 6 x 9 | 10 | 12303 | 50526 | 0.41 | 8.86 % | 8.35 % | 11.19 % | 2, 4, 6 | 5.5 % | 25.6 % | 45.2 % | 0.1 |
+| G | 24 x 14 x 6 x 9 | 11 | 13077 | 52774 | 0.37 | 9.13 % | 8.54 % | 8.46 % | 2, 2, 7 | 5.1 % | 23.4 % | 45.8 % | 0.1 |
+| H | 24 x 12 x 6 x 9 | 10 | 12240 | 51482 | 0.42 | 5.94 % | 5.48 % | 33.53 % | 1, 1, 8 | 3.9 % | 21.2 % | 47.6 % | 0.1 |
+| I | 24 x 13 x 6 x 9 | 10 | 13446 | 54921 | 0.41 | 5.99 % | 5.49 % | 8.44 % | 2, 1, 6 | 3.9 % | 36.0 % | 52.1 % | 0.1 |
+| J | 24 x 13 x 5 x 9 | 11 | 11637 | 47398 | 0.37 | 8.22 % | 7.38 % | 10.44 % | 4, 3, 6 | 5.7 % | 39.1 % | 53.2 % | 0.1 |
 
 Grid choices (tools/grids.tcl):
 
-- A: T's VGS, VSB, L; VDS 15 (power 1.7, the axis of format 2), the seven values and gmx, gdx
-- B: T's grid, the seven values and gmx, gdx only
-- T: LV: VGS 23 uniform, VDS 17 (expo 3), VSB 4, L 10 from Lmin to 38 Lmin, + gmg (the committed tables)
-- C: T's grid with every slope (gmg, gmx, gdx, gdsb; over budget)
-- D: T with 4 more VDS values and every slope (over budget)
+- sg13_lv_nmos A: T's VGS, VSB, L; VDS 15 (power 1.7, the axis of format 2), the seven values and gmx, gdx
+- sg13_lv_nmos B: T's grid, the seven values and gmx, gdx only
+- sg13_lv_nmos T: LV: VGS 23 uniform, VDS 17 (expo 3), VSB 4, L 10 from Lmin to 38 Lmin, + gmg (the committed tables)
+- sg13_lv_nmos C: T's grid with every slope (gmg, gmx, gdx, gdsb; over budget)
+- sg13_lv_nmos D: T with 4 more VDS values and every slope (over budget)
+- sg13_hv_pmos A: T's VGS, VSB, L; VDS 12 (power 1.7, the axis of format 2), the seven values and gmx, gdx
+- sg13_hv_pmos B: T's grid, the seven values and gmx, gdx only
+- sg13_hv_pmos T: HV: VGS 24 uniform, VDS 12 (expo 2), VSB 6, L 9 from Lmin to 22 Lmin, + gdsb (the committed tables)
+- sg13_hv_pmos C: T's grid with every slope (gmg, gmx, gdx, gdsb; over budget)
+- sg13_hv_pmos D: T with 4 more VDS values and every slope (over budget)
+- sg13_hv_pmos E: T with VDS expo 3.5
+- sg13_hv_pmos F: T with VDS 13, expo 4
+- sg13_hv_pmos G: T with VDS 14, expo 4, every slope, coarse codes
+- sg13_hv_pmos H: T with VGS 24 in 0.1 V steps from 0.35 to 2.15 V, coarse above
+- sg13_hv_pmos I: H with VDS 13 dense below 0.25 V
+- sg13_hv_pmos J: I with VSB 5 and every slope, coarse codes
