@@ -11,6 +11,23 @@ proc apexgrid::glitchref::cellnet {} {
 
 proc apexgrid::glitchref::si {x} { format %.6g $x }
 
+# The deck nodes of the pins of subcircuit SUB for holder H: y (the held
+# output), vdd, 0, in_PIN for each input; returns {nodes input_pins}.
+proc apexgrid::glitchref::pin_map {sub h} {
+    set pins {}
+    set inputs {}
+    foreach p [dict get $sub pins] {
+        if {$p eq [dict get $h out]} { lappend pins y
+        } elseif {$p eq "VDD"} { lappend pins vdd
+        } elseif {$p eq "VSS"} { lappend pins 0
+        } else {
+            lappend pins in_$p
+            lappend inputs $p
+        }
+    }
+    list $pins $inputs
+}
+
 # Deck for CASES (dicts as made by glitch::case_from_keys, same holder,
 # corner, temp and vdd). Returns dict deck, files (one raw per case),
 # inputs (pin -> source name).
@@ -20,17 +37,8 @@ proc apexgrid::glitchref::deck {cases} {
     set vdd [dict get $c0 vdd]
     set sub [::apexgrid::cells::subckt $cell]
     set h [::apexgrid::glitch::holder $cell [dict get $c0 state]]
-    set pins {}
-    set inputs {}
-    foreach p [dict get $sub pins] {
-        if {$p eq [dict get $h out]} { lappend pins y
-        } elseif {$p eq "VDD"} { lappend pins vdd
-        } elseif {$p eq "VSS"} { lappend pins 0
-        } else {
-            lappend pins in_$p
-            lappend inputs "Vin_$p in_$p 0 PULSE(0 0 0 1p 1p 1 2)"
-        }
-    }
+    lassign [pin_map $sub $h] pins ins
+    set inputs [lmap p $ins { format "Vin_%s in_%s 0 PULSE(0 0 0 1p 1p 1 2)" $p $p }]
     set saves {v(y) v(w)}
     if {[dict get $h internal] ne ""} { lappend saves "v(x1.[dict get $h internal])" }
     set runs {}

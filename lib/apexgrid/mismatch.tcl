@@ -563,18 +563,10 @@ proc apexgrid::mismatch::mc_deck {c shift tag} {
     set corner [dict get $c corner]
     set h [::apexgrid::glitch::holder $cell [dict get $c state]]
     set sub [::apexgrid::cells::subckt $cell]
-    set pins {}
-    set inputs {}
-    foreach p [dict get $sub pins] {
-        if {$p eq [dict get $h out]} { lappend pins y
-        } elseif {$p eq "VDD"} { lappend pins vdd
-        } elseif {$p eq "VSS"} { lappend pins 0
-        } else {
-            lappend pins in_$p
-            set v [expr {[dict get $h held $p] ? $vdd : 0.0}]
-            lappend inputs "Vin_$p in_$p 0 [::apexgrid::glitchref::si $v]"
-        }
-    }
+    lassign [::apexgrid::glitchref::pin_map $sub $h] pins ins
+    set inputs [lmap p $ins {
+        format "Vin_%s in_%s 0 %s" $p $p [::apexgrid::glitchref::si [expr {[dict get $h held $p] ? $vdd : 0.0}]]
+    }]
     set S [dict create vdd $vdd mode none]
     set P [::apexgrid::glitch::params $S $c]
     set si ::apexgrid::glitchref::si

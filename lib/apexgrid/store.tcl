@@ -611,6 +611,24 @@ proc apexgrid::store::rc_ctx {r1 r2} {
     return $k
 }
 
+# The coder's byte output step (LZMA-style carry propagation through the
+# cached byte and CSIZE pending 0xFF bytes), on the caller's variables.
+proc apexgrid::store::rc_shift_low {lowv cachev csizev outv} {
+    upvar 1 $lowv low $cachev cache $csizev csize $outv out
+    if {($low & 0xFFFFFFFF) < 0xFF000000 || ($low >> 32) != 0} {
+        set carry [expr {$low >> 32}]
+        set temp $cache
+        while 1 {
+            lappend out [expr {($temp + $carry) & 0xFF}]
+            set temp 0xFF
+            if {[incr csize -1] == 0} break
+        }
+        set cache [expr {($low >> 24) & 0xFF}]
+    }
+    incr csize
+    set low [expr {($low & 0x00FFFFFF) << 8}]
+}
+
 # Bytes of the residuals RES (integers, |r| < 2^17).
 proc apexgrid::store::rc_encode {res} {
     if {[llength [info commands ::apexgrid_c::rc_encode]] && ![::apexgrid::fast_disabled]} {
@@ -652,38 +670,13 @@ proc apexgrid::store::rc_encode {res} {
             }
             while {$range < 0x1000000} {
                 set range [expr {($range << 8) & 0xFFFFFFFF}]
-                # shift low
-                if {($low & 0xFFFFFFFF) < 0xFF000000 || ($low >> 32) != 0} {
-                    set carry [expr {$low >> 32}]
-                    set temp $cache
-                    while 1 {
-                        lappend out [expr {($temp + $carry) & 0xFF}]
-                        set temp 0xFF
-                        if {[incr csize -1] == 0} break
-                    }
-                    set cache [expr {($low >> 24) & 0xFF}]
-                }
-                incr csize
-                set low [expr {($low & 0x00FFFFFF) << 8}]
+                rc_shift_low low cache csize out
             }
         }
         set r2 $r1
         set r1 $r
     }
-    for {set i 0} {$i < 5} {incr i} {
-        if {($low & 0xFFFFFFFF) < 0xFF000000 || ($low >> 32) != 0} {
-            set carry [expr {$low >> 32}]
-            set temp $cache
-            while 1 {
-                lappend out [expr {($temp + $carry) & 0xFF}]
-                set temp 0xFF
-                if {[incr csize -1] == 0} break
-            }
-            set cache [expr {($low >> 24) & 0xFF}]
-        }
-        incr csize
-        set low [expr {($low & 0x00FFFFFF) << 8}]
-    }
+    for {set i 0} {$i < 5} {incr i} { rc_shift_low low cache csize out }
     binary format c* $out
 }
 
