@@ -45,10 +45,10 @@ set tchar [expr {([clock microseconds] - $t0) / 1e6}]
 set path [file join $tmp $dev.lut]
 set budget0 $apexgrid::store::budget
 set raised ""
-if {[catch {write_lut $dev -corner tt -temp 27 -file $path -params [dict get $choice params]} bytes]} {
+if {[catch {write_lut $dev -corner tt -temp 27 -file $path {*}[write_args $choice]} bytes]} {
     set why $bytes
     set apexgrid::store::budget 100000000
-    set bytes [write_lut $dev -corner tt -temp 27 -file $path -params [dict get $choice params]]
+    set bytes [write_lut $dev -corner tt -temp 27 -file $path {*}[write_args $choice]]
     set apexgrid::store::budget $budget0
     set raised "write_lut refused the file under the default budget of $budget0 bytes ($why); the budget was raised to 100,000,000 bytes for this write only and restored."
 } else {

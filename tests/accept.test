@@ -12,7 +12,7 @@ define_grid $dev {*}[grid_of $dev [table_choice $dev]]
 foreach {c t} [dict get $sample runs] {
     char_lut $dev -corner $c -temp $t -force
     set file($c,$t) [makeFile {} ${dev}_${c}_$t.lut]
-    write_lut $dev -corner $c -temp $t -file $file($c,$t) -params [dict get [table_choice $dev] params]
+    write_lut $dev -corner $c -temp $t -file $file($c,$t) {*}[write_args [table_choice $dev]]
 }
 
 # accept the table read from PATH (as device NAME) at corner C, temp T
@@ -51,7 +51,7 @@ test accept-fault-2 {planted fault 2: capacitances written in F where the header
     dict set apexgrid::store::file_units cgd {fF 1.0 {log 2}}
     dict set apexgrid::store::file_units cdd {fF 1.0 {log 2}}
     set bad [makeFile {} f2.lut]
-    catch { write_lut $dev -corner tt -temp 27 -file $bad -params [dict get [table_choice $dev] params] } msg
+    catch { write_lut $dev -corner tt -temp 27 -file $bad {*}[write_args [table_choice $dev]] } msg
     set apexgrid::store::file_units $saved
     set res [accept_file $bad f2 tt 27]
     dict exists [apexgrid::validate::outside $res] cgg

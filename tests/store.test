@@ -252,6 +252,31 @@ test store-20 {write_lut -params: the seven values and gmx, gdx are required (50
         [expr {abs([dict get $q9 id] / [dict get $q id] - 1) < 0.02}]
 } -result {{APEXGRID 507} {APEXGRID 107} {cdd cgd cgg gds gdx gm gmb gmx id} 1}
 
+test store-22 {write_lut -steps: coarser codes are smaller, recorded in the header, read back within half a step; a bad name or multiple is refused} -body {
+    set f1 [makeFile {} s1.lut]
+    set f4 [makeFile {} s4.lut]
+    set a [errcode { write_lut n -corner tt -temp 27 -file $f4 -steps {vth 4} }]
+    set b [errcode { write_lut n -corner tt -temp 27 -file $f4 -steps {cgg 0} }]
+    set c [errcode { write_lut n -corner tt -temp 27 -file $f4 -steps {cgg} }]
+    set n1 [write_lut n -corner tt -temp 27 -file $f1]
+    set n4 [write_lut n -corner tt -temp 27 -file $f4 -steps {cgg 8 gdx 16}]
+    read_lut -file $f4 -device s4
+    set h [dict get [apexgrid::lut_get s4 tt 27] packed]
+    set lut [apexgrid::lut_get n tt 27]
+    # worst relative change of cgg and gdx against the table, against half
+    # of their steps (8 and 16 times 46/16382 decades)
+    set w {}
+    foreach p {cgg gdx} m {8 16} {
+        set e 0.0
+        foreach x [dict get $lut packed $p] y [dict get $h $p] {
+            if {$x != 0} { set e [expr {max($e, abs(log10(abs($y / $x))))}] }
+        }
+        lappend w [expr {$e <= 0.5 * $m * 46.0 / 16382 * 1.0001}]
+    }
+    set fh [open $f4 rb]; set head [read $fh 4000]; close $fh
+    list $a $b $c [expr {$n4 < $n1}] {*}$w [string match "*cgg {log16 [expr {8 * 46.0 / 16382}]}*" $head]
+} -result {{APEXGRID 107} {APEXGRID 105} {APEXGRID 104} 1 1 1 1}
+
 test store-21 {grid_vector -expo: geometric steps from -from to -to; -expo with -power is refused} -body {
     set v [grid_vector -from 0 -to 1.5 -n 5 -expo 2]
     set r [expr {([lindex $v 2] - [lindex $v 1]) / ([lindex $v 1] - [lindex $v 0])}]

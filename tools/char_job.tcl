@@ -13,7 +13,7 @@ set temp [string map {m -} $temp]
 define_device $model -model $model -wref 1e-6
 define_grid $model {*}[grid_of $model [table_choice $model]]
 set r [char_lut $model -corner $corner -temp $temp]
-set bytes [write_lut $model -corner $corner -temp $temp -file $out -params [dict get [table_choice $model] params]]
+set bytes [write_lut $model -corner $corner -temp $temp -file $out {*}[write_args [table_choice $model]]]
 puts [format "%s: %d of %d grid points simulated (%.0f %% saved), %d stored, %d bytes" $out \
     [dict get $r simulated] [dict get $r points] [expr {100.0 * (1 - double([dict get $r simulated]) / [dict get $r points])}] \
     [dict get $r stored] $bytes]

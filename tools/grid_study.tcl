@@ -34,11 +34,8 @@ foreach model $models {
         define_grid $dev {*}$g
         set r [char_lut $dev -corner tt -temp $temp]
         set apexgrid::store::budget 100000000
-        set units0 $apexgrid::store::file_units
-        if {[dict exists $choice units]} { set apexgrid::store::file_units [dict merge $units0 [dict get $choice units]] }
         set path [file join $::env(APEXGRID_SCRATCH) $dev.lut]
-        set bytes [write_lut $dev -corner tt -temp $temp -file $path -params [dict get $choice params]]
-        set apexgrid::store::file_units $units0
+        set bytes [write_lut $dev -corner tt -temp $temp -file $path {*}[write_args $choice]]
         set apexgrid::store::budget 51200
         read_lut -file $path -device ${dev}_read
         set lut [apexgrid::lut_get ${dev}_read tt $temp]

@@ -1,23 +1,25 @@
 # Grid choices for the trade-off study and the committed tables. Voltages
 # scale with the kit's limits of each device, lengths start at its minimum.
 
-# The grid choices studied, each a dict: name, text, the generator args and
-# the stored parameters (all of them at the committed table grid T, with the
-# VDS axis and the slope parameters varied).
+# The grid choices studied, each a dict: name, text, the generator args (or
+# explicit axes vgsf, vdsf as fractions of the ratings), the stored
+# parameters and, optionally, coarser code steps (write_lut -steps): the
+# committed table grid T and variations of it (HV: more, hv_study).
 proc grid_choices {model} {
     set t [table_choice $model]
     set core {id gm gds gmb cgg cgd cdd gmx gdx}
     set all $::apexgrid::lut_params
     set hv [string match *_hv_* $model]
     set old [expr {$hv ? 12 : 15}]
-    list \
+    set out [list \
         [dict remove [dict merge $t [dict create name A text "T's VGS, VSB, L; VDS $old (power 1.7, the axis of format 2), the seven values and gmx, gdx" \
             vds $old vdsp 1.7 params $core]] vdsx] \
         [dict merge $t [dict create name B text "T's grid, the seven values and gmx, gdx only" params $core]] \
         $t \
-        [dict merge $t [dict create name C text "T's grid with every slope (gmg, gmx, gdx, gdsb; over budget)" params $all]] \
-        [dict merge $t [dict create name D text "T with 4 more VDS values and every slope (over budget)" vds [expr {[dict get $t vds] + 4}] params $all]] \
-        {*}[expr {$hv ? [hv_study $t $all] : {}}]
+        [dict merge $t [dict create name C text "T's grid with every slope (gmg, gmx, gdx, gdsb)" params $all]] \
+        [dict merge $t [dict create name D text "T with 4 more VDS values and every slope" vds [expr {[dict get $t vds] + 4}] params $all]]]
+    if {$hv} { lappend out {*}[hv_study $t $all] }
+    return $out
 }
 
 # The grid and stored parameters of the committed tables (tables/*.lut) for
@@ -26,7 +28,9 @@ proc grid_choices {model} {
 # 16 mV first step) and gmg (the VGS slope of gm/ID) beside the VDS slopes
 # gmx, gdx. HV: the same at twice the voltage does not fit; 12 VDS values
 # (expo 2), 6 VSB values, and gdsb (the VSB slope of gds) instead of gmg,
-# which moved more HV points inside the bounds (reports/acceptance_notes.md).
+# which moved more HV points inside the bounds. The non-uniform axes of
+# choice M fit too and lower the worst gm and gds, but put more points
+# outside the ID and gm bounds (reports/acceptance_notes.md).
 proc table_choice {{model sg13_lv_nmos}} {
     if {[string match *_hv_* $model]} {
         return [dict create name T text "HV: VGS 24 uniform, VDS 12 (expo 2), VSB 6, L 9 from Lmin to 22 Lmin, + gdsb (the committed tables)" \
@@ -34,6 +38,13 @@ proc table_choice {{model sg13_lv_nmos}} {
     }
     dict create name T text "LV: VGS 23 uniform, VDS 17 (expo 3), VSB 4, L 10 from Lmin to 38 Lmin, + gmg (the committed tables)" \
         vgs 23 vds 17 vdsx 3 vsb 4 l {1 1.15 1.4 1.75 2.3 3.3 5 9 18 38} params {id gm gds gmb cgg cgd cdd gmg gmx gdx}
+}
+
+# write_lut arguments for the stored parameters and code steps of CHOICE.
+proc write_args {choice} {
+    set a [list -params [dict get $choice params]]
+    if {[dict exists $choice steps]} { lappend a -steps [dict get $choice steps] }
+    return $a
 }
 
 # define_grid arguments of CHOICE for MODEL: VGS and VDS from 0 to the kit's
@@ -64,22 +75,34 @@ proc grid_of {model choice} {
 proc validation_points {lut n seed} { apexgrid::validate::points $lut $n $seed }
 proc check_error {p ref q floor T} { apexgrid::validate::deviation $p $ref $q $floor $T }
 
+# HV study choices on T: the VDS axis denser at its start (E, F, G), a
+# non-uniform VGS axis (H) and VDS axis (I), fewer VSB planes (J), coarser
+# codes (K: capacitances 4, second derivatives 8 times the base step; L:
+# second derivatives 16), a narrower 0.1 V VGS band with L's codes (M) and
+# VGS in 0.12 V steps (N).
 proc hv_study {t all} {
-    set coarse {cgg {fF 1e15 {log 4}} cgd {fF 1e15 {log 4}} cdd {fF 1e15 {log 4}}
-        gmg {S/V 1.0 {log 8}} gmx {S/V 1.0 {log 8}} gdx {S/V 1.0 {log 8}} gdsb {S/V 1.0 {log 8}}}
-    # VGS: 0.1 V steps from 0.35 to 2.15 V (weak and moderate inversion at
-    # every VSB), coarse above; VDS: dense below 0.25 V (the weak-inversion
-    # knee), as fractions of the 3.3 V ratings
+    set coarse {cgg 4 cgd 4 cdd 4 gmg 8 gmx 8 gdx 8 gdsb 8}
+    set coarser {cgg 4 cgd 4 cdd 4 gmg 16 gmx 16 gdx 16 gdsb 16}
     set vg {0 0.2}
     for {set k 0} {$k <= 18} {incr k} { lappend vg [expr {0.35 + 0.1 * $k}] }
     lappend vg 2.5 2.9 3.3
+    set m {0 0.2}
+    for {set k 0} {$k <= 16} {incr k} { lappend m [expr {0.35 + 0.1 * $k}] }
+    lappend m 2.3 2.65 3.0 3.3
+    set n {0 0.15}
+    for {set k 0} {$k <= 15} {incr k} { lappend n [expr {0.3 + 0.12 * $k}] }
+    lappend n 2.45 2.85 3.3
     set vgf [lmap v $vg { expr {$v / 3.3} }]
     set vdf [lmap v {0 0.04 0.09 0.15 0.23 0.34 0.5 0.72 1.0 1.4 1.9 2.55 3.3} { expr {$v / 3.3} }]
     list \
         [dict merge $t [dict create name E text "T with VDS expo 3.5" vdsx 3.5]] \
         [dict merge $t [dict create name F text "T with VDS 13, expo 4" vds 13 vdsx 4]] \
-        [dict merge $t [dict create name G text "T with VDS 14, expo 4, every slope, coarse codes" vds 14 vdsx 4 params $all units $coarse]] \
+        [dict merge $t [dict create name G text "T with VDS 14, expo 4, every slope, coarse codes" vds 14 vdsx 4 params $all steps $coarse]] \
         [dict merge $t [dict create name H text "T with VGS 24 in 0.1 V steps from 0.35 to 2.15 V, coarse above" vgsf $vgf]] \
         [dict merge $t [dict create name I text "H with VDS 13 dense below 0.25 V" vgsf $vgf vdsf $vdf]] \
-        [dict merge $t [dict create name J text "I with VSB 5 and every slope, coarse codes" vgsf $vgf vdsf $vdf vsb 5 params $all units $coarse]]
+        [dict merge $t [dict create name J text "I with VSB 5 and every slope, coarse codes" vgsf $vgf vdsf $vdf vsb 5 params $all steps $coarse]] \
+        [dict merge $t [dict create name K text "I with coarse codes" vgsf $vgf vdsf $vdf steps $coarse]] \
+        [dict merge $t [dict create name L text "I with the second derivatives at 16 steps" vgsf $vgf vdsf $vdf steps $coarser]] \
+        [dict merge $t [dict create name M text "VGS 23: 0.1 V steps from 0.35 to 1.95 V, 0.35 V above; I's VDS; L's codes" vgsf [lmap v $m { expr {$v / 3.3} }] vdsf $vdf steps $coarser]] \
+        [dict merge $t [dict create name N text "M with VGS 21: 0.12 V steps from 0.3 to 2.1 V, 0.4 V above" vgsf [lmap v $n { expr {$v / 3.3} }] vdsf $vdf steps $coarser]]
 }

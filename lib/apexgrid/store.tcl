@@ -112,17 +112,19 @@ proc apexgrid::store::raw_parse {path text} {
     return $lut
 }
 
-apexgrid::define_cmd_args write_lut {DEVICE -corner C -temp T -file PATH ?-format lut|raw? ?-params LIST?}
+apexgrid::define_cmd_args write_lut {DEVICE -corner C -temp T -file PATH ?-format lut|raw? ?-params LIST? ?-steps {PARAM M ...}?}
 
 # Write the table of DEVICE at CORNER/TEMP to PATH: format lut (default) is
 # the incomplete-grid file under the 50 KB budget, raw every simulated point
 # as text. -params (format lut) names the stored parameters: the seven
 # values and gmx, gdx always, of gmg and gdsb those listed (default all; the
-# query uses pchip slopes where one is absent). Writes through a
-# temporary file; returns the size in bytes.
+# query uses pchip slopes where one is absent). -steps sets the log16 step of
+# each listed parameter to M times the base step (defaults: 1 for ID, gm,
+# gds, gmb; 2 for the capacitances; 4 for the second derivatives).
+# Writes through a temporary file; returns the size in bytes.
 proc apexgrid::write_lut {args} {
     if {[bjt::owns $args]} { return [bjt::write_lut {*}$args] }
-    parse_key_args write_lut args keys {-corner -temp -file -format -params} flags {}
+    parse_key_args write_lut args keys {-corner -temp -file -format -params -steps} flags {}
     check_required write_lut keys {-corner -temp -file}
     set dev [one_positional write_lut $args DEVICE]
     set fmt lut
@@ -135,6 +137,18 @@ proc apexgrid::write_lut {args} {
         }
         set params [lmap p $::apexgrid::lut_params { if {$p in $keys(-params)} { set p } else continue }]
     }
+    # -steps: a coarser log16 step for some parameters, as a whole multiple
+    # of the default step (the header records each parameter's step)
+    set units $store::file_units
+    if {[info exists keys(-steps)]} {
+        if {[catch {dict size $keys(-steps)}]} { err 104 write_lut -steps "pairs of parameter and step multiple" $keys(-steps) }
+        dict for {p m} $keys(-steps) {
+            check_one_of write_lut -steps $p $::apexgrid::lut_params
+            set m [check_int write_lut -steps $m 1 64]
+            lassign [dict get $units $p] unit k
+            dict set units $p [list $unit $k [list log $m]]
+        }
+    }
     set temp [check_temp write_lut $keys(-temp) 1]
     set lut [lut_get $dev $keys(-corner) $temp]
     # a device with mismatch shifts (define_device -shift): the file format
@@ -144,7 +158,7 @@ proc apexgrid::write_lut {args} {
         set bytes [store::raw_text $lut]
         store::atomic_write $keys(-file) $bytes
     } else {
-        set bytes [store::lut_bytes $lut $params]
+        set bytes [store::lut_bytes $lut $params $units]
         if {[string length $bytes] > $store::budget} {
             err 504 $keys(-file) [string length $bytes] $store::budget
         }
@@ -250,12 +264,14 @@ namespace eval apexgrid::store {
         gmg {S/V 1.0 {log 4}} gmx {S/V 1.0 {log 4}} gdx {S/V 1.0 {log 4}} gdsb {S/V 1.0 {log 4}}}
 }
 
-# 16-bit codes of the SI values VALS of parameter P.
-proc apexgrid::store::encode {p vals} {
+# 16-bit codes of the SI values VALS of parameter P (file units and codes
+# UNITS, default file_units).
+proc apexgrid::store::encode {p vals {units {}}} {
     variable lmin
     variable step
     variable file_units
-    lassign [dict get $file_units $p] - k code
+    if {![llength $units]} { set units $file_units }
+    lassign [dict get $units $p] - k code
     lassign $code kind m
     if {$kind eq "lin"} {
         return [lmap x $vals {
@@ -396,9 +412,10 @@ proc apexgrid::store::predict {in layout forward} {
     return $out
 }
 
-proc apexgrid::store::lut_header {lut params} {
+proc apexgrid::store::lut_header {lut params {units {}}} {
     variable lut_version
     variable file_units
+    if {![llength $units]} { set units $file_units }
     set layout [dict get $lut layout]
     set out [list "# apexgrid incomplete-grid table (../shared/seeds/000 method)" \
         "format apexgrid-lut $lut_version"]
@@ -412,8 +429,8 @@ proc apexgrid::store::lut_header {lut params} {
     set u {vgs V vds V vsb V l m wref m}
     set codes {}
     foreach p $params {
-        lappend u $p [lindex [dict get $file_units $p] 0]
-        lassign [lindex [dict get $file_units $p] 2] kind m
+        lappend u $p [lindex [dict get $units $p] 0]
+        lassign [lindex [dict get $units $p] 2] kind m
         lappend codes $p [expr {$kind eq "log" ? [list log16 [expr {$::apexgrid::store::step * $m}]] : [list lin16 $m]}]
     }
     lappend out [list units $u] \
@@ -424,14 +441,14 @@ proc apexgrid::store::lut_header {lut params} {
     return [join $out \n]
 }
 
-proc apexgrid::store::lut_bytes {lut {params {}}} {
+proc apexgrid::store::lut_bytes {lut {params {}} {units {}}} {
     if {![llength $params]} { set params $::apexgrid::lut_params }
     set body [binary format i* [dict get $lut layout os]]
     foreach p $params {
-        append body [pack_codes [encode $p [dict get $lut packed $p]] [dict get $lut layout]]
+        append body [pack_codes [encode $p [dict get $lut packed $p] $units] [dict get $lut layout]]
     }
     set payload [zlib compress $body 9]
-    return "[lut_header $lut $params]\npayload [string length $payload]\n$payload"
+    return "[lut_header $lut $params $units]\npayload [string length $payload]\n$payload"
 }
 
 # The header of a table file's bytes DATA as a dict, and its payload: the

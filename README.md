@@ -194,7 +194,8 @@ the document, page or line, and the words that carry each
   knee in the first two HV VDS cells (0 to 0.23 V), ID along L near Lmin, and the
   bytes those would need) are in reports/acceptance_notes.md, included in
   the report.
-- Size against accuracy for eight grid and parameter choices:
+- Size against accuracy for five LV and fifteen HV grid, parameter and
+  code-step choices (write_lut -steps):
   reports/grid_tradeoff.md; point counts and equations (13), (14):
   reports/formulas.md (exact on all 60 files).
 - query_lut (LV NMOS tt 27 C, 10,000 off-grid points in one call): Tcl

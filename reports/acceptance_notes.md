@@ -77,3 +77,13 @@ points each, worst gds of choice T: 21.0 % and 30.4 %):
   6.2, 5.4, 13.3 / 8.2, 7.4, 10.4. The denser VGS middle helps ID and gm on three of the four cases and
   hurts HV NMOS at 27 C (the coarse steps above 2.15 V); no choice is within 5 % on gds, and the better
   ones do not fit 50 KB.
+- *Coarser codes pay for I's axes* (`write_lut -steps`, new: capacitances at 4 and second derivatives at
+  16 times the base step, 0.5 and 2.1 % of a value): I shrinks from 54.9 to 47.4 KB at the same errors
+  (choice L); with VGS in 0.1 V steps only up to 1.95 V (choice M) every HV file of the 30 fitted, the
+  largest 48,965 bytes. Measured on the study's own points M looked better than T on all four HV cases
+  but HV NMOS 27 C, so all 30 HV tables were regenerated on M and the full acceptance run (same seed and
+  points as above). Against T, over the 14 HV tables: worst ID 7.4 to 10.9 % (NMOS) and 5.8 to 7.0 %
+  (PMOS), worst gm 14.8 to 10.0 % and 7.5 to 6.5 %, worst gds 15.1 to 15.9 % and 23.5 to 11.8 %; points
+  outside the bounds (ID, gm, gds) NMOS 9, 29, 38 to 13, 14, 38 and PMOS 4, 5, 30 to 12, 10, 36. More
+  points fail on ID and, for PMOS, on every quantity, so T stays the committed grid; no HV table passed
+  either way.

@@ -12,7 +12,7 @@ against 5 % of the floor (gm and gds against 5 % of floor/UT), the floor is meas
 | grid | VGS x VDS x VSB x L | parameters | stored points | file bytes | bytes/value | worst ID | worst gm | worst gds | >5% (ID, gm, gds) | worst Cgg | worst Cgd | worst Cdd | ms/query |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | A | 23 x 15 x 4 x 10 | 9 | 10540 | 35597 | 0.38 | 3.69 % | 2.88 % | 6.00 % | 0, 0, 2 | 18.3 % | 32.3 % | 39.5 % | 0.1 |
-| B | 23 x 17 x 4 x 10 | 9 | 12520 | 40414 | 0.36 | 3.89 % | 3.00 % | 2.73 % | 0, 0, 0 | 18.2 % | 23.4 % | 39.3 % | 0.0 |
+| B | 23 x 17 x 4 x 10 | 9 | 12520 | 40414 | 0.36 | 3.89 % | 3.00 % | 2.73 % | 0, 0, 0 | 18.2 % | 23.4 % | 39.3 % | 0.1 |
 | T | 23 x 17 x 4 x 10 | 10 | 12520 | 46481 | 0.37 | 3.95 % | 3.62 % | 2.73 % | 0, 0, 0 | 18.2 % | 23.4 % | 39.3 % | 0.1 |
 | C | 23 x 17 x 4 x 10 | 11 | 12520 | 50693 | 0.37 | 3.95 % | 3.62 % | 2.99 % | 0, 0, 0 | 18.2 % | 23.4 % | 39.3 % | 0.1 |
 | D | 23 x 21 x 4 x 10 | 11 | 15470 | 59184 | 0.35 | 3.90 % | 4.06 % | 2.99 % | 0, 0, 0 | 18.1 % | 29.6 % | 38.9 % | 0.1 |
@@ -32,22 +32,30 @@ against 5 % of the floor (gm and gds against 5 % of floor/UT), the floor is meas
 | H | 24 x 12 x 6 x 9 | 10 | 12240 | 51482 | 0.42 | 5.94 % | 5.48 % | 33.53 % | 1, 1, 8 | 3.9 % | 21.2 % | 47.6 % | 0.1 |
 | I | 24 x 13 x 6 x 9 | 10 | 13446 | 54921 | 0.41 | 5.99 % | 5.49 % | 8.44 % | 2, 1, 6 | 3.9 % | 36.0 % | 52.1 % | 0.1 |
 | J | 24 x 13 x 5 x 9 | 11 | 11637 | 47398 | 0.37 | 8.22 % | 7.38 % | 10.44 % | 4, 3, 6 | 5.7 % | 39.1 % | 53.2 % | 0.1 |
+| K | 24 x 13 x 6 x 9 | 10 | 13446 | 50071 | 0.37 | 5.99 % | 5.50 % | 8.62 % | 2, 1, 6 | 3.8 % | 34.3 % | 51.2 % | 0.1 |
+| L | 24 x 13 x 6 x 9 | 10 | 13446 | 47408 | 0.35 | 5.99 % | 5.49 % | 8.39 % | 2, 1, 6 | 3.8 % | 34.3 % | 51.2 % | 0.1 |
+| M | 23 x 13 x 6 x 9 | 10 | 12879 | 46014 | 0.36 | 5.99 % | 5.49 % | 8.39 % | 2, 1, 6 | 3.8 % | 28.0 % | 46.2 % | 0.1 |
+| N | 21 x 13 x 6 x 9 | 10 | 11781 | 43109 | 0.37 | 8.74 % | 8.32 % | 10.62 % | 3, 3, 6 | 5.1 % | 38.3 % | 51.8 % | 0.1 |
 
 Grid choices (tools/grids.tcl):
 
 - sg13_lv_nmos A: T's VGS, VSB, L; VDS 15 (power 1.7, the axis of format 2), the seven values and gmx, gdx
 - sg13_lv_nmos B: T's grid, the seven values and gmx, gdx only
 - sg13_lv_nmos T: LV: VGS 23 uniform, VDS 17 (expo 3), VSB 4, L 10 from Lmin to 38 Lmin, + gmg (the committed tables)
-- sg13_lv_nmos C: T's grid with every slope (gmg, gmx, gdx, gdsb; over budget)
-- sg13_lv_nmos D: T with 4 more VDS values and every slope (over budget)
+- sg13_lv_nmos C: T's grid with every slope (gmg, gmx, gdx, gdsb)
+- sg13_lv_nmos D: T with 4 more VDS values and every slope
 - sg13_hv_pmos A: T's VGS, VSB, L; VDS 12 (power 1.7, the axis of format 2), the seven values and gmx, gdx
 - sg13_hv_pmos B: T's grid, the seven values and gmx, gdx only
 - sg13_hv_pmos T: HV: VGS 24 uniform, VDS 12 (expo 2), VSB 6, L 9 from Lmin to 22 Lmin, + gdsb (the committed tables)
-- sg13_hv_pmos C: T's grid with every slope (gmg, gmx, gdx, gdsb; over budget)
-- sg13_hv_pmos D: T with 4 more VDS values and every slope (over budget)
+- sg13_hv_pmos C: T's grid with every slope (gmg, gmx, gdx, gdsb)
+- sg13_hv_pmos D: T with 4 more VDS values and every slope
 - sg13_hv_pmos E: T with VDS expo 3.5
 - sg13_hv_pmos F: T with VDS 13, expo 4
 - sg13_hv_pmos G: T with VDS 14, expo 4, every slope, coarse codes
 - sg13_hv_pmos H: T with VGS 24 in 0.1 V steps from 0.35 to 2.15 V, coarse above
 - sg13_hv_pmos I: H with VDS 13 dense below 0.25 V
 - sg13_hv_pmos J: I with VSB 5 and every slope, coarse codes
+- sg13_hv_pmos K: I with coarse codes
+- sg13_hv_pmos L: I with the second derivatives at 16 steps
+- sg13_hv_pmos M: VGS 23: 0.1 V steps from 0.35 to 1.95 V, 0.35 V above; I's VDS; L's codes
+- sg13_hv_pmos N: M with VGS 21: 0.12 V steps from 0.3 to 2.1 V, 0.4 V above
