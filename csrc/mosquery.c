@@ -66,6 +66,7 @@ typedef struct {
     int hasb[4];                /* vgb min, vgb max, vdb min, vdb max present */
     double bnd[4];
     double *par[NPAR];          /* NULL for an optional parameter not stored */
+    double *ekv;                /* EKV specific current per VGS row (query::prepare) */
     double T;                   /* thermal voltage the nodes were made for */
     TNode *tn;                  /* n3 * nl nodes, NULL until first use */
 } Lut;
@@ -96,6 +97,7 @@ static void lut_free(Lut *L)
     free(L->gv); free(L->dv); free(L->sv); free(L->lv); free(L->lnl);
     free(L->lo); free(L->hi); free(L->os); free(L->tn);
     for (p = 0; p < NPAR; p++) free(L->par[p]);
+    free(L->ekv);
     free(L);
 }
 
@@ -196,6 +198,7 @@ static int lut_load(Lut *L, Tcl_Obj *lut)
         if (o == NULL && p >= P_GMG) continue;
         if (!dlist(o, &n, &L->par[p]) || n != L->n3 * L->nl) return 0;
     }
+    if (!dlist(dget(lut, "ekv"), &n, &L->ekv) || n != nr * L->nl) return 0;
     L->lnl = malloc(sizeof(double) * L->nl);
     for (i = 0; i < L->nl; i++) L->lnl[i] = log(L->lv[i]);
     return 1;
@@ -306,6 +309,81 @@ static double hermite_free(Ctx *c, double x0, double x1, double y0, double y1, d
     double h = ck(c, x1 - x0), t = ck(c, (x - x0) / h), t2 = ck(c, t * t), t3 = ck(c, t2 * t);
     return ck(c, (2 * t3 - 3 * t2 + 1) * y0 + (t3 - 2 * t2 + t) * h * s0
               + (-2 * t3 + 3 * t2) * y1 + (t3 - t2) * h * s1);
+}
+
+/* interp::hermite_d: interp::hermite's cubic at X into *Y, its derivative
+ * into *DY. */
+static void hermite_d(Ctx *c, double x0, double x1, double y0, double y1, double s0, double s1, double x,
+                      double *y, double *dy)
+{
+    double h = ck(c, x1 - x0), d = ck(c, (y1 - y0) / h), t, t2, t3;
+    if (d == 0) {
+        s0 = 0.0;
+        s1 = 0.0;
+    } else {
+        double a = ck(c, s0 / d), b = ck(c, s1 / d), r;
+        if (a < 0) a = 0.0;
+        if (b < 0) b = 0.0;
+        r = ck(c, a * a + b * b);
+        if (r > 9) {
+            double tau = ck(c, 3.0 / ck(c, sqrt(r)));
+            a = ck(c, a * tau);
+            b = ck(c, b * tau);
+        }
+        s0 = ck(c, a * d);
+        s1 = ck(c, b * d);
+    }
+    t = ck(c, (x - x0) / h);
+    t2 = ck(c, t * t);
+    t3 = ck(c, t2 * t);
+    *y = ck(c, (2 * t3 - 3 * t2 + 1) * y0 + (t3 - 2 * t2 + t) * h * s0
+            + (-2 * t3 + 3 * t2) * y1 + (t3 - t2) * h * s1);
+    *dy = ck(c, ((6 * t2 - 6 * t) * y0 + (3 * t2 - 4 * t + 1) * h * s0
+             + (-6 * t2 + 6 * t) * y1 + (3 * t2 - 2 * t) * h * s1) / h);
+}
+
+/* interp::ekv_v: v and k = i dv/di of the EKV map at normalised current I. */
+static void ekv_v(Ctx *c, double i, double *v, double *k)
+{
+    double s = ck(c, sqrt(i)), m;
+    if (s < 1e-4) {
+        *v = ck(c, log(i) + s);
+        *k = ck(c, 1.0 + 0.5 * s);
+        return;
+    }
+    m = ck(c, 1.0 - exp(-s));
+    *v = ck(c, 2.0 * (s + ck(c, log(m))));
+    *k = ck(c, s / m);
+}
+
+/* interp::ekv_i: the inverse of ekv_v, I and K at V. */
+static void ekv_i(Ctx *c, double v, double *i, double *k)
+{
+    double g;
+    if (v < -30) {
+        double u = ck(c, exp(0.5 * v));
+        g = ck(c, u - 0.5 * u * u);
+    } else if (v > 0) {
+        g = ck(c, 0.5 * v + ck(c, log(1.0 + exp(-0.5 * v))));
+    } else {
+        g = ck(c, log(1.0 + exp(0.5 * v)));
+    }
+    *i = ck(c, g * g);
+    if (g < 1e-4) *k = ck(c, 1.0 + 0.5 * g);
+    else *k = ck(c, g / (1.0 - exp(-g)));
+}
+
+/* interp::ekv_hermite: ln Q and R at X through the EKV map with IS. */
+static void ekv_hermite(Ctx *c, double x0, double x1, double F0, double F1, double R0, double R1,
+                        double IS, double x, double *F, double *R)
+{
+    double v0, k0, v1, k1, v, dv, i, k;
+    ekv_v(c, ck(c, exp(F0) / IS), &v0, &k0);
+    ekv_v(c, ck(c, exp(F1) / IS), &v1, &k1);
+    hermite_d(c, x0, x1, v0, v1, ck(c, k0 * R0), ck(c, k1 * R1), x, &v, &dv);
+    ekv_i(c, v, &i, &k);
+    *F = ck(c, ck(c, log(IS)) + ck(c, log(i)));
+    *R = ck(c, dv / k);
 }
 
 /* interp::pslope: monotone slope at node B (A or C may be missing). */
@@ -443,7 +521,12 @@ static int plane(Ctx *c, int i, int j, int kb, int ml, double vgs, double vds, d
     for (bi = 0; bi < 2; bi++) {
         double *n0 = t[1][bi + 1], *n1 = t[2][bi + 1];
         b = bi + 1;
-        Fq[bi] = hermite(c, x0, x1, n0[T_F], n1[T_F], n0[T_R], n1[T_R], vgs);
+        double IS = L->ekv[j + bi + L->ndv * kb + L->ndv * L->nsv * ml], Re = MISS;
+        if (IS > 0 && n0[T_R] > 0 && n1[T_R] > 0) {
+            ekv_hermite(c, x0, x1, n0[T_F], n1[T_F], n0[T_R], n1[T_R], IS, vgs, &Fq[bi], &Re);
+        } else {
+            Fq[bi] = hermite(c, x0, x1, n0[T_F], n1[T_F], n0[T_R], n1[T_R], vgs);
+        }
         if (logg) {
             double l0 = ck(c, log(n0[T_GDS])), l1 = ck(c, log(n1[T_GDS]));
             double s0 = ck(c, n0[T_GMX] / n0[T_GDS]), s1 = ck(c, n1[T_GMX] / n1[T_GDS]), gl[4];
@@ -463,6 +546,8 @@ static int plane(Ctx *c, int i, int j, int kb, int ml, double vgs, double vds, d
         }
         if (!IS_MISS(n0[T_RG]) && !IS_MISS(n1[T_RG])) {
             Rq[bi] = hermite(c, x0, x1, n0[T_R], n1[T_R], n0[T_RG], n1[T_RG], vgs);
+        } else if (!IS_MISS(Re)) {
+            Rq[bi] = Re;
         } else {
             Rq[bi] = row_cubic(c, t, have, b, T_R, xs, vgs);
         }

@@ -132,7 +132,7 @@ proc one_l {lut} {
     dict set lut grid l [lrange [dict get $lut grid l] 0 0]
     dict set lut layout nl 1
     dict for {p v} [dict get $lut packed] { dict set lut packed $p [lrange $v 0 $n3-1] }
-    return $lut
+    return [apexgrid::query::prepare [dict remove $lut ekv]]
 }
 
 # LUT with its first VSB only (the rows of VSB index 0 come first in every
@@ -155,7 +155,7 @@ proc one_vsb {lut} {
         for {set ml 0} {$ml < [dict get $ly nl]} {incr ml} { lappend w {*}[lrange $v [expr {$ml * $n3}] [expr {$ml * $n3 + $m - 1}]] }
         dict set lut packed $p $w
     }
-    return $lut
+    return [apexgrid::query::prepare [dict remove $lut ekv]]
 }
 
 # N random valid points of LUT within two cells of VGS index IG, VDS index

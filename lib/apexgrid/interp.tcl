@@ -8,6 +8,9 @@
 #    Hermite in VGS with the stored derivative dF/dVGS = gm/ID and in VDS
 #    with dF/dVDS = gds/ID - exp(-VDS/T) / (T n(VDS)): the tables give the
 #    derivatives, so the cubic is exact to third order.
+#    Along VGS the Hermite cubic is taken on EKV's v = 2 ln(exp(sqrt(i)) - 1),
+#    i = ID / (n(VDS) IS), with the row's specific current IS (ekv_is),
+#    instead of on F: v is close to linear in VGS in every inversion level.
 #  - gm as gm/ID (= dF/dVGS, smooth and bounded), then times ID.
 #  - gds through ln(gds).
 #  - capacitances as they are.
@@ -175,4 +178,101 @@ proc apexgrid::interp::bilinear {xs ys m x y {clamp 0}} {
     set v [expr {($y - [lindex $ys $j]) / ([lindex $ys $j+1] - [lindex $ys $j])}]
     expr {(1 - $u) * (1 - $v) * [lindex $m $i $j] + $u * (1 - $v) * [lindex $m $i+1 $j]
         + (1 - $u) * $v * [lindex $m $i $j+1] + $u * $v * [lindex $m $i+1 $j+1]}
+}
+
+# Cubic Hermite as interp::hermite (same slope limiting) at X, returned with
+# its derivative there: {y dy/dx}.
+proc apexgrid::interp::hermite_d {x0 x1 y0 y1 s0 s1 x} {
+    set h [expr {$x1 - $x0}]
+    set d [expr {($y1 - $y0) / $h}]
+    if {$d == 0} {
+        set s0 0.0
+        set s1 0.0
+    } else {
+        set a [expr {$s0 / $d}]
+        set b [expr {$s1 / $d}]
+        if {$a < 0} { set a 0.0 }
+        if {$b < 0} { set b 0.0 }
+        set r [expr {$a * $a + $b * $b}]
+        if {$r > 9} {
+            set tau [expr {3.0 / sqrt($r)}]
+            set a [expr {$a * $tau}]
+            set b [expr {$b * $tau}]
+        }
+        set s0 [expr {$a * $d}]
+        set s1 [expr {$b * $d}]
+    }
+    set t [expr {($x - $x0) / $h}]
+    set t2 [expr {$t * $t}]
+    set t3 [expr {$t2 * $t}]
+    list [expr {(2*$t3 - 3*$t2 + 1) * $y0 + ($t3 - 2*$t2 + $t) * $h * $s0
+          + (-2*$t3 + 3*$t2) * $y1 + ($t3 - $t2) * $h * $s1}] \
+        [expr {((6*$t2 - 6*$t) * $y0 + (3*$t2 - 4*$t + 1) * $h * $s0
+          + (-6*$t2 + 6*$t) * $y1 + (3*$t2 - 2*$t) * $h * $s1) / $h}]
+}
+
+# The EKV charge-current map (Enz, Krummenacher, Vittoz): the normalised
+# current i = ID / IS and v = 2 ln(exp(sqrt(i)) - 1), which is linear in VGS
+# for an ideal long device in every inversion level (v = (VP - VS) / UT).
+# ekv_v gives {v k} with k = i dv/di = sqrt(i) / (1 - exp(-sqrt(i))).
+proc apexgrid::interp::ekv_v {i} {
+    set s [expr {sqrt($i)}]
+    if {$s < 1e-4} { return [list [expr {log($i) + $s}] [expr {1.0 + 0.5 * $s}]] }
+    set m [expr {1.0 - exp(-$s)}]
+    list [expr {2.0 * ($s + log($m))}] [expr {$s / $m}]
+}
+
+# Inverse of ekv_v: {i k} at v, i = ln(1 + exp(v/2))^2.
+proc apexgrid::interp::ekv_i {v} {
+    if {$v < -30} {
+        set u [expr {exp(0.5 * $v)}]
+        set g [expr {$u - 0.5 * $u * $u}]
+    } elseif {$v > 0} {
+        set g [expr {0.5 * $v + log(1.0 + exp(-0.5 * $v))}]
+    } else {
+        set g [expr {log(1.0 + exp(0.5 * $v))}]
+    }
+    set i [expr {$g * $g}]
+    if {$g < 1e-4} { return [list $i [expr {1.0 + 0.5 * $g}]] }
+    list $i [expr {$g / (1.0 - exp(-$g))}]
+}
+
+# Interpolate ln Q (Q a current, slope R = dlnQ/dVGS at the nodes) in VGS on
+# [x0, x1] through the EKV map with specific current IS: cubic Hermite on
+# v(Q / IS) with the exact slopes k R, then back. Returns {ln Q, R} at X,
+# R from the derivative of the same cubic (gm/ID consistent with ID).
+proc apexgrid::interp::ekv_hermite {x0 x1 F0 F1 R0 R1 IS x} {
+    lassign [ekv_v [expr {exp($F0) / $IS}]] v0 k0
+    lassign [ekv_v [expr {exp($F1) / $IS}]] v1 k1
+    lassign [hermite_d $x0 $x1 $v0 $v1 [expr {$k0 * $R0}] [expr {$k1 * $R1}] $x] v dv
+    lassign [ekv_i $v] i k
+    list [expr {log($IS) + log($i)}] [expr {$dv / $k}]
+}
+
+# The specific current IS of one VGS row (EKV) from its nodes' Q and R =
+# dlnQ/dVGS lists: nUT = 1 / max R (the weak-inversion slope), and at each
+# node with g = R nUT in [0.05, 0.9] the i that solves (1 - exp(-s)) / s = g,
+# s = sqrt(i) (EKV's gm UT n / ID), by bisection; IS is the lower median of
+# Q / i. 0 when no node qualifies (the row is then interpolated as ln Q).
+proc apexgrid::interp::ekv_is {qs rs} {
+    set rmax 0.0
+    foreach r $rs { if {$r > $rmax} { set rmax $r } }
+    if {!($rmax > 0)} { return 0.0 }
+    set iss {}
+    foreach q $qs r $rs {
+        set g [expr {$r / $rmax}]
+        if {!($g >= 0.05 && $g <= 0.9 && $q > 0)} continue
+        set lo -7.0
+        set hi 9.3
+        for {set n 0} {$n < 50} {incr n} {
+            set m [expr {0.5 * ($lo + $hi)}]
+            set s [expr {exp($m)}]
+            if {(1.0 - exp(-$s)) / $s > $g} { set lo $m } else { set hi $m }
+        }
+        set s [expr {exp(0.5 * ($lo + $hi))}]
+        lappend iss [expr {$q / ($s * $s)}]
+    }
+    if {![llength $iss]} { return 0.0 }
+    set iss [lsort -real $iss]
+    lindex $iss [expr {([llength $iss] - 1) / 2}]
 }

@@ -68,8 +68,13 @@ proc apexgrid::query::tnode {lut ig jd kb ml T} {
 # gmx)/gds ("" where a node lacks gdsb or its gds is not positive); it varies
 # slowly where gdsb itself moves exponentially.
 # F is cubic Hermite with its exact slopes in both directions (R, Sd; the
-# VDS slope carried to the query's VGS by Hermite with Sx), R is Hermite
-# with Rg in VGS (pchip on the VDS = 0 row) and with Rv in VDS, gds is Hermite with gmx, gdx on ln gds
+# VDS slope carried to the query's VGS by Hermite with Sx); in VGS the cubic
+# is taken on EKV's v(ID / IS) where the row has a specific current IS
+# (query::prepare), which is straight from weak to strong inversion (on the
+# HV grid's 0.14 V steps it took the worst 1-D error along VGS from 5.9 to
+# 1.9 % on ID and from 10.9 to 2.7 % on gm). R is Hermite with Rg in VGS
+# where the file holds gmg, else the derivative of that EKV cubic (else
+# pchip), and Hermite with Rv in VDS; gds is Hermite with gmx, gdx on ln gds
 # (slopes gmx/gds, gdx/gds) where the cell's four nodes have gds > 0, else
 # on gds itself (deep cut-off, where a difference of ID can fall under its
 # resolution and turn negative); the rest is pchip in VGS, then in VDS.
@@ -108,10 +113,19 @@ proc apexgrid::query::plane {lut i j kb ml vgs vds T {eta 0.0}} {
     # along VGS on the two inner rows: F (slope R), gds (slope gmx), Sd (slope
     # Sx, pchip where a node lacks it), and R, Rv and the VDS slope of gds by
     # pchip
+    set nvds [llength $dv]
+    set nr [expr {$nvds * [llength $vsbv]}]
     foreach b {0 1} {
         lassign $t(0,$b) F0 R0 S0 g0 - - - - Sx0 - gx0 gv0 Rg0
         lassign $t(1,$b) F1 R1 S1 g1 - - - - Sx1 - gx1 gv1 Rg1
-        set Fq($b) [::apexgrid::interp::hermite $x0 $x1 $F0 $F1 $R0 $R1 $vgs]
+        # F (and R) through the EKV map where the row has a specific current
+        set IS [lindex [dict get $lut ekv] [expr {$j + $b + $nvds * $kb + $nr * $ml}]]
+        set Re ""
+        if {$IS > 0 && $R0 > 0 && $R1 > 0} {
+            lassign [::apexgrid::interp::ekv_hermite $x0 $x1 $F0 $F1 $R0 $R1 $IS $vgs] Fq($b) Re
+        } else {
+            set Fq($b) [::apexgrid::interp::hermite $x0 $x1 $F0 $F1 $R0 $R1 $vgs]
+        }
         if {$logg} {
             set Gq($b) [::apexgrid::interp::hermite $x0 $x1 [expr {log($g0)}] [expr {log($g1)}] \
                 [expr {$gx0 / $g0}] [expr {$gx1 / $g1}] $vgs]
@@ -130,6 +144,8 @@ proc apexgrid::query::plane {lut i j kb ml vgs vds T {eta 0.0}} {
         }
         if {$Rg0 ne "" && $Rg1 ne ""} {
             set Rq($b) [::apexgrid::interp::hermite $x0 $x1 $R0 $R1 $Rg0 $Rg1 $vgs]
+        } elseif {$Re ne ""} {
+            set Rq($b) $Re
         } else {
             set Rq($b) [row_cubic t $b 1 $xs $vgs]
         }
@@ -353,6 +369,7 @@ proc apexgrid::query_lut {args} {
 # with integer values) goes to the Tcl reference query::point, which then
 # raises the reference's error.
 proc apexgrid::query::points {lut vgsl vdsl vsbl ll scale params} {
+    if {![dict exists $lut ekv]} { set lut [prepare $lut] }
     if {![llength [info commands ::apexgrid_c::query_mos]] || [::apexgrid::fast_disabled]} {
         return [lmap vgs $vgsl vds $vdsl vsb $vsbl l $ll { point $lut $vgs $vds $vsb $l $scale $params }]
     }
@@ -376,6 +393,7 @@ proc apexgrid::query::points {lut vgsl vdsl vsbl ll scale params} {
 
 # One query point (see query_lut).
 proc apexgrid::query::point {lut vgs vds vsb l scale params} {
+    if {![dict exists $lut ekv]} { set lut [prepare $lut] }
     set grid [dict get $lut grid]
     set cons [dict get $lut constraint]
     foreach {name v} [list vgs $vgs vds $vds vsb $vsb l $l] {
@@ -499,4 +517,56 @@ proc apexgrid::lookup_gmid {args} {
         cgg_w [expr {[dict get $q cgg] / $w}] cgd_w [expr {[dict get $q cgd] / $w}] \
         cdd_w [expr {[dict get $q cdd] / $w}] gain [expr {[dict get $q gm] / [dict get $q gds]}] \
         ft [expr {[dict get $q gm] / (2 * acos(-1) * [dict get $q cgg])}] flag [dict get $q flag]
+}
+
+# LUT with its "ekv" entry: the EKV specific current (interp::ekv_is) of
+# every stored VGS row, indexed jd + nvds (kb + nvsb ml), from Q = ID / n(VDS)
+# and R = gm / ID (gds T and gmx / gds on VDS = 0 rows). A table that has it
+# is returned as it is.
+proc apexgrid::query::prepare {lut} {
+    if {[dict exists $lut ekv]} { return $lut }
+    variable k_over_q
+    set T [expr {$k_over_q * ([dict get $lut temp] + 273.15)}]
+    set layout [dict get $lut layout]
+    set nvgs [dict get $layout nvgs]
+    set nvds [dict get $layout nvds]
+    set nvsb [dict get $layout nvsb]
+    set n3 [dict get $layout n3]
+    set dv [dict get $lut grid vds]
+    set id [dict get $lut packed id]
+    set gm [dict get $lut packed gm]
+    set gds [dict get $lut packed gds]
+    set gmx [dict get $lut packed gmx]
+    set out {}
+    for {set ml 0} {$ml < [dict get $layout nl]} {incr ml} {
+        for {set kb 0} {$kb < $nvsb} {incr kb} {
+            for {set jd 0} {$jd < $nvds} {incr jd} {
+                set r [expr {$jd + $nvds * $kb}]
+                set lo [lindex [dict get $layout lo] $r]
+                if {$lo < 0} { lappend out 0.0; continue }
+                set base [expr {$nvgs * $r + [lindex [dict get $layout os] $r] + $ml * $n3}]
+                set vds [lindex $dv $jd]
+                set n [expr {1.0 - exp(-$vds / $T)}]
+                set qs {}
+                set rs {}
+                for {set ig $lo} {$ig <= [lindex [dict get $layout hi] $r]} {incr ig} {
+                    set x [expr {$base + $ig}]
+                    if {$vds > 0} {
+                        set a [lindex $id $x]
+                        set q [expr {$a / $n}]
+                        set rr [expr {$a > 0 ? [lindex $gm $x] / $a : 0.0}]
+                    } else {
+                        set a [lindex $gds $x]
+                        set q [expr {$a * $T}]
+                        set rr [expr {$a > 0 ? [lindex $gmx $x] / $a : 0.0}]
+                    }
+                    lappend qs $q
+                    lappend rs $rr
+                }
+                lappend out [::apexgrid::interp::ekv_is $qs $rs]
+            }
+        }
+    }
+    dict set lut ekv $out
+    return $lut
 }

@@ -218,7 +218,7 @@ proc apexgrid::read_lut_install {lut dev} {
     if {![dict exists $devices $dev constraint]} { device_set $dev constraint [dict get $lut constraint] }
     dict set lut device $dev
     variable luts
-    set luts([list $dev [dict get $lut corner] [dict get $lut temp]]) $lut
+    set luts([list $dev [dict get $lut corner] [dict get $lut temp]]) [query::prepare $lut]
     return [list $dev [dict get $lut corner] [dict get $lut temp]]
 }
 

@@ -428,7 +428,7 @@ proc apexgrid::char_lut {args} {
         corner_lib [dict get $d corner_lib] cache_hit $hit \
         times [dict create simulate_us [expr {$t1 - $t0}] collect_us [expr {$t2 - $t1}]]]
     variable luts
-    set luts([list $dev $corner $temp]) $lut
+    set luts([list $dev $corner $temp]) [query::prepare $lut]
     set nl [dict get $layout nl]
     set simulated 0
     foreach sw $sweeps {
