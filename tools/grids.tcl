@@ -78,8 +78,10 @@ proc check_error {p ref q floor T} { apexgrid::validate::deviation $p $ref $q $f
 # HV study choices on T: the VDS axis denser at its start (E, F, G), a
 # non-uniform VGS axis (H) and VDS axis (I), fewer VSB planes (J), coarser
 # codes (K: capacitances 4, second derivatives 8 times the base step; L:
-# second derivatives 16), a narrower 0.1 V VGS band with L's codes (M) and
-# VGS in 0.12 V steps (N).
+# second derivatives 16), a narrower 0.1 V VGS band with L's codes (M),
+# VGS in 0.12 V steps (N), and, with the EKV map along VGS, VDS steps of 35
+# to 70 mV below 0.3 V (O: 15 values; O2: the same with the default codes;
+# P: 14 with coarser codes for gmb, gdsb) and a seventh VSB plane (V7).
 proc hv_study {t all} {
     set coarse {cgg 4 cgd 4 cdd 4 gmg 8 gmx 8 gdx 8 gdsb 8}
     set coarser {cgg 4 cgd 4 cdd 4 gmg 16 gmx 16 gdx 16 gdsb 16}
@@ -94,6 +96,10 @@ proc hv_study {t all} {
     lappend n 2.45 2.85 3.3
     set vgf [lmap v $vg { expr {$v / 3.3} }]
     set vdf [lmap v {0 0.04 0.09 0.15 0.23 0.34 0.5 0.72 1.0 1.4 1.9 2.55 3.3} { expr {$v / 3.3} }]
+    set vdo [lmap v {0 0.035 0.075 0.12 0.17 0.23 0.3 0.39 0.52 0.72 1.0 1.4 1.95 2.6 3.3} { expr {$v / 3.3} }]
+    set vdp [lmap v {0 0.035 0.075 0.12 0.17 0.23 0.3 0.4 0.55 0.8 1.2 1.8 2.5 3.3} { expr {$v / 3.3} }]
+    set vdq [lmap v {0 0.035 0.075 0.12 0.17 0.23 0.3 0.42 0.65 1.0 1.55 2.35 3.3} { expr {$v / 3.3} }]
+    set coarsest {cgg 4 cgd 4 cdd 4 gmb 2 gmg 16 gmx 16 gdx 16 gdsb 32}
     list \
         [dict merge $t [dict create name E text "T with VDS expo 3.5" vdsx 3.5]] \
         [dict merge $t [dict create name F text "T with VDS 13, expo 4" vds 13 vdsx 4]] \
@@ -104,5 +110,11 @@ proc hv_study {t all} {
         [dict merge $t [dict create name K text "I with coarse codes" vgsf $vgf vdsf $vdf steps $coarse]] \
         [dict merge $t [dict create name L text "I with the second derivatives at 16 steps" vgsf $vgf vdsf $vdf steps $coarser]] \
         [dict merge $t [dict create name M text "VGS 23: 0.1 V steps from 0.35 to 1.95 V, 0.35 V above; I's VDS; L's codes" vgsf [lmap v $m { expr {$v / 3.3} }] vdsf $vdf steps $coarser]] \
-        [dict merge $t [dict create name N text "M with VGS 21: 0.12 V steps from 0.3 to 2.1 V, 0.4 V above" vgsf [lmap v $n { expr {$v / 3.3} }] vdsf $vdf steps $coarser]]
+        [dict merge $t [dict create name N text "M with VGS 21: 0.12 V steps from 0.3 to 2.1 V, 0.4 V above" vgsf [lmap v $n { expr {$v / 3.3} }] vdsf $vdf steps $coarser]] \
+        [dict merge $t [dict create name O text "T with VDS 15: 35 to 70 mV steps up to 0.3 V, geometric above; L's codes" vdsf $vdo steps $coarser]] \
+        [dict merge $t [dict create name O2 text "O with the default codes" vdsf $vdo]] \
+        [dict merge $t [dict create name V7 text "T with VSB 7" vsb 7]] \
+        [dict merge $t [dict create name T1 text "T with the second derivatives at the base step" steps {gmx 1 gdx 1 gdsb 1}]] \
+        [dict merge $t [dict create name Q text "T with VDS 13: O's start to 0.3 V, 6 values above; capacitance codes at 4 base steps" vdsf $vdq steps {cgg 4 cgd 4 cdd 4}]] \
+        [dict merge $t [dict create name P text "T with VDS 14: O's start, sparser above 0.3 V; L's codes, gmb and gdsb coarser" vdsf $vdp steps $coarsest]]
 }

@@ -1,0 +1,34 @@
+#!/usr/bin/env tclsh
+# One grid choice of tools/grids.tcl checked the way the acceptance checks a
+# committed table (200 points, seed 1, two fingers, against direct ngspice
+# .op): characterised afresh at CORNER/TEMP, written without the budget,
+# read back and queried. Prints one line: bytes, worst error and the number
+# of points over 5 % for ID, gm and gds.
+# Usage: tclsh tools/choice_accept.tcl MODEL CORNER TEMP CHOICE
+set repo [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $repo lib]
+package require apexgrid
+namespace import apexgrid::*
+source [file join $repo tools grids.tcl]
+set ::env(APEXGRID_SCRATCH) [file join /tmp apexgrid-choice-[pid]]
+lassign $argv model corner temp name
+set choice ""
+foreach c [grid_choices $model] { if {[dict get $c name] eq $name} { set choice $c } }
+if {$choice eq ""} { puts stderr "no grid choice $name for $model"; exit 1 }
+set dev ${model}_$name
+define_device $dev -model $model -wref 1e-6
+define_grid $dev {*}[grid_of $model $choice]
+char_lut $dev -corner $corner -temp $temp
+set apexgrid::store::budget 100000000
+set path [file join $::env(APEXGRID_SCRATCH) $dev.lut]
+set bytes [write_lut $dev -corner $corner -temp $temp -file $path {*}[write_args $choice]]
+read_lut -file $path -device r_$dev
+set res [apexgrid::validate::accept r_$dev [apexgrid::lut_get r_$dev $corner $temp] 200 1 2]
+set line [format "%s %s %s %s: %d bytes" $model $corner $temp $name $bytes]
+foreach p {id gm gds} {
+    set n 0
+    foreach r [dict get $res rows] { if {[dict get $r err_$p] > 0.05} { incr n } }
+    append line [format ", %s %.2f %% (%d over 5 %%)" $p [expr {100 * [dict get $res worst $p]}] $n]
+}
+puts $line
+file delete -force $::env(APEXGRID_SCRATCH)

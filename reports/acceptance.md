@@ -17,34 +17,34 @@ the same tables at one finger are within 4.3 %). Cgd, Cdd and gm/ID are reported
 
 | device | corner | T (C) | floor (A) | worst ID | worst gm | worst gds | worst Cgg | worst Cgd | worst Cdd | worst gm/ID | outside bounds | verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sg13_lv_nmos | tt | -40 | 1.4e-09 | 3.23 % | 3.02 % | 2.89 % | 18.8 % | 23.6 % | 38.7 % | 1.4 % | none | pass |
-| sg13_lv_nmos | tt | 27 | 2.4e-09 | 3.66 % | 3.54 % | 3.80 % | 19.1 % | 22.9 % | 39.1 % | 1.5 % | none | pass |
-| sg13_lv_nmos | tt | 125 | 4.5e-09 | 1.60 % | 1.61 % | 3.09 % | 18.8 % | 26.0 % | 39.8 % | 1.0 % | none | pass |
-| sg13_lv_nmos | ss | 27 | 6.5e-10 | 3.12 % | 3.24 % | 3.19 % | 19.7 % | 23.3 % | 40.4 % | 0.8 % | none | pass |
-| sg13_lv_nmos | ff | 27 | 8.6e-09 | 3.35 % | 3.49 % | 3.35 % | 18.1 % | 23.2 % | 38.0 % | 0.8 % | none | pass |
-| sg13_lv_nmos | sf | 27 | 1.3e-09 | 2.47 % | 2.59 % | 3.82 % | 19.1 % | 23.6 % | 39.6 % | 0.9 % | none | pass |
-| sg13_lv_nmos | fs | 27 | 4.5e-09 | 3.00 % | 3.30 % | 3.19 % | 18.6 % | 23.1 % | 37.9 % | 1.0 % | none | pass |
-| sg13_lv_pmos | tt | -40 | 2.2e-10 | 3.33 % | 3.02 % | 4.14 % | 11.2 % | 20.5 % | 36.7 % | 1.1 % | none | pass |
-| sg13_lv_pmos | tt | 27 | 3.2e-10 | 2.67 % | 2.35 % | 4.34 % | 11.0 % | 16.8 % | 37.1 % | 1.5 % | none | pass |
-| sg13_lv_pmos | tt | 125 | 6.2e-10 | 1.60 % | 1.59 % | 4.69 % | 11.4 % | 15.1 % | 37.6 % | 0.9 % | none | pass |
-| sg13_lv_pmos | ss | 27 | 1.1e-10 | 3.58 % | 3.36 % | 3.45 % | 11.1 % | 16.1 % | 38.8 % | 0.8 % | none | pass |
-| sg13_lv_pmos | ff | 27 | 8.7e-10 | 1.80 % | 1.47 % | 4.33 % | 11.1 % | 14.7 % | 35.9 % | 1.0 % | none | pass |
-| sg13_lv_pmos | sf | 27 | 5.3e-10 | 2.10 % | 1.48 % | 4.79 % | 10.9 % | 15.3 % | 36.2 % | 0.9 % | none | pass |
-| sg13_lv_pmos | fs | 27 | 1.9e-10 | 3.42 % | 2.97 % | 3.50 % | 11.0 % | 17.7 % | 38.0 % | 0.8 % | none | pass |
-| sg13_hv_nmos | tt | -40 | 2.6e-16 | 6.38 % | 14.76 % | 15.10 % | 27.4 % | 42.9 % | 52.3 % | 13.8 % | id: 2, gm: 8, gds: 10, cgg: 1 | FAIL |
-| sg13_hv_nmos | tt | 27 | 2.6e-15 | 6.45 % | 8.14 % | 11.81 % | 21.3 % | 34.4 % | 45.9 % | 7.1 % | id: 1, gm: 5, gds: 7 | FAIL |
-| sg13_hv_nmos | tt | 125 | 7.7e-14 | 6.67 % | 4.91 % | 10.87 % | 21.0 % | 36.4 % | 45.2 % | 3.0 % | id: 1, gds: 3 | FAIL |
-| sg13_hv_nmos | ss | 27 | 3.6e-15 | 7.38 % | 7.28 % | 10.76 % | 22.9 % | 38.3 % | 50.0 % | 7.0 % | id: 1, gm: 4, gds: 4 | FAIL |
-| sg13_hv_nmos | ff | 27 | 2.1e-15 | 6.61 % | 8.16 % | 10.59 % | 23.4 % | 63.1 % | 62.1 % | 5.1 % | id: 2, gm: 3, gds: 4 | FAIL |
-| sg13_hv_nmos | sf | 27 | 3e-15 | 6.96 % | 8.21 % | 12.50 % | 23.2 % | 39.1 % | 49.1 % | 7.4 % | id: 1, gm: 4, gds: 6 | FAIL |
-| sg13_hv_nmos | fs | 27 | 2.3e-15 | 6.33 % | 8.74 % | 10.67 % | 21.1 % | 45.4 % | 53.2 % | 6.6 % | id: 1, gm: 5, gds: 4 | FAIL |
-| sg13_hv_pmos | tt | -40 | 3.6e-14 | 5.79 % | 7.54 % | 12.98 % | 10.0 % | 20.9 % | 44.5 % | 7.6 % | id: 2, gm: 5, gds: 5 | FAIL |
-| sg13_hv_pmos | tt | 27 | 2.7e-13 | 4.90 % | 4.22 % | 8.17 % | 5.1 % | 12.7 % | 45.0 % | 3.2 % | gds: 3 | FAIL |
-| sg13_hv_pmos | tt | 125 | 1.8e-11 | 4.39 % | 3.76 % | 7.01 % | 2.7 % | 18.8 % | 46.0 % | 2.7 % | gds: 2 | FAIL |
-| sg13_hv_pmos | ss | 27 | 4.2e-15 | 5.41 % | 4.84 % | 23.53 % | 5.4 % | 10.9 % | 47.6 % | 4.0 % | id: 2, gds: 8 | FAIL |
-| sg13_hv_pmos | ff | 27 | 4.5e-12 | 4.66 % | 4.83 % | 8.91 % | 6.7 % | 11.1 % | 42.5 % | 4.8 % | gds: 2 | FAIL |
-| sg13_hv_pmos | sf | 27 | 1.1e-12 | 4.74 % | 4.15 % | 7.64 % | 6.0 % | 12.3 % | 43.7 % | 3.6 % | gds: 3 | FAIL |
-| sg13_hv_pmos | fs | 27 | 3.1e-14 | 4.86 % | 4.37 % | 9.55 % | 3.7 % | 10.9 % | 46.3 % | 3.4 % | gds: 7 | FAIL |
+| sg13_lv_nmos | tt | -40 | 1.4e-09 | 3.07 % | 2.86 % | 2.89 % | 18.8 % | 23.6 % | 38.7 % | 1.1 % | none | pass |
+| sg13_lv_nmos | tt | 27 | 2.4e-09 | 3.60 % | 3.49 % | 3.80 % | 19.1 % | 22.9 % | 39.1 % | 1.2 % | none | pass |
+| sg13_lv_nmos | tt | 125 | 4.5e-09 | 1.60 % | 1.62 % | 3.09 % | 18.8 % | 26.0 % | 39.8 % | 1.0 % | none | pass |
+| sg13_lv_nmos | ss | 27 | 6.5e-10 | 3.03 % | 3.15 % | 3.19 % | 19.7 % | 23.3 % | 40.4 % | 0.7 % | none | pass |
+| sg13_lv_nmos | ff | 27 | 8.6e-09 | 3.31 % | 3.45 % | 3.35 % | 18.1 % | 23.2 % | 38.0 % | 0.8 % | none | pass |
+| sg13_lv_nmos | sf | 27 | 1.3e-09 | 2.43 % | 2.55 % | 3.82 % | 19.1 % | 23.6 % | 39.6 % | 0.9 % | none | pass |
+| sg13_lv_nmos | fs | 27 | 4.5e-09 | 2.95 % | 3.25 % | 3.19 % | 18.6 % | 23.1 % | 37.9 % | 0.7 % | none | pass |
+| sg13_lv_pmos | tt | -40 | 2.2e-10 | 3.24 % | 2.92 % | 4.14 % | 11.2 % | 20.5 % | 36.7 % | 0.8 % | none | pass |
+| sg13_lv_pmos | tt | 27 | 3.2e-10 | 2.70 % | 2.38 % | 4.34 % | 11.0 % | 16.8 % | 37.1 % | 0.8 % | none | pass |
+| sg13_lv_pmos | tt | 125 | 6.2e-10 | 1.58 % | 1.58 % | 4.69 % | 11.4 % | 15.1 % | 37.6 % | 0.9 % | none | pass |
+| sg13_lv_pmos | ss | 27 | 1.1e-10 | 3.53 % | 3.31 % | 3.45 % | 11.1 % | 16.1 % | 38.8 % | 0.8 % | none | pass |
+| sg13_lv_pmos | ff | 27 | 8.7e-10 | 1.78 % | 1.45 % | 4.33 % | 11.1 % | 14.7 % | 35.9 % | 1.0 % | none | pass |
+| sg13_lv_pmos | sf | 27 | 5.3e-10 | 2.18 % | 1.55 % | 4.79 % | 10.9 % | 15.3 % | 36.2 % | 0.9 % | none | pass |
+| sg13_lv_pmos | fs | 27 | 1.9e-10 | 3.40 % | 2.96 % | 3.50 % | 11.0 % | 17.7 % | 38.0 % | 0.8 % | none | pass |
+| sg13_hv_nmos | tt | -40 | 2.6e-16 | 5.47 % | 5.24 % | 15.10 % | 27.4 % | 42.9 % | 52.3 % | 5.3 % | id: 1, gm: 3, gds: 10, cgg: 1 | FAIL |
+| sg13_hv_nmos | tt | 27 | 2.6e-15 | 6.53 % | 5.88 % | 11.81 % | 21.3 % | 34.4 % | 45.9 % | 5.9 % | id: 1, gm: 3, gds: 7 | FAIL |
+| sg13_hv_nmos | tt | 125 | 7.7e-14 | 6.54 % | 6.59 % | 10.87 % | 21.0 % | 36.4 % | 45.2 % | 6.7 % | id: 1, gm: 3, gds: 3 | FAIL |
+| sg13_hv_nmos | ss | 27 | 3.6e-15 | 7.48 % | 6.52 % | 10.76 % | 22.9 % | 38.3 % | 50.0 % | 4.7 % | id: 1, gm: 1, gds: 4 | FAIL |
+| sg13_hv_nmos | ff | 27 | 2.1e-15 | 6.53 % | 5.75 % | 10.59 % | 23.4 % | 63.1 % | 62.1 % | 5.9 % | id: 2, gm: 3, gds: 4 | FAIL |
+| sg13_hv_nmos | sf | 27 | 3e-15 | 6.97 % | 5.90 % | 12.50 % | 23.2 % | 39.1 % | 49.1 % | 5.3 % | id: 1, gm: 2, gds: 6 | FAIL |
+| sg13_hv_nmos | fs | 27 | 2.3e-15 | 6.39 % | 5.66 % | 10.67 % | 21.1 % | 45.4 % | 53.2 % | 5.9 % | id: 1, gm: 2, gds: 4 | FAIL |
+| sg13_hv_pmos | tt | -40 | 3.6e-14 | 5.81 % | 6.66 % | 12.98 % | 10.0 % | 20.9 % | 44.5 % | 4.6 % | id: 2, gm: 2, gds: 5 | FAIL |
+| sg13_hv_pmos | tt | 27 | 2.7e-13 | 4.70 % | 4.19 % | 8.17 % | 5.1 % | 12.7 % | 45.0 % | 4.1 % | gds: 3 | FAIL |
+| sg13_hv_pmos | tt | 125 | 1.8e-11 | 4.24 % | 3.55 % | 7.01 % | 2.7 % | 18.8 % | 46.0 % | 2.3 % | gds: 2 | FAIL |
+| sg13_hv_pmos | ss | 27 | 4.2e-15 | 5.25 % | 4.72 % | 23.53 % | 5.4 % | 10.9 % | 47.6 % | 4.5 % | id: 2, gds: 8 | FAIL |
+| sg13_hv_pmos | ff | 27 | 4.5e-12 | 4.70 % | 4.22 % | 8.91 % | 6.7 % | 11.1 % | 42.5 % | 4.3 % | gds: 2 | FAIL |
+| sg13_hv_pmos | sf | 27 | 1.1e-12 | 4.67 % | 4.20 % | 7.64 % | 6.0 % | 12.3 % | 43.7 % | 3.7 % | gds: 3 | FAIL |
+| sg13_hv_pmos | fs | 27 | 3.1e-14 | 4.67 % | 5.11 % | 9.55 % | 3.7 % | 10.9 % | 46.3 % | 4.0 % | gm: 1, gds: 7 | FAIL |
 
 14 of 28 tables within every bound.
 
@@ -54,17 +54,17 @@ sg13_lv_nmos, id:
 
 | T (C) | <0.5% | 0.5-1% | 1-2% | 2-3% | 3-5% | 5-10% | 10-25% | >25% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -40 | 165 | 14 | 16 | 3 | 2 | 0 | 0 | 0 |
-| 27 | 170 | 17 | 11 | 1 | 1 | 0 | 0 | 0 |
-| 125 | 173 | 21 | 6 | 0 | 0 | 0 | 0 | 0 |
+| -40 | 166 | 14 | 15 | 4 | 1 | 0 | 0 | 0 |
+| 27 | 171 | 17 | 11 | 0 | 1 | 0 | 0 | 0 |
+| 125 | 174 | 20 | 6 | 0 | 0 | 0 | 0 | 0 |
 
 sg13_lv_nmos, gm:
 
 | T (C) | <0.5% | 0.5-1% | 1-2% | 2-3% | 3-5% | 5-10% | 10-25% | >25% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -40 | 160 | 20 | 15 | 4 | 1 | 0 | 0 | 0 |
-| 27 | 168 | 21 | 8 | 2 | 1 | 0 | 0 | 0 |
-| 125 | 173 | 20 | 7 | 0 | 0 | 0 | 0 | 0 |
+| -40 | 161 | 20 | 15 | 4 | 0 | 0 | 0 | 0 |
+| 27 | 166 | 23 | 8 | 2 | 1 | 0 | 0 | 0 |
+| 125 | 172 | 22 | 6 | 0 | 0 | 0 | 0 | 0 |
 
 sg13_lv_nmos, gds:
 
@@ -80,7 +80,7 @@ sg13_lv_pmos, id:
 
 | T (C) | <0.5% | 0.5-1% | 1-2% | 2-3% | 3-5% | 5-10% | 10-25% | >25% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -40 | 184 | 11 | 3 | 1 | 1 | 0 | 0 | 0 |
+| -40 | 187 | 8 | 3 | 1 | 1 | 0 | 0 | 0 |
 | 27 | 189 | 6 | 4 | 1 | 0 | 0 | 0 | 0 |
 | 125 | 191 | 6 | 3 | 0 | 0 | 0 | 0 | 0 |
 
@@ -88,8 +88,8 @@ sg13_lv_pmos, gm:
 
 | T (C) | <0.5% | 0.5-1% | 1-2% | 2-3% | 3-5% | 5-10% | 10-25% | >25% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -40 | 177 | 18 | 3 | 1 | 1 | 0 | 0 | 0 |
-| 27 | 185 | 12 | 2 | 1 | 0 | 0 | 0 | 0 |
+| -40 | 176 | 19 | 3 | 2 | 0 | 0 | 0 | 0 |
+| 27 | 183 | 14 | 2 | 1 | 0 | 0 | 0 | 0 |
 | 125 | 177 | 21 | 2 | 0 | 0 | 0 | 0 | 0 |
 
 sg13_lv_pmos, gds:
@@ -106,17 +106,17 @@ sg13_hv_nmos, id:
 
 | T (C) | <0.5% | 0.5-1% | 1-2% | 2-3% | 3-5% | 5-10% | 10-25% | >25% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -40 | 132 | 18 | 24 | 19 | 5 | 2 | 0 | 0 |
-| 27 | 134 | 34 | 21 | 6 | 4 | 1 | 0 | 0 |
-| 125 | 157 | 22 | 12 | 5 | 3 | 1 | 0 | 0 |
+| -40 | 128 | 20 | 27 | 14 | 10 | 1 | 0 | 0 |
+| 27 | 135 | 30 | 24 | 6 | 4 | 1 | 0 | 0 |
+| 125 | 161 | 19 | 12 | 4 | 3 | 1 | 0 | 0 |
 
 sg13_hv_nmos, gm:
 
 | T (C) | <0.5% | 0.5-1% | 1-2% | 2-3% | 3-5% | 5-10% | 10-25% | >25% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -40 | 126 | 27 | 14 | 14 | 11 | 6 | 2 | 0 |
-| 27 | 140 | 16 | 19 | 11 | 9 | 5 | 0 | 0 |
-| 125 | 156 | 18 | 14 | 11 | 1 | 0 | 0 | 0 |
+| -40 | 108 | 32 | 26 | 22 | 9 | 3 | 0 | 0 |
+| 27 | 109 | 36 | 32 | 12 | 8 | 3 | 0 | 0 |
+| 125 | 108 | 48 | 26 | 12 | 3 | 3 | 0 | 0 |
 
 sg13_hv_nmos, gds:
 
@@ -132,17 +132,17 @@ sg13_hv_pmos, id:
 
 | T (C) | <0.5% | 0.5-1% | 1-2% | 2-3% | 3-5% | 5-10% | 10-25% | >25% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -40 | 171 | 7 | 10 | 9 | 1 | 2 | 0 | 0 |
-| 27 | 173 | 6 | 14 | 3 | 4 | 0 | 0 | 0 |
-| 125 | 178 | 7 | 10 | 2 | 3 | 0 | 0 | 0 |
+| -40 | 166 | 7 | 17 | 5 | 3 | 2 | 0 | 0 |
+| 27 | 164 | 14 | 11 | 4 | 7 | 0 | 0 | 0 |
+| 125 | 172 | 15 | 8 | 2 | 3 | 0 | 0 | 0 |
 
 sg13_hv_pmos, gm:
 
 | T (C) | <0.5% | 0.5-1% | 1-2% | 2-3% | 3-5% | 5-10% | 10-25% | >25% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -40 | 148 | 21 | 13 | 9 | 4 | 5 | 0 | 0 |
-| 27 | 147 | 26 | 16 | 6 | 5 | 0 | 0 | 0 |
-| 125 | 155 | 24 | 13 | 5 | 3 | 0 | 0 | 0 |
+| -40 | 121 | 36 | 28 | 8 | 5 | 2 | 0 | 0 |
+| 27 | 122 | 38 | 20 | 14 | 6 | 0 | 0 | 0 |
+| 125 | 132 | 27 | 32 | 7 | 2 | 0 | 0 | 0 |
 
 sg13_hv_pmos, gds:
 
@@ -161,52 +161,62 @@ sg13_hv_pmos, gds:
 | sg13_hv_pmos | ss | 27 | 0.613395 | 0.136311 | 0.627946 | 3.29956e-06 | 2e-06 | gds | 1.616e-13 | 1.234e-13 | 23.53 % | ok |
 | sg13_hv_nmos | tt | -40 | 0.772236 | 0.0774642 | 1.3931 | 6.66095e-06 | 2e-06 | gds | 1.223e-11 | 1.44e-11 | 15.10 % | ok |
 | sg13_hv_nmos | tt | -40 | 1.0915 | 0.1835 | 1.5132 | 2.01684e-06 | 2e-06 | gds | 4.417e-07 | 3.844e-07 | 14.93 % | ok |
-| sg13_hv_nmos | tt | -40 | 0.906141 | 0.00989868 | 1.09373 | 4.88981e-07 | 2e-06 | gm | 8.198e-06 | 7.143e-06 | 14.76 % | ok |
 | sg13_hv_pmos | ss | 27 | 0.439868 | 0.864147 | 0.332722 | 7.48732e-07 | 2e-06 | gds | 4.525e-13 | 3.968e-13 | 14.03 % | ok |
 | sg13_hv_pmos | tt | -40 | 0.810131 | 0.0787409 | 0.0793062 | 6.1898e-06 | 2e-06 | gds | 8.252e-08 | 9.482e-08 | 12.98 % | ok |
 | sg13_hv_nmos | sf | 27 | 0.722565 | 0.155247 | 1.7922 | 3.6738e-06 | 2e-06 | gds | 5.196e-13 | 4.618e-13 | 12.50 % | ok |
 | sg13_hv_nmos | tt | -40 | 0.613395 | 0.136311 | 0.627946 | 3.71201e-06 | 2e-06 | gds | 4.576e-12 | 4.076e-12 | 12.27 % | ok |
 | sg13_hv_nmos | tt | 27 | 0.722565 | 0.155247 | 1.7922 | 3.6738e-06 | 2e-06 | gds | 1.263e-12 | 1.13e-12 | 11.81 % | ok |
 | sg13_hv_nmos | sf | 27 | 1.0915 | 0.1835 | 1.5132 | 2.01684e-06 | 2e-06 | gds | 4.806e-07 | 4.313e-07 | 11.42 % | ok |
+| sg13_hv_nmos | tt | 125 | 2.04945 | 3.01628 | 0.0473735 | 2.81839e-06 | 2e-06 | gds | 3.52e-07 | 3.175e-07 | 10.87 % | near |
 
-## Why the other tables fail (measured)
+## This stop: the EKV map along VGS, and what the HV tables still miss (measured)
 
-Measured on the committed tables with the failing points of this report, each re-simulated by direct ngspice
-.op with all but one coordinate snapped to the nearest grid node, so that the error of each interpolation
-direction shows alone (VGS, VDS, VSB, L; the snapped point itself is within 0.35 % on ID, gm and gds):
+**VGS interpolation through EKV's v(ID/IS).** F = ln(ID/n(VDS)) is straight in weak inversion but bends
+through moderate inversion, and on the HV grid's 0.14 V VGS steps its cubic missed there (and HV files do
+not hold gmg, so gm/ID was a pchip). Along VGS the cubic Hermite is now taken on v = 2 ln(exp(sqrt(i)) - 1),
+i = ID/(n IS), which is linear in VGS for an ideal device in every inversion level, with the exact slopes
+k gm/ID (k = i dv/di); gm/ID is the derivative of the same cubic where a file has no gmg. IS is one number
+per stored VGS row (query::prepare): nUT = 1/max(gm/ID) on the row, and the lower median over the row's
+moderate-inversion nodes of ID/i, where i solves EKV's gm nUT/ID = (1 - exp(-sqrt i))/sqrt i. Any IS
+keeps the nodes and their slopes exact; a good one makes the cubic nearly a line. No byte is added.
+- *1-D, before it was kept* (ngspice sweeps in 10 mV along VGS, HV NMOS tt -40 C, the table's 24 VGS
+  nodes, three (VDS, VSB, L) rows): worst ID 5.9 / 2.9 / 2.1 % to 1.9 / 1.0 / 0.8 %, worst gm 8.7 / 4.6 /
+  10.9 % to 2.7 / 1.5 / 1.2 %. With gmg Hermite on gm/ID (the LV files) gm was 6.7 / 1.7 / 6.0 %.
+- *On the acceptance points* (same tables, same seed): HV NMOS worst gm 14.8 to 6.6 %, points outside the
+  gm bound 29 to 17, ID 9 to 8; HV PMOS worst gm 7.5 to 6.7 %, outside 5 to 3. LV: every table still
+  within bounds; gm/ID from the EKV cubic instead of the gmg Hermite put 8 LV points over 5 % on gm (worst
+  10.8 %), so where a file holds gmg, gm/ID keeps the gmg Hermite and only F goes through the map.
+- The C kernel (csrc/mosquery.c) does the same in the same order: query_c.test still finds the kernel and
+  the Tcl reference equal to the last bit.
 
-- **LV gds, the triode-saturation knee (VDS direction).** Worst LV point sg13_lv_nmos tt -40 C at VGS 0.463,
-  VDS 0.151, VSB 0.134, L 3.13 um (moderate inversion, gm/ID 10): -10.2 % in all; -11.5 % from VDS alone,
-  -2.5 % VGS, +6.9 % VSB, +0.2 % L. Along VDS ln gds falls by a factor 10 within 0.1 V (between the nodes 0.109,
-  0.178 and 0.261 V) and then flattens: an S-shaped knee that a cubic over 0.07-0.08 V steps cannot follow
-  (measured profile at VGS 0.45 V, L 2.34 um, ss: -11 % at 0.15 V, +14 % at 0.21 V, within 0.5 % elsewhere).
-  The knee moves with VGS from about 0.1 V (weak and moderate inversion) to 1.0-1.2 V (VGS 1.4-1.65 V, long L):
-  a VDS grid with 0.027 V steps up to 0.18 V (same byte budget, measured before the VSB change below) cut the low knee but put gds 23-49 % off at the
-  high one. Not fixed by interpolation alone (each measured on all 14 LV tables against 400 .op points):
-  gds from the VDS derivative of the Hermite of ln ID: worst 52-141 % per table (the saturated ID changes by a few % over
-  a step, below what its 16-bit code and cubic resolve for a derivative); gds = ID (dF/dVDS + ...) with dF/dVDS
-  interpolated: worst 10-30 % per table; ln gds corrected to the ID step over the VDS cell (the integral of gds): 3-4 passing
-  tables, no gain (the step in ID across a saturated cell is a few % of ID, against a 0.33 % code step).
-  What would fix it: a VDS axis that follows the knee (VDS / Vdsat(VGS, VSB, L) per row), which the one shared
-  VDS vector of the incomplete-grid format does not hold, or about twice the VDS points (over the 50 KB budget).
-- **HV gds (VDS direction, the same knee on a 3.3 V axis).** sg13_hv_nmos tt -40 C at VGS 0.697, VDS 0.100,
-  VSB 1.537, L 3.27 um: +81 % in all, +75 % from VDS alone (VGS -1.1 %, VSB +0.3 %, L -1.0 %); sg13_hv_nmos tt
-  27 C at VGS 1.162, VDS 0.266, VSB 1.510, L 4.96 um: +36 % in all, +42 % from VDS alone. The HV VDS nodes
-  0.056, 0.182, 0.362 V put the knee inside one step of 0.13-0.18 V. 12 VDS values are what fits 50 KB beside
-  24 VGS, 6 VSB and 9 L values.
-- **HV gm and ID at small VDS.** sg13_hv_pmos tt -40 C at VGS 1.024, VDS 0.031, VSB 0.274, L 2.0 um: gm +43 %,
-  ID +4.7 %; from VDS alone gm +7.5 %, from VGS alone +3.9 %, in the first VDS cell (0 to 0.056 V).
+**What still fails on HV, by direction** (tools/lut_diag.tcl on the new query, worst 10 points each of HV
+NMOS tt -40 C and tt 27 C gds, HV PMOS ss 27 C gds): of the 25 points over 5 %, 12 fall inside 1.5 % when
+VDS alone is snapped to its node (weak and moderate inversion, VDS 0.07 to 0.18 V) and 4 when VSB alone
+is (HV PMOS, weak inversion in saturation); the rest are mixed.
+- *VDS.* On dense ngspice sweeps (HV NMOS tt -40 C, VSB 1.39 V, L 6.66 um, VGS 0.77 to 1.2 V) ln gds by
+  Hermite with exact slopes on the committed 12-node VDS axis misses by up to 22 % (the weak-inversion
+  gds falls with a 15 mV e-fold between 0.05 and 0.1 V, not UT's 20 mV, and in moderate inversion the
+  saturation knee sits inside the 0.103 to 0.227 V cell); with nodes every 35 to 70 mV below 0.3 V it
+  misses by 1.2 % at most. A weak-inversion VDS profile per (VSB, L) subtracted from ln gds took the weak
+  rows from 20 % to 3.4 % but not the moderate ones (17 to 26 %), nor did an EKV reverse-current
+  backbone (16 to 21 %).
+- *Measured as tables* (choices of tools/grids.tcl, each characterised afresh and checked on the
+  acceptance points by tools/choice_accept.tcl): O (15 VDS
+  values, 35 to 70 mV below 0.3 V, capacitance codes at 4 and second-derivative codes at 16 base steps)
+  fits (48.5 to 50.4 KB at tt) but gds points outside the bound are 12 / 6 / 5 / 4 against T's 10 / 7 /
+  5 / 3 (HV NMOS -40, 27 C, HV PMOS -40, 27 C); with the default codes (O2) 7 and 2 (HV NMOS -40 C,
+  HV PMOS 27 C) but 58.0 and 56.3 KB: the coarse second-derivative codes give back what the VDS nodes
+  win. A seventh VSB plane (V7) did not move HV PMOS ss 27 C (gds 8 points outside either way) and takes
+  52.2 to 54.3 KB. Q (13 VDS values: O's start, six above 0.3 V; capacitance codes at 4 steps, 49.8
+  to 50.7 KB) clears the low-VDS points but puts 15 and 12 HV NMOS points over 5 % on gds (-40, 27 C),
+  in strong inversion at VDS 2.6 to 3.0 V where impact ionisation bends gds between its sparse upper
+  nodes. Second-derivative codes at the base step instead of 4 (T1, +6.5 KB) leave gds at 9 / 6 / 8
+  points outside (HV NMOS -40, 27 C, HV PMOS ss 27 C) against 10 / 7 / 8. Even O2, the densest VDS axis
+  measured, leaves 7 HV NMOS -40 C points between 5 and 8.4 % on gds, all in saturation (VDS 0.37 to
+  2.9 V), from the VSB, L and VGS steps. VGS cannot pay for VDS: with the EKV map, 20 uniform VGS values miss by 3.7 % (ID)
+  and 4.9 % (gm) in 1-D already, 18 by 6.4 and 7.2 %.
 
-The HV grid of the committed tables (tools/grids.tcl) was chosen among ten measured choices (against the same
-400 .op points per table): 6 VSB values instead of 5 and 9 L values (8 put Cgg of sg13_hv_nmos up to 32 %,
-outside its 25 % bound), 24 VGS and 12 VDS values.
-
-Change with these tables: along VSB the query takes each (VGS, VDS) plane at VGS + eta (VSB(k) - VSB), eta =
-gmb/gm at the nearest node (the path of constant ID), so the threshold shift of the body effect no longer smears
-the VSB interpolation (lib/apexgrid/query.tcl, vsb_l). Points out of bounds over the 7 tables of each device,
-before and after (with the HV grid change): LV NMOS gds 20 to 17; LV PMOS gds 18 to 7; HV NMOS ID 23 to 18,
-gm 99 to 36, gds 351 to 225, Cgg 6 to 1; HV PMOS ID 51 to 5, gm 172 to 18, gds 220 to 92. The query costs about
-## What changed, and why the HV tables still fail (measured)
+## Earlier stops: what changed, and why the HV tables failed (measured)
 
 **The LV tables now pass** (14 of 14, worst ID 3.66 %, gm 3.54 %, gds 4.79 %; before: 4 of 14, gds up to
 11.2 %). Three changes, each measured on the acceptance points before it was kept:
@@ -232,8 +242,8 @@ plane below and range-coded with contexts (17 to 20 % smaller than the zlib byte
 same tables), so the LV files hold 10 parameters on a 23 x 17 x 4 x 10 grid in 41.5 to 48.9 KB (HV: 10 on 24 x 12 x 6 x 9
 in 45.6 to 50.3 KB).
 
-**The HV tables fail** (0 of 14; worst HV NMOS ID 7.4 %, gm 14.8 %, gds 15.1 %; HV PMOS ID 5.8 %, gm 7.5 %,
-gds 23.5 %; before: gm 43 %, gds 81 %). Measured on the committed tables at the failing points of HV NMOS tt
+**The HV tables failed** (0 of 14; worst HV NMOS ID 7.4 %, gm 14.8 %, gds 15.1 %; HV PMOS ID 5.8 %, gm 7.5 %,
+gds 23.5 %, before the EKV map above; before the exact slopes: gm 43 %, gds 81 %). Measured on the committed tables at the failing points of HV NMOS tt
 -40 C, each re-simulated with all but one coordinate snapped to a grid node (the error of one
 interpolation direction alone):
 

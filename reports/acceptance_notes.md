@@ -1,4 +1,51 @@
-## What changed, and why the HV tables still fail (measured)
+## This stop: the EKV map along VGS, and what the HV tables still miss (measured)
+
+**VGS interpolation through EKV's v(ID/IS).** F = ln(ID/n(VDS)) is straight in weak inversion but bends
+through moderate inversion, and on the HV grid's 0.14 V VGS steps its cubic missed there (and HV files do
+not hold gmg, so gm/ID was a pchip). Along VGS the cubic Hermite is now taken on v = 2 ln(exp(sqrt(i)) - 1),
+i = ID/(n IS), which is linear in VGS for an ideal device in every inversion level, with the exact slopes
+k gm/ID (k = i dv/di); gm/ID is the derivative of the same cubic where a file has no gmg. IS is one number
+per stored VGS row (query::prepare): nUT = 1/max(gm/ID) on the row, and the lower median over the row's
+moderate-inversion nodes of ID/i, where i solves EKV's gm nUT/ID = (1 - exp(-sqrt i))/sqrt i. Any IS
+keeps the nodes and their slopes exact; a good one makes the cubic nearly a line. No byte is added.
+- *1-D, before it was kept* (ngspice sweeps in 10 mV along VGS, HV NMOS tt -40 C, the table's 24 VGS
+  nodes, three (VDS, VSB, L) rows): worst ID 5.9 / 2.9 / 2.1 % to 1.9 / 1.0 / 0.8 %, worst gm 8.7 / 4.6 /
+  10.9 % to 2.7 / 1.5 / 1.2 %. With gmg Hermite on gm/ID (the LV files) gm was 6.7 / 1.7 / 6.0 %.
+- *On the acceptance points* (same tables, same seed): HV NMOS worst gm 14.8 to 6.6 %, points outside the
+  gm bound 29 to 17, ID 9 to 8; HV PMOS worst gm 7.5 to 6.7 %, outside 5 to 3. LV: every table still
+  within bounds; gm/ID from the EKV cubic instead of the gmg Hermite put 8 LV points over 5 % on gm (worst
+  10.8 %), so where a file holds gmg, gm/ID keeps the gmg Hermite and only F goes through the map.
+- The C kernel (csrc/mosquery.c) does the same in the same order: query_c.test still finds the kernel and
+  the Tcl reference equal to the last bit.
+
+**What still fails on HV, by direction** (tools/lut_diag.tcl on the new query, worst 10 points each of HV
+NMOS tt -40 C and tt 27 C gds, HV PMOS ss 27 C gds): of the 25 points over 5 %, 12 fall inside 1.5 % when
+VDS alone is snapped to its node (weak and moderate inversion, VDS 0.07 to 0.18 V) and 4 when VSB alone
+is (HV PMOS, weak inversion in saturation); the rest are mixed.
+- *VDS.* On dense ngspice sweeps (HV NMOS tt -40 C, VSB 1.39 V, L 6.66 um, VGS 0.77 to 1.2 V) ln gds by
+  Hermite with exact slopes on the committed 12-node VDS axis misses by up to 22 % (the weak-inversion
+  gds falls with a 15 mV e-fold between 0.05 and 0.1 V, not UT's 20 mV, and in moderate inversion the
+  saturation knee sits inside the 0.103 to 0.227 V cell); with nodes every 35 to 70 mV below 0.3 V it
+  misses by 1.2 % at most. A weak-inversion VDS profile per (VSB, L) subtracted from ln gds took the weak
+  rows from 20 % to 3.4 % but not the moderate ones (17 to 26 %), nor did an EKV reverse-current
+  backbone (16 to 21 %).
+- *Measured as tables* (choices of tools/grids.tcl, each characterised afresh and checked on the
+  acceptance points by tools/choice_accept.tcl): O (15 VDS
+  values, 35 to 70 mV below 0.3 V, capacitance codes at 4 and second-derivative codes at 16 base steps)
+  fits (48.5 to 50.4 KB at tt) but gds points outside the bound are 12 / 6 / 5 / 4 against T's 10 / 7 /
+  5 / 3 (HV NMOS -40, 27 C, HV PMOS -40, 27 C); with the default codes (O2) 7 and 2 (HV NMOS -40 C,
+  HV PMOS 27 C) but 58.0 and 56.3 KB: the coarse second-derivative codes give back what the VDS nodes
+  win. A seventh VSB plane (V7) did not move HV PMOS ss 27 C (gds 8 points outside either way) and takes
+  52.2 to 54.3 KB. Q (13 VDS values: O's start, six above 0.3 V; capacitance codes at 4 steps, 49.8
+  to 50.7 KB) clears the low-VDS points but puts 15 and 12 HV NMOS points over 5 % on gds (-40, 27 C),
+  in strong inversion at VDS 2.6 to 3.0 V where impact ionisation bends gds between its sparse upper
+  nodes. Second-derivative codes at the base step instead of 4 (T1, +6.5 KB) leave gds at 9 / 6 / 8
+  points outside (HV NMOS -40, 27 C, HV PMOS ss 27 C) against 10 / 7 / 8. Even O2, the densest VDS axis
+  measured, leaves 7 HV NMOS -40 C points between 5 and 8.4 % on gds, all in saturation (VDS 0.37 to
+  2.9 V), from the VSB, L and VGS steps. VGS cannot pay for VDS: with the EKV map, 20 uniform VGS values miss by 3.7 % (ID)
+  and 4.9 % (gm) in 1-D already, 18 by 6.4 and 7.2 %.
+
+## Earlier stops: what changed, and why the HV tables failed (measured)
 
 **The LV tables now pass** (14 of 14, worst ID 3.66 %, gm 3.54 %, gds 4.79 %; before: 4 of 14, gds up to
 11.2 %). Three changes, each measured on the acceptance points before it was kept:
@@ -24,8 +71,8 @@ plane below and range-coded with contexts (17 to 20 % smaller than the zlib byte
 same tables), so the LV files hold 10 parameters on a 23 x 17 x 4 x 10 grid in 41.5 to 48.9 KB (HV: 10 on 24 x 12 x 6 x 9
 in 45.6 to 50.3 KB).
 
-**The HV tables fail** (0 of 14; worst HV NMOS ID 7.4 %, gm 14.8 %, gds 15.1 %; HV PMOS ID 5.8 %, gm 7.5 %,
-gds 23.5 %; before: gm 43 %, gds 81 %). Measured on the committed tables at the failing points of HV NMOS tt
+**The HV tables failed** (0 of 14; worst HV NMOS ID 7.4 %, gm 14.8 %, gds 15.1 %; HV PMOS ID 5.8 %, gm 7.5 %,
+gds 23.5 %, before the EKV map above; before the exact slopes: gm 43 %, gds 81 %). Measured on the committed tables at the failing points of HV NMOS tt
 -40 C, each re-simulated with all but one coordinate snapped to a grid node (the error of one
 interpolation direction alone):
 

@@ -42,46 +42,46 @@ interval is the chi-square 99.9 % interval of the sample's sigma: by chance one 
 
 | transistor geometry | parameter | sigma parsed | sigma of the kit's draws | 99.9 % interval | parsed inside |
 | --- | --- | --- | --- | --- | --- |
-| sg13_lv_nmos W=0.74 um L=0.13 um ng=1 | delvto | 0.01257 | 0.01248 | 0.01117..0.0141 | yes |
-| sg13_lv_nmos W=0.74 um L=0.13 um ng=1 | dl | 2e-09 | 2.051e-09 | 1.835e-09..2.318e-09 | yes |
-| sg13_lv_nmos W=0.74 um L=0.13 um ng=1 | dw | 4e-09 | 3.802e-09 | 3.401e-09..4.295e-09 | yes |
-| sg13_lv_nmos W=0.74 um L=0.13 um ng=1 | factuo | 0.01612 | 0.0159 | 0.01422..0.01796 | yes |
-| sg13_lv_pmos W=1.12 um L=0.13 um ng=1 | delvto | 0.005766 | 0.005648 | 0.005053..0.006382 | yes |
-| sg13_lv_pmos W=1.12 um L=0.13 um ng=1 | dl | 2e-09 | 1.994e-09 | 1.783e-09..2.253e-09 | yes |
-| sg13_lv_pmos W=1.12 um L=0.13 um ng=1 | dw | 4e-09 | 4.124e-09 | 3.689e-09..4.659e-09 | yes |
-| sg13_lv_pmos W=1.12 um L=0.13 um ng=1 | factuo | 0.008648 | 0.008367 | 0.007485..0.009453 | yes |
-| sg13_lv_pmos W=4.48 um L=0.13 um ng=4 | delvto | 0.002883 | 0.002924 | 0.002616..0.003304 | yes |
-| sg13_lv_pmos W=4.48 um L=0.13 um ng=4 | dl | 2e-09 | 2.027e-09 | 1.813e-09..2.29e-09 | yes |
-| sg13_lv_pmos W=4.48 um L=0.13 um ng=4 | dw | 4e-09 | 3.861e-09 | 3.454e-09..4.362e-09 | yes |
-| sg13_lv_pmos W=4.48 um L=0.13 um ng=4 | factuo | 0.004324 | 0.004199 | 0.003756..0.004744 | yes |
-| sg13_lv_nmos W=2.96 um L=0.13 um ng=4 | delvto | 0.006287 | 0.006478 | 0.005795..0.007319 | yes |
-| sg13_lv_nmos W=2.96 um L=0.13 um ng=4 | dl | 2e-09 | 2.155e-09 | 1.928e-09..2.434e-09 | yes |
-| sg13_lv_nmos W=2.96 um L=0.13 um ng=4 | dw | 4e-09 | 3.911e-09 | 3.499e-09..4.419e-09 | yes |
-| sg13_lv_nmos W=2.96 um L=0.13 um ng=4 | factuo | 0.00806 | 0.007849 | 0.007022..0.008868 | yes |
-| sg13_lv_pmos W=2.24 um L=0.13 um ng=2 | delvto | 0.004077 | 0.004258 | 0.003809..0.004811 | yes |
-| sg13_lv_pmos W=2.24 um L=0.13 um ng=2 | dl | 2e-09 | 1.918e-09 | 1.716e-09..2.167e-09 | yes |
-| sg13_lv_pmos W=2.24 um L=0.13 um ng=2 | dw | 4e-09 | 3.967e-09 | 3.549e-09..4.482e-09 | yes |
-| sg13_lv_pmos W=2.24 um L=0.13 um ng=2 | factuo | 0.006115 | 0.006209 | 0.005555..0.007016 | yes |
-| sg13_lv_nmos W=1.44 um L=0.13 um ng=2 | delvto | 0.009014 | 0.008754 | 0.007831..0.009891 | yes |
-| sg13_lv_nmos W=1.44 um L=0.13 um ng=2 | dl | 2e-09 | 2.076e-09 | 1.857e-09..2.346e-09 | yes |
-| sg13_lv_nmos W=1.44 um L=0.13 um ng=2 | dw | 4e-09 | 4.113e-09 | 3.68e-09..4.647e-09 | yes |
-| sg13_lv_nmos W=1.44 um L=0.13 um ng=2 | factuo | 0.01156 | 0.01168 | 0.01045..0.01319 | yes |
-| sg13_lv_nmos W=2.22 um L=0.13 um ng=3 | delvto | 0.00726 | 0.007406 | 0.006625..0.008367 | yes |
-| sg13_lv_nmos W=2.22 um L=0.13 um ng=3 | dl | 2e-09 | 1.886e-09 | 1.687e-09..2.13e-09 | yes |
-| sg13_lv_nmos W=2.22 um L=0.13 um ng=3 | dw | 4e-09 | 3.933e-09 | 3.518e-09..4.444e-09 | yes |
-| sg13_lv_nmos W=2.22 um L=0.13 um ng=3 | factuo | 0.009307 | 0.008768 | 0.007844..0.009907 | yes |
-| sg13_lv_nmos W=5.92 um L=0.13 um ng=8 | delvto | 0.004446 | 0.004718 | 0.004221..0.005331 | yes |
-| sg13_lv_nmos W=5.92 um L=0.13 um ng=8 | dl | 2e-09 | 1.995e-09 | 1.785e-09..2.254e-09 | yes |
-| sg13_lv_nmos W=5.92 um L=0.13 um ng=8 | dw | 4e-09 | 3.941e-09 | 3.526e-09..4.453e-09 | yes |
-| sg13_lv_nmos W=5.92 um L=0.13 um ng=8 | factuo | 0.0057 | 0.006043 | 0.005406..0.006827 | yes |
-| sg13_lv_pmos W=8.96 um L=0.13 um ng=8 | delvto | 0.002038 | 0.002089 | 0.001869..0.002361 | yes |
-| sg13_lv_pmos W=8.96 um L=0.13 um ng=8 | dl | 2e-09 | 1.907e-09 | 1.706e-09..2.155e-09 | yes |
-| sg13_lv_pmos W=8.96 um L=0.13 um ng=8 | dw | 4e-09 | 3.89e-09 | 3.48e-09..4.395e-09 | yes |
-| sg13_lv_pmos W=8.96 um L=0.13 um ng=8 | factuo | 0.003058 | 0.002981 | 0.002667..0.003368 | yes |
-| sg13_lv_pmos W=3.36 um L=0.13 um ng=3 | delvto | 0.003329 | 0.003437 | 0.003075..0.003883 | yes |
-| sg13_lv_pmos W=3.36 um L=0.13 um ng=3 | dl | 2e-09 | 2.007e-09 | 1.795e-09..2.267e-09 | yes |
-| sg13_lv_pmos W=3.36 um L=0.13 um ng=3 | dw | 4e-09 | 3.918e-09 | 3.505e-09..4.427e-09 | yes |
-| sg13_lv_pmos W=3.36 um L=0.13 um ng=3 | factuo | 0.004993 | 0.004722 | 0.004225..0.005336 | yes |
+| sg13_lv_nmos W=0.74 um L=0.13 um ng=1 | delvto | 0.01257 | 0.0124 | 0.0111..0.01401 | yes |
+| sg13_lv_nmos W=0.74 um L=0.13 um ng=1 | dl | 2e-09 | 2.007e-09 | 1.796e-09..2.268e-09 | yes |
+| sg13_lv_nmos W=0.74 um L=0.13 um ng=1 | dw | 4e-09 | 4.185e-09 | 3.744e-09..4.729e-09 | yes |
+| sg13_lv_nmos W=0.74 um L=0.13 um ng=1 | factuo | 0.01612 | 0.01653 | 0.01478..0.01867 | yes |
+| sg13_lv_pmos W=1.12 um L=0.13 um ng=1 | delvto | 0.005766 | 0.005761 | 0.005154..0.006509 | yes |
+| sg13_lv_pmos W=1.12 um L=0.13 um ng=1 | dl | 2e-09 | 2.005e-09 | 1.793e-09..2.265e-09 | yes |
+| sg13_lv_pmos W=1.12 um L=0.13 um ng=1 | dw | 4e-09 | 4.075e-09 | 3.646e-09..4.605e-09 | yes |
+| sg13_lv_pmos W=1.12 um L=0.13 um ng=1 | factuo | 0.008648 | 0.008937 | 0.007995..0.0101 | yes |
+| sg13_lv_pmos W=4.48 um L=0.13 um ng=4 | delvto | 0.002883 | 0.002585 | 0.002313..0.002921 | yes |
+| sg13_lv_pmos W=4.48 um L=0.13 um ng=4 | dl | 2e-09 | 1.978e-09 | 1.769e-09..2.234e-09 | yes |
+| sg13_lv_pmos W=4.48 um L=0.13 um ng=4 | dw | 4e-09 | 4.062e-09 | 3.634e-09..4.59e-09 | yes |
+| sg13_lv_pmos W=4.48 um L=0.13 um ng=4 | factuo | 0.004324 | 0.004489 | 0.004016..0.005072 | yes |
+| sg13_lv_nmos W=2.96 um L=0.13 um ng=4 | delvto | 0.006287 | 0.0065 | 0.005815..0.007344 | yes |
+| sg13_lv_nmos W=2.96 um L=0.13 um ng=4 | dl | 2e-09 | 2.127e-09 | 1.903e-09..2.404e-09 | yes |
+| sg13_lv_nmos W=2.96 um L=0.13 um ng=4 | dw | 4e-09 | 4.053e-09 | 3.626e-09..4.58e-09 | yes |
+| sg13_lv_nmos W=2.96 um L=0.13 um ng=4 | factuo | 0.00806 | 0.008333 | 0.007455..0.009416 | yes |
+| sg13_lv_pmos W=2.24 um L=0.13 um ng=2 | delvto | 0.004077 | 0.004118 | 0.003684..0.004653 | yes |
+| sg13_lv_pmos W=2.24 um L=0.13 um ng=2 | dl | 2e-09 | 2.032e-09 | 1.818e-09..2.296e-09 | yes |
+| sg13_lv_pmos W=2.24 um L=0.13 um ng=2 | dw | 4e-09 | 3.952e-09 | 3.536e-09..4.466e-09 | yes |
+| sg13_lv_pmos W=2.24 um L=0.13 um ng=2 | factuo | 0.006115 | 0.005873 | 0.005254..0.006636 | yes |
+| sg13_lv_nmos W=1.44 um L=0.13 um ng=2 | delvto | 0.009014 | 0.008988 | 0.008041..0.01016 | yes |
+| sg13_lv_nmos W=1.44 um L=0.13 um ng=2 | dl | 2e-09 | 1.915e-09 | 1.713e-09..2.164e-09 | yes |
+| sg13_lv_nmos W=1.44 um L=0.13 um ng=2 | dw | 4e-09 | 3.901e-09 | 3.489e-09..4.407e-09 | yes |
+| sg13_lv_nmos W=1.44 um L=0.13 um ng=2 | factuo | 0.01156 | 0.01161 | 0.01039..0.01312 | yes |
+| sg13_lv_nmos W=2.22 um L=0.13 um ng=3 | delvto | 0.00726 | 0.007208 | 0.006448..0.008144 | yes |
+| sg13_lv_nmos W=2.22 um L=0.13 um ng=3 | dl | 2e-09 | 1.955e-09 | 1.749e-09..2.208e-09 | yes |
+| sg13_lv_nmos W=2.22 um L=0.13 um ng=3 | dw | 4e-09 | 3.991e-09 | 3.57e-09..4.509e-09 | yes |
+| sg13_lv_nmos W=2.22 um L=0.13 um ng=3 | factuo | 0.009307 | 0.00931 | 0.008329..0.01052 | yes |
+| sg13_lv_nmos W=5.92 um L=0.13 um ng=8 | delvto | 0.004446 | 0.00446 | 0.00399..0.005039 | yes |
+| sg13_lv_nmos W=5.92 um L=0.13 um ng=8 | dl | 2e-09 | 2.208e-09 | 1.976e-09..2.495e-09 | yes |
+| sg13_lv_nmos W=5.92 um L=0.13 um ng=8 | dw | 4e-09 | 3.996e-09 | 3.575e-09..4.515e-09 | yes |
+| sg13_lv_nmos W=5.92 um L=0.13 um ng=8 | factuo | 0.0057 | 0.005513 | 0.004932..0.006229 | yes |
+| sg13_lv_pmos W=8.96 um L=0.13 um ng=8 | delvto | 0.002038 | 0.00207 | 0.001851..0.002338 | yes |
+| sg13_lv_pmos W=8.96 um L=0.13 um ng=8 | dl | 2e-09 | 2.027e-09 | 1.813e-09..2.29e-09 | yes |
+| sg13_lv_pmos W=8.96 um L=0.13 um ng=8 | dw | 4e-09 | 4.184e-09 | 3.743e-09..4.728e-09 | yes |
+| sg13_lv_pmos W=8.96 um L=0.13 um ng=8 | factuo | 0.003058 | 0.002909 | 0.002603..0.003287 | yes |
+| sg13_lv_pmos W=3.36 um L=0.13 um ng=3 | delvto | 0.003329 | 0.003408 | 0.003049..0.003851 | yes |
+| sg13_lv_pmos W=3.36 um L=0.13 um ng=3 | dl | 2e-09 | 2.079e-09 | 1.86e-09..2.349e-09 | yes |
+| sg13_lv_pmos W=3.36 um L=0.13 um ng=3 | dw | 4e-09 | 3.611e-09 | 3.23e-09..4.08e-09 | yes |
+| sg13_lv_pmos W=3.36 um L=0.13 um ng=3 | factuo | 0.004993 | 0.004971 | 0.004447..0.005616 | yes |
 
 ## Method
 
@@ -117,10 +117,10 @@ interval is the chi-square 99.9 % interval of the sample's sigma: by chance one 
 | sg13g2_inv_4 | low | 125 | 28.927 | 28.846 | 0.414 | 0.435 | 0.382..0.506 | yes | 0.407 | 0.443 | 0.011 |
 | sg13g2_inv_4 | high | 27 | -42.476 | -42.377 | 0.820 | 0.828 | 0.727..0.962 | yes | 0.825 | 0.821 | 0.011 |
 | sg13g2_inv_4 | high | 125 | -46.135 | -46.079 | 0.956 | 0.968 | 0.850..1.125 | yes | 0.967 | 0.956 | 0.015 |
-| sg13g2_nand2_2 | low | 27 | 104.955 | 104.756 | 1.372 | 1.278 | 1.122..1.484 | yes | 1.355 | 1.293 | 0.045 |
+| sg13g2_nand2_2 | low | 27 | 104.955 | 104.756 | 1.371 | 1.278 | 1.122..1.484 | yes | 1.355 | 1.293 | 0.045 |
 | sg13g2_nand2_2 | low | 125 | 126.776 | 126.349 | 1.664 | 1.553 | 1.364..1.804 | yes | 1.637 | 1.583 | 0.054 |
 | sg13g2_nand2_2 | high | 27 | -87.542 | -87.407 | 1.811 | 1.840 | 1.615..2.137 | yes | 1.808 | 1.844 | 0.030 |
-| sg13g2_nand2_2 | high | 125 | -95.010 | -94.919 | 2.068 | 2.133 | 1.872..2.477 | yes | 2.088 | 2.113 | 0.036 |
+| sg13g2_nand2_2 | high | 125 | -95.010 | -94.919 | 2.069 | 2.133 | 1.872..2.477 | yes | 2.088 | 2.113 | 0.036 |
 | sg13g2_buf_8 | low | 27 | 11.899 | 11.756 | 0.110 | 0.105 | 0.092..0.122 | yes | 0.110 | 0.105 | 0.004 |
 | sg13g2_buf_8 | low | 125 | 14.376 | 14.254 | 0.172 | 0.167 | 0.147..0.194 | yes | 0.172 | 0.166 | 0.003 |
 | sg13g2_buf_8 | high | 27 | -20.938 | -20.881 | 0.390 | 0.377 | 0.331..0.438 | yes | 0.394 | 0.372 | 0.006 |
@@ -187,19 +187,19 @@ nand2_2 and buf_8 cost most); the transistor differences are two transients per 
 
 | holder | state | T (C) | glitch_sigma | transistor differences | Monte Carlo (100 decks) |
 | --- | --- | --- | --- | --- | --- |
-| sg13g2_inv_1 | low | 27 | 1063.1 | 0.9 | 4.7 |
-| sg13g2_inv_1 | low | 125 | 1158.6 | 1.0 | 5.1 |
-| sg13g2_inv_1 | high | 27 | 1101.3 | 0.9 | 4.6 |
-| sg13g2_inv_1 | high | 125 | 1166.4 | 1.1 | 5.5 |
-| sg13g2_inv_4 | low | 27 | 1149.0 | 0.8 | 4.5 |
-| sg13g2_inv_4 | low | 125 | 1239.0 | 1.1 | 4.2 |
-| sg13g2_inv_4 | high | 27 | 1188.4 | 1.1 | 3.9 |
-| sg13g2_inv_4 | high | 125 | 1183.3 | 0.7 | 5.5 |
-| sg13g2_nand2_2 | low | 27 | 1058.1 | 1.3 | 4.2 |
-| sg13g2_nand2_2 | low | 125 | 1283.9 | 0.9 | 3.4 |
-| sg13g2_nand2_2 | high | 27 | 1200.6 | 1.1 | 3.6 |
-| sg13g2_nand2_2 | high | 125 | 1235.0 | 1.2 | 3.2 |
-| sg13g2_buf_8 | low | 27 | 1288.5 | 1.1 | 3.0 |
-| sg13g2_buf_8 | low | 125 | 1286.9 | 1.0 | 2.8 |
-| sg13g2_buf_8 | high | 27 | 1266.5 | 1.1 | 3.1 |
-| sg13g2_buf_8 | high | 125 | 1232.7 | 1.0 | 2.8 |
+| sg13g2_inv_1 | low | 27 | 5.1 | 0.6 | 2.8 |
+| sg13g2_inv_1 | low | 125 | 5.4 | 0.6 | 2.9 |
+| sg13g2_inv_1 | high | 27 | 5.1 | 0.6 | 2.8 |
+| sg13g2_inv_1 | high | 125 | 5.4 | 0.6 | 2.9 |
+| sg13g2_inv_4 | low | 27 | 5.7 | 0.6 | 3.0 |
+| sg13g2_inv_4 | low | 125 | 4.9 | 0.5 | 3.1 |
+| sg13g2_inv_4 | high | 27 | 4.5 | 0.5 | 3.0 |
+| sg13g2_inv_4 | high | 125 | 4.6 | 0.5 | 3.0 |
+| sg13g2_nand2_2 | low | 27 | 22.2 | 1.2 | 4.1 |
+| sg13g2_nand2_2 | low | 125 | 22.7 | 1.2 | 4.3 |
+| sg13g2_nand2_2 | high | 27 | 21.0 | 1.3 | 3.9 |
+| sg13g2_nand2_2 | high | 125 | 20.9 | 1.3 | 3.9 |
+| sg13g2_buf_8 | low | 27 | 27.9 | 1.2 | 3.7 |
+| sg13g2_buf_8 | low | 125 | 27.1 | 1.4 | 3.4 |
+| sg13g2_buf_8 | high | 27 | 23.0 | 1.3 | 3.7 |
+| sg13g2_buf_8 | high | 125 | 23.9 | 1.1 | 3.5 |
