@@ -117,7 +117,7 @@ proc apexgrid::bjt::query_lut {args} {
     set n [llength $keys(-vbe)]
     foreach opt {-vbe -vce -nx} {
         if {[llength $keys($opt)] != $n} { ::apexgrid::err 1009 query_lut $opt [llength $keys($opt)] $n }
-        foreach v $keys($opt) { ::apexgrid::check_float query_lut $opt $v }
+        ::apexgrid::check_floats query_lut $opt $keys($opt)
     }
     set out {}
     foreach vbe $keys(-vbe) vce $keys(-vce) nx $keys(-nx) {

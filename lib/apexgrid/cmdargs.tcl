@@ -85,6 +85,17 @@ proc apexgrid::check_float {cmd opt value {min {}} {max {}}} {
     return [expr {double($value)}]
 }
 
+# check_float on every value of the list VALUES, inline for the values that
+# pass (query_lut's coordinate lists: one proc call per value was a third of
+# a C-kernel query).
+proc apexgrid::check_floats {cmd opt values} {
+    foreach v $values {
+        if {![string is double -strict $v] || [catch {expr {abs($v) <= 1e300}} ok] || !$ok} {
+            check_float $cmd $opt $v
+        }
+    }
+}
+
 proc apexgrid::check_int {cmd opt value {min {}} {max {}}} {
     if {![string is entier -strict $value]} { err 104 $cmd $opt "an integer" $value }
     if {($min ne "" && $value < $min) || ($max ne "" && $value > $max)} {

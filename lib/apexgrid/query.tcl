@@ -343,7 +343,7 @@ proc apexgrid::query_lut {args} {
     set n [llength $keys(-vgs)]
     foreach opt {-vgs -vds -vsb -l} {
         if {[llength $keys($opt)] != $n} { err 601 query_lut $opt [llength $keys($opt)] $n }
-        foreach v $keys($opt) { check_float query_lut $opt $v }
+        check_floats query_lut $opt $keys($opt)
     }
     set scale 1.0
     if {[info exists keys(-w)]} {
