@@ -67,7 +67,7 @@ proc apexgrid::capcheck::run_one {model corner temp w points freq} {
             "print p_gm p_cgg p_cgd p_cdd p_rg p_l >> cap.txt" \
             "ac lin 1 $freq $freq" \
             "let m_cgg = -imag(i(vga))/w" "let m_cdd = -imag(i(vdb))/w" "let m_cgd = imag(i(vgb))/w" \
-            "print m_cgg m_cdd m_cgd >> cap.txt"
+            "print m_cgg m_cdd m_cgd >> cap.txt" "destroy all"
         incr k
     }
     set map [dict create JOB capcheck_$model MODEL $model SECTION mos_$corner TEMP $temp \

@@ -82,6 +82,9 @@ proc apexgrid::directop::run_session {model corner temp w points ng} {
             dict set ls $key [dict size $ls]
         }
     }
+    # each point ends with "destroy all": every op makes a plot and ngspice's
+    # look-ups slow down with their number (400 points took 30 s in one
+    # session, 1.0 s with the plots destroyed; the values are the same)
     set cmds {}
     foreach p $points {
         lassign $p vgs vds vsb l
@@ -102,7 +105,7 @@ proc apexgrid::directop::run_session {model corner temp w points ng} {
             lappend cmds "let p_$name = [string map [list %s $pa] $e]"
         }
         lappend cmds "let p_leak = abs($pa\[igd\]) + abs($pa\[ijd\]) + abs($pa\[igidl\])" "let p_l = $pa\[l\]" "let p_w = $pa\[w\]" "let c_vg = v(g)" "let c_vd = v(d)" "let c_vb = v(b)" \
-            "print [join [lrange $names 4 end]] >> $out_file"
+            "print [join [lrange $names 4 end]] >> $out_file" "destroy all"
     }
     set map [dict create JOB $job MODEL $model POLARITY [string toupper $pol] SECTION mos_$corner \
         TEMP $temp CORNERLIB [file tail [::apexgrid::kit::device $model corner_lib]] \
