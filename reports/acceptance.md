@@ -200,6 +200,13 @@ is (HV PMOS, weak inversion in saturation); the rest are mixed.
   misses by 1.2 % at most. A weak-inversion VDS profile per (VSB, L) subtracted from ln gds took the weak
   rows from 20 % to 3.4 % but not the moderate ones (17 to 26 %), nor did an EKV reverse-current
   backbone (16 to 21 %).
+- *That profile as a query prototype* (not kept; measured on the committed tables, the profile from
+  33 ngspice points per (VSB, L) plane from 0 to the first VDS node above 0.3 V, at the highest VGS node
+  still in weak inversion, weighted per VGS row by how much of it the row's first VDS step shows, and
+  not at all below 40 % of it): gds points over 5 % 10 / 7 / 8 / 5 to 7 / 5 / 5 / 5 and worst gds 15.1 /
+  11.8 / 23.5 / 13.0 % to 15.8 / 9.6 / 14.0 / 9.7 % (HV NMOS tt -40, tt 27 C, HV PMOS ss 27 C, tt -40 C).
+  It needs a second sweep and about 1.5 KB per file, so the HV capacitances would have to go to coarser
+  codes; the moderate-inversion points stay. It is the next step for weak-inversion gds, not a pass.
 - *Measured as tables* (choices of tools/grids.tcl, each characterised afresh and checked on the
   acceptance points by tools/choice_accept.tcl): O (15 VDS
   values, 35 to 70 mV below 0.3 V, capacitance codes at 4 and second-derivative codes at 16 base steps)
