@@ -32,7 +32,7 @@ is (HV PMOS, weak inversion in saturation); the rest are mixed.
 - *That profile as a query prototype* (not kept; measured on the committed tables, the profile from
   33 ngspice points per (VSB, L) plane from 0 to the first VDS node above 0.3 V, at the highest VGS node
   still in weak inversion, weighted per VGS row by how much of it the row's first VDS step shows, and
-  not at all below 40 % of it): gds points over 5 % 10 / 7 / 8 / 5 to 7 / 5 / 5 / 5 and worst gds 15.1 /
+  not at all where it shows less than 60 % of it, in full above 90 %): gds points over 5 % 10 / 7 / 8 / 5 to 7 / 5 / 5 / 5 and worst gds 15.1 /
   11.8 / 23.5 / 13.0 % to 15.8 / 9.6 / 14.0 / 9.7 % (HV NMOS tt -40, tt 27 C, HV PMOS ss 27 C, tt -40 C).
   It needs a second sweep and about 1.5 KB per file, so the HV capacitances would have to go to coarser
   codes; the moderate-inversion points stay. It is the next step for weak-inversion gds, not a pass.
