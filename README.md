@@ -120,8 +120,11 @@ constraints.
 Queries interpolate ID as F = ln(ID / (1 - exp(-VDS/UT))) (straight in weak
 inversion, finite at VDS = 0) by cubic Hermite with its exact slopes (gm/ID
 in VGS, dF/dVDS in VDS, carried across VGS by Hermite with the mixed
-derivative from gmx, -gmb/ID in VSB), monotone-limited; gm as gm/ID by
-Hermite (slope from gmg where stored, dR/dVDS from gmx); gds as ln gds by
+derivative from gmx, -gmb/ID in VSB), monotone-limited; along VGS the cubic
+is taken on EKV's v = 2 ln(exp(sqrt(i)) - 1), i = ID / (n(VDS) IS), with a
+specific current IS per stored VGS row, which is close to linear in VGS from
+weak to strong inversion; gm as gm/ID by Hermite (slope from gmg where
+stored, else the derivative of that EKV cubic; dR/dVDS from gmx); gds as ln gds by
 Hermite with gmx/gds, gdx/gds and (HV) gdsb/gds (as gds itself where a cell
 holds a non-positive gds); capacitances as they are by monotone cubic
 (PCHIP), ln L for length. Along VSB each (VGS, VDS) plane is taken at
@@ -188,22 +191,24 @@ the document, page or line, and the words that carry each
   reports/acceptance.md): **14 of 28 tables within every bound: every LV
   table** (LV NMOS: ID within 3.7 %, gm 3.5 %, gds 3.8 %; LV PMOS: ID 3.6 %,
   gm 3.4 %, gds 4.8 %; before this format: 4 of 28, LV gds up to 11.2 %). The
-  HV tables are not yet within bounds: HV NMOS ID up to 7.4 %, gm 14.8 %, gds
-  15.1 %; HV PMOS ID 5.8 %, gm 7.5 %, gds 23.5 % (were 9.1 %, 43 %, 81 %);
-  the measured reasons (gm along the 0.14 V VGS step without gmg, the gds
-  knee in the first two HV VDS cells (0 to 0.23 V), ID along L near Lmin, and the
-  bytes those would need) are in reports/acceptance_notes.md, included in
-  the report.
-- Size against accuracy for five LV and fifteen HV grid, parameter and
+  HV tables are not yet within bounds: HV NMOS ID up to 7.5 %, gm 6.6 %, gds
+  15.1 %; HV PMOS ID 5.8 %, gm 6.7 %, gds 23.5 % (gm was 14.8 and 7.5 % before
+  the EKV map along VGS; 9.1 %, 43 %, 81 % before the exact slopes); the
+  measured reasons (the gds knee in the first two HV VDS cells, 0 to 0.23 V,
+  in weak and moderate inversion; gds along VSB in weak-inversion saturation;
+  ID along L near Lmin; and the bytes a denser grid would need) are in
+  reports/acceptance_notes.md, included in the report.
+- Size against accuracy for five LV and twenty-one HV grid, parameter and
   code-step choices (write_lut -steps):
   reports/grid_tradeoff.md; point counts and equations (13), (14):
   reports/formulas.md (exact on all 60 files).
 - query_lut (LV NMOS tt 27 C, 10,000 off-grid points in one call): Tcl
-  reference 95 points/s, C kernel (csrc/mosquery.c) 20,849 points/s, 219
+  reference 129 points/s, C kernel (csrc/mosquery.c) 35,690 points/s, 276
   times faster and equal to the last bit on all 10,000 points; per point,
-  21 (Tcl) and 4480 (C) times faster than a fresh ngspice .op, 3.7 and 805
-  times faster than ngspice amortised over 100 points
-  (reports/bench_query.md).
+  22 (Tcl) and 6037 (C) times faster than a fresh ngspice .op, 1.8 and 495
+  times faster than ngspice amortised over 100 points in one session
+  (reports/bench_query.md; one run, on a shared host: the same kernel
+  measured 20,849 to 35,690 points/s on three runs).
 
 ## Packages
 
