@@ -208,7 +208,7 @@ the document, page or line, and the words that carry each
   22 (Tcl) and 6037 (C) times faster than a fresh ngspice .op, 1.8 and 495
   times faster than ngspice amortised over 100 points in one session
   (reports/bench_query.md; one run, on a shared host: the same kernel
-  measured 20,849 to 35,690 points/s on three runs).
+  measured 21,551 and 35,690 points/s on two runs of this stop).
 
 ## Packages
 
