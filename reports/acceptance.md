@@ -207,6 +207,11 @@ is (HV PMOS, weak inversion in saturation); the rest are mixed.
   11.8 / 23.5 / 13.0 % to 15.8 / 9.6 / 14.0 / 9.7 % (HV NMOS tt -40, tt 27 C, HV PMOS ss 27 C, tt -40 C).
   It needs a second sweep and about 1.5 KB per file, so the HV capacitances would have to go to coarser
   codes; the moderate-inversion points stay. It is the next step for weak-inversion gds, not a pass.
+- *A constant-ID path along L* (query only, not kept: each L plane taken at VGS + s (ln L(m) - ln L),
+  s the VGS shift per unit ln L that keeps ID between the bracketing L planes at the nearest node, the
+  W/L part removed, within 0.3 V): LV NMOS tt 27 C worst ID 3.6 to 2.1 %, gm 3.5 to 1.5 %, but HV NMOS
+  points over 5 % on ID 8 to 24 and on gm 17 to 28 (one shift, taken between two planes, carried
+  across the four-plane stencil).
 - *Measured as tables* (choices of tools/grids.tcl, each characterised afresh and checked on the
   acceptance points by tools/choice_accept.tcl): O (15 VDS
   values, 35 to 70 mV below 0.3 V, capacitance codes at 4 and second-derivative codes at 16 base steps)
