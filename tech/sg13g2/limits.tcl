@@ -24,6 +24,7 @@ kit_fact sg13_lv_nmos vdb_min -1.5     V    {derived: no VDB rating in kit; mirr
 kit_fact sg13_lv_nmos vdb_max 1.5      V    {derived: no VDB rating in kit; VDS rating used (VDB = VDS at VSB = 0), cornerMOSlv.lib line 63: "* Maximum drain-source voltage:         1.5"; junction BV is far higher, SG13G2_os_process_spec.pdf p.8: "Junction Breakdown      BVNPW                              12             A.f3"}
 kit_fact sg13_lv_nmos lmin    0.13e-6  m    {cornerMOSlv.lib line 67: "* Valid range for model:                L = (0.13 - 10)um"}
 kit_fact sg13_lv_nmos lmax    10e-6    m    {cornerMOSlv.lib line 67: "* Valid range for model:                L = (0.13 - 10)um"}
+kit_fact sg13_lv_nmos lkinks  {0.2355e-6} m {measured: no kit statement; lengths where the model's slope in L jumps (ID and gds), located to 0.5 nm by ngspice .op sweeps in L at tt/ss/ff and -40, 27, 125 C (tools/lkink_scan.tcl, reports/lkinks.md); the same place at every corner and temperature}
 kit_fact sg13_lv_nmos wmin    0.15e-6  m    {cornerMOSlv.lib line 68: "*                                       W = (0.15 - 10)um"}
 kit_fact sg13_lv_nmos wmax    10e-6    m    {cornerMOSlv.lib line 68: "*                                       W = (0.15 - 10)um"}
 kit_fact sg13_lv_nmos tmin    -40      degC {derived: no model validity temperature range stated (cornerMOSlv.lib line 66: "* Meas. Temperature (TEMP):             27 grd C"); using SG13G2_os_process_spec.pdf p.6: "Coefficients describing the temperature behavior of parameters are extracted for the temperature range -40°C < T < 125°C."}
@@ -40,6 +41,7 @@ kit_fact sg13_lv_pmos vdb_min -1.5     V    {derived: no VDB rating in kit; VDS 
 kit_fact sg13_lv_pmos vdb_max 1.5      V    {derived: no VDB rating in kit; mirror of vdb_min. Positive VDB forward-biases the p+/n-well drain diode, for which the kit gives no rating}
 kit_fact sg13_lv_pmos lmin    0.13e-6  m    {cornerMOSlv.lib line 67: "* Valid range for model:                L = (0.13 - 10)um"}
 kit_fact sg13_lv_pmos lmax    10e-6    m    {cornerMOSlv.lib line 67: "* Valid range for model:                L = (0.13 - 10)um"}
+kit_fact sg13_lv_pmos lkinks  {0.162e-6} m {measured: no kit statement; lengths where the model's slope in L jumps (gds), located to 0.5 nm by ngspice .op sweeps in L at tt/ss/ff and -40, 27, 125 C (tools/lkink_scan.tcl, reports/lkinks.md); the same place at every corner and temperature}
 kit_fact sg13_lv_pmos wmin    0.15e-6  m    {cornerMOSlv.lib line 68: "*                                       W = (0.15 - 10)um"}
 kit_fact sg13_lv_pmos wmax    10e-6    m    {cornerMOSlv.lib line 68: "*                                       W = (0.15 - 10)um"}
 kit_fact sg13_lv_pmos tmin    -40      degC {derived: no model validity temperature range stated (cornerMOSlv.lib line 66: "* Meas. Temperature (TEMP):             27 grd C"); using SG13G2_os_process_spec.pdf p.6: "Coefficients describing the temperature behavior of parameters are extracted for the temperature range -40°C < T < 125°C."}
@@ -56,6 +58,7 @@ kit_fact sg13_hv_nmos vdb_min -3.3     V    {derived: no VDB rating in kit; mirr
 kit_fact sg13_hv_nmos vdb_max 3.3      V    {derived: no VDB rating in kit; VDS rating used (VDB = VDS at VSB = 0), cornerMOShv.lib line 63: "* Maximum drain-source voltage:         3.3"; junction BV SG13G2_os_process_spec.pdf p.9: "Junction Breakdown      BVNPWhv                V              12              A.f3"}
 kit_fact sg13_hv_nmos lmin    0.45e-6  m    {cornerMOShv.lib line 67: "* Valid range for model:                L = (0.45 - 10)um   nmos"}
 kit_fact sg13_hv_nmos lmax    10e-6    m    {cornerMOShv.lib line 67: "* Valid range for model:                L = (0.45 - 10)um   nmos"}
+kit_fact sg13_hv_nmos lkinks  {0.6675e-6 0.777e-6 1.162e-6} m {measured: no kit statement; lengths where the model's slope in L jumps (ID and gds; at 1.162 um d ln ID / d ln L jumps from -0.92 to -2.9 (VGS 0.75 V, VDS 0.5 V, VSB 1.5 V, tt -40 C)), located to 0.5 nm by ngspice .op sweeps in L at tt/ss/ff and -40, 27, 125 C (tools/lkink_scan.tcl, reports/lkinks.md); the same place at every corner and temperature}
 kit_fact sg13_hv_nmos wmin    0.30e-6  m    {cornerMOShv.lib line 69: "*                                       W = (0.30 - 10)um"}
 kit_fact sg13_hv_nmos wmax    10e-6    m    {cornerMOShv.lib line 69: "*                                       W = (0.30 - 10)um"}
 kit_fact sg13_hv_nmos tmin    -40      degC {derived: no model validity temperature range stated (cornerMOShv.lib line 66: "* Meas. Temperature (TEMP):             27 grd C"); using SG13G2_os_process_spec.pdf p.6: "Coefficients describing the temperature behavior of parameters are extracted for the temperature range -40°C < T < 125°C."}
@@ -72,6 +75,7 @@ kit_fact sg13_hv_pmos vdb_min -3.3     V    {derived: no VDB rating in kit; VDS 
 kit_fact sg13_hv_pmos vdb_max 3.3      V    {derived: no VDB rating in kit; mirror of vdb_min. Positive VDB forward-biases the p+/n-well drain diode, for which the kit gives no rating}
 kit_fact sg13_hv_pmos lmin    0.40e-6  m    {cornerMOShv.lib line 68: "*                                       L = (0.40 - 10)um   pmos"}
 kit_fact sg13_hv_pmos lmax    10e-6    m    {cornerMOShv.lib line 68: "*                                       L = (0.40 - 10)um   pmos"}
+kit_fact sg13_hv_pmos lkinks  {0.477e-6} m {measured: no kit statement; lengths where the model's slope in L jumps (gds), located to 0.5 nm by ngspice .op sweeps in L at tt/ss/ff and -40, 27, 125 C (tools/lkink_scan.tcl, reports/lkinks.md); the same place at every corner and temperature}
 kit_fact sg13_hv_pmos wmin    0.30e-6  m    {cornerMOShv.lib line 69: "*                                       W = (0.30 - 10)um"}
 kit_fact sg13_hv_pmos wmax    10e-6    m    {cornerMOShv.lib line 69: "*                                       W = (0.30 - 10)um"}
 kit_fact sg13_hv_pmos tmin    -40      degC {derived: no model validity temperature range stated (cornerMOShv.lib line 66: "* Meas. Temperature (TEMP):             27 grd C"); using SG13G2_os_process_spec.pdf p.6: "Coefficients describing the temperature behavior of parameters are extracted for the temperature range -40°C < T < 125°C."}

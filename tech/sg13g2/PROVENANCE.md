@@ -35,6 +35,17 @@ shortened. `limits.tcl` keeps them exactly.
 | wmin–wmax | 0.15–10 µm | 0.15–10 µm | 0.30–10 µm | 0.30–10 µm | lv line 68; hv line 69 | "W = (0.15 - 10)um"; "W = (0.30 - 10)um" |
 | tmin–tmax | −40…125 °C | same | same | same | **derived**, spec p.6 | "…extracted for the temperature range -40°C < T < 125°C." |
 
+| lkinks | 0.2355 µm | 0.162 µm | 0.6675, 0.777, 1.162 µm | 0.477 µm | **measured** | no kit statement; see below |
+
+**lkinks (measured, not a kit statement).** Lengths where the model's slope in L jumps: the second difference of
+ln ID or ln gds along ln L stands out of its neighbours in ngspice .op sweeps at W = 1 µm (the tables' reference
+width; the kinks move with W: at 0.3 µm the HV NMOS one lies near 4.26 µm). `make report-lkinks`
+(tools/lkink_scan.tcl) finds them and locates each in 0.5 nm steps at tt, ss, ff and −40, 27, 125 °C:
+reports/lkinks.md. They sit at the same length at every corner and temperature. The strongest is HV NMOS at
+1.162 µm, where d ln ID / d ln L jumps from −0.92 to −2.9 (VGS 0.75 V, VDS 0.5 V, VSB 1.5 V, tt −40 °C).
+A table whose L axis has a node at a kink records it as a break (header line `lbreak`), and the query's L
+stencil does not reach across it.
+
 Supporting facts (not keys):
 - Drain breakdown in the spec (smallest magnitude allowed): BVDSSN013 2.0 V (p.8), BVDSSP013 −2.2 V (p.8), BVDSSNHV045 5,3 V (p.9), BVDSSPHV04 −5.3 V (p.10).
 - S/D junction breakdown: BVNPW 12 (p.8), BVPNW −12 V (p.8), BVNPWhv 12 V (p.9), BVPNWhv −12 V (p.10). The conditions are "j = 1 mA / cm² for S/D to body diode surrounded by STI" (A.f3, p.22).
