@@ -1,8 +1,9 @@
 /*
  * MOSFET table query kernel: the C twin of apexgrid::query::point and the
  * procs under it (lib/apexgrid/query.tcl: body_slope, vsb_l, plane, tnode,
- * cubic_q, row_cubic; lib/apexgrid/interp.tcl: hermite, hermite_free,
- * cubic4, pslope, slope3, stencil, bracket; igrid::valid), which stay the
+ * cubic_q, row_cubic, lbreak_nodes, r_blend; lib/apexgrid/interp.tcl:
+ * hermite, hermite_free, cubic4, end_slope, pslope, slope3, stencil,
+ * bracket; igrid::valid), which stay the
  * reference. Every operation is done in the reference's order, so results
  * agree to the last bit on IEEE doubles (this file is compiled without
  * floating-point contraction).
@@ -67,6 +68,7 @@ typedef struct {
     double bnd[4];
     double *par[NPAR];          /* NULL for an optional parameter not stored */
     double *ekv;                /* EKV specific current per VGS row (query::prepare) */
+    int *brk;                   /* per L node: 1 at a break (query::lbreak_nodes) */
     double T;                   /* thermal voltage the nodes were made for */
     TNode *tn;                  /* n3 * nl nodes, NULL until first use */
 } Lut;
@@ -98,6 +100,7 @@ static void lut_free(Lut *L)
     free(L->lo); free(L->hi); free(L->os); free(L->tn);
     for (p = 0; p < NPAR; p++) free(L->par[p]);
     free(L->ekv);
+    free(L->brk);
     free(L);
 }
 
@@ -201,6 +204,16 @@ static int lut_load(Lut *L, Tcl_Obj *lut)
     if (!dlist(dget(lut, "ekv"), &n, &L->ekv) || n != nr * L->nl) return 0;
     L->lnl = malloc(sizeof(double) * L->nl);
     for (i = 0; i < L->nl; i++) L->lnl[i] = log(L->lv[i]);
+    L->brk = calloc(L->nl, sizeof(int));
+    if (dget(lut, "lbreak") != NULL) {
+        double *b;
+        int nb, q;
+        if (!dlist(dget(lut, "lbreak"), &nb, &b)) return 0;
+        for (i = 0; i < L->nl; i++)
+            for (q = 0; q < nb; q++)
+                if (fabs(L->lv[i] - b[q]) <= 1e-9 * b[q]) L->brk[i] = 1;
+        free(b);
+    }
     return 1;
 }
 
@@ -413,18 +426,42 @@ static double slope3(Ctx *c, double xa, double ya, double xb, double yb, double 
     return ck(c, (h0 * (yc - yb) / h1 + h1 * (yb - ya) / h0) / (h0 + h1));
 }
 
-/* interp::cubic4 on the stencil XS, YS (missing outer nodes allowed). */
-static double cubic4(Ctx *c, const double xs[4], const double ys[4], double x)
+/* interp::end_slope: limited slope at X0 of the parabola through three
+ * nodes, X1 and X2 on one side. */
+static double end_slope(Ctx *c, double x0, double y0, double x1, double y1, double x2, double y2)
+{
+    double h0 = ck(c, x1 - x0), h1 = ck(c, x2 - x1), d0 = ck(c, (y1 - y0) / h0), d1 = ck(c, (y2 - y1) / h1);
+    double s = ck(c, ((2 * h0 + h1) * d0 - h0 * d1) / (h0 + h1));
+    if (ck(c, s * d0) <= 0) return 0.0;
+    if (ck(c, d0 * d1) < 0 && fabs(s) > fabs(3 * d0)) return ck(c, 3 * d0);
+    return s;
+}
+
+/* interp::cubic4 on the stencil XS, YS (missing outer nodes allowed); END:
+ * end_slope at a missing outer node. */
+static double cubic4e(Ctx *c, const double xs[4], const double ys[4], double x, int end)
 {
     double xa = IS_MISS(ys[0]) ? MISS : xs[0], xd = IS_MISS(ys[3]) ? MISS : xs[3], s0, s1;
-    if (c->pchip) {
+    if (end && IS_MISS(xa) && !IS_MISS(xd)) {
+        s0 = end_slope(c, xs[1], ys[1], xs[2], ys[2], xd, ys[3]);
+    } else if (c->pchip) {
         s0 = pslope(c, xa, ys[0], xs[1], ys[1], xs[2], ys[2]);
-        s1 = pslope(c, xs[1], ys[1], xs[2], ys[2], xd, ys[3]);
     } else {
         s0 = slope3(c, xa, ys[0], xs[1], ys[1], xs[2], ys[2]);
+    }
+    if (end && IS_MISS(xd) && !IS_MISS(xa)) {
+        s1 = end_slope(c, xs[2], ys[2], xs[1], ys[1], xa, ys[0]);
+    } else if (c->pchip) {
+        s1 = pslope(c, xs[1], ys[1], xs[2], ys[2], xd, ys[3]);
+    } else {
         s1 = slope3(c, xs[1], ys[1], xs[2], ys[2], xd, ys[3]);
     }
     return hermite(c, xs[1], xs[2], ys[1], ys[2], s0, s1, x);
+}
+
+static double cubic4(Ctx *c, const double xs[4], const double ys[4], double x)
+{
+    return cubic4e(c, xs, ys, x, 0);
 }
 
 /* interp::bracket: index of the bracket of V (N values) holding X. */
@@ -547,7 +584,16 @@ static int plane(Ctx *c, int i, int j, int kb, int ml, double vgs, double vds, d
         if (!IS_MISS(n0[T_RG]) && !IS_MISS(n1[T_RG])) {
             Rq[bi] = hermite(c, x0, x1, n0[T_R], n1[T_R], n0[T_RG], n1[T_RG], vgs);
         } else if (!IS_MISS(Re)) {
-            Rq[bi] = Re;
+            /* query::r_blend */
+            double Rc = row_cubic(c, t, have, b, T_R, xs, vgs);
+            if (IS_MISS(Rc)) {
+                Rq[bi] = Re;
+            } else {
+                double u = ck(c, (ck(c, n0[T_R] < n1[T_R] ? n0[T_R] : n1[T_R]) * ck(c, x1 - x0) - 0.5) / 0.5), w;
+                w = u > 0.0 ? u : 0.0;
+                w = w < 1.0 ? w : 1.0;
+                Rq[bi] = ck(c, w * Re + (1 - w) * Rc);
+            }
         } else {
             Rq[bi] = row_cubic(c, t, have, b, T_R, xs, vgs);
         }
@@ -589,7 +635,7 @@ static int plane(Ctx *c, int i, int j, int kb, int ml, double vgs, double vds, d
 
 /* query::cubic_q: quantity Q of the 4 result vectors COLS (missing entries
  * NaN) by cubic4 at X; gds (Q = 2) on ln gds where all present are > 0. */
-static double cubic_q(Ctx *c, const double xs[4], double cols[4][8], int q, double x)
+static double cubic_q(Ctx *c, const double xs[4], double cols[4][8], int q, double x, int end)
 {
     double ys[4];
     int a, pos = 1;
@@ -599,9 +645,9 @@ static double cubic_q(Ctx *c, const double xs[4], double cols[4][8], int q, doub
     }
     if (q == 2 && pos) {
         for (a = 0; a < 4; a++) if (!IS_MISS(ys[a])) ys[a] = ck(c, log(ys[a]));
-        return ck(c, exp(cubic4(c, xs, ys, x)));
+        return ck(c, exp(cubic4e(c, xs, ys, x, end)));
     }
-    return cubic4(c, xs, ys, x);
+    return cubic4e(c, xs, ys, x, end);
 }
 
 /* query::vsb_l: {F R gds cgg cgd cdd} from the VSB x L stencil of planes
@@ -618,6 +664,8 @@ static int vsb_l(Ctx *c, int i, int j, int k, int m, double vgs, double vds, dou
         double kcol[4][8], y0, y1, *p0, *p1;
         for (q = 0; q < 8; q++) lcol[mi][q] = MISS;
         if (mm < 0 || mm >= L->nl || (L->nl == 1 && mm != 0)) continue;
+        /* the L stencil stops at a break: the plane beyond it is not used */
+        if ((mi == 0 && L->brk[m]) || (mi == 3 && L->brk[m + 1])) continue;
         for (ki = 0; ki < 4; ki++) {
             int kk = k - 1 + ki, inner = ki == 1 || ki == 2, st;
             for (q = 0; q < 8; q++) kcol[ki][q] = MISS;
@@ -672,16 +720,16 @@ static int vsb_l(Ctx *c, int i, int j, int k, int m, double vgs, double vds, dou
             double s0 = ck(c, p0[6] + eta * p0[1]), s1 = ck(c, p1[6] + eta * p1[1]);
             lcol[mi][0] = hermite(c, y0, y1, p0[0], p1[0], s0, s1, vsb);
         } else {
-            lcol[mi][0] = cubic_q(c, xs, kcol, 0, vsb);
+            lcol[mi][0] = cubic_q(c, xs, kcol, 0, vsb, 0);
         }
-        lcol[mi][1] = cubic_q(c, xs, kcol, 1, vsb);
+        lcol[mi][1] = cubic_q(c, xs, kcol, 1, vsb, 0);
         if (IS_MISS(p0[7]) || IS_MISS(p1[7]) || !(p0[2] > 0) || !(p1[2] > 0)) {
-            lcol[mi][2] = cubic_q(c, xs, kcol, 2, vsb);
+            lcol[mi][2] = cubic_q(c, xs, kcol, 2, vsb, 0);
         } else {
             double l0 = ck(c, log(p0[2])), l1 = ck(c, log(p1[2]));
             lcol[mi][2] = ck(c, exp(hermite(c, y0, y1, l0, l1, p0[7], p1[7], vsb)));
         }
-        for (q = 3; q < 6; q++) lcol[mi][q] = cubic_q(c, xs, kcol, q, vsb);
+        for (q = 3; q < 6; q++) lcol[mi][q] = cubic_q(c, xs, kcol, q, vsb, 0);
         if (c->err) return ST_ERR;
     }
     if (L->nl == 1) {
@@ -690,7 +738,7 @@ static int vsb_l(Ctx *c, int i, int j, int k, int m, double vgs, double vds, dou
     }
     stencil(L->lnl, L->nl, m, xs);
     c->err = 0;
-    for (q = 0; q < 6; q++) v[q] = cubic_q(c, xs, lcol, q, ck(c, log(l)));
+    for (q = 0; q < 6; q++) v[q] = cubic_q(c, xs, lcol, q, ck(c, log(l)), 1);
     return c->err ? ST_ERR : ST_OK;
 }
 

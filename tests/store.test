@@ -80,7 +80,7 @@ test store-7 {read_lut refuses a truncated payload, another version and a foreig
 } -body {
     spit $bad [string range $d 0 end-10]
     set a [errcode { read_lut -file $bad -device x }]
-    spit $bad [string map {"format apexgrid-lut 3" "format apexgrid-lut 9"} $d]
+    spit $bad [string map {"format apexgrid-lut 4" "format apexgrid-lut 9"} $d]
     set b [errcode { read_lut -file $bad -device x }]
     spit $bad "hello\n"
     set c [errcode { read_lut -file $bad -device x }]

@@ -32,6 +32,15 @@ proc grid_choices {model} {
 # choice M fit too and lower the worst gm and gds, but put more points
 # outside the ID and gm bounds (reports/acceptance_notes.md).
 proc table_choice {{model sg13_lv_nmos}} {
+    if {$model eq "sg13_hv_nmos"} {
+        # the model bends sharply in L at 1.162 um (lkinks): a node there,
+        # the short lengths of the HV axis kept and the long ones thinned
+        # (L alone, dense L sweeps at 10 biases: worst 4.8 % against 9.8 %;
+        # 1000 acceptance points at 6 corners: points over 5 % on ID, gm,
+        # gds 44, 38, 120 to 37, 30, 110; reports/acceptance_notes.md)
+        return [dict create name T text "HV NMOS: VGS 24 uniform, VDS 12 (expo 2), VSB 6, L 9 from Lmin to 22 Lmin with a node at the kink at 1.162 um, + gdsb (the committed tables)" \
+            vgs 24 vds 12 vdsx 2 vsb 6 lv {0.45e-6 0.5175e-6 0.63e-6 0.7875e-6 1.0e-6 1.162e-6 1.485e-6 3.0e-6 9.9e-6} params {id gm gds gmb cgg cgd cdd gmx gdx gdsb}]
+    }
     if {[string match *_hv_* $model]} {
         return [dict create name T text "HV: VGS 24 uniform, VDS 12 (expo 2), VSB 6, L 9 from Lmin to 22 Lmin, + gdsb (the committed tables)" \
             vgs 24 vds 12 vdsx 2 vsb 6 l {1 1.15 1.4 1.75 2.3 3.3 5.5 13 22} params {id gm gds gmb cgg cgd cdd gmx gdx gdsb}]
@@ -48,7 +57,8 @@ proc write_args {choice} {
 }
 
 # define_grid arguments of CHOICE for MODEL: VGS and VDS from 0 to the kit's
-# limits, VSB from 0 to 0.8 of its limit, L as multiples of the minimum.
+# limits, VSB from 0 to 0.8 of its limit, L as multiples of the minimum (or
+# the lengths lv, in m).
 proc grid_of {model choice} {
     set vg [apexgrid::kit::fact $model vgs_max]
     set vd [apexgrid::kit::fact $model vds_max]
@@ -67,9 +77,13 @@ proc grid_of {model choice} {
     } else {
         set vdsv [apexgrid::grid_vector -from 0 -to $vd -n [dict get $choice vds] -power [dict get $choice vdsp]]
     }
+    if {[dict exists $choice lv]} {
+        set lv [dict get $choice lv]
+    } else {
+        set lv [lsort -real -unique [lmap m [dict get $choice l] { expr {min($lmax, double([format %.3g [expr {$m * $lmin}]]))} }]]
+    }
     list -vgs $vgsv -vds $vdsv \
-        -vsb [apexgrid::grid_vector -from 0 -to [expr {0.8 * $vb}] -n [dict get $choice vsb]] \
-        -l [lsort -real -unique [lmap m [dict get $choice l] { expr {min($lmax, double([format %.3g [expr {$m * $lmin}]]))} }]]
+        -vsb [apexgrid::grid_vector -from 0 -to [expr {0.8 * $vb}] -n [dict get $choice vsb]] -l $lv
 }
 
 proc validation_points {lut n seed} { apexgrid::validate::points $lut $n $seed }
@@ -117,4 +131,25 @@ proc hv_study {t all} {
         [dict merge $t [dict create name T1 text "T with the second derivatives at the base step" steps {gmx 1 gdx 1 gdsb 1}]] \
         [dict merge $t [dict create name Q text "T with VDS 13: O's start to 0.3 V, 6 values above; capacitance codes at 4 base steps" vdsf $vdq steps {cgg 4 cgd 4 cdd 4}]] \
         [dict merge $t [dict create name P text "T with VDS 14: O's start, sparser above 0.3 V; L's codes, gmb and gdsb coarser" vdsf $vdp steps $coarsest]]
+}
+
+# The HV budget study (reports/hv_budget.md): the committed HV NMOS grid T
+# and denser ones, up to five times its bytes, to find what the 5 % bound
+# at random points costs. L axes hold the kinks of the model (lkinks) as
+# nodes; VDS axes are dense below 0.3 V, where gds bends in weak and
+# moderate inversion.
+proc budget_choices {model} {
+    set t [table_choice $model]
+    set vm [apexgrid::kit::fact $model vds_max]
+    set v17 [lmap v {0 .025 .05 .08 .12 .17 .23 .3 .4 .55 .75 1.0 1.35 1.8 2.3 2.8 3.3} { expr {$v / 3.3} }]
+    set v21 [lmap v {0 .025 .05 .075 .1 .135 .17 .21 .26 .32 .4 .5 .62 .78 1.0 1.3 1.65 2.05 2.5 2.9 3.3} { expr {$v / 3.3} }]
+    set l13 {0.45e-6 0.49e-6 0.55e-6 0.6675e-6 0.72e-6 0.777e-6 0.95e-6 1.162e-6 1.3e-6 1.6e-6 2.48e-6 5.85e-6 9.9e-6}
+    set l19 {0.45e-6 0.48e-6 0.5175e-6 0.56e-6 0.6e-6 0.6675e-6 0.72e-6 0.777e-6 0.86e-6 0.95e-6 1.05e-6 1.162e-6 1.3e-6 1.6e-6 2.0e-6 2.48e-6 3.5e-6 5.85e-6 9.9e-6}
+    list $t \
+        [dict merge $t [dict create name B1 text "T with L 13 (the three kinks as nodes)" lv $l13]] \
+        [dict merge $t [dict create name B2 text "B1 with VDS 17, dense below 0.3 V" lv $l13 vdsf $v17]] \
+        [dict merge $t [dict create name B3 text "B2 with VGS 30, VSB 8" lv $l13 vdsf $v17 vgs 30 vsb 8]] \
+        [dict merge $t [dict create name B4 text "B3 with VDS 21" lv $l13 vdsf $v21 vgs 30 vsb 8]] \
+        [dict merge $t [dict create name B5 text "B4 with VGS 36, VSB 9" lv $l13 vdsf $v21 vgs 36 vsb 9]] \
+        [dict merge $t [dict create name B6 text "B5 with L 19" lv $l19 vdsf $v21 vgs 36 vsb 9]]
 }

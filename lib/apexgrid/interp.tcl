@@ -98,21 +98,46 @@ proc apexgrid::interp::slope3 {xa ya xb yb xc yc} {
 }
 
 # Interpolate at X on the bracket [XS(1), XS(2)] of the 4-node stencil XS,
-# YS (entries "" where a node is missing; nodes 1 and 2 must exist).
-proc apexgrid::interp::cubic4 {xs ys x} {
+# YS (entries "" where a node is missing; nodes 1 and 2 must exist). With
+# END, a missing outer node's slope is end_slope's (else the secant).
+proc apexgrid::interp::cubic4 {xs ys x {end 0}} {
     lassign $xs xa x0 x1 xd
     lassign $ys ya y0 y1 yd
     if {$ya eq ""} { set xa "" }
     if {$yd eq ""} { set xd "" }
     variable slope_mode
-    if {$slope_mode eq "pchip"} {
+    if {$end && $xa eq "" && $xd ne ""} {
+        set s0 [end_slope $x0 $y0 $x1 $y1 $xd $yd]
+    } elseif {$slope_mode eq "pchip"} {
         set s0 [pslope $xa $ya $x0 $y0 $x1 $y1]
-        set s1 [pslope $x0 $y0 $x1 $y1 $xd $yd]
     } else {
         set s0 [slope3 $xa $ya $x0 $y0 $x1 $y1]
+    }
+    if {$end && $xd eq "" && $xa ne ""} {
+        set s1 [end_slope $x1 $y1 $x0 $y0 $xa $ya]
+    } elseif {$slope_mode eq "pchip"} {
+        set s1 [pslope $x0 $y0 $x1 $y1 $xd $yd]
+    } else {
         set s1 [slope3 $x0 $y0 $x1 $y1 $xd $yd]
     }
     hermite $x0 $x1 $y0 $y1 $s0 $s1 $x
+}
+
+# Slope at X0 of the parabola through (X0, Y0), (X1, Y1), (X2, Y2), X1 and
+# X2 on one side of X0 (either side), limited as MATLAB's pchip end rule:
+# 0 where it opposes the secant to X1, three times that secant where it
+# overshoots past a turn. cubic4 takes it at a stencil end with END set: a
+# one-sided secant there misses a steep end cell (the first L cell of the
+# HV NMOS tables, where the threshold rolls off).
+proc apexgrid::interp::end_slope {x0 y0 x1 y1 x2 y2} {
+    set h0 [expr {$x1 - $x0}]
+    set h1 [expr {$x2 - $x1}]
+    set d0 [expr {($y1 - $y0) / $h0}]
+    set d1 [expr {($y2 - $y1) / $h1}]
+    set s [expr {((2 * $h0 + $h1) * $d0 - $h0 * $d1) / ($h0 + $h1)}]
+    if {$s * $d0 <= 0} { return 0.0 }
+    if {$d0 * $d1 < 0 && abs($s) > abs(3 * $d0)} { return [expr {3 * $d0}] }
+    return $s
 }
 
 # Index of the bracket [v(i), v(i+1)] holding X in the increasing vector V

@@ -145,7 +145,7 @@ proc apexgrid::query::plane {lut i j kb ml vgs vds T {eta 0.0}} {
         if {$Rg0 ne "" && $Rg1 ne ""} {
             set Rq($b) [::apexgrid::interp::hermite $x0 $x1 $R0 $R1 $Rg0 $Rg1 $vgs]
         } elseif {$Re ne ""} {
-            set Rq($b) $Re
+            set Rq($b) [r_blend $Re [row_cubic t $b 1 $xs $vgs] $R0 $R1 [expr {$x1 - $x0}]]
         } else {
             set Rq($b) [row_cubic t $b 1 $xs $vgs]
         }
@@ -229,8 +229,12 @@ proc apexgrid::query::vsb_l {lut i j k m vgs vds vsb l T eta} {
     set lnl [lmap x [dict get $grid l] { expr {log($x)}}]
     set nl [llength $lnl]
     set lcol {}
+    # the L stencil stops at a break (a node at a kink of the model in L):
+    # the plane beyond it is not used
+    set brk [lbreak_nodes $lut]
     foreach mm [list [expr {$m - 1}] $m [expr {$m + 1}] [expr {$m + 2}]] {
         if {$mm < 0 || $mm >= $nl || ($nl == 1 && $mm != 0)} { lappend lcol ""; continue }
+        if {($mm == $m - 1 && $m in $brk) || ($mm == $m + 2 && $m + 1 in $brk)} { lappend lcol ""; continue }
         set kcol {}
         foreach kk [list [expr {$k - 1}] $k [expr {$k + 1}] [expr {$k + 2}]] {
             if {$kk < 0 || $kk >= [llength $vsbv]} { lappend kcol ""; continue }
@@ -300,20 +304,45 @@ proc apexgrid::query::vsb_l {lut i j k m vgs vds vsb l T eta} {
     set xs [::apexgrid::interp::stencil $lnl $m]
     set v {}
     for {set q 0} {$q < 6} {incr q} {
-        lappend v [cubic_q $xs $lcol $q [expr {log($l)}]]
+        lappend v [cubic_q $xs $lcol $q [expr {log($l)}] 1]
     }
     return $v
 }
 
 # Pchip at X over the stencil XS of quantity Q of the plane results COLS
 # ("" where missing); gds (Q = 2) on ln gds where the stencil's values are
-# all positive, else as it is.
-proc apexgrid::query::cubic_q {xs cols q x} {
+# all positive, else as it is. END: cubic4's end rule at a missing outer node.
+proc apexgrid::query::cubic_q {xs cols q x {end 0}} {
     set ys [lmap c $cols { expr {$c eq "" ? "" : [lindex $c $q]} }]
     if {$q == 2 && [llength [lmap y $ys { if {$y eq "" || $y > 0} continue; set y }]] == 0} {
-        return [expr {exp([::apexgrid::interp::cubic4 $xs [lmap y $ys { expr {$y eq "" ? "" : log($y)} }] $x])}]
+        return [expr {exp([::apexgrid::interp::cubic4 $xs [lmap y $ys { expr {$y eq "" ? "" : log($y)} }] $x $end])}]
     }
-    ::apexgrid::interp::cubic4 $xs $ys $x
+    ::apexgrid::interp::cubic4 $xs $ys $x $end
+}
+
+# Indices of the L nodes of LUT that are breaks (header key lbreak: nodes at
+# a kink of the model in L, the lkinks kit facts); none without the key.
+proc apexgrid::query::lbreak_nodes {lut} {
+    if {![dict exists $lut lbreak]} { return {} }
+    set out {}
+    set i 0
+    foreach l [dict get $lut grid l] {
+        foreach b [dict get $lut lbreak] { if {abs($l - $b) <= 1e-9 * $b} { lappend out $i } }
+        incr i
+    }
+    return $out
+}
+
+# gm/ID on a VGS row of a file without gmg: RE, the slope of the EKV cubic,
+# where the row's ln ID changes by U = min(R0, R1) H >= 1 across the cell;
+# RC, pchip on the stored gm/ID, where U <= 0.5; linear between. The cubic's
+# slope carries 1.5 times the ID code step over H (0.65 % of ID: 2 % of gm/ID
+# at U = 0.5), which in strong inversion is more than pchip's error (HV NMOS
+# tt -40 C, 1000 points: gm over 5 % 22 to 18).
+proc apexgrid::query::r_blend {Re Rc R0 R1 h} {
+    if {$Rc eq ""} { return $Re }
+    set w [expr {min(1.0, max(0.0, (min($R0, $R1) * $h - 0.5) / 0.5))}]
+    expr {$w * $Re + (1 - $w) * $Rc}
 }
 
 apexgrid::define_cmd_args query_lut {DEVICE -corner C -temp T -vgs V -vds V -vsb V -l L ?-w W? ?-param LIST?}

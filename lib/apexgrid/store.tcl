@@ -251,7 +251,8 @@ proc apexgrid::read_lut_install {lut dev} {
 # {lin D}: a signed multiple of D.)
 
 namespace eval apexgrid::store {
-    variable lut_version 3
+    # 4: the optional lbreak line (L nodes on a kink of the model)
+    variable lut_version 4
     variable budget 51200
     # the parameters every lut file holds (the rest of lut_params optional)
     variable core_params {id gm gds gmb cgg cgd cdd gmx gdx}
@@ -426,6 +427,10 @@ proc apexgrid::store::lut_header {lut params {units {}}} {
     lappend out [list extrapolation [dict get $lut extrapolation]]
     if {[dict get $lut extrapolation]} { lappend out [list flag "model extrapolation"] }
     lappend out [list grid [dict get $lut grid]] [list constraint [dict get $lut constraint]]
+    if {[dict exists $lut lbreak]} {
+        lappend out [list lbreak [dict get $lut lbreak]] \
+            [list lbreak_provenance "L nodes on a kink of the model in L (lkinks: [::apexgrid::kit::fact_provenance [dict get $lut model] lkinks])"]
+    }
     set u {vgs V vds V vsb V l m wref m}
     set codes {}
     foreach p $params {
@@ -494,6 +499,15 @@ proc apexgrid::store::lut_parse {path data} {
     set cons [dict get $lut constraint]
     set layout [::apexgrid::igrid::layout [dict get $lut grid] $cons [dict get $cons extra_point]]
     set rows [llength [dict get $layout os]]
+    if {[dict exists $lut lbreak]} {
+        set ls [dict get $lut grid l]
+        foreach b [dict get $lut lbreak] {
+            if {![string is double -strict $b]
+                    || ![llength [lmap l [lrange $ls 1 end-1] { if {abs($l - $b) <= 1e-9 * abs($b)} { set l } else continue }]]} {
+                ::apexgrid::err 503 $path "lbreak $b is not an interior L node of the grid"
+            }
+        }
+    }
     foreach {k want} [list rows $rows n3 [dict get $layout n3] nl [dict get $layout nl] \
                           points [expr {[dict get $layout n3] * [dict get $layout nl]}]] {
         if {[dict get $lut $k] != $want} {

@@ -427,6 +427,8 @@ proc apexgrid::char_lut {args} {
         deck_hash $key ngspice [ngspice::version] model_files $hashes \
         corner_lib [dict get $d corner_lib] cache_hit $hit \
         times [dict create simulate_us [expr {$t1 - $t0}] collect_us [expr {$t2 - $t1}]]]
+    set lb [sweep::lbreaks $model [dict get $grid l]]
+    if {[llength $lb]} { dict set lut lbreak $lb }
     variable luts
     set luts([list $dev $corner $temp]) [query::prepare $lut]
     set nl [dict get $layout nl]
@@ -462,4 +464,16 @@ proc apexgrid::lut_get {dev corner temp} {
     set k [list $dev $corner $temp]
     if {![info exists luts($k)]} { err 402 $dev $corner $temp }
     return $luts($k)
+}
+
+# The interior L nodes of a grid (LS) that lie on a kink of MODEL in L (the
+# lkinks kit facts, measured by tools/lkink_scan.tcl): the table's breaks,
+# which the query's L stencil does not cross.
+proc apexgrid::sweep::lbreaks {model ls} {
+    if {[catch {::apexgrid::kit::fact $model lkinks} kinks]} { return {} }
+    set out {}
+    foreach l [lrange $ls 1 end-1] {
+        foreach k $kinks { if {abs($l - $k) <= 1e-9 * $k} { lappend out $l } }
+    }
+    return $out
 }
