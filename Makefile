@@ -11,7 +11,7 @@ HOLDERS  := sg13g2_inv_1 sg13g2_inv_4 sg13g2_nand2_2 sg13g2_buf_8
 GCORNERS := tt ss ff
 GLITCH   := $(foreach h,$(HOLDERS),$(foreach c,$(GCORNERS),$(foreach t,$(TEMPS),build/glitch/$(h)__$(c)__$(t).res)))
 
-.PHONY: report-mismatch hbt-tables report-hbt-accept report-hbt-caps report-nldm report-nldm-loads report-path report-path-slow report-path-fast report-glitch bench-glitch report-accept report-grids all tables libs c test bench bench-query report-caps report-formulas messages clean default
+.PHONY: report-hv-budget report-lkinks report-mismatch hbt-tables report-hbt-accept report-hbt-caps report-nldm report-nldm-loads report-path report-path-slow report-path-fast report-glitch bench-glitch report-accept report-grids all tables libs c test bench bench-query report-caps report-formulas messages clean default
 
 all: c tables libs
 
@@ -55,6 +55,18 @@ bench-query: c
 
 report-grids:
 	$(TCLSH) tools/grid_study.tcl sg13_lv_nmos sg13_hv_pmos > reports/grid_tradeoff.md.tmp && mv reports/grid_tradeoff.md.tmp reports/grid_tradeoff.md
+
+# HV budget study: one job per grid choice (tools/grids.tcl budget_choices)
+BUDGET   := $(foreach c,T B1 B2 B3 B4 B5 B6,build/budget/sg13_hv_nmos__tt__m40__$(c).res)
+build/budget/%.res: | c
+	@mkdir -p build/budget
+	$(TCLSH) tools/budget_job.tcl $(shell echo $* | sed -E 's/__/ /g; s/ m40 / -40 /') $@
+
+report-hv-budget: $(BUDGET)
+	$(TCLSH) tools/budget_report.tcl build/budget > reports/hv_budget.md.tmp && mv reports/hv_budget.md.tmp reports/hv_budget.md || { rm -f reports/hv_budget.md.tmp; exit 1; }
+
+report-lkinks:
+	$(TCLSH) tools/lkink_scan.tcl > reports/lkinks.md.tmp && mv reports/lkinks.md.tmp reports/lkinks.md || { rm -f reports/lkinks.md.tmp; exit 1; }
 
 report-accept:
 	$(TCLSH) tools/acceptance.tcl reports > reports/acceptance.md.tmp && mv reports/acceptance.md.tmp reports/acceptance.md

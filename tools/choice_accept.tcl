@@ -12,17 +12,8 @@ namespace import apexgrid::*
 source [file join $repo tools grids.tcl]
 set ::env(APEXGRID_SCRATCH) [file join /tmp apexgrid-choice-[pid]]
 lassign $argv model corner temp name
-set choice ""
-foreach c [grid_choices $model] { if {[dict get $c name] eq $name} { set choice $c } }
-if {$choice eq ""} { puts stderr "no grid choice $name for $model"; exit 1 }
 set dev ${model}_$name
-define_device $dev -model $model -wref 1e-6
-define_grid $dev {*}[grid_of $model $choice]
-char_lut $dev -corner $corner -temp $temp
-set apexgrid::store::budget 100000000
-set path [file join $::env(APEXGRID_SCRATCH) $dev.lut]
-set bytes [write_lut $dev -corner $corner -temp $temp -file $path {*}[write_args $choice]]
-read_lut -file $path -device r_$dev
+lassign [char_choice $model [grid_choices $model] $name $corner $temp] choice bytes
 set res [apexgrid::validate::accept r_$dev [apexgrid::lut_get r_$dev $corner $temp] 200 1 2]
 set line [format "%s %s %s %s: %d bytes" $model $corner $temp $name $bytes]
 foreach p {id gm gds} {

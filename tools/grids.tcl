@@ -153,3 +153,23 @@ proc budget_choices {model} {
         [dict merge $t [dict create name B5 text "B4 with VGS 36, VSB 9" lv $l13 vdsf $v21 vgs 36 vsb 9]] \
         [dict merge $t [dict create name B6 text "B5 with L 19" lv $l19 vdsf $v21 vgs 36 vsb 9]]
 }
+
+# Characterise grid choice NAME of CHOICES (a list of choice dicts) for MODEL
+# at CORNER/TEMP, write it without the budget into the scratch folder and
+# read it back as device r_MODEL_NAME. Returns {choice bytes char_lut-result}.
+proc char_choice {model choices name corner temp} {
+    set choice ""
+    foreach c $choices { if {[dict get $c name] eq $name} { set choice $c } }
+    if {$choice eq ""} { puts stderr "no grid choice $name for $model"; exit 1 }
+    set dev ${model}_$name
+    define_device $dev -model $model -wref 1e-6
+    define_grid $dev {*}[grid_of $model $choice]
+    set r [char_lut $dev -corner $corner -temp $temp]
+    set keep $apexgrid::store::budget
+    set apexgrid::store::budget 100000000
+    set path [file join $::env(APEXGRID_SCRATCH) $dev.lut]
+    set bytes [write_lut $dev -corner $corner -temp $temp -file $path {*}[write_args $choice]]
+    set apexgrid::store::budget $keep
+    read_lut -file $path -device r_$dev
+    list $choice $bytes $r
+}

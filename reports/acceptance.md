@@ -17,34 +17,34 @@ the same tables at one finger are within 4.3 %). Cgd, Cdd and gm/ID are reported
 
 | device | corner | T (C) | floor (A) | worst ID | worst gm | worst gds | worst Cgg | worst Cgd | worst Cdd | worst gm/ID | outside bounds | verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sg13_lv_nmos | tt | -40 | 1.4e-09 | 3.07 % | 2.86 % | 2.89 % | 18.8 % | 23.6 % | 38.7 % | 1.1 % | none | pass |
-| sg13_lv_nmos | tt | 27 | 2.4e-09 | 3.60 % | 3.49 % | 3.80 % | 19.1 % | 22.9 % | 39.1 % | 1.2 % | none | pass |
-| sg13_lv_nmos | tt | 125 | 4.5e-09 | 1.60 % | 1.62 % | 3.09 % | 18.8 % | 26.0 % | 39.8 % | 1.0 % | none | pass |
-| sg13_lv_nmos | ss | 27 | 6.5e-10 | 3.03 % | 3.15 % | 3.19 % | 19.7 % | 23.3 % | 40.4 % | 0.7 % | none | pass |
+| sg13_lv_nmos | tt | -40 | 1.4e-09 | 3.07 % | 2.86 % | 2.74 % | 18.8 % | 23.6 % | 38.7 % | 1.1 % | none | pass |
+| sg13_lv_nmos | tt | 27 | 2.4e-09 | 3.60 % | 3.49 % | 3.80 % | 19.0 % | 22.9 % | 39.1 % | 1.1 % | none | pass |
+| sg13_lv_nmos | tt | 125 | 4.5e-09 | 1.60 % | 1.62 % | 3.09 % | 18.8 % | 25.6 % | 39.6 % | 0.9 % | none | pass |
+| sg13_lv_nmos | ss | 27 | 6.5e-10 | 3.03 % | 3.15 % | 3.19 % | 19.7 % | 23.3 % | 40.4 % | 0.8 % | none | pass |
 | sg13_lv_nmos | ff | 27 | 8.6e-09 | 3.31 % | 3.45 % | 3.35 % | 18.1 % | 23.2 % | 38.0 % | 0.8 % | none | pass |
 | sg13_lv_nmos | sf | 27 | 1.3e-09 | 2.43 % | 2.55 % | 3.82 % | 19.1 % | 23.6 % | 39.6 % | 0.9 % | none | pass |
 | sg13_lv_nmos | fs | 27 | 4.5e-09 | 2.95 % | 3.25 % | 3.19 % | 18.6 % | 23.1 % | 37.9 % | 0.7 % | none | pass |
-| sg13_lv_pmos | tt | -40 | 2.2e-10 | 3.24 % | 2.92 % | 4.14 % | 11.2 % | 20.5 % | 36.7 % | 0.8 % | none | pass |
-| sg13_lv_pmos | tt | 27 | 3.2e-10 | 2.70 % | 2.38 % | 4.34 % | 11.0 % | 16.8 % | 37.1 % | 0.8 % | none | pass |
+| sg13_lv_pmos | tt | -40 | 2.2e-10 | 3.24 % | 2.92 % | 4.14 % | 11.2 % | 19.5 % | 36.7 % | 0.8 % | none | pass |
+| sg13_lv_pmos | tt | 27 | 3.2e-10 | 2.70 % | 2.38 % | 4.34 % | 11.0 % | 15.0 % | 37.1 % | 0.8 % | none | pass |
 | sg13_lv_pmos | tt | 125 | 6.2e-10 | 1.58 % | 1.58 % | 4.69 % | 11.4 % | 15.1 % | 37.6 % | 0.9 % | none | pass |
-| sg13_lv_pmos | ss | 27 | 1.1e-10 | 3.53 % | 3.31 % | 3.45 % | 11.1 % | 16.1 % | 38.8 % | 0.8 % | none | pass |
+| sg13_lv_pmos | ss | 27 | 1.1e-10 | 3.53 % | 3.31 % | 3.45 % | 11.1 % | 15.2 % | 38.8 % | 0.8 % | none | pass |
 | sg13_lv_pmos | ff | 27 | 8.7e-10 | 1.78 % | 1.45 % | 4.33 % | 11.1 % | 14.7 % | 35.9 % | 1.0 % | none | pass |
 | sg13_lv_pmos | sf | 27 | 5.3e-10 | 2.18 % | 1.55 % | 4.79 % | 10.9 % | 15.3 % | 36.2 % | 0.9 % | none | pass |
-| sg13_lv_pmos | fs | 27 | 1.9e-10 | 3.40 % | 2.96 % | 3.50 % | 11.0 % | 17.7 % | 38.0 % | 0.8 % | none | pass |
-| sg13_hv_nmos | tt | -40 | 2.6e-16 | 5.47 % | 5.24 % | 15.10 % | 27.4 % | 42.9 % | 52.3 % | 5.3 % | id: 1, gm: 3, gds: 10, cgg: 1 | FAIL |
-| sg13_hv_nmos | tt | 27 | 2.6e-15 | 6.53 % | 5.88 % | 11.81 % | 21.3 % | 34.4 % | 45.9 % | 5.9 % | id: 1, gm: 3, gds: 7 | FAIL |
-| sg13_hv_nmos | tt | 125 | 7.7e-14 | 6.54 % | 6.59 % | 10.87 % | 21.0 % | 36.4 % | 45.2 % | 6.7 % | id: 1, gm: 3, gds: 3 | FAIL |
-| sg13_hv_nmos | ss | 27 | 3.6e-15 | 7.48 % | 6.52 % | 10.76 % | 22.9 % | 38.3 % | 50.0 % | 4.7 % | id: 1, gm: 1, gds: 4 | FAIL |
-| sg13_hv_nmos | ff | 27 | 2.1e-15 | 6.53 % | 5.75 % | 10.59 % | 23.4 % | 63.1 % | 62.1 % | 5.9 % | id: 2, gm: 3, gds: 4 | FAIL |
-| sg13_hv_nmos | sf | 27 | 3e-15 | 6.97 % | 5.90 % | 12.50 % | 23.2 % | 39.1 % | 49.1 % | 5.3 % | id: 1, gm: 2, gds: 6 | FAIL |
-| sg13_hv_nmos | fs | 27 | 2.3e-15 | 6.39 % | 5.66 % | 10.67 % | 21.1 % | 45.4 % | 53.2 % | 5.9 % | id: 1, gm: 2, gds: 4 | FAIL |
-| sg13_hv_pmos | tt | -40 | 3.6e-14 | 5.81 % | 6.66 % | 12.98 % | 10.0 % | 20.9 % | 44.5 % | 4.6 % | id: 2, gm: 2, gds: 5 | FAIL |
-| sg13_hv_pmos | tt | 27 | 2.7e-13 | 4.70 % | 4.19 % | 8.17 % | 5.1 % | 12.7 % | 45.0 % | 4.1 % | gds: 3 | FAIL |
-| sg13_hv_pmos | tt | 125 | 1.8e-11 | 4.24 % | 3.55 % | 7.01 % | 2.7 % | 18.8 % | 46.0 % | 2.3 % | gds: 2 | FAIL |
-| sg13_hv_pmos | ss | 27 | 4.2e-15 | 5.25 % | 4.72 % | 23.53 % | 5.4 % | 10.9 % | 47.6 % | 4.5 % | id: 2, gds: 8 | FAIL |
-| sg13_hv_pmos | ff | 27 | 4.5e-12 | 4.70 % | 4.22 % | 8.91 % | 6.7 % | 11.1 % | 42.5 % | 4.3 % | gds: 2 | FAIL |
-| sg13_hv_pmos | sf | 27 | 1.1e-12 | 4.67 % | 4.20 % | 7.64 % | 6.0 % | 12.3 % | 43.7 % | 3.7 % | gds: 3 | FAIL |
-| sg13_hv_pmos | fs | 27 | 3.1e-14 | 4.67 % | 5.11 % | 9.55 % | 3.7 % | 10.9 % | 46.3 % | 4.0 % | gm: 1, gds: 7 | FAIL |
+| sg13_lv_pmos | fs | 27 | 1.9e-10 | 3.40 % | 2.96 % | 3.50 % | 11.0 % | 16.3 % | 38.0 % | 0.8 % | none | pass |
+| sg13_hv_nmos | tt | -40 | 2.6e-16 | 8.69 % | 8.21 % | 19.51 % | 27.2 % | 43.4 % | 52.5 % | 3.4 % | id: 4, gm: 4, gds: 8, cgg: 3 | FAIL |
+| sg13_hv_nmos | tt | 27 | 2.6e-15 | 6.93 % | 6.21 % | 10.41 % | 23.2 % | 35.6 % | 46.3 % | 1.5 % | id: 2, gm: 2, gds: 6 | FAIL |
+| sg13_hv_nmos | tt | 125 | 7.7e-14 | 5.65 % | 5.00 % | 10.34 % | 21.0 % | 40.6 % | 46.6 % | 1.9 % | id: 2, gds: 3 | FAIL |
+| sg13_hv_nmos | ss | 27 | 3.6e-15 | 7.29 % | 6.53 % | 12.00 % | 22.7 % | 38.7 % | 50.5 % | 2.9 % | id: 2, gm: 2, gds: 6 | FAIL |
+| sg13_hv_nmos | ff | 27 | 2.1e-15 | 6.16 % | 5.61 % | 9.51 % | 28.1 % | 66.4 % | 64.6 % | 2.3 % | id: 2, gm: 1, gds: 6, cgg: 1 | FAIL |
+| sg13_hv_nmos | sf | 27 | 3e-15 | 6.93 % | 6.58 % | 11.34 % | 22.8 % | 39.5 % | 49.3 % | 2.3 % | id: 2, gm: 2, gds: 7 | FAIL |
+| sg13_hv_nmos | fs | 27 | 2.3e-15 | 6.56 % | 5.99 % | 8.56 % | 26.6 % | 47.4 % | 54.1 % | 2.2 % | id: 2, gm: 2, gds: 6, cgg: 1 | FAIL |
+| sg13_hv_pmos | tt | -40 | 3.6e-14 | 5.81 % | 5.38 % | 13.15 % | 10.0 % | 20.0 % | 44.4 % | 2.9 % | id: 1, gm: 2, gds: 5 | FAIL |
+| sg13_hv_pmos | tt | 27 | 2.7e-13 | 4.70 % | 4.11 % | 8.17 % | 5.1 % | 13.3 % | 45.0 % | 1.1 % | gds: 3 | FAIL |
+| sg13_hv_pmos | tt | 125 | 1.8e-11 | 4.24 % | 3.55 % | 7.01 % | 2.6 % | 18.3 % | 46.0 % | 1.7 % | gds: 2 | FAIL |
+| sg13_hv_pmos | ss | 27 | 4.2e-15 | 5.25 % | 4.72 % | 23.53 % | 5.4 % | 10.9 % | 47.6 % | 2.3 % | id: 2, gds: 8 | FAIL |
+| sg13_hv_pmos | ff | 27 | 4.5e-12 | 4.70 % | 4.18 % | 8.91 % | 6.7 % | 10.8 % | 42.5 % | 2.8 % | gds: 2 | FAIL |
+| sg13_hv_pmos | sf | 27 | 1.1e-12 | 4.67 % | 4.20 % | 7.64 % | 6.0 % | 12.9 % | 43.7 % | 2.0 % | gds: 3 | FAIL |
+| sg13_hv_pmos | fs | 27 | 3.1e-14 | 4.67 % | 4.25 % | 9.55 % | 3.7 % | 11.5 % | 46.3 % | 1.4 % | gds: 7 | FAIL |
 
 14 of 28 tables within every bound.
 
@@ -54,25 +54,25 @@ sg13_lv_nmos, id:
 
 | T (C) | <0.5% | 0.5-1% | 1-2% | 2-3% | 3-5% | 5-10% | 10-25% | >25% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -40 | 166 | 14 | 15 | 4 | 1 | 0 | 0 | 0 |
-| 27 | 171 | 17 | 11 | 0 | 1 | 0 | 0 | 0 |
-| 125 | 174 | 20 | 6 | 0 | 0 | 0 | 0 | 0 |
+| -40 | 160 | 17 | 17 | 5 | 1 | 0 | 0 | 0 |
+| 27 | 167 | 18 | 13 | 1 | 1 | 0 | 0 | 0 |
+| 125 | 168 | 25 | 7 | 0 | 0 | 0 | 0 | 0 |
 
 sg13_lv_nmos, gm:
 
 | T (C) | <0.5% | 0.5-1% | 1-2% | 2-3% | 3-5% | 5-10% | 10-25% | >25% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -40 | 161 | 20 | 15 | 4 | 0 | 0 | 0 | 0 |
-| 27 | 166 | 23 | 8 | 2 | 1 | 0 | 0 | 0 |
-| 125 | 172 | 22 | 6 | 0 | 0 | 0 | 0 | 0 |
+| -40 | 161 | 18 | 18 | 3 | 0 | 0 | 0 | 0 |
+| 27 | 163 | 23 | 11 | 2 | 1 | 0 | 0 | 0 |
+| 125 | 171 | 21 | 8 | 0 | 0 | 0 | 0 | 0 |
 
 sg13_lv_nmos, gds:
 
 | T (C) | <0.5% | 0.5-1% | 1-2% | 2-3% | 3-5% | 5-10% | 10-25% | >25% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -40 | 162 | 17 | 15 | 6 | 0 | 0 | 0 | 0 |
-| 27 | 161 | 24 | 10 | 4 | 1 | 0 | 0 | 0 |
-| 125 | 163 | 22 | 13 | 1 | 1 | 0 | 0 | 0 |
+| -40 | 161 | 17 | 15 | 7 | 0 | 0 | 0 | 0 |
+| 27 | 158 | 26 | 10 | 5 | 1 | 0 | 0 | 0 |
+| 125 | 160 | 25 | 13 | 1 | 1 | 0 | 0 | 0 |
 
 ![sg13_lv_nmos](accept_sg13_lv_nmos.png)
 
@@ -80,25 +80,25 @@ sg13_lv_pmos, id:
 
 | T (C) | <0.5% | 0.5-1% | 1-2% | 2-3% | 3-5% | 5-10% | 10-25% | >25% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -40 | 187 | 8 | 3 | 1 | 1 | 0 | 0 | 0 |
-| 27 | 189 | 6 | 4 | 1 | 0 | 0 | 0 | 0 |
+| -40 | 186 | 8 | 4 | 1 | 1 | 0 | 0 | 0 |
+| 27 | 188 | 6 | 5 | 1 | 0 | 0 | 0 | 0 |
 | 125 | 191 | 6 | 3 | 0 | 0 | 0 | 0 | 0 |
 
 sg13_lv_pmos, gm:
 
 | T (C) | <0.5% | 0.5-1% | 1-2% | 2-3% | 3-5% | 5-10% | 10-25% | >25% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -40 | 176 | 19 | 3 | 2 | 0 | 0 | 0 | 0 |
-| 27 | 183 | 14 | 2 | 1 | 0 | 0 | 0 | 0 |
-| 125 | 177 | 21 | 2 | 0 | 0 | 0 | 0 | 0 |
+| -40 | 176 | 18 | 4 | 2 | 0 | 0 | 0 | 0 |
+| 27 | 185 | 12 | 2 | 1 | 0 | 0 | 0 | 0 |
+| 125 | 180 | 18 | 2 | 0 | 0 | 0 | 0 | 0 |
 
 sg13_lv_pmos, gds:
 
 | T (C) | <0.5% | 0.5-1% | 1-2% | 2-3% | 3-5% | 5-10% | 10-25% | >25% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -40 | 159 | 27 | 11 | 1 | 2 | 0 | 0 | 0 |
-| 27 | 154 | 26 | 13 | 3 | 4 | 0 | 0 | 0 |
-| 125 | 140 | 42 | 11 | 4 | 3 | 0 | 0 | 0 |
+| -40 | 158 | 28 | 11 | 1 | 2 | 0 | 0 | 0 |
+| 27 | 157 | 23 | 13 | 3 | 4 | 0 | 0 | 0 |
+| 125 | 145 | 37 | 12 | 3 | 3 | 0 | 0 | 0 |
 
 ![sg13_lv_pmos](accept_sg13_lv_pmos.png)
 
@@ -106,25 +106,25 @@ sg13_hv_nmos, id:
 
 | T (C) | <0.5% | 0.5-1% | 1-2% | 2-3% | 3-5% | 5-10% | 10-25% | >25% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -40 | 128 | 20 | 27 | 14 | 10 | 1 | 0 | 0 |
-| 27 | 135 | 30 | 24 | 6 | 4 | 1 | 0 | 0 |
-| 125 | 161 | 19 | 12 | 4 | 3 | 1 | 0 | 0 |
+| -40 | 128 | 21 | 19 | 16 | 12 | 4 | 0 | 0 |
+| 27 | 134 | 22 | 26 | 13 | 3 | 2 | 0 | 0 |
+| 125 | 151 | 25 | 15 | 6 | 1 | 2 | 0 | 0 |
 
 sg13_hv_nmos, gm:
 
 | T (C) | <0.5% | 0.5-1% | 1-2% | 2-3% | 3-5% | 5-10% | 10-25% | >25% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -40 | 108 | 32 | 26 | 22 | 9 | 3 | 0 | 0 |
-| 27 | 109 | 36 | 32 | 12 | 8 | 3 | 0 | 0 |
-| 125 | 108 | 48 | 26 | 12 | 3 | 3 | 0 | 0 |
+| -40 | 124 | 23 | 23 | 14 | 12 | 4 | 0 | 0 |
+| 27 | 130 | 28 | 23 | 13 | 4 | 2 | 0 | 0 |
+| 125 | 136 | 33 | 21 | 8 | 2 | 0 | 0 | 0 |
 
 sg13_hv_nmos, gds:
 
 | T (C) | <0.5% | 0.5-1% | 1-2% | 2-3% | 3-5% | 5-10% | 10-25% | >25% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -40 | 100 | 34 | 25 | 16 | 15 | 7 | 3 | 0 |
-| 27 | 120 | 30 | 29 | 10 | 4 | 6 | 1 | 0 |
-| 125 | 133 | 31 | 21 | 6 | 6 | 2 | 1 | 0 |
+| -40 | 105 | 28 | 28 | 21 | 10 | 4 | 4 | 0 |
+| 27 | 116 | 34 | 31 | 10 | 3 | 5 | 1 | 0 |
+| 125 | 131 | 32 | 19 | 10 | 5 | 2 | 1 | 0 |
 
 ![sg13_hv_nmos](accept_sg13_hv_nmos.png)
 
@@ -132,25 +132,25 @@ sg13_hv_pmos, id:
 
 | T (C) | <0.5% | 0.5-1% | 1-2% | 2-3% | 3-5% | 5-10% | 10-25% | >25% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -40 | 166 | 7 | 17 | 5 | 3 | 2 | 0 | 0 |
-| 27 | 164 | 14 | 11 | 4 | 7 | 0 | 0 | 0 |
-| 125 | 172 | 15 | 8 | 2 | 3 | 0 | 0 | 0 |
+| -40 | 167 | 6 | 18 | 4 | 4 | 1 | 0 | 0 |
+| 27 | 165 | 13 | 11 | 4 | 7 | 0 | 0 | 0 |
+| 125 | 173 | 14 | 8 | 2 | 3 | 0 | 0 | 0 |
 
 sg13_hv_pmos, gm:
 
 | T (C) | <0.5% | 0.5-1% | 1-2% | 2-3% | 3-5% | 5-10% | 10-25% | >25% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -40 | 121 | 36 | 28 | 8 | 5 | 2 | 0 | 0 |
-| 27 | 122 | 38 | 20 | 14 | 6 | 0 | 0 | 0 |
-| 125 | 132 | 27 | 32 | 7 | 2 | 0 | 0 | 0 |
+| -40 | 151 | 22 | 17 | 4 | 4 | 2 | 0 | 0 |
+| 27 | 152 | 27 | 11 | 5 | 5 | 0 | 0 | 0 |
+| 125 | 163 | 18 | 14 | 3 | 2 | 0 | 0 | 0 |
 
 sg13_hv_pmos, gds:
 
 | T (C) | <0.5% | 0.5-1% | 1-2% | 2-3% | 3-5% | 5-10% | 10-25% | >25% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -40 | 160 | 15 | 10 | 4 | 6 | 4 | 1 | 0 |
-| 27 | 151 | 19 | 19 | 4 | 4 | 3 | 0 | 0 |
-| 125 | 155 | 21 | 10 | 6 | 6 | 2 | 0 | 0 |
+| -40 | 156 | 20 | 9 | 4 | 6 | 4 | 1 | 0 |
+| 27 | 150 | 21 | 17 | 5 | 4 | 3 | 0 | 0 |
+| 125 | 153 | 23 | 10 | 7 | 5 | 2 | 0 | 0 |
 
 ![sg13_hv_pmos](accept_sg13_hv_pmos.png)
 
@@ -159,15 +159,67 @@ sg13_hv_pmos, gds:
 | device | corner | T | VGS | VDS | VSB | L | W | param | table | ngspice | error | flag |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | sg13_hv_pmos | ss | 27 | 0.613395 | 0.136311 | 0.627946 | 3.29956e-06 | 2e-06 | gds | 1.616e-13 | 1.234e-13 | 23.53 % | ok |
-| sg13_hv_nmos | tt | -40 | 0.772236 | 0.0774642 | 1.3931 | 6.66095e-06 | 2e-06 | gds | 1.223e-11 | 1.44e-11 | 15.10 % | ok |
-| sg13_hv_nmos | tt | -40 | 1.0915 | 0.1835 | 1.5132 | 2.01684e-06 | 2e-06 | gds | 4.417e-07 | 3.844e-07 | 14.93 % | ok |
+| sg13_hv_nmos | tt | -40 | 0.772236 | 0.0774642 | 1.3931 | 6.66095e-06 | 2e-06 | gds | 1.159e-11 | 1.44e-11 | 19.51 % | ok |
 | sg13_hv_pmos | ss | 27 | 0.439868 | 0.864147 | 0.332722 | 7.48732e-07 | 2e-06 | gds | 4.525e-13 | 3.968e-13 | 14.03 % | ok |
-| sg13_hv_pmos | tt | -40 | 0.810131 | 0.0787409 | 0.0793062 | 6.1898e-06 | 2e-06 | gds | 8.252e-08 | 9.482e-08 | 12.98 % | ok |
-| sg13_hv_nmos | sf | 27 | 0.722565 | 0.155247 | 1.7922 | 3.6738e-06 | 2e-06 | gds | 5.196e-13 | 4.618e-13 | 12.50 % | ok |
-| sg13_hv_nmos | tt | -40 | 0.613395 | 0.136311 | 0.627946 | 3.71201e-06 | 2e-06 | gds | 4.576e-12 | 4.076e-12 | 12.27 % | ok |
-| sg13_hv_nmos | tt | 27 | 0.722565 | 0.155247 | 1.7922 | 3.6738e-06 | 2e-06 | gds | 1.263e-12 | 1.13e-12 | 11.81 % | ok |
-| sg13_hv_nmos | sf | 27 | 1.0915 | 0.1835 | 1.5132 | 2.01684e-06 | 2e-06 | gds | 4.806e-07 | 4.313e-07 | 11.42 % | ok |
-| sg13_hv_nmos | tt | 125 | 2.04945 | 3.01628 | 0.0473735 | 2.81839e-06 | 2e-06 | gds | 3.52e-07 | 3.175e-07 | 10.87 % | near |
+| sg13_hv_nmos | tt | -40 | 1.0915 | 0.1835 | 1.5132 | 2.01684e-06 | 2e-06 | gds | 4.364e-07 | 3.844e-07 | 13.55 % | ok |
+| sg13_hv_pmos | tt | -40 | 0.810131 | 0.0787409 | 0.0793062 | 6.1898e-06 | 2e-06 | gds | 8.236e-08 | 9.482e-08 | 13.15 % | ok |
+| sg13_hv_nmos | tt | -40 | 0.613395 | 0.136311 | 0.627946 | 3.71201e-06 | 2e-06 | gds | 4.6e-12 | 4.076e-12 | 12.87 % | ok |
+| sg13_hv_nmos | ss | 27 | 0.722565 | 0.155247 | 1.7922 | 3.6738e-06 | 2e-06 | gds | 2.122e-13 | 1.894e-13 | 12.00 % | ok |
+| sg13_hv_nmos | sf | 27 | 1.0915 | 0.1835 | 1.5132 | 2.01684e-06 | 2e-06 | gds | 4.802e-07 | 4.313e-07 | 11.34 % | ok |
+| sg13_hv_nmos | tt | -40 | 0.710976 | 0.0675117 | 2.21538 | 4.72676e-06 | 2e-06 | gds | 2.082e-15 | 3.547e-15 | 11.14 % | near |
+| sg13_hv_nmos | sf | 27 | 0.722565 | 0.155247 | 1.7922 | 3.6738e-06 | 2e-06 | gds | 5.129e-13 | 4.618e-13 | 11.06 % | ok |
+
+## Stop 12: kinks of the models in L, the gm/ID blend, and what the 5 % bound costs (measured)
+
+**The models bend sharply in L.** `make report-lkinks` (tools/lkink_scan.tcl, reports/lkinks.md) sweeps each
+model in L at four biases and finds lengths where the slope of ln ID or ln gds along ln L jumps; each is at the
+same length, to 0.5 nm, at tt, ss, ff and -40, 27, 125 C, and moves with W (the tables' 1 um). The strongest is HV
+NMOS at 1.162 um: d ln ID / d ln L goes from -0.92 to -2.9 (VGS 0.75 V, VDS 0.5 V, VSB 1.5 V, tt -40 C), and the
+old HV NMOS L axis (nodes 1.035 and 1.485 um) interpolated across it. Replaying the query's L interpolation on dense
+L sweeps (10 biases, tt -40 and 27 C; ID, gm, gds) the worst error of L alone was 9.8 %; with a node at 1.162 um
+that the stencil does not cross (the table's `lbreak`) and end-rule slopes at the stencil's ends, 4.8 % on the
+committed 9-node axis {0.45 0.5175 0.63 0.7875 1.0 1.162 1.485 3.0 9.9} um. Optimised node sets with the break:
+9 nodes 4.5 %, 10 nodes 3.1 %, 11 2.9 %, 14 1.3 % (10 nodes take the files over 51,200 bytes). Other coordinates
+for L do not help: ln L 10.4 %, 1/L 10.5 %, L^-1/2 10.1 %, L 13.8 % (the error is the kink and the roll-off).
+
+**gm/ID in strong inversion carried the ID code step.** Where a file has no gmg (the HV files), gm/ID was the
+slope of the EKV cubic. That slope moves with 1.5 times the ID code step (0.65 %) over the VGS step: on a 47-node
+VGS axis (0.07 V) HV NMOS gm was 9.9 % off at VGS 2.6 V with ID within 0.3 % (ID on the row: 1.670, 1.736,
+1.816, 1.876e-4 A, steps of 6.6, 8.0, 6.0e-6 A where gm gives 7.4e-6 A). gm/ID is now the EKV slope where the
+row's ln ID changes by 1 or more across the cell and PCHIP on the stored gm/ID where it changes by 0.5 or less,
+linear between (query::r_blend): HV NMOS tt -40 C, 1000 points, gm over 5 % 22 to 18; on the 47-node axis, 200
+points, 5 to 1.
+
+**Measured on 1000 acceptance points per table** (seed 1, the C kernel, HV NMOS tt -40, 27, 125 C and ss, sf,
+ff 27 C): points over 5 % on ID, gm, gds, both with this stop's query: old L axis 44, 38, 120; committed axis
+37, 30, 110. At tt -40 C alone: old axis and old query 21, 25, 48 (Tcl reference); old axis, this query 18, 18,
+48; committed axis 12, 11, 35. The committed 200-point check (its points change with
+the grid: they are kept 2 % of a step off every node) moved the other way on ID: over the 7 HV NMOS tables ID 8
+to 16, gm 17 to 13, gds 38 to 42; HV PMOS (same grid, the query changes only) ID 4 to 3, gm 5 to 2, gds 30 to
+30. With 200 points a table's count moves by a few points with the point set, so the 1000-point figures decided.
+
+**Tried this stop, measured, not kept:**
+- *gds along VDS held to its integral* (ln gds = Hermite + c 16 t^2 (1 - t)^2 with c such that the integral of
+  gds over the cell is ID(y1) - ID(y0), faded out where that difference is within 3 to 10 ID code steps): on an
+  HV NMOS weak-inversion row (tt -40 C, VGS 0.574 V, VSB 0.528 V, L 2.48 um) the first VDS cell went from -12 %
+  to within 1.2 %, but the second cell (a 1.4 % change of ID) stays at 8 % (the difference is within the code
+  steps), and on LV it moved points out (LV NMOS tt -40 C, 1000 points, gds over 5 %: 2 to 8); on the first cell
+  only it is neutral on LV and takes HV NMOS -40 C from 48 to 46 points.
+- *ln(gds/ID) along VGS and VSB* instead of ln gds (gds = ID exp(r)): along VGS alone (HV NMOS tt -40 C, 385
+  points) gds over 5 % 9 to 8 but worst 10.6 to 13.9 % with the limited Hermite; free Hermite overflows.
+- *A two-number model of the L slope per row* (d ln ID / d ln L = A - (gm/ID) B, a threshold shift B and a
+  beta term A, a few hundred numbers per file): in weak inversion the slope moves from 0.52 to -0.11 at constant
+  gm/ID (HV NMOS tt -40 C, VDS 0.5 V, VSB 0.5 V, L 1 um), so a derivative in L needs a full stored parameter.
+- *Slopes coded linearly, as gdx/gds, gmx/gds, gdsb/gds, gmb/ID* at 1/64 V^-1: larger than the log codes (gdx
+  7.9 to 9.1 KB, gmx 5.2 to 9.6 KB on HV NMOS tt -40 C).
+
+**What the 5 % bound costs on HV** (`make -j report-hv-budget`, reports/hv_budget.md: HV NMOS tt -40 C, the
+hardest table, on denser grids with the same query, 200 points seed 1 and 1000 points seed 2): the 200-point
+check passes from 122.5 KB (VGS 30, VDS 17 dense below 0.3 V, VSB 8, L 13 with the kinks as nodes: worst ID
+2.9 %, gm 2.7 %, gds 4.3 %), 2.4 times the budget; at 1000 points that grid leaves 5 gds points between 5 and
+7.5 %, and 251.6 KB (4.9 times) still leaves one at 5.4 %. Every direction takes part: with 13 L nodes alone
+(63.5 KB) gds is 15 % at 200 points, with VDS 17 as well (80.3 KB) 6.7 %. The 50 KB budget and the 5 % bound
+at random points are not both reachable for HV with this store and query; LV meets both.
 
 ## This stop: the EKV map along VGS, and what the HV tables still miss (measured)
 

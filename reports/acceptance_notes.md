@@ -1,3 +1,55 @@
+## Stop 12: kinks of the models in L, the gm/ID blend, and what the 5 % bound costs (measured)
+
+**The models bend sharply in L.** `make report-lkinks` (tools/lkink_scan.tcl, reports/lkinks.md) sweeps each
+model in L at four biases and finds lengths where the slope of ln ID or ln gds along ln L jumps; each is at the
+same length, to 0.5 nm, at tt, ss, ff and -40, 27, 125 C, and moves with W (the tables' 1 um). The strongest is HV
+NMOS at 1.162 um: d ln ID / d ln L goes from -0.92 to -2.9 (VGS 0.75 V, VDS 0.5 V, VSB 1.5 V, tt -40 C), and the
+old HV NMOS L axis (nodes 1.035 and 1.485 um) interpolated across it. Replaying the query's L interpolation on dense
+L sweeps (10 biases, tt -40 and 27 C; ID, gm, gds) the worst error of L alone was 9.8 %; with a node at 1.162 um
+that the stencil does not cross (the table's `lbreak`) and end-rule slopes at the stencil's ends, 4.8 % on the
+committed 9-node axis {0.45 0.5175 0.63 0.7875 1.0 1.162 1.485 3.0 9.9} um. Optimised node sets with the break:
+9 nodes 4.5 %, 10 nodes 3.1 %, 11 2.9 %, 14 1.3 % (10 nodes take the files over 51,200 bytes). Other coordinates
+for L do not help: ln L 10.4 %, 1/L 10.5 %, L^-1/2 10.1 %, L 13.8 % (the error is the kink and the roll-off).
+
+**gm/ID in strong inversion carried the ID code step.** Where a file has no gmg (the HV files), gm/ID was the
+slope of the EKV cubic. That slope moves with 1.5 times the ID code step (0.65 %) over the VGS step: on a 47-node
+VGS axis (0.07 V) HV NMOS gm was 9.9 % off at VGS 2.6 V with ID within 0.3 % (ID on the row: 1.670, 1.736,
+1.816, 1.876e-4 A, steps of 6.6, 8.0, 6.0e-6 A where gm gives 7.4e-6 A). gm/ID is now the EKV slope where the
+row's ln ID changes by 1 or more across the cell and PCHIP on the stored gm/ID where it changes by 0.5 or less,
+linear between (query::r_blend): HV NMOS tt -40 C, 1000 points, gm over 5 % 22 to 18; on the 47-node axis, 200
+points, 5 to 1.
+
+**Measured on 1000 acceptance points per table** (seed 1, the C kernel, HV NMOS tt -40, 27, 125 C and ss, sf,
+ff 27 C): points over 5 % on ID, gm, gds, both with this stop's query: old L axis 44, 38, 120; committed axis
+37, 30, 110. At tt -40 C alone: old axis and old query 21, 25, 48 (Tcl reference); old axis, this query 18, 18,
+48; committed axis 12, 11, 35. The committed 200-point check (its points change with
+the grid: they are kept 2 % of a step off every node) moved the other way on ID: over the 7 HV NMOS tables ID 8
+to 16, gm 17 to 13, gds 38 to 42; HV PMOS (same grid, the query changes only) ID 4 to 3, gm 5 to 2, gds 30 to
+30. With 200 points a table's count moves by a few points with the point set, so the 1000-point figures decided.
+
+**Tried this stop, measured, not kept:**
+- *gds along VDS held to its integral* (ln gds = Hermite + c 16 t^2 (1 - t)^2 with c such that the integral of
+  gds over the cell is ID(y1) - ID(y0), faded out where that difference is within 3 to 10 ID code steps): on an
+  HV NMOS weak-inversion row (tt -40 C, VGS 0.574 V, VSB 0.528 V, L 2.48 um) the first VDS cell went from -12 %
+  to within 1.2 %, but the second cell (a 1.4 % change of ID) stays at 8 % (the difference is within the code
+  steps), and on LV it moved points out (LV NMOS tt -40 C, 1000 points, gds over 5 %: 2 to 8); on the first cell
+  only it is neutral on LV and takes HV NMOS -40 C from 48 to 46 points.
+- *ln(gds/ID) along VGS and VSB* instead of ln gds (gds = ID exp(r)): along VGS alone (HV NMOS tt -40 C, 385
+  points) gds over 5 % 9 to 8 but worst 10.6 to 13.9 % with the limited Hermite; free Hermite overflows.
+- *A two-number model of the L slope per row* (d ln ID / d ln L = A - (gm/ID) B, a threshold shift B and a
+  beta term A, a few hundred numbers per file): in weak inversion the slope moves from 0.52 to -0.11 at constant
+  gm/ID (HV NMOS tt -40 C, VDS 0.5 V, VSB 0.5 V, L 1 um), so a derivative in L needs a full stored parameter.
+- *Slopes coded linearly, as gdx/gds, gmx/gds, gdsb/gds, gmb/ID* at 1/64 V^-1: larger than the log codes (gdx
+  7.9 to 9.1 KB, gmx 5.2 to 9.6 KB on HV NMOS tt -40 C).
+
+**What the 5 % bound costs on HV** (`make -j report-hv-budget`, reports/hv_budget.md: HV NMOS tt -40 C, the
+hardest table, on denser grids with the same query, 200 points seed 1 and 1000 points seed 2): the 200-point
+check passes from 122.5 KB (VGS 30, VDS 17 dense below 0.3 V, VSB 8, L 13 with the kinks as nodes: worst ID
+2.9 %, gm 2.7 %, gds 4.3 %), 2.4 times the budget; at 1000 points that grid leaves 5 gds points between 5 and
+7.5 %, and 251.6 KB (4.9 times) still leaves one at 5.4 %. Every direction takes part: with 13 L nodes alone
+(63.5 KB) gds is 15 % at 200 points, with VDS 17 as well (80.3 KB) 6.7 %. The 50 KB budget and the 5 % bound
+at random points are not both reachable for HV with this store and query; LV meets both.
+
 ## This stop: the EKV map along VGS, and what the HV tables still miss (measured)
 
 **VGS interpolation through EKV's v(ID/IS).** F = ln(ID/n(VDS)) is straight in weak inversion but bends
