@@ -25,7 +25,9 @@ each under 50 KB); `make libs` merges them into one library per device
 `report-accept` (reports/acceptance.md: tables against direct ngspice .op),
 `report-grids` (reports/grid_tradeoff.md: bytes against accuracy),
 `report-formulas` (reports/formulas.md: point counts, equations (13), (14)),
-`report-caps` (reports/cap_check.md), `bench` and `bench-query`
+`report-caps` (reports/cap_check.md), `report-lkinks` (reports/lkinks.md:
+the lengths where the models bend sharply in L), `make -j report-hv-budget`
+(reports/hv_budget.md: what the 5 % bound costs on the HV tables), `bench` and `bench-query`
 (reports/bench_char.md, reports/bench_query.md), `make -j report-glitch`
 (reports/glitch.md: crosstalk against transistor transients, about an hour at
 -j8 on this machine while it ran other jobs, 2026-12-16) and `bench-glitch` (reports/bench_glitch.md); `make messages` regenerates
@@ -102,13 +104,15 @@ offset array does not grow). The edge fix is on by default: each row also
 keeps the point past each end of its valid interval and the valid points of
 its eight neighbour rows, so every corner of the interpolation cell of any
 valid query is stored. The characterisation sweeps only the stored points
-(per VSB value a rectangle in VGS x VDS). Files (format apexgrid-lut 3): a
+(per VSB value a rectangle in VGS x VDS). Files (format apexgrid-lut 4): a
 text header (format version, device, model files and hashes, corner,
-temperature, grid, constraints with provenance, units, encoding, the stored
+temperature, grid, constraints with provenance, the L nodes that sit on a
+kink of the model (`lbreak`, with provenance), units, encoding, the stored
 parameters, counts, ngspice version, 'model extrapolation' where it applies)
 and a zlib payload: the offset array and per parameter a block of 16-bit
-codes (log codes: 0.33 % step for ID, gm, gds, gmb; 0.65 % for the
-capacitances; 1.3 % for the second derivatives, which are only slopes),
+codes (log codes: a 0.65 % step, so within 0.33 %, for ID, gm, gds, gmb;
+1.3 % for the capacitances; 2.6 % for the second derivatives, which are only
+slopes),
 predicted planar in (VGS, VDS) and then from the same point one L plane
 down, the residuals coded by an adaptive binary range coder with 8 contexts
 (csrc/rangecode.c, with the Tcl reference in store.tcl giving the same
@@ -127,7 +131,17 @@ weak to strong inversion; gm as gm/ID by Hermite (slope from gmg where
 stored, else the derivative of that EKV cubic; dR/dVDS from gmx); gds as ln gds by
 Hermite with gmx/gds, gdx/gds and (HV) gdsb/gds (as gds itself where a cell
 holds a non-positive gds); capacitances as they are by monotone cubic
-(PCHIP), ln L for length. Along VSB each (VGS, VDS) plane is taken at
+(PCHIP), ln L for length. Where a file has no gmg, gm/ID on a VGS row is
+the EKV cubic's slope only where the row's ln ID changes by at least 1 over
+the cell: below 0.5 the ID code step (0.65 %) moves that slope by more than
+2 % and gm/ID comes from PCHIP on the stored gm/ID, linear between. Along L
+the stencil's end nodes take the slope of the parabola through the three
+nearest nodes (MATLAB's pchip end rule) instead of the secant, and the
+stencil does not reach across a kink of the model in L: the models' slope in
+L jumps at a few lengths (kit facts `lkinks`, measured by
+`make report-lkinks`, reports/lkinks.md; HV NMOS at 1.162 um, where
+d ln ID / d ln L goes from -0.92 to -2.9), and a table with a node there
+records it as a break (the HV NMOS tables). Along VSB each (VGS, VDS) plane is taken at
 VGS + (gmb/gm)(VSB(k) - VSB), the path of constant ID, so the body effect
 does not smear the interpolation. A point outside the valid region or the grid is
 an error (APEXGRID-602/603), never an extrapolation; a point whose
@@ -189,15 +203,20 @@ the document, page or line, and the words that carry each
   overhead (target 10 %).
 - Tables against direct ngspice .op (200 off-grid points each, 28 tables,
   reports/acceptance.md): **14 of 28 tables within every bound: every LV
-  table** (LV NMOS: ID within 3.7 %, gm 3.5 %, gds 3.8 %; LV PMOS: ID 3.6 %,
-  gm 3.4 %, gds 4.8 %; before this format: 4 of 28, LV gds up to 11.2 %). The
-  HV tables are not yet within bounds: HV NMOS ID up to 7.5 %, gm 6.6 %, gds
-  15.1 %; HV PMOS ID 5.8 %, gm 6.7 %, gds 23.5 % (gm was 14.8 and 7.5 % before
-  the EKV map along VGS; 9.1 %, 43 %, 81 % before the exact slopes); the
-  measured reasons (the gds knee in the first two HV VDS cells, 0 to 0.23 V,
-  in weak and moderate inversion; gds along VSB in weak-inversion saturation;
-  ID along L near Lmin; and the bytes a denser grid would need) are in
-  reports/acceptance_notes.md, included in the report.
+  table** (LV NMOS: ID within 3.6 %, gm 3.5 %, gds 3.8 %; LV PMOS: ID 3.5 %,
+  gm 3.3 %, gds 4.8 %). The HV tables are not within bounds: HV NMOS ID up
+  to 8.7 %, gm 8.2 %, gds 19.5 %; HV PMOS ID 5.8 %, gm 5.4 %, gds 23.5 %.
+  The measured reasons are in reports/acceptance_notes.md (included in the
+  report): gds bends in weak and moderate inversion inside the first two HV
+  VDS cells (0 to 0.23 V), the models bend sharply in L (HV NMOS at 1.162 um,
+  reports/lkinks.md), and every direction is too coarse at 50 KB.
+- What the 5 % bound costs on HV (reports/hv_budget.md, HV NMOS tt -40 C,
+  the hardest table): the 200-point check passes from 122.5 KB, 2.4 times
+  the 51,200-byte budget (VGS 30, VDS 17, VSB 8, L 13); 1000 points still
+  find gds misses at 4.9 times. On 1000 points per table (six HV NMOS
+  tables, the same query) the kink-aware L axis took the points over 5 % on
+  ID, gm, gds from 44, 38, 120 to 37, 30, 110; the gm/ID blend took HV NMOS
+  tt -40 C gm misses from 22 to 18 of 1000.
 - Size against accuracy for five LV and twenty-one HV grid, parameter and
   code-step choices (write_lut -steps):
   reports/grid_tradeoff.md; point counts and equations (13), (14):
