@@ -222,12 +222,12 @@ the document, page or line, and the words that carry each
   reports/grid_tradeoff.md; point counts and equations (13), (14):
   reports/formulas.md (exact on all 60 files).
 - query_lut (LV NMOS tt 27 C, 10,000 off-grid points in one call): Tcl
-  reference 129 points/s, C kernel (csrc/mosquery.c) 35,690 points/s, 276
+  reference 132 points/s, C kernel (csrc/mosquery.c) 27,954 points/s, 211
   times faster and equal to the last bit on all 10,000 points; per point,
-  22 (Tcl) and 6037 (C) times faster than a fresh ngspice .op, 1.8 and 495
+  17 (Tcl) and 3605 (C) times faster than a fresh ngspice .op, 2.2 and 467
   times faster than ngspice amortised over 100 points in one session
-  (reports/bench_query.md; one run, on a shared host: the same kernel
-  measured 21,551 and 35,690 points/s on two runs of this stop).
+  (reports/bench_query.md; one run, on a shared host, after this stop's
+  query changes: the kernel measured 35,690 points/s on the stop-11 query).
 
 ## Packages
 
