@@ -57,7 +57,8 @@ report-grids:
 	$(TCLSH) tools/grid_study.tcl sg13_lv_nmos sg13_hv_pmos > reports/grid_tradeoff.md.tmp && mv reports/grid_tradeoff.md.tmp reports/grid_tradeoff.md
 
 # HV budget study: one job per grid choice (tools/grids.tcl budget_choices)
-BUDGET   := $(foreach c,T B1 B2 B3 B4 B5 B6,build/budget/sg13_hv_nmos__tt__m40__$(c).res)
+BUDGET   := $(foreach c,T B1 B2 B3 B4 B5 B6,build/budget/sg13_hv_nmos__tt__m40__$(c).res) \
+            $(foreach c,tt__27 ss__27 sf__27,build/budget/sg13_hv_nmos__$(c)__B3.res)
 build/budget/%.res: | c
 	@mkdir -p build/budget
 	$(TCLSH) tools/budget_job.tcl $(shell echo $* | sed -E 's/__/ /g; s/ m40 / -40 /') $@
