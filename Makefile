@@ -57,8 +57,13 @@ report-grids:
 	$(TCLSH) tools/grid_study.tcl sg13_lv_nmos sg13_hv_pmos > reports/grid_tradeoff.md.tmp && mv reports/grid_tradeoff.md.tmp reports/grid_tradeoff.md
 
 # HV budget study: one job per grid choice (tools/grids.tcl budget_choices)
-BUDGET   := $(foreach c,T B1 B2 B3 B4 B5 B6,build/budget/sg13_hv_nmos__tt__m40__$(c).res) \
-            $(foreach c,tt__27 ss__27 sf__27,build/budget/sg13_hv_nmos__$(c)__B3.res)
+# (the hardest table, HV NMOS tt -40 C, on every choice; the first choice
+# that passes it, B3, at every HV table of the acceptance plan; T and B3 of
+# HV PMOS)
+ACCPLAN  := tt__m40 tt__27 tt__125 ss__27 ff__27 sf__27 fs__27
+BUDGET   := $(foreach c,T B1 B2 B4 B5 B6,build/budget/sg13_hv_nmos__tt__m40__$(c).res) \
+            $(foreach d,sg13_hv_nmos sg13_hv_pmos,$(foreach c,$(ACCPLAN),build/budget/$(d)__$(c)__B3.res)) \
+            build/budget/sg13_hv_pmos__ss__27__T.res
 build/budget/%.res: | c
 	@mkdir -p build/budget
 	$(TCLSH) tools/budget_job.tcl $(shell echo $* | sed -E 's/__/ /g; s/ m40 / -40 /') $@

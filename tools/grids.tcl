@@ -133,9 +133,9 @@ proc hv_study {t all} {
         [dict merge $t [dict create name P text "T with VDS 14: O's start, sparser above 0.3 V; L's codes, gmb and gdsb coarser" vdsf $vdp steps $coarsest]]
 }
 
-# The HV budget study (reports/hv_budget.md): the committed HV NMOS grid T
-# and denser ones, up to five times its bytes, to find what the 5 % bound
-# at random points costs. L axes hold the kinks of the model (lkinks) as
+# The HV budget study (reports/hv_budget.md): the committed HV grid T and
+# denser ones, up to five times its bytes, to find what the 5 % bound at
+# random points costs. L axes hold the kinks of the model (lkinks) as
 # nodes; VDS axes are dense below 0.3 V, where gds bends in weak and
 # moderate inversion.
 proc budget_choices {model} {
@@ -143,10 +143,15 @@ proc budget_choices {model} {
     set vm [apexgrid::kit::fact $model vds_max]
     set v17 [lmap v {0 .025 .05 .08 .12 .17 .23 .3 .4 .55 .75 1.0 1.35 1.8 2.3 2.8 3.3} { expr {$v / 3.3} }]
     set v21 [lmap v {0 .025 .05 .075 .1 .135 .17 .21 .26 .32 .4 .5 .62 .78 1.0 1.3 1.65 2.05 2.5 2.9 3.3} { expr {$v / 3.3} }]
-    set l13 {0.45e-6 0.49e-6 0.55e-6 0.6675e-6 0.72e-6 0.777e-6 0.95e-6 1.162e-6 1.3e-6 1.6e-6 2.48e-6 5.85e-6 9.9e-6}
-    set l19 {0.45e-6 0.48e-6 0.5175e-6 0.56e-6 0.6e-6 0.6675e-6 0.72e-6 0.777e-6 0.86e-6 0.95e-6 1.05e-6 1.162e-6 1.3e-6 1.6e-6 2.0e-6 2.48e-6 3.5e-6 5.85e-6 9.9e-6}
+    if {$model eq "sg13_hv_pmos"} {
+        set l13 {0.40e-6 0.44e-6 0.477e-6 0.53e-6 0.6e-6 0.7e-6 0.84e-6 1.05e-6 1.4e-6 2.0e-6 3.0e-6 5.2e-6 10e-6}
+        set l19 {0.40e-6 0.42e-6 0.44e-6 0.46e-6 0.477e-6 0.5e-6 0.53e-6 0.56e-6 0.6e-6 0.66e-6 0.72e-6 0.84e-6 1.05e-6 1.4e-6 2.0e-6 3.0e-6 4.4e-6 6.6e-6 10e-6}
+    } else {
+        set l13 {0.45e-6 0.49e-6 0.55e-6 0.6675e-6 0.72e-6 0.777e-6 0.95e-6 1.162e-6 1.3e-6 1.6e-6 2.48e-6 5.85e-6 9.9e-6}
+        set l19 {0.45e-6 0.48e-6 0.5175e-6 0.56e-6 0.6e-6 0.6675e-6 0.72e-6 0.777e-6 0.86e-6 0.95e-6 1.05e-6 1.162e-6 1.3e-6 1.6e-6 2.0e-6 2.48e-6 3.5e-6 5.85e-6 9.9e-6}
+    }
     list $t \
-        [dict merge $t [dict create name B1 text "T with L 13 (the three kinks as nodes)" lv $l13]] \
+        [dict merge $t [dict create name B1 text "T with L 13 (the kinks as nodes)" lv $l13]] \
         [dict merge $t [dict create name B2 text "B1 with VDS 17, dense below 0.3 V" lv $l13 vdsf $v17]] \
         [dict merge $t [dict create name B3 text "B2 with VGS 30, VSB 8" lv $l13 vdsf $v17 vgs 30 vsb 8]] \
         [dict merge $t [dict create name B4 text "B3 with VDS 21" lv $l13 vdsf $v21 vgs 30 vsb 8]] \

@@ -212,9 +212,10 @@ the document, page or line, and the words that carry each
   reports/lkinks.md), and every direction is too coarse at 50 KB.
 - What the 5 % bound costs on HV (reports/hv_budget.md, HV NMOS tt -40 C,
   the hardest table): the 200-point check passes from 122.5 KB, 2.4 times
-  the 51,200-byte budget (VGS 30, VDS 17, VSB 8, L 13), and that grid passes
-  it at tt, ss and sf 27 C as well (119 KB); 1000 points still find gds
-  misses at 4.9 times. On 1000 points per table (six HV NMOS
+  the 51,200-byte budget (VGS 30, VDS 17, VSB 8, L 13); on that grid 13 of
+  the 14 HV tables of the plan pass it (113 to 123 KB; HV PMOS tt -40 C has
+  2 gds points at up to 5.6 %); 1000 points still find gds misses at 4.9
+  times. On 1000 points per table (six HV NMOS
   tables, the same query) the kink-aware L axis took the points over 5 % on
   ID, gm, gds from 44, 38, 120 to 37, 30, 110; the gm/ID blend took HV NMOS
   tt -40 C gm misses from 22 to 18 of 1000.
