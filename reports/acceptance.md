@@ -216,9 +216,10 @@ to 16, gm 17 to 13, gds 38 to 42; HV PMOS (same grid, the query changes only) ID
 **What the 5 % bound costs on HV** (`make -j report-hv-budget`, reports/hv_budget.md: HV NMOS tt -40 C, the
 hardest table, on denser grids with the same query, 200 points seed 1 and 1000 points seed 2): the 200-point
 check passes from 122.5 KB (VGS 30, VDS 17 dense below 0.3 V, VSB 8, L 13 with the kinks as nodes: worst ID
-2.9 %, gm 2.7 %, gds 4.3 %), 2.4 times the budget, and the same grid passes it at tt, ss and sf 27 C too (119.1 to
-119.5 KB; worst ID 3.0 %, gm 2.6 %, gds 3.9 %); at 1000 points it leaves 1 to 5 gds points between 5 and 7.5 %,
-and 251.6 KB (4.9 times) still leaves one at 5.4 %. Every direction takes part: with 13 L nodes alone
+2.9 %, gm 2.7 %, gds 4.3 %), 2.4 times the budget. The same grid (B3) at every HV table of the plan, 112.6 to
+122.7 KB: 13 of 14 pass the 200-point check (all 7 HV NMOS, worst ID 3.0 %, gm 2.7 %, gds 4.3 %; HV PMOS 6 of
+7, tt -40 C has 2 gds points at up to 5.6 %); at 1000 points B3 leaves 0 to 8 gds points between 5 and 8.3 %,
+and 251.6 KB (4.9 times) still leaves one at 5.4 % on HV NMOS tt -40 C. Every direction takes part: with 13 L nodes alone
 (63.5 KB) gds is 15 % at 200 points, with VDS 17 as well (80.3 KB) 6.7 %. The 50 KB budget and the 5 % bound
 at random points are not both reachable for HV with this store and query; LV meets both.
 
