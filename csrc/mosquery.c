@@ -289,31 +289,27 @@ static const TNode *tnode(const Lut *L, int ig, int jd, int kb, int ml)
 
 /* ---- interp.tcl kernels ----------------------------------------------- */
 
-/* interp::hermite: monotonicity-limited cubic Hermite. */
-static double hermite(Ctx *c, double x0, double x1, double y0, double y1, double s0, double s1, double x)
+/* interp::limit_slopes: *S0, *S1 on [x0, x1] limited as hermite does. */
+static void limit_slopes(Ctx *c, double x0, double x1, double y0, double y1, double *s0, double *s1)
 {
-    double h = ck(c, x1 - x0), d = ck(c, (y1 - y0) / h), t, t2, t3;
+    double d = ck(c, (y1 - y0) / ck(c, x1 - x0)), a, b, r;
     if (d == 0) {
-        s0 = 0.0;
-        s1 = 0.0;
-    } else {
-        double a = ck(c, s0 / d), b = ck(c, s1 / d), r;
-        if (a < 0) a = 0.0;
-        if (b < 0) b = 0.0;
-        r = ck(c, a * a + b * b);
-        if (r > 9) {
-            double tau = ck(c, 3.0 / ck(c, sqrt(r)));
-            a = ck(c, a * tau);
-            b = ck(c, b * tau);
-        }
-        s0 = ck(c, a * d);
-        s1 = ck(c, b * d);
+        *s0 = 0.0;
+        *s1 = 0.0;
+        return;
     }
-    t = ck(c, (x - x0) / h);
-    t2 = ck(c, t * t);
-    t3 = ck(c, t2 * t);
-    return ck(c, (2 * t3 - 3 * t2 + 1) * y0 + (t3 - 2 * t2 + t) * h * s0
-              + (-2 * t3 + 3 * t2) * y1 + (t3 - t2) * h * s1);
+    a = ck(c, *s0 / d);
+    b = ck(c, *s1 / d);
+    if (a < 0) a = 0.0;
+    if (b < 0) b = 0.0;
+    r = ck(c, a * a + b * b);
+    if (r > 9) {
+        double tau = ck(c, 3.0 / ck(c, sqrt(r)));
+        a = ck(c, a * tau);
+        b = ck(c, b * tau);
+    }
+    *s0 = ck(c, a * d);
+    *s1 = ck(c, b * d);
 }
 
 /* interp::hermite_free: cubic Hermite with the slopes as given. */
@@ -324,33 +320,24 @@ static double hermite_free(Ctx *c, double x0, double x1, double y0, double y1, d
               + (-2 * t3 + 3 * t2) * y1 + (t3 - t2) * h * s1);
 }
 
+/* interp::hermite: monotonicity-limited cubic Hermite. */
+static double hermite(Ctx *c, double x0, double x1, double y0, double y1, double s0, double s1, double x)
+{
+    limit_slopes(c, x0, x1, y0, y1, &s0, &s1);
+    return hermite_free(c, x0, x1, y0, y1, s0, s1, x);
+}
+
 /* interp::hermite_d: interp::hermite's cubic at X into *Y, its derivative
  * into *DY. */
 static void hermite_d(Ctx *c, double x0, double x1, double y0, double y1, double s0, double s1, double x,
                       double *y, double *dy)
 {
-    double h = ck(c, x1 - x0), d = ck(c, (y1 - y0) / h), t, t2, t3;
-    if (d == 0) {
-        s0 = 0.0;
-        s1 = 0.0;
-    } else {
-        double a = ck(c, s0 / d), b = ck(c, s1 / d), r;
-        if (a < 0) a = 0.0;
-        if (b < 0) b = 0.0;
-        r = ck(c, a * a + b * b);
-        if (r > 9) {
-            double tau = ck(c, 3.0 / ck(c, sqrt(r)));
-            a = ck(c, a * tau);
-            b = ck(c, b * tau);
-        }
-        s0 = ck(c, a * d);
-        s1 = ck(c, b * d);
-    }
+    double h, t, t2;
+    limit_slopes(c, x0, x1, y0, y1, &s0, &s1);
+    h = ck(c, x1 - x0);
     t = ck(c, (x - x0) / h);
     t2 = ck(c, t * t);
-    t3 = ck(c, t2 * t);
-    *y = ck(c, (2 * t3 - 3 * t2 + 1) * y0 + (t3 - 2 * t2 + t) * h * s0
-            + (-2 * t3 + 3 * t2) * y1 + (t3 - t2) * h * s1);
+    *y = hermite_free(c, x0, x1, y0, y1, s0, s1, x);
     *dy = ck(c, ((6 * t2 - 6 * t) * y0 + (3 * t2 - 4 * t + 1) * h * s0
              + (-6 * t2 + 6 * t) * y1 + (3 * t2 - 2 * t) * h * s1) / h);
 }

@@ -31,30 +31,24 @@ namespace eval apexgrid::interp {}
 # monotone piece: stored derivatives that disagree with the values (PSP's
 # gds at VDS = 0 against ID in deep cut-off) cannot throw the curve off.
 proc apexgrid::interp::hermite {x0 x1 y0 y1 s0 s1 x} {
-    set h [expr {$x1 - $x0}]
-    set d [expr {($y1 - $y0) / $h}]
-    if {$d == 0} {
-        set s0 0.0
-        set s1 0.0
-    } else {
-        set a [expr {$s0 / $d}]
-        set b [expr {$s1 / $d}]
-        if {$a < 0} { set a 0.0 }
-        if {$b < 0} { set b 0.0 }
-        set r [expr {$a * $a + $b * $b}]
-        if {$r > 9} {
-            set tau [expr {3.0 / sqrt($r)}]
-            set a [expr {$a * $tau}]
-            set b [expr {$b * $tau}]
-        }
-        set s0 [expr {$a * $d}]
-        set s1 [expr {$b * $d}]
+    hermite_free $x0 $x1 $y0 $y1 {*}[limit_slopes $x0 $x1 $y0 $y1 $s0 $s1] $x
+}
+
+# The slopes S0, S1 on [x0, x1] as hermite limits them: {s0 s1}.
+proc apexgrid::interp::limit_slopes {x0 x1 y0 y1 s0 s1} {
+    set d [expr {($y1 - $y0) / ($x1 - $x0)}]
+    if {$d == 0} { return {0.0 0.0} }
+    set a [expr {$s0 / $d}]
+    set b [expr {$s1 / $d}]
+    if {$a < 0} { set a 0.0 }
+    if {$b < 0} { set b 0.0 }
+    set r [expr {$a * $a + $b * $b}]
+    if {$r > 9} {
+        set tau [expr {3.0 / sqrt($r)}]
+        set a [expr {$a * $tau}]
+        set b [expr {$b * $tau}]
     }
-    set t [expr {($x - $x0) / $h}]
-    set t2 [expr {$t * $t}]
-    set t3 [expr {$t2 * $t}]
-    expr {(2*$t3 - 3*$t2 + 1) * $y0 + ($t3 - 2*$t2 + $t) * $h * $s0
-          + (-2*$t3 + 3*$t2) * $y1 + ($t3 - $t2) * $h * $s1}
+    list [expr {$a * $d}] [expr {$b * $d}]
 }
 
 # Cubic Hermite on [x0, x1] with values y0, y1 and slopes s0, s1 at X, the
@@ -208,30 +202,11 @@ proc apexgrid::interp::bilinear {xs ys m x y {clamp 0}} {
 # Cubic Hermite as interp::hermite (same slope limiting) at X, returned with
 # its derivative there: {y dy/dx}.
 proc apexgrid::interp::hermite_d {x0 x1 y0 y1 s0 s1 x} {
+    lassign [limit_slopes $x0 $x1 $y0 $y1 $s0 $s1] s0 s1
     set h [expr {$x1 - $x0}]
-    set d [expr {($y1 - $y0) / $h}]
-    if {$d == 0} {
-        set s0 0.0
-        set s1 0.0
-    } else {
-        set a [expr {$s0 / $d}]
-        set b [expr {$s1 / $d}]
-        if {$a < 0} { set a 0.0 }
-        if {$b < 0} { set b 0.0 }
-        set r [expr {$a * $a + $b * $b}]
-        if {$r > 9} {
-            set tau [expr {3.0 / sqrt($r)}]
-            set a [expr {$a * $tau}]
-            set b [expr {$b * $tau}]
-        }
-        set s0 [expr {$a * $d}]
-        set s1 [expr {$b * $d}]
-    }
     set t [expr {($x - $x0) / $h}]
     set t2 [expr {$t * $t}]
-    set t3 [expr {$t2 * $t}]
-    list [expr {(2*$t3 - 3*$t2 + 1) * $y0 + ($t3 - 2*$t2 + $t) * $h * $s0
-          + (-2*$t3 + 3*$t2) * $y1 + ($t3 - $t2) * $h * $s1}] \
+    list [hermite_free $x0 $x1 $y0 $y1 $s0 $s1 $x] \
         [expr {((6*$t2 - 6*$t) * $y0 + (3*$t2 - 4*$t + 1) * $h * $s0
           + (-6*$t2 + 6*$t) * $y1 + (3*$t2 - 2*$t) * $h * $s1) / $h}]
 }
