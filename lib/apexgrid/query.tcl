@@ -73,8 +73,9 @@ proc apexgrid::query::tnode {lut ig jd kb ml T} {
 # (query::prepare), which is straight from weak to strong inversion (on the
 # HV grid's 0.14 V steps it took the worst 1-D error along VGS from 5.9 to
 # 1.9 % on ID and from 10.9 to 2.7 % on gm). R is Hermite with Rg in VGS
-# where the file holds gmg, else the derivative of that EKV cubic (else
-# pchip), and Hermite with Rv in VDS; gds is Hermite with gmx, gdx on ln gds
+# where the file holds gmg, else the derivative of that EKV cubic blended
+# with pchip where the ID code step dominates it (r_blend; else pchip), and
+# Hermite with Rv in VDS; gds is Hermite with gmx, gdx on ln gds
 # (slopes gmx/gds, gdx/gds) where the cell's four nodes have gds > 0, else
 # on gds itself (deep cut-off, where a difference of ID can fall under its
 # resolution and turn negative); the rest is pchip in VGS, then in VDS.
@@ -324,13 +325,18 @@ proc apexgrid::query::cubic_q {xs cols q x {end 0}} {
 # a kink of the model in L, the lkinks kit facts); none without the key.
 proc apexgrid::query::lbreak_nodes {lut} {
     if {![dict exists $lut lbreak]} { return {} }
-    set out {}
-    set i 0
-    foreach l [dict get $lut grid l] {
-        foreach b [dict get $lut lbreak] { if {abs($l - $b) <= 1e-9 * $b} { lappend out $i } }
-        incr i
+    set ls [dict get $lut grid l]
+    lmap b [dict get $lut lbreak] { set i [lbreak_index $ls $b]; if {$i < 0} continue; set i }
+}
+
+# Index of the interior node of the L vector LS at length B (within 1e-9 of
+# B), -1 where there is none: the one rule for a break's node, at char_lut
+# (sweep::lbreaks), read_lut and the query.
+proc apexgrid::query::lbreak_index {ls b} {
+    for {set i 1} {$i < [llength $ls] - 1} {incr i} {
+        if {abs([lindex $ls $i] - $b) <= 1e-9 * abs($b)} { return $i }
     }
-    return $out
+    return -1
 }
 
 # gm/ID on a VGS row of a file without gmg: RE, the slope of the EKV cubic,

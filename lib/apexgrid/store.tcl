@@ -502,8 +502,7 @@ proc apexgrid::store::lut_parse {path data} {
     if {[dict exists $lut lbreak]} {
         set ls [dict get $lut grid l]
         foreach b [dict get $lut lbreak] {
-            if {![string is double -strict $b]
-                    || ![llength [lmap l [lrange $ls 1 end-1] { if {abs($l - $b) <= 1e-9 * abs($b)} { set l } else continue }]]} {
+            if {![string is double -strict $b] || [::apexgrid::query::lbreak_index $ls $b] < 0} {
                 ::apexgrid::err 503 $path "lbreak $b is not an interior L node of the grid"
             }
         }

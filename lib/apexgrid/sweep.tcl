@@ -472,8 +472,9 @@ proc apexgrid::lut_get {dev corner temp} {
 proc apexgrid::sweep::lbreaks {model ls} {
     if {[catch {::apexgrid::kit::fact $model lkinks} kinks]} { return {} }
     set out {}
-    foreach l [lrange $ls 1 end-1] {
-        foreach k $kinks { if {abs($l - $k) <= 1e-9 * $k} { lappend out $l } }
+    foreach k $kinks {
+        set i [::apexgrid::query::lbreak_index $ls $k]
+        if {$i >= 0} { lappend out [lindex $ls $i] }
     }
     return $out
 }
