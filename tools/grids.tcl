@@ -82,8 +82,14 @@ proc grid_of {model choice} {
     } else {
         set lv [lsort -real -unique [lmap m [dict get $choice l] { expr {min($lmax, double([format %.3g [expr {$m * $lmin}]]))} }]]
     }
-    list -vgs $vgsv -vds $vdsv \
-        -vsb [apexgrid::grid_vector -from 0 -to [expr {0.8 * $vb}] -n [dict get $choice vsb]] -l $lv
+    if {[dict exists $choice vsbv]} {
+        set vsbv [dict get $choice vsbv]
+    } else {
+        set vsbv [apexgrid::grid_vector -from 0 -to [expr {0.8 * $vb}] -n [dict get $choice vsb]]
+    }
+    set out [list -vgs $vgsv -vds $vdsv -vsb $vsbv -l $lv]
+    if {[dict exists $choice place]} { lappend out -place [dict get $choice place] }
+    return $out
 }
 
 proc validation_points {lut n seed} { apexgrid::validate::points $lut $n $seed }

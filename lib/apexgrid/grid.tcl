@@ -1,13 +1,13 @@
 # Characterisation layer: grid vectors and their checks against the kit.
 
-apexgrid::define_cmd_args define_grid {DEVICE -vgs LIST -vds LIST -vsb LIST -l LIST ?-allow_negative? | BIPOLAR_DEVICE -vbe LIST -vce LIST -nx LIST}
+apexgrid::define_cmd_args define_grid {DEVICE -vgs LIST -vds LIST -vsb LIST -l LIST ?-place {vgs vds}? ?-allow_negative? | BIPOLAR_DEVICE -vbe LIST -vce LIST -nx LIST}
 
 # Set the grid of DEVICE. Voltages are magnitudes in the device's conducting
 # direction (see device.tcl); L in metres. Negative VGS and VSB are refused
 # unless -allow_negative is given. Every value is checked against the kit.
 proc apexgrid::define_grid {args} {
     if {[bjt::owns $args]} { return [bjt::define_grid {*}$args] }
-    parse_key_args define_grid args keys {-vgs -vds -vsb -l} flags {-allow_negative}
+    parse_key_args define_grid args keys {-vgs -vds -vsb -l -place} flags {-allow_negative}
     check_required define_grid keys {-vgs -vds -vsb -l}
     set dev [one_positional define_grid $args DEVICE]
     set model [device_get $dev model]
@@ -38,7 +38,21 @@ proc apexgrid::define_grid {args} {
             err 204 -l $l $lmin $lmax $model
         }
     }
+    # -place: the axes whose nodes move (table format 5, place.tcl): vgs
+    # around each plane's threshold, vds with each VGS node's knee; the
+    # vectors given stay the reference axes the rating cuts
+    set place {}
+    if {[info exists keys(-place)]} {
+        if {[catch {llength $keys(-place)}]} { err 104 define_grid -place "a list of vgs, vds" $keys(-place) }
+        foreach a $keys(-place) { check_one_of define_grid -place $a {vgs vds} }
+        set place [lsort -unique $keys(-place)]
+        if {"vds" in $place && [lindex [dict get $grid vds] 0] != 0} {
+            err 105 define_grid -vds [lindex [dict get $grid vds] 0] "0 as the first VDS value when -place has vds (the knee is read at VDS = 0)"
+        }
+        if {$flags(-allow_negative) && [llength $place]} { err 520 }
+    }
     device_set $dev grid $grid
+    device_set $dev place $place
     variable luts
     array unset luts [list $dev *]
     return $grid

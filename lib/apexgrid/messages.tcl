@@ -67,6 +67,7 @@ namespace eval apexgrid {
     msg_def 308 simulation "job %s: %s of the grid's points failed; first at %s"
     msg_def 309 simulation "job %s: point %s of the point list is '%s'; each point must be {vgs vds vsb l}, four numbers with l > 0"
     msg_def 310 simulation "job %s: width W = '%s' m is not a positive number"
+    msg_def 313 simulation "char_lut: device %s has both placed nodes (define_grid -place) and mismatch shifts (define_device -shift); the placed sweep has no shifted instances"
     msg_def 312 simulation "job %s: the deck does not start its .control block with 'set num_threads=1' (%s); every ngspice run is one thread"
 
     # characterisation (400-449)
@@ -96,6 +97,9 @@ namespace eval apexgrid {
     msg_def 508 store "%s: header field %s is '%s', not %s"
     msg_def 509 store "%s: option %s: %s is a directory; give the path of a file"
     msg_def 511 store "write_lut: option -params: the table of %s holds no %s (it holds %s)"
+    msg_def 520 store "define_grid: option -place cannot go with -allow_negative: placed nodes span from the first reference node to the last one the rating keeps"
+    msg_def 521 store "write_lut: option -format raw cannot hold the table of %s: its nodes are placed (define_grid -place) and a raw file has no field for them; write -format lut"
+    msg_def 522 store "write_lut: option -steps: the table of %s places its VDS nodes from %s at VDS = 0 coded with %s; a file coding it with %s would put its nodes elsewhere"
     msg_def 510 store "%s is malformed: %s (not a file as write_lut writes it, or changed since)"
 
     # export (700-749): table2D, glitch replay, Liberty CCS noise

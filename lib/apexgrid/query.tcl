@@ -408,6 +408,9 @@ proc apexgrid::query_lut {args} {
 # raises the reference's error.
 proc apexgrid::query::points {lut vgsl vdsl vsbl ll scale params} {
     if {![dict exists $lut ekv]} { set lut [prepare $lut] }
+    if {[dict exists $lut place]} {
+        return [lmap vgs $vgsl vds $vdsl vsb $vsbl l $ll { point_p $lut $vgs $vds $vsb $l $scale $params }]
+    }
     if {![llength [info commands ::apexgrid_c::query_mos]] || [::apexgrid::fast_disabled]} {
         return [lmap vgs $vgsl vds $vdsl vsb $vsbl l $ll { point $lut $vgs $vds $vsb $l $scale $params }]
     }
@@ -432,6 +435,7 @@ proc apexgrid::query::points {lut vgsl vdsl vsbl ll scale params} {
 # One query point (see query_lut).
 proc apexgrid::query::point {lut vgs vds vsb l scale params} {
     if {![dict exists $lut ekv]} { set lut [prepare $lut] }
+    if {[dict exists $lut place]} { return [point_p $lut $vgs $vds $vsb $l $scale $params] }
     set grid [dict get $lut grid]
     set cons [dict get $lut constraint]
     foreach {name v} [list vgs $vgs vds $vds vsb $vsb l $l] {
@@ -563,6 +567,7 @@ proc apexgrid::lookup_gmid {args} {
 # is returned as it is.
 proc apexgrid::query::prepare {lut} {
     if {[dict exists $lut ekv]} { return $lut }
+    if {[dict exists $lut place]} { return [prepare_placed $lut] }
     variable k_over_q
     set T [expr {$k_over_q * ([dict get $lut temp] + 273.15)}]
     set layout [dict get $lut layout]

@@ -176,6 +176,16 @@ proc apexgrid::write_lut {args} {
         if {$p ni $held} { err 511 $dev $p [join $held " "] }
     }
     if {![llength $params]} { set params $held }
+    if {[dict exists $lut place] && [dict size [dict get $lut place]]} {
+        if {$fmt eq "raw"} { err 521 $dev }
+        # knee-placed VDS nodes follow gds and gmx at VDS = 0 as coded
+        if {[dict exists $lut place vds codes]} {
+            dict for {p c} [dict get $lut place vds codes] {
+                set have [lindex [dict get $units $p] 2]
+                if {$have ne $c} { err 522 $dev $p $c $have }
+            }
+        }
+    }
     if {$fmt eq "raw"} {
         set bytes [store::raw_text $lut]
         store::atomic_write $keys(-file) $bytes
@@ -349,6 +359,19 @@ proc apexgrid::store::encode {p vals {units {}}} {
     }
 }
 
+# The code of parameter P in the default file units ({log M} or {lin D}).
+proc apexgrid::store::param_code {p} {
+    variable file_units
+    lindex [dict get $file_units $p] 2
+}
+
+# VALS of parameter P as a file with the default codes gives them back.
+proc apexgrid::store::roundtrip {p vals} {
+    variable file_units
+    lassign [dict get $file_units $p] - k code
+    decode [encode $p $vals] $k $code
+}
+
 # SI values of the codes CODES of a parameter read with the file's unit
 # factor K and code CODE ({log M}: log16 with step M times STEP; {lin D}:
 # lin16 with step D).
@@ -483,6 +506,7 @@ proc apexgrid::store::lut_header {lut params {units {}}} {
     lappend out [list extrapolation [dict get $lut extrapolation]]
     if {[dict get $lut extrapolation]} { lappend out [list flag "model extrapolation"] }
     lappend out [list grid [dict get $lut grid]] [list constraint [dict get $lut constraint]]
+    if {[dict exists $lut place] && [dict size [dict get $lut place]]} { lappend out [list place [dict get $lut place]] }
     if {[dict exists $lut lbreak]} {
         lappend out [list lbreak [dict get $lut lbreak]] \
             [list lbreak_provenance "L nodes on a kink of the model in L (lkinks: [::apexgrid::kit::fact_provenance [dict get $lut model] lkinks])"]

@@ -412,13 +412,23 @@ proc apexgrid::char_lut {args} {
     set job [sweep::job_name $dev $corner $temp]
     if {![igrid::covers $layout $sweeps]} { err 311 $job }
     set t0 [clock microseconds]
-    set deck [sweep::mos_deck $dev $corner $temp $sweeps]
     set mfiles [concat [kit::model_files $model] [list [kit::spiceinit]]]
-    if {[dict exists $d shift] && [dict size [dict get $d shift]]} { lappend mfiles [dict get [mismatch::kit_stats $model $corner] model_file] }
-    lassign [sweep::run_cached $job [dict get $deck deck] $mfiles [dict get $deck files] $flags(-force)] dir key hit
-    set t1 [clock microseconds]
-    set packed [sweep::derived $job $dir $dev $sweeps [dict get $deck files] $layout]
-    set t2 [clock microseconds]
+    if {[dict exists $d place] && [llength [dict get $d place]]} {
+        if {[dict exists $d shift] && [dict size [dict get $d shift]]} { err 313 $dev }
+        set pr [sweep::char_placed $dev $corner $temp $layout $sweeps $flags(-force)]
+        set key [dict get $pr key]
+        set hit [dict get $pr hit]
+        set packed [dict get $pr packed]
+        set t1 [clock microseconds]
+        set t2 $t1
+    } else {
+        set deck [sweep::mos_deck $dev $corner $temp $sweeps]
+        if {[dict exists $d shift] && [dict size [dict get $d shift]]} { lappend mfiles [dict get [mismatch::kit_stats $model $corner] model_file] }
+        lassign [sweep::run_cached $job [dict get $deck deck] $mfiles [dict get $deck files] $flags(-force)] dir key hit
+        set t1 [clock microseconds]
+        set packed [sweep::derived $job $dir $dev $sweeps [dict get $deck files] $layout]
+        set t2 [clock microseconds]
+    }
     set hashes [lmap f $mfiles { list [file tail $f] [cache::sha256_file $f] }]
     set lut [dict create device $dev model $model wref [dict get $d wref] ng [dict get $d ng] \
         polarity [dict get $d polarity] corner $corner section mos_$corner temp $temp \
@@ -429,6 +439,7 @@ proc apexgrid::char_lut {args} {
         times [dict create simulate_us [expr {$t1 - $t0}] collect_us [expr {$t2 - $t1}]]]
     set lb [sweep::lbreaks $model [dict get $grid l]]
     if {[llength $lb]} { dict set lut lbreak $lb }
+    if {[info exists pr]} { dict set lut place [dict get $pr place]; dict set lut pax [dict get $pr pax] }
     variable luts
     set luts([list $dev $corner $temp]) [query::prepare $lut]
     set nl [dict get $layout nl]
