@@ -19,7 +19,7 @@ HOLDERS  := sg13g2_inv_1 sg13g2_inv_4 sg13g2_nand2_2 sg13g2_buf_8
 GCORNERS := tt ss ff
 GLITCH   := $(foreach h,$(HOLDERS),$(foreach c,$(GCORNERS),$(foreach t,$(TEMPS),build/glitch/$(h)__$(c)__$(t).res)))
 
-.PHONY: deps deps-plot report-hv-budget report-lkinks report-mismatch hbt-tables report-hbt-accept report-hbt-caps report-nldm report-nldm-loads report-path report-path-slow report-path-fast report-glitch bench-glitch report-accept report-grids all tables libs c test bench bench-query report-caps report-formulas messages gates clean default sample-liberty
+.PHONY: deps deps-plot judge-ref report-format5 report-hv-budget report-lkinks report-mismatch hbt-tables report-hbt-accept report-hbt-caps report-nldm report-nldm-loads report-path report-path-slow report-path-fast report-glitch bench-glitch report-accept report-grids all tables libs c test bench bench-query report-caps report-formulas messages gates clean default sample-liberty
 
 all: c tables libs
 
@@ -85,6 +85,30 @@ build/budget/%.res: | c
 
 report-hv-budget: $(BUDGET)
 	$(TCLSH) tools/budget_report.tcl build/budget > reports/hv_budget.md.tmp && mv reports/hv_budget.md.tmp reports/hv_budget.md || { rm -f reports/hv_budget.md.tmp; exit 1; }
+
+# Format-5 study (reports/format5.md): the judge's reference sets, one job
+# per table (tools/judge_ref.tcl, build/judge), and one job per table and
+# grid choice of F5CHOICES (tools/grids.tcl f5_choices; tools/f5_job.tcl)
+F5TABLES  := sg13_hv_nmos__tt__m40 sg13_hv_pmos__ss__27 sg13_lv_pmos__ss__m40
+F5CHOICES ?= T
+JUDGEREF  := $(foreach t,$(F5TABLES),build/judge/$(t).ref)
+FORMAT5   := $(foreach t,$(F5TABLES),$(foreach c,$(F5CHOICES),build/format5/$(t)__$(c).res))
+f5args = $(shell echo $(1) | sed -E 's/__/ /g; s/ m40$$/ -40/')
+build/judge/%.ref: | c
+	@mkdir -p build/judge
+	$(TCLSH) tools/judge_ref.tcl $(call f5args,$*) $@
+
+judge-ref: $(JUDGEREF)
+
+define F5RULE
+build/format5/$(1)__%.res: build/judge/$(1).ref | c
+	@mkdir -p build/format5
+	$$(TCLSH) tools/f5_job.tcl $(call f5args,$(1)) $$* $$@
+endef
+$(foreach t,$(F5TABLES),$(eval $(call F5RULE,$(t))))
+
+report-format5: $(FORMAT5)
+	$(TCLSH) tools/format5_report.tcl build/format5 > reports/format5.md.tmp && mv reports/format5.md.tmp reports/format5.md || { rm -f reports/format5.md.tmp; exit 1; }
 
 report-lkinks:
 	$(TCLSH) tools/lkink_scan.tcl > reports/lkinks.md.tmp && mv reports/lkinks.md.tmp reports/lkinks.md || { rm -f reports/lkinks.md.tmp; exit 1; }

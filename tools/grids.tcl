@@ -175,3 +175,19 @@ proc char_choice {model choices name corner temp} {
     read_lut -file $path -device r_$dev
     list $choice $bytes $r
 }
+
+# The choices of the format-5 study (reports/format5.md, tools/f5_job.tcl,
+# tools/judge.tcl): the committed grid T and, for the HV devices, the
+# budget study's denser grids (budget_choices, which starts with T).
+proc f5_choices {model} {
+    if {[string match *_hv_* $model]} { return [budget_choices $model] }
+    list [table_choice $model]
+}
+
+# The judge's reference set of MODEL at CORNER/TEMP (make judge-ref,
+# tools/judge_ref.tcl), under the repository's build folder.
+set ::judge_dir [file join [file dirname [file dirname [file normalize [info script]]]] build judge]
+proc judge_ref_path {model corner temp} {
+    set t [expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}]
+    file join $::judge_dir ${model}__${corner}__$t.ref
+}

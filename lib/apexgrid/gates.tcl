@@ -132,7 +132,7 @@ namespace eval apexgrid {
 # scale with the finger count: up to 18 % at W = 2 x wref in the grid
 # study). Cgd, Cdd and gm/ID are reported, not bounded.
 namespace eval apexgrid::gate {
-    set acc "validate::outside (tools/acceptance.tcl, choice_accept.tcl, budget_job.tcl, grid_study.tcl; tests/accept.test)"
+    set acc "validate::outside (tools/acceptance.tcl, choice_accept.tcl, budget_job.tcl, grid_study.tcl; tests/accept.test); validate::stats (tools/judge.tcl, f5_job.tcl; tests/judge.test)"
     declare mos.id floor 0.05 {} "ID of a MOSFET table against direct ngspice .op; below the current floor the absolute error over the floor" $acc
     declare mos.gm floor 0.05 {} "gm of a MOSFET table against direct ngspice .op; below the floor the absolute error over floor/UT" $acc
     declare mos.gds floor 0.05 {} "gds of a MOSFET table against direct ngspice .op; below the floor the absolute error over floor/UT" $acc

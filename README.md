@@ -154,6 +154,8 @@ doc/method.md, section 1.
 | `report-caps` | capacitances against .ac | reports/cap_check.md |
 | `report-lkinks` | lengths where the models bend sharply in L | reports/lkinks.md |
 | `-j report-hv-budget` | what the 5 % bound costs on the HV tables | reports/hv_budget.md |
+| `-j3 judge-ref` | the judge's reference sets: 4000 points (seed 11) per table of the format-5 study, about a minute each | build/judge/ |
+| `-j3 report-format5` (`F5CHOICES="T ..."`) | grid choices of the format-5 study: bytes, acceptance and the judge | reports/format5.md |
 | `bench`, `bench-query` | char_lut overhead, query speed | reports/bench_char.md, bench_query.md |
 | `-j report-glitch` | crosstalk against transistor transients (about an hour at -j8) | reports/glitch.md |
 | `bench-glitch` | glitch_estimate speed | reports/bench_glitch.md |

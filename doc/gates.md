@@ -7,10 +7,10 @@ and one just inside in tests/gates.test.
 
 | gate | kind | bound | what it bounds | checked in |
 | --- | --- | --- | --- | --- |
-| mos.id | floor | 5 % | ID of a MOSFET table against direct ngspice .op; below the current floor the absolute error over the floor | validate::outside (tools/acceptance.tcl, choice_accept.tcl, budget_job.tcl, grid_study.tcl; tests/accept.test) |
-| mos.gm | floor | 5 % | gm of a MOSFET table against direct ngspice .op; below the floor the absolute error over floor/UT | validate::outside (tools/acceptance.tcl, choice_accept.tcl, budget_job.tcl, grid_study.tcl; tests/accept.test) |
-| mos.gds | floor | 5 % | gds of a MOSFET table against direct ngspice .op; below the floor the absolute error over floor/UT | validate::outside (tools/acceptance.tcl, choice_accept.tcl, budget_job.tcl, grid_study.tcl; tests/accept.test) |
-| mos.cgg | relative | 25 % | Cgg of a MOSFET table against direct ngspice .op (a sanity bound: finger scaling of the overlap and junction parts) | validate::outside (tools/acceptance.tcl, choice_accept.tcl, budget_job.tcl, grid_study.tcl; tests/accept.test) |
+| mos.id | floor | 5 % | ID of a MOSFET table against direct ngspice .op; below the current floor the absolute error over the floor | validate::outside (tools/acceptance.tcl, choice_accept.tcl, budget_job.tcl, grid_study.tcl; tests/accept.test); validate::stats (tools/judge.tcl, f5_job.tcl; tests/judge.test) |
+| mos.gm | floor | 5 % | gm of a MOSFET table against direct ngspice .op; below the floor the absolute error over floor/UT | validate::outside (tools/acceptance.tcl, choice_accept.tcl, budget_job.tcl, grid_study.tcl; tests/accept.test); validate::stats (tools/judge.tcl, f5_job.tcl; tests/judge.test) |
+| mos.gds | floor | 5 % | gds of a MOSFET table against direct ngspice .op; below the floor the absolute error over floor/UT | validate::outside (tools/acceptance.tcl, choice_accept.tcl, budget_job.tcl, grid_study.tcl; tests/accept.test); validate::stats (tools/judge.tcl, f5_job.tcl; tests/judge.test) |
+| mos.cgg | relative | 25 % | Cgg of a MOSFET table against direct ngspice .op (a sanity bound: finger scaling of the overlap and junction parts) | validate::outside (tools/acceptance.tcl, choice_accept.tcl, budget_job.tcl, grid_study.tcl; tests/accept.test); validate::stats (tools/judge.tcl, f5_job.tcl; tests/judge.test) |
 | bjt.ic | floor | 5 % | ic of an npn13G2 table against the direct DC continuation; below the current floor the absolute error over the floor | bjt::outside (tools/hbt_acceptance.tcl; tests/hbt.test) |
 | bjt.ib | floor | 5 % | ib of an npn13G2 table against the direct DC continuation; below the current floor the absolute error over the floor | bjt::outside (tools/hbt_acceptance.tcl; tests/hbt.test) |
 | bjt.gm | floor | 5 % | gm of an npn13G2 table against the direct DC continuation; below the current floor the absolute error over the floor/UT | bjt::outside (tools/hbt_acceptance.tcl; tests/hbt.test) |

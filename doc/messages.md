@@ -185,3 +185,12 @@ Every error is raised with `-errorcode {APEXGRID N}` and text `APEXGRID-N: ...`;
 | APEXGRID-1101 | gate %s is declared twice |
 | APEXGRID-1102 | gate %s: kind '%s' is not one of %s |
 | APEXGRID-1103 | no rating rule for the unit of limit %s (%s); rules exist for %s |
+
+## validate
+
+| number | message |
+| --- | --- |
+| APEXGRID-1200 | draw: %s points with seed %s: only %s valid after %s candidates (axes on nodes: %s); the span and constraint leave no room |
+| APEXGRID-1201 | judge: no reference set %s for %s %s %s C; make judge-ref writes it |
+| APEXGRID-1202 | judge: reference set %s holds %s '%s', not '%s'; make judge-ref rewrites it |
+| APEXGRID-1203 | judge: grid choice %s: its %s axis spans %s..%s, short of the reference span %s..%s; the choice must cover the region the points are drawn in |

@@ -22,6 +22,7 @@ this folder.
 | formulas_saving.png | saving against n, uniform and non-uniform, edge fix off and on | `make report-formulas` |
 | grid_tradeoff.md | table size against query accuracy, per grid, parameter and code-step choice | `make report-grids` |
 | hv_budget.md | what the 5 % bound costs on the HV tables | `make -j report-hv-budget` |
+| format5.md | grid choices of the format-5 study at three tables: bytes, the acceptance sets (seeds 1, 2) and the judge (seeds 11-14) | `make -j3 report-format5` (builds the judge-ref sets it needs) |
 | lkinks.md | the lengths where the models bend sharply in L | `make report-lkinks` |
 | make_tables.md | the 60 `make -j tables` jobs: wall time, file sizes, time saved by simulating only the stored points | written by hand from a `make -j8 tables` run and bench/incomplete_time.tcl |
 | glitch.md | crosstalk: glitch_estimate and table2D replay against transistor transients (held and switching victims) | `make -j report-glitch` |
