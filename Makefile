@@ -88,8 +88,9 @@ report-hv-budget: $(BUDGET)
 
 # Format-5 study (reports/format5.md): the judge's reference sets, one job
 # per table (tools/judge_ref.tcl, build/judge), and one job per table and
-# grid choice of F5CHOICES (tools/grids.tcl f5_choices; tools/f5_job.tcl)
-F5TABLES  := sg13_hv_nmos__tt__m40 sg13_hv_pmos__ss__27 sg13_lv_pmos__ss__m40
+# grid choice of F5CHOICES (tools/grids.tcl f5_choices; tools/f5_job.tcl);
+# F5TABLES narrows the tables (device__corner__temp, m40 for -40 C)
+F5TABLES  ?= sg13_hv_nmos__tt__m40 sg13_hv_pmos__ss__27 sg13_lv_pmos__ss__m40
 F5CHOICES ?= T
 JUDGEREF  := $(foreach t,$(F5TABLES),build/judge/$(t).ref)
 FORMAT5   := $(foreach t,$(F5TABLES),$(foreach c,$(F5CHOICES),build/format5/$(t)__$(c).res))
