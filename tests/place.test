@@ -98,8 +98,11 @@ test place-8 {the placed nodes are what ngspice simulated: stored ID, gm, gds eq
     set rows [apexgrid::directop::run sg13_lv_pmos ss -40 1e-6 $pts 1]
     set bad {}
     foreach r $rows w $want p $pts {
-        foreach q {id gm gds} v $w {
-            if {abs([dict get $r $q] - $v) > 1e-4 * abs($v) + 1e-18} { lappend bad [list $p $q [dict get $r $q] $v] }
+        # ID and gm at the same steps as the reference (1 mV); gds with the
+        # table's own drain step (up to 20 mV where ID is small, sweepp.tcl
+        # drain_steps), whose truncation moved gds by at most 1.1e-4 here
+        foreach q {id gm gds} v $w tol {1e-4 1e-4 1e-3} {
+            if {abs([dict get $r $q] - $v) > $tol * abs($v) + 1e-18} { lappend bad [list $p $q [dict get $r $q] $v] }
         }
     }
     set bad

@@ -186,8 +186,35 @@ proc char_choice {model choices name corner temp} {
 # tools/judge.tcl): the committed grid T and, for the HV devices, the
 # budget study's denser grids (budget_choices, which starts with T).
 proc f5_choices {model} {
-    if {[string match *_hv_* $model]} { return [budget_choices $model] }
-    list [table_choice $model]
+    if {[string match *_hv_* $model]} { return [concat [budget_choices $model] [format5_choices $model]] }
+    concat [list [table_choice $model]] [format5_choices $model]
+}
+
+# Format-5 grid choices (placed nodes, define_grid -place) for MODEL, chosen
+# on the study's dense sweeps (../shared/studies/hv-node-placement, part 2:
+# VSB nodes dense near 0, L nodes added where the 1-D L error was largest)
+# and judged by tools/judge.tcl, never on the acceptance points.
+proc format5_choices {model} {
+    set t [table_choice $model]
+    if {[string match *_lv_* $model]} {
+        set s6 {0 0.1 0.2 0.4 0.8 1.2}
+        return [list \
+            [dict merge $t [dict create name P1 text "T with threshold-relative VGS nodes" place vgs]] \
+            [dict merge $t [dict create name P2 text "P1 with VSB 6 dense near 0" place vgs vsbv $s6]] \
+            [dict merge $t [dict create name P3 text "P2 with knee-placed VDS nodes" place {vgs vds} vsbv $s6]]]
+    }
+    set s9 {0 0.132 0.264 0.528 0.792 1.19 1.58 2.11 2.64}
+    if {$model eq "sg13_hv_nmos"} {
+        set l12 {0.45e-6 0.5175e-6 0.63e-6 0.6545e-6 0.6967e-6 0.7875e-6 1.0e-6 1.162e-6 1.485e-6 3.0e-6 5.47e-6 9.9e-6}
+    } else {
+        set l12 {0.4e-6 0.46e-6 0.56e-6 0.7e-6 0.92e-6 1.32e-6 1.682e-6 2.2e-6 3.343e-6 5.2e-6 6.855e-6 8.8e-6}
+    }
+    list \
+        [dict merge $t [dict create name P1 text "T with placed VGS and VDS nodes" place {vgs vds}]] \
+        [dict merge $t [dict create name P2 text "P1 with VSB 9 dense near 0" place {vgs vds} vsbv $s9]] \
+        [dict merge $t [dict create name P3 text "P2 with L 12" place {vgs vds} vsbv $s9 lv $l12]] \
+        [dict merge $t [dict create name P4 text "P3 with VGS 20, VDS 10" place {vgs vds} vsbv $s9 lv $l12 vgs 20 vds 10]] \
+        [dict merge $t [dict create name P5 text "P3 with VGS 18, VDS 9" place {vgs vds} vsbv $s9 lv $l12 vgs 18 vds 9]]
 }
 
 # The judge's reference set of MODEL at CORNER/TEMP (make judge-ref,

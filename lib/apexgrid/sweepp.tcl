@@ -24,7 +24,7 @@ proc apexgrid::sweep::pwl_lines {idx vals} {
 # The placed sweep deck of DEV at CORNER/TEMP over the rectangles SWEEPS
 # ({kb imin imax jmin jmax}) with the placed axes PAX (place::prepare's:
 # "kb,ml" VGS axes; "vIG,kb,ml" VDS axes when KNEE).
-proc apexgrid::sweep::placed_deck {dev corner temp sweeps pax knee} {
+proc apexgrid::sweep::placed_deck {dev corner temp sweeps pax knee hd} {
     variable param_expr
     variable dvds
     variable runs
@@ -51,28 +51,25 @@ proc apexgrid::sweep::placed_deck {dev corner temp sweeps pax knee} {
         set gv {}
         set di {}
         set dv {}
+        set hv {}
         for {set kb 0} {$kb < $nvsb} {incr kb} {
             set ax [dict get $pax $kb,$k]
             for {set ig 0} {$ig < $nvgs} {incr ig} {
                 lappend gi [expr {$kb * $nvgs + $ig}]
                 lappend gv [lindex $ax $ig]
-                if {$knee} {
-                    set vx [dict get $pax v$ig,$kb,$k]
-                    for {set jd 0} {$jd < $nvds} {incr jd} {
-                        lappend di [expr {($kb * $nvgs + $ig) * $nvds + $jd}]
-                        lappend dv [lindex $vx $jd]
-                    }
+                set vx [expr {$knee ? [dict get $pax v$ig,$kb,$k] : $vref}]
+                for {set jd 0} {$jd < $nvds} {incr jd} {
+                    lappend di [expr {($kb * $nvgs + $ig) * $nvds + $jd}]
+                    lappend dv [lindex $vx $jd]
                 }
+                lappend hv {*}[dict get $hd $ig,$kb,$k]
             }
         }
         lappend inst "Bg$k g$k 0 V = ${sign}pwl(v(kk)*$nvgs+v(ii),\n+ [pwl_lines $gi $gv]) + v(gx)"
-        if {$knee} {
-            lappend inst "Bd$k d$k 0 V = ${sign}pwl((v(kk)*$nvgs+v(ii))*$nvds+v(jj),\n+ [pwl_lines $di $dv]) + v(dx)"
-        } else {
-            set ji {}
-            for {set jd 0} {$jd < $nvds} {incr jd} { lappend ji $jd }
-            lappend inst "Bd$k d$k 0 V = ${sign}pwl(v(jj),\n+ [pwl_lines $ji $vref]) + v(dx)"
-        }
+        # the drain: the placed VDS plus the run's multiple (v(dx)) of the
+        # node's own difference step
+        set ix "(v(kk)*$nvgs+v(ii))*$nvds+v(jj)"
+        lappend inst "Bd$k d$k 0 V = ${sign}(pwl($ix,\n+ [pwl_lines $di $dv])\n+ + v(dx)*pwl($ix,\n+ [pwl_lines $di $hv]))"
         lappend inst [format "XM%d d%d g%d s b %s w=%.9g l=%.9g ng=%d" $k $k $k $model [dict get $d wref] $l [dict get $d ng]]
         set path "@n.xm$k.$inner"
         dict for {p e} $param_expr {
@@ -96,7 +93,7 @@ proc apexgrid::sweep::placed_deck {dev corner temp sweeps pax knee} {
             set f out_${kb}_$name.raw
             lappend cmds "alter Vk dc=$kb" \
                 [format "alter Vgx dc=%.9g" [expr {$dg * $dsign * $dvds}]] \
-                [format "alter Vdx dc=%.9g" [expr {$dd * $dsign * $dvds}]] \
+                "alter Vdx dc=$dd" \
                 [format "alter Vb dc=%.9g" [expr {$bsign * ([lindex $vsbv $kb] + $db * $dvds)}]] \
                 "dc Vi $imin $imax 1 Vj $jmin $jmax 1" {*}$lets "write $f [join $vecs]"
             lappend files $f
@@ -115,14 +112,14 @@ proc apexgrid::sweep::placed_deck {dev corner temp sweeps pax knee} {
 # (one-sided in VDS on the VDS = 0 row). Every raw file is checked: variable
 # and point counts, finite values, and each instance's gate, drain and bulk
 # voltages against the placed ones within 1e-6 V. Returns {rects key hit}.
-proc apexgrid::sweep::placed_run {dev corner temp sweeps pax knee force} {
+proc apexgrid::sweep::placed_run {dev corner temp sweeps pax knee hd force} {
     variable param_expr
     variable runs
     variable dvds
     set d [::apexgrid::device_get $dev]
     set grid [dict get $d grid]
     set job [job_name $dev $corner $temp]
-    set deck [placed_deck $dev $corner $temp $sweeps $pax $knee]
+    set deck [placed_deck $dev $corner $temp $sweeps $pax $knee $hd]
     set mfiles [concat [::apexgrid::kit::model_files [dict get $d model]] [list [::apexgrid::kit::spiceinit]]]
     lassign [run_cached $job [dict get $deck deck] $mfiles [dict get $deck files] $force] dir key hit
     set nl [llength [dict get $grid l]]
@@ -168,7 +165,7 @@ proc apexgrid::sweep::placed_run {dev corner temp sweeps pax knee force} {
                     for {set ig $imin} {$ig <= $imax} {incr ig} {
                         lappend eg [expr {$s * ([lindex $gax $ig] + $sg)}]
                         set vx [expr {$knee ? [dict get $pax v$ig,$kb,$ml] : $vref}]
-                        lappend ed [expr {$s * ([lindex $vx $jd] + $sd)}]
+                        lappend ed [expr {$s * ([lindex $vx $jd] + $dd * [lindex [dict get $hd $ig,$kb,$ml] $jd])}]
                     }
                 }
                 foreach {nm exp} [list v(g$ml) $eg v(d$ml) $ed] {
@@ -195,37 +192,41 @@ proc apexgrid::sweep::placed_run {dev corner temp sweeps pax knee force} {
                 incr row
             }
         }
-        # the difference quotients of ID, as sweep::derived
-        set h [expr {0.5 / $dvds}]
-        set h2 [expr {1.0 / ($dvds * $dvds)}]
+        # the difference quotients of ID, as sweep::derived, the drain's
+        # with each node's own step
+        set hg [expr {0.5 / $dvds}]
         for {set ml 0} {$ml < $nl} {incr ml} {
             foreach p {gm gmb gds gmg gmx gdx gdsb} { set col($p) {} }
             set zero {}
+            set hds {}
             for {set jd $jmin} {$jd <= $jmax} {incr jd} {
                 lappend zero {*}[lrepeat $ni [expr {$jd == 0 && [lindex $vref 0] == 0}]]
+                for {set ig $imin} {$ig <= $imax} {incr ig} { lappend hds [lindex [dict get $hd $ig,$kb,$ml] $jd] }
             }
             foreach n {g dm dp dp2 dp3 gp gm bp bm gpdm gpdp gmdm gmdp gpdp2 gmdp2 dmbp dpbp dmbm dpbm dp2bp dp2bm} {
                 set L($n) $I($n,$kb,$ml)
             }
-            foreach z $zero i0 $L(g) dm $L(dm) dp $L(dp) dp2 $L(dp2) dp3 $L(dp3) gp $L(gp) gm $L(gm) bp $L(bp) bm $L(bm) \
+            foreach z $zero hdv $hds i0 $L(g) dm $L(dm) dp $L(dp) dp2 $L(dp2) dp3 $L(dp3) gp $L(gp) gm $L(gm) bp $L(bp) bm $L(bm) \
                     gpdm $L(gpdm) gpdp $L(gpdp) gmdm $L(gmdm) gmdp $L(gmdp) gpdp2 $L(gpdp2) gmdp2 $L(gmdp2) \
                     dmbp $L(dmbp) dpbp $L(dpbp) dmbm $L(dmbm) dpbm $L(dpbm) dp2bp $L(dp2bp) dp2bm $L(dp2bm) {
+                set h [expr {0.5 / $hdv}]
+                set h2 [expr {1.0 / ($hdv * $hdv)}]
                 if {$z} {
                     set d1 [expr {(4 * $dp - $dp2 - 3 * $i0) * $h}]
                     set d2 [expr {(2 * $i0 - 5 * $dp + 4 * $dp2 - $dp3) * $h2}]
-                    set dx [expr {((4 * $gpdp - $gpdp2 - 3 * $gp) - (4 * $gmdp - $gmdp2 - 3 * $gm)) * $h * $h}]
-                    set dbb [expr {((4 * $dpbp - $dp2bp - 3 * $bp) - (4 * $dpbm - $dp2bm - 3 * $bm)) * $h * $h}]
+                    set dx [expr {((4 * $gpdp - $gpdp2 - 3 * $gp) - (4 * $gmdp - $gmdp2 - 3 * $gm)) * $h * $hg}]
+                    set dbb [expr {((4 * $dpbp - $dp2bp - 3 * $bp) - (4 * $dpbm - $dp2bm - 3 * $bm)) * $h * $hg}]
                 } else {
                     set d1 [expr {($dp - $dm) * $h}]
                     set d2 [expr {($dp - 2 * $i0 + $dm) * $h2}]
-                    set dx [expr {($gpdp - $gpdm - $gmdp + $gmdm) * $h * $h}]
-                    set dbb [expr {($dpbp - $dmbp - $dpbm + $dmbm) * $h * $h}]
+                    set dx [expr {($gpdp - $gpdm - $gmdp + $gmdm) * $h * $hg}]
+                    set dbb [expr {($dpbp - $dmbp - $dpbm + $dmbm) * $h * $hg}]
                 }
                 lappend col(gdsb) $dbb
-                lappend col(gm) [expr {($gp - $gm) * $h}]
-                lappend col(gmb) [expr {($bm - $bp) * $h}]
+                lappend col(gm) [expr {($gp - $gm) * $hg}]
+                lappend col(gmb) [expr {($bm - $bp) * $hg}]
                 lappend col(gds) $d1
-                lappend col(gmg) [expr {($gp - 2 * $i0 + $gm) * $h2}]
+                lappend col(gmg) [expr {($gp - 2 * $i0 + $gm) * $hg * $hg * 4}]
                 lappend col(gmx) $dx
                 lappend col(gdx) $d2
             }
@@ -296,17 +297,21 @@ proc apexgrid::sweep::vt_pass {dev corner temp force} {
     }
     set layout [dict get $lut layout]
     set out {}
+    set idv [dict create]
     for {set ml 0} {$ml < [llength [dict get $grid l]]} {incr ml} {
         for {set kb 0} {$kb < [llength $vsbv]} {incr kb} {
             set lo [lindex [dict get $layout lo] $kb]
             set hi [lindex [dict get $layout hi] $kb]
             if {$lo < 0} { lappend out [lindex $gref end]; continue }
             set rs {}
+            set ids {}
             for {set ig $lo} {$ig <= $hi} {incr ig} {
                 set x [::apexgrid::igrid::index $layout $ig 0 $kb $ml]
                 set id [lindex [dict get $lut packed id] $x]
+                lappend ids $id
                 lappend rs [expr {$id > 0 ? [lindex [dict get $lut packed gm] $x] / $id : 0.0}]
             }
+            dict set idv $kb,$ml [list [lrange $dense $lo $hi] $ids]
             set pk 0
             set rmax -1.0
             set k 0
@@ -325,7 +330,50 @@ proc apexgrid::sweep::vt_pass {dev corner temp force} {
             lappend out [format %.4f $vt]
         }
     }
-    list $out $vvt
+    list $out $vvt $idv
+}
+
+# The drain difference step of every node of placed axes PAX (dict
+# "ig,kb,ml" -> list over VDS index): 1 mV at VDS = 0; elsewhere
+# sqrt(1e-11 A / ID) mV within 1..20 mV, ID the threshold pass's current at
+# the node's VGS (IDV, vt_pass), so that the solver's absolute noise in ID
+# (a few 1e-21 A) stays far under the second difference gdx in weak
+# inversion, and at most UT/4 exp(VDS/(8 UT)), so that the truncation error
+# stays small where the triode term bends (VDS of a few UT).
+proc apexgrid::sweep::drain_steps {layout grid pax knee idv T} {
+    variable dvds
+    set vref [dict get $grid vds]
+    set nvgs [llength [dict get $grid vgs]]
+    set out [dict create]
+    for {set ml 0} {$ml < [dict get $layout nl]} {incr ml} {
+        for {set kb 0} {$kb < [dict get $layout nvsb]} {incr kb} {
+            set gv [dict get $pax $kb,$ml]
+            if {[dict exists $idv $kb,$ml]} { lassign [dict get $idv $kb,$ml] xs ys } else { set xs {}; set ys {} }
+            for {set ig 0} {$ig < $nvgs} {incr ig} {
+                set id [interp_ln [lindex $gv $ig] $xs $ys]
+                set hn [expr {$id > 0 ? min(0.02, max($dvds, $dvds * sqrt(1e-11 / $id))) : 0.02}]
+                set vx [expr {$knee ? [dict get $pax v$ig,$kb,$ml] : $vref}]
+                dict set out $ig,$kb,$ml [lmap v $vx {
+                    expr {$v == 0 ? $dvds : max($dvds, min($hn, 0.25 * $T * exp($v / (8.0 * $T))))}
+                }]
+            }
+        }
+    }
+    return $out
+}
+
+# ln-linear interpolation of Y (positive) over increasing X at x, clamped
+# to the ends; 0 with no data.
+proc apexgrid::sweep::interp_ln {x xs ys} {
+    if {![llength $xs]} { return 0.0 }
+    if {$x <= [lindex $xs 0]} { return [lindex $ys 0] }
+    if {$x >= [lindex $xs end]} { return [lindex $ys end] }
+    set i [::apexgrid::interp::bracket $xs $x]
+    set a [lindex $ys $i]
+    set b [lindex $ys $i+1]
+    set t [expr {($x - [lindex $xs $i]) / ([lindex $xs $i+1] - [lindex $xs $i])}]
+    if {$a > 0 && $b > 0} { return [expr {exp((1 - $t) * log($a) + $t * log($b))}] }
+    expr {(1 - $t) * $a + $t * $b}
 }
 
 # Characterise placed DEV (define_grid -place) at CORNER/TEMP: the VT pass
@@ -338,10 +386,12 @@ proc apexgrid::sweep::char_placed {dev corner temp layout sweeps force} {
     set axes [dict get $d place]
     set place [dict create]
     set lut [dict create layout $layout grid [dict get $d grid] temp $temp]
+    set idv [dict create]
     if {"vgs" in $axes} {
-        lassign [vt_pass $dev $corner $temp $force] vt vvt
+        lassign [vt_pass $dev $corner $temp $force] vt vvt idv
         dict set place vgs [dict merge $::apexgrid::place::vgs_defaults [dict create vds_vt $vvt vt $vt]]
     }
+    set T [::apexgrid::place::ut $lut]
     dict set lut place $place
     set pax [dict get [::apexgrid::place::prepare $lut] pax]
     set knee [expr {"vds" in $axes}]
@@ -349,7 +399,7 @@ proc apexgrid::sweep::char_placed {dev corner temp layout sweeps force} {
     set keys {}
     if {$knee} {
         set s0 [lmap s $sweeps { lreplace $s 3 4 0 0 }]
-        lassign [placed_run $dev $corner $temp $s0 $pax 0 $force] r0 k0 h0
+        lassign [placed_run $dev $corner $temp $s0 $pax 0 [drain_steps $layout [dict get $d grid] $pax 0 {} $T] $force] r0 k0 h0
         lappend keys $k0
         lappend hits $h0
         # gds and gmx at VDS = 0 as the file will hold them
@@ -364,7 +414,7 @@ proc apexgrid::sweep::char_placed {dev corner temp layout sweeps force} {
             packed [dict create gds [placed_spread $layout [dict get $q gds]] gmx [placed_spread $layout [dict get $q gmx]]]]
         set pax [dict get [::apexgrid::place::prepare $lk] pax]
     }
-    lassign [placed_run $dev $corner $temp $sweeps $pax $knee $force] rects key hit
+    lassign [placed_run $dev $corner $temp $sweeps $pax $knee [drain_steps $layout [dict get $d grid] $pax $knee $idv $T] $force] rects key hit
     lappend keys $key
     lappend hits $hit
     set packed [placed_pack $layout $rects]

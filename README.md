@@ -44,6 +44,7 @@ Device tables:
     define_grid n -vgs [grid_vector -from 0 -to 1.5 -step 0.025] \
         -vds [grid_vector -from 0 -to 1.5 -n 31 -power 2] -vsb {0 0.3 0.6} -l {0.13e-6 1e-6}
     define_constraint n -vgb {-1.65 1.65} -vdb 1.5      ;# optional: the kit's ratings by default
+    define_grid n ... -place {vgs vds}                  ;# optional: placed nodes (below)
     char_lut n -corner tt -temp 27
     write_lut n -corner tt -temp 27 -file n_tt_27.lut   ;# -format raw for every point as text
     read_lut -file tables/sg13_lv_nmos_tt_27.lut        ;# or a library from make libs
@@ -118,6 +119,18 @@ doc/messages.md.
   (APEXGRID-205). Another finger width needs its own table.
 - **Temperature** -40..125 C (the kit facts tmin, tmax); 150 C only with
   `-extrapolate`, and such tables carry the flag `model extrapolation`.
+- **Placed nodes** (`define_grid -place {vgs vds}`, table format 5). The
+  vectors given stay the reference axes; only the voltages of the nodes move.
+  With `vgs`, each (VSB, L) plane spreads its VGS nodes densest around its
+  own threshold (VT, measured by char_lut, stored in the header); with
+  `vds`, each VGS node spreads its VDS nodes around its own triode-saturation
+  knee (read from the table's gds and gm slope at VDS = 0: no bytes). How the
+  ratings cut a placed row: the VGB and VDB ratings are applied to the
+  reference axes exactly as for an unplaced table, so the same indices are
+  valid and stored (same offset array, same point counts); the placed nodes
+  are spread only between the first node and the last node the rating keeps
+  at that VSB, and the stored nodes past the rating (the edge fix) keep
+  their reference voltages. A placed table is written as format lut only.
 - **Queries** never extrapolate: a point outside the valid region or the grid
   is an error (APEXGRID-602/603); one leaning on points beyond the rating is
   flagged `near`.

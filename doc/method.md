@@ -90,6 +90,43 @@ refuses a file over 51,200 bytes (APEXGRID-504; the gate lut.budget), read_lut r
 header, offsets, parameters or point count disagree with its grid and
 constraints.
 
+### Placed nodes (format 5)
+
+`define_grid -place {vgs vds}` (lib/apexgrid/place.tcl) keeps the grid's
+vectors as the reference axes: the layout, the offset array and equations
+(1)-(14) are computed on them unchanged, so a placed table stores the same
+indices and counts as the unplaced one. Only the voltages move:
+
+- VGS: in each (VSB, L) plane the nodes from 0 to the last VGS node the VGB
+  rating keeps at that VSB are spread over the same span with node density
+  0.5 sech((VGS - VT)/0.25 V) + 0.5 uniform (equal steps of its integral,
+  the Gudermannian), VT one number per plane: the VGS past the peak of
+  gm/ID where gm/ID falls to half the peak, on a 10 mV sweep at one VDS
+  valid at every VSB (0.3 of the VDS rating, or less where VDB needs). The
+  VT of every plane is in the header (`place`).
+- VDS (knee): every VGS node of a plane gets its own VDS nodes, from 0 to
+  the last VDS node the VDB rating keeps at that VSB, uniform in w(v) =
+  0.45 a(v) + 0.55 ln(1 + v/c0)/ln(1 + top/c0) (c0 = 0.515 V), a the
+  normalised asinh((v - Vk)/(0.4 Vk)); Vk = x/(1 + x) + 3 UT (V), clipped to
+  0.03..3 V, x = gds/gmx at the node's VDS = 0 point, which is n UT in weak
+  inversion and about VGS - VT in strong. The axes cost no bytes: the
+  reader rebuilds them from gds and gmx at VDS = 0 as the file codes them,
+  and char_lut makes them from the same coded values (a VDS = 0 pass before
+  the main sweep; those values are the ones stored), so writer and reader
+  agree to the bit (tests/place.test); write_lut refuses other codes for gds
+  and gmx on such a table (APEXGRID-522).
+- The stored nodes past the rating (the edge fix) keep their reference
+  voltages, so every row stays increasing and the query's cell corners are
+  stored as before.
+
+The sweep (lib/apexgrid/sweepp.tcl, decks/mos_dc_placed.sp) gives every
+instance (one per L) its own gate and drain B-sources whose PWL tables map
+the index sources (VSB, VGS, VDS indices) to the placed voltages; every
+result row's gate, drain and bulk voltages are checked against the placed
+ones (1 uV). The placement rules were chosen on the dense sweeps of
+../shared/studies/hv-node-placement (parts 1 and 2), never on acceptance
+points.
+
 ## 3. Query interpolation
 
 Queries interpolate ID as F = ln(ID / (1 - exp(-VDS/UT))) (straight in weak
@@ -118,6 +155,17 @@ does not smear the interpolation. A point outside the valid region or the grid i
 an error (APEXGRID-602/603), never an extrapolation; a point whose
 interpolation cell reaches a stored point outside the valid region is
 flagged `near` (its answer leans on the model beyond the rating).
+
+On placed nodes (lib/apexgrid/queryp.tcl) the (VGS, VDS) plane is a curved
+mesh: lines of equal VDS index u run across VGS at VDS = Y_u(Vk(VGS)). Along
+VGS every quantity is interpolated on its u-line with the path slope d/dVGS +
+P d/dVDS (P = dY_u/dVGS from ln Vk, which is pchip along VGS), which gives
+it at the query's VGS on the query's own VDS nodes; then along VDS as above.
+ln gds along VDS is the free cubic Hermite (no slope limiter) where the
+cell's smaller ID is above 1e-14 A at the reference width (the stored slopes
+are exact there, and the limiter flattens the real rise of gds near the VDS
+rating), the limited one below. At a VDS = 0 node the VSB slope of F is
+gdsb/gds where the file holds gdsb.
 
 ## 4. How a job runs
 
