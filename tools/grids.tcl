@@ -204,6 +204,9 @@ proc format5_choices {model} {
             [dict merge $t [dict create name P3 text "P2 with knee-placed VDS nodes" place {vgs vds} vsbv $s6]]]
     }
     set s9 {0 0.132 0.264 0.528 0.792 1.19 1.58 2.11 2.64}
+    set c16 {cgg 16 cgd 16 cdd 16}
+    set c16d8 {cgg 16 cgd 16 cdd 16 gdx 8 gdsb 8}
+    set nob {id gm gds gmb cgg cgd cdd gmx gdx}
     if {$model eq "sg13_hv_nmos"} {
         set l12 {0.45e-6 0.5175e-6 0.63e-6 0.6545e-6 0.6967e-6 0.7875e-6 1.0e-6 1.162e-6 1.485e-6 3.0e-6 5.47e-6 9.9e-6}
     } else {
@@ -214,7 +217,12 @@ proc format5_choices {model} {
         [dict merge $t [dict create name P2 text "P1 with VSB 9 dense near 0" place {vgs vds} vsbv $s9]] \
         [dict merge $t [dict create name P3 text "P2 with L 12" place {vgs vds} vsbv $s9 lv $l12]] \
         [dict merge $t [dict create name P4 text "P3 with VGS 20, VDS 10" place {vgs vds} vsbv $s9 lv $l12 vgs 20 vds 10]] \
-        [dict merge $t [dict create name P5 text "P3 with VGS 18, VDS 9" place {vgs vds} vsbv $s9 lv $l12 vgs 18 vds 9]]
+        [dict merge $t [dict create name P5 text "P3 with VGS 18, VDS 9" place {vgs vds} vsbv $s9 lv $l12 vgs 18 vds 9]] \
+        [dict merge $t [dict create name P3a text "P3, capacitances at 16 steps" place {vgs vds} vsbv $s9 lv $l12 steps $c16]] \
+        [dict merge $t [dict create name P3b text "P3a, gdx and gdsb at 8 steps" place {vgs vds} vsbv $s9 lv $l12 steps $c16d8]] \
+        [dict merge $t [dict create name P3c text "P3b without gdsb" place {vgs vds} vsbv $s9 lv $l12 steps $c16d8 params $nob]] \
+        [dict merge $t [dict create name P4b text "P4 with P3b's codes" place {vgs vds} vsbv $s9 lv $l12 vgs 20 vds 10 steps $c16d8]] \
+        [dict merge $t [dict create name P6b text "P3b with VGS 22, VDS 11" place {vgs vds} vsbv $s9 lv $l12 vgs 22 vds 11 steps $c16d8]]
 }
 
 # The judge's reference set of MODEL at CORNER/TEMP (make judge-ref,

@@ -90,13 +90,15 @@ proc apexgrid::place::vgs_axis {gref last vt params} {
 # Knee voltage of a VGS node from gds and gmx at its VDS = 0 point (T the
 # thermal voltage): x = gds/gmx (n UT in weak inversion, about VGS - VT in
 # strong), softly saturated at asat, plus kut UT, within [vkmin, vkmax].
-proc apexgrid::place::knee_vk {gds gmx T params} {
+proc apexgrid::place::knee_vk {gds gmx T params {l 0}} {
     dict with params {}
     if {$gds > 0 && $gmx > 0} {
         set x [expr {$gds / $gmx}]
     } else {
         set x $vkmax
     }
+    # with lsat: velocity saturation sets in over a length, asat grows with L
+    if {[info exists lsat]} { set asat [expr {$asat * max(1.0, $l / $lsat)}] }
     set x [expr {$x / (1.0 + $x / $asat) + $kut * $T}]
     expr {min($vkmax, max($vkmin, $x))}
 }
@@ -187,7 +189,7 @@ proc apexgrid::place::prepare {lut} {
                 for {set ig 0} {$ig < $nvgs} {incr ig} {
                     set x [::apexgrid::igrid::index $layout $ig 0 $kb $ml]
                     if {$x >= 0} {
-                        set vk [knee_vk [lindex [dict get $lut packed gds] $x] [lindex [dict get $lut packed gmx] $x] $T $vdp]
+                        set vk [knee_vk [lindex [dict get $lut packed gds] $x] [lindex [dict get $lut packed gmx] $x] $T $vdp [lindex [dict get $grid l] $ml]]
                         set lastvk $vk
                     } else {
                         set vk [expr {$lastvk eq "" ? [dict get $vdp vkmax] : $lastvk}]
