@@ -71,4 +71,5 @@ test accept-fault-3 {planted fault 3: the -40 C and 125 C tables swapped} -body 
     dict exists [apexgrid::validate::outside $res] id
 } -result 1
 
+remove_sidecars
 cleanupTests

@@ -152,6 +152,7 @@ test char-15 {150 C runs only with -extrapolate and the file says 'model extrapo
         [regexp -line {^flag } [apexgrid::store::raw_text [apexgrid::lut_get sg13_lv_nmos tt 27]]]
 } -cleanup {
     removeFile hot.raw
+    file delete $path.prov
 } -result {1 1 0}
 
 # the C kernel, loaded here under APEXGRID_NO_C=1 too (collect then keeps

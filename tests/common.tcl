@@ -56,3 +56,9 @@ proc errcode {script} {
     return "no error"
 }
 
+
+# Remove the provenance sidecars (PATH.prov) write_lut left beside the table
+# files of this test file in the test folder.
+proc remove_sidecars {} {
+    foreach f [glob -nocomplain -directory [temporaryDirectory] *.prov] { file delete $f }
+}

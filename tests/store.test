@@ -36,13 +36,16 @@ test store-2 {round trip: grid, constraints, offsets equal; every value within h
         [string equal [dict get $a layout os] [dict get $b layout os]] [dict get $b corner] [dict get $b temp]
 } -result {{} 1 1 tt 27}
 
-test store-3 {the header carries what a reader needs} -body {
+test store-3 {the header carries what a reader needs; the provenance prose is in the sidecar PATH.prov, whose SHA-256 the header holds} -body {
     set h [slurp $lutfile rb]
     set h [string range $h 0 [string first "\npayload " $h]]
-    lmap k {format device model corner temp grid constraint units encoding params rows n3 nl points ngspice model_files} {
+    set side [slurp $lutfile.prov rb]
+    list [lmap k {format device model corner temp grid constraint units encoding predictor params rows n3 nl points ngspice provenance} {
         regexp -line "^$k " $h
-    }
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+    }] [lmap k {model_files corner_lib constraint_provenance} { regexp -line "^$k " $side }] \
+        [regexp -line {^model_files } $h] [regexp {provenance \{} $h] \
+        [regexp -line "^provenance [apexgrid::cache::sha256_bytes $side]\$" $h]
+} -result {{1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1} {1 1 1} 0 0 1}
 
 test store-4 {over the byte budget: 504 names the size, and the old file stays} -body {
     set before [slurp $lutfile rb]
@@ -74,7 +77,7 @@ test store-7 {read_lut refuses a truncated payload, another version and a foreig
 } -body {
     spit $bad [string range $d 0 end-10] wb
     set a [errcode { read_lut -file $bad -device x }]
-    spit $bad [string map {"format apexgrid-lut 4" "format apexgrid-lut 9"} $d] wb
+    spit $bad [string map {"format apexgrid-lut 5" "format apexgrid-lut 9"} $d] wb
     set b [errcode { read_lut -file $bad -device x }]
     spit $bad "hello\n" wb
     set c [errcode { read_lut -file $bad -device x }]
@@ -270,7 +273,7 @@ test store-22 {write_lut -steps: coarser codes are smaller, recorded in the head
         lappend w [expr {$e <= 0.5 * $m * 46.0 / 16382 * 1.0001}]
     }
     set fh [open $f4 rb]; set head [read $fh 4000]; close $fh
-    list $a $b $c [expr {$n4 < $n1}] {*}$w [string match "*cgg {log16 [expr {8 * 46.0 / 16382}]}*" $head]
+    list $a $b $c [expr {$n4 < $n1}] {*}$w [expr {[string match "*cgg {log 8}*" $head] && [string match "*gdx {log 16}*" $head]}]
 } -result {{APEXGRID 107} {APEXGRID 105} {APEXGRID 104} 1 1 1 1}
 
 test store-21 {grid_vector -expo: geometric steps from -from to -to; -expo with -power is refused} -body {
@@ -280,4 +283,5 @@ test store-21 {grid_vector -expo: geometric steps from -from to -to; -expo with 
         [errcode { grid_vector -from 0 -to 1 -n 5 -expo 2 -power 2 }]
 } -result {0.0 1.5 1.6487 1.6487 {APEXGRID 403}}
 
+remove_sidecars
 cleanupTests

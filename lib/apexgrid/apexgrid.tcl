@@ -9,7 +9,7 @@ namespace eval apexgrid {
     variable libdir [file dirname [file normalize [info script]]]
 }
 
-foreach f {messages cmdargs kit gates fast cache ngspice device grid igrid sweep store interp query capcheck directop validate bjt bjtstore bjtquery bjtcheck cells glitch glitchref mismatch table2d liberty nldm sta pathref} {
+foreach f {messages cmdargs kit gates fast cache ngspice device grid igrid place_stub sweep store interp query capcheck directop validate bjt bjtstore bjtquery bjtcheck cells glitch glitchref mismatch table2d liberty nldm sta pathref} {
     source [file join $apexgrid::libdir $f.tcl]
 }
 unset f

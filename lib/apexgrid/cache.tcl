@@ -24,6 +24,13 @@ proc apexgrid::cache::sha256_text {text} {
     return [lindex $r 0]
 }
 
+# SHA-256 (hex) of BYTES (a byte string): the input of a command goes out
+# in the system encoding, so the bytes pass through that encoding and back
+# (exact for UTF-8 text under a UTF-8 or ISO 8859-1 system encoding).
+proc apexgrid::cache::sha256_bytes {bytes} {
+    sha256_text [encoding convertfrom [encoding system] $bytes]
+}
+
 # SHA-256 of a file's content, remembered per path, size and mtime.
 proc apexgrid::cache::sha256_file {path} {
     variable file_hashes

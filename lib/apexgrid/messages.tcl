@@ -97,6 +97,8 @@ namespace eval apexgrid {
     msg_def 509 store "%s: option %s: %s is a directory; give the path of a file"
     msg_def 511 store "write_lut: option -params: the table of %s holds no %s (it holds %s)"
     msg_def 510 store "%s is malformed: %s (not a file as write_lut writes it, or changed since)"
+    msg_def 540 store "read_lut -file %s: its provenance sidecar %s has SHA-256 %s where the header says %s (the sidecar of another table, or changed since; without it the table reads with no provenance prose)"
+    msg_def 541 store "read_lut -file %s: the decoded codes have CRC-32 %s where the header says %s (a damaged payload, or floating-point arithmetic that gives the predictors other guides than the writer's)"
 
     # export (700-749): table2D, glitch replay, Liberty CCS noise
     msg_def 700 export "%s: the holder surface is malformed: %s"

@@ -48,7 +48,9 @@ proc apexgrid::store::raw_text {lut} {
     variable units
     set out [list "# apexgrid raw table: every simulated point of the full grid" \
         "format apexgrid-raw $raw_version"]
-    foreach k $raw_keys { lappend out [list $k [dict get $lut $k]] }
+    # a table read from a format 5 file without its sidecar has no corner_lib
+    # and model_files: written empty
+    foreach k $raw_keys { lappend out [list $k [expr {[dict exists $lut $k] ? [dict get $lut $k] : {}}]] }
     if {[dict get $lut extrapolation]} { lappend out [list flag "model extrapolation"] }
     lappend out [list units $units]
     set params [held_params $lut]
@@ -129,10 +131,11 @@ proc apexgrid::store::raw_parse {path text} {
 apexgrid::define_cmd_args write_lut {DEVICE -corner C -temp T -file PATH ?-format lut|raw? ?-params LIST? ?-steps {PARAM M ...}?}
 
 # Write the table of DEVICE at CORNER/TEMP to PATH: format lut (default) is
-# the incomplete-grid file under the 50 KB budget, raw every simulated point
-# as text. -params (format lut) names the stored parameters: the seven
-# values and gmx, gdx always, of gmg and gdsb those listed (default all; the
-# query uses pchip slopes where one is absent). -steps sets the log16 step of
+# the incomplete-grid file under the 50 KB budget (with its provenance
+# sidecar PATH.prov), raw every simulated point as text. -params (format
+# lut) names the stored parameters: the seven values and gmx, gdx always,
+# of gmg and gdsb those listed (default all; the query uses pchip slopes
+# where one is absent). -steps sets the log16 step of
 # each listed parameter to M times the base step (defaults: 1 for ID, gm,
 # gds, gmb; 2 for the capacitances; 4 for the second derivatives).
 # Writes through a temporary file; returns the size in bytes.
@@ -180,8 +183,9 @@ proc apexgrid::write_lut {args} {
         set bytes [store::raw_text $lut]
         store::atomic_write $keys(-file) $bytes
     } else {
-        set bytes [store::lut_bytes $lut $params $units]
+        lassign [store::lut_bytes $lut $params $units] bytes side prov
         store::check_budget $keys(-file) [string length $bytes]
+        store::sidecar_write $keys(-file) $side $prov
         store::atomic_write $keys(-file) $bytes 1
     }
     return [string length $bytes]
@@ -277,7 +281,8 @@ proc apexgrid::read_lut_install {lut dev} {
 # A text header (one Tcl list per line) then "payload N" and N bytes of zlib
 # data: the offset array OS (int32, one per (VDS, VSB) row) and, per stored
 # parameter, its incomplete-grid 1D vector (N3 points per L, L outermost) as
-# 16-bit codes. Each code is predicted from the already-coded neighbours:
+# 16-bit codes. In format 4 (read still; format 5, below, adds guided
+# predictors) each code is predicted from the already-coded neighbours:
 # planar in the (VGS, VDS) plane, and that plane residual again against the
 # residual at the same point one L plane down (the tables change smoothly
 # with L, so the second residual is small); the final residuals are coded by
@@ -299,8 +304,9 @@ proc apexgrid::read_lut_install {lut dev} {
 # {lin D}: a signed multiple of D.)
 
 namespace eval apexgrid::store {
-    # 4: the optional lbreak line (L nodes on a kink of the model)
-    variable lut_version 4
+    # 4: the optional lbreak line (L nodes on a kink of the model); 5: the
+    # provenance sidecar, the place line and the guided predictors (below)
+    variable lut_version 5
     # the parameters every lut file holds (the rest of lut_params optional)
     variable core_params {id gm gds gmb cgg cgd cdd gmx gdx}
     variable lmin -40.0
@@ -368,24 +374,6 @@ proc apexgrid::store::decode {codes k {code {log 1}}} {
     }
 }
 
-# The coded block of CODES (one parameter's 1D vector on LAYOUT): plane
-# residuals (predict), then each against the one N3 points earlier (the same
-# point one L plane down), signed, range-coded (rc_encode); the block is its
-# byte count (int32) then its bytes.
-proc apexgrid::store::pack_codes {codes layout} {
-    set res [predict $codes $layout 1]
-    set n3 [dict get $layout n3]
-    set out {}
-    set i 0
-    foreach r $res {
-        if {$i >= $n3} { set r [expr {($r - [lindex $res $i-$n3]) & 0xffff}] }
-        incr i
-        lappend out [expr {$r >= 32768 ? $r - 65536 : $r}]
-    }
-    set b [rc_encode $out]
-    return "[binary format i [string length $b]]$b"
-}
-
 # Residuals of CODES against the planar prediction, split into high and low
 # byte planes (the zlib coding of format apexgrid-lut 2, which the bipolar
 # tables keep, bjtstore.tcl).
@@ -401,8 +389,10 @@ proc apexgrid::store::unplanes {hi lo layout} {
     predict [lmap a $h b $l { expr {($a << 8) | $b} }] $layout 0
 }
 
-# Inverse of pack_codes for N codes in the block at byte POS of BYTES:
-# returns {codes next_pos}; "" when the block is cut short.
+# A format 4 block (planar residuals, each against the one N3 points
+# earlier, signed, range-coded; int32 byte count then the bytes) decoded:
+# {codes next_pos} of the N codes in the block at byte POS of BYTES; "" when
+# the block is cut short.
 proc apexgrid::store::unpack_codes {bytes pos n layout} {
     if {[binary scan $bytes @${pos}i len] != 1 || $len < 0 || $pos + 4 + $len > [string length $bytes]} { return "" }
     if {[catch {rc_decode [string range $bytes $pos+4 [expr {$pos + 3 + $len}]] $n} res]} { return "" }
@@ -469,54 +459,568 @@ proc apexgrid::store::predict {in layout forward} {
     return $out
 }
 
-proc apexgrid::store::lut_header {lut params {units {}}} {
+# ---------------------------------------------------------------------------
+# Format 5 of the lut file. The header is the text of format 4 less the
+# provenance prose (kit model files with their hashes, the corner library,
+# the constraints' and the L kinks' provenance texts), which goes to a
+# sidecar PATH.prov beside the table; the header keeps the sidecar's SHA-256
+# ("provenance HASH"), the constraint line its numbers, and a "place" line
+# with the node placement where the table has one. The payload is the offset
+# array and one range-coded block per parameter as in format 4, in the
+# decode order gds, gmx, gdx, gdsb, gm, id, gmb, cgg, cgd, cdd, gmg; each
+# block predicts its codes by one of the modes of modes5 (the writer keeps
+# the smallest; the header's predictor line names it):
+#   planar   format 4's planar prediction from this parameter's codes;
+#   guide    a code computed from parameters decoded before (and from this
+#            parameter one VDS row down), planar where it cannot be formed;
+#   gplanar  planar on the code minus the guide;
+# then the residual against the same point one VSB plane down (vsb) and one
+# L plane down (l). The guides (guide5) work on decoded codes only, so coder
+# and decoder compute the same ones: gmx, gdx, gdsb from 3-point
+# differences of ln gds along VGS, VDS, VSB (gds times d ln gds/dV); gm by a
+# VDS trapezoid with gmx; ID by a VDS trapezoid on F = ln(ID/n(VDS)) with
+# gds (n = 1 - exp(-VDS/UT), implicit, ID_TRAP_ITER Newton steps); gmb
+# from gm's code. A CRC-32 of every decoded code (header codes_crc32)
+# catches a reader whose floating point gives another guide.
+
+namespace eval apexgrid::store {
+    # the versions read_lut reads (write_lut writes lut_version)
+    variable lut_versions {4 5}
+    # format 5: decode order, predictor modes per parameter (the writer
+    # tries each) and the parameters each guide reads
+    variable order5 {gds gmx gdx gdsb gm id gmb cgg cgd cdd gmg}
+    variable modes5 {
+        gds {{planar l}}
+        gmx {{planar l}}
+        gdx {{planar l}}
+        gdsb {{planar l}}
+        gm {{planar l}}
+        id {{planar l}}
+        gmb {{planar l}}
+        cgg {{planar l}}
+        cgd {{planar l}}
+        cdd {{planar l}}
+        gmg {{planar l}}
+    }
+    variable sources5 {gmx {gds} gdx {gds gmx} gdsb {gds gmx} gm {gds gmx} id {gds gmx gdx} gmb {gm} gmg {gm}}
+    variable id_trap_iter 3
+}
+
+# Neighbours of every stored point of LAYOUT (packed order, all L planes),
+# -1 where not stored: along VGS vl/vr, along VDS dl/dr (one row down/up,
+# same VSB), along VSB bl/br; ul the point left of dl (format 4's planar
+# stencil); kb the VSB index. Also n3.
+proc apexgrid::store::neighbours {layout} {
+    set nvds [dict get $layout nvds]
+    set nvsb [dict get $layout nvsb]
+    set los [dict get $layout lo]
+    set his [dict get $layout hi]
+    set nrow [llength $los]
+    # first packed index of every row in one L plane
+    set start {}
+    set i 0
+    foreach lo $los hi $his {
+        lappend start $i
+        if {$lo >= 0} { incr i [expr {$hi - $lo + 1}] }
+    }
+    foreach k {vl vr dl dr bl br ul kb} { set $k {} }
+    set r 0
+    foreach lo $los hi $his {
+        if {$lo < 0} { incr r; continue }
+        set jd [expr {$r % $nvds}]
+        set k [expr {$r / $nvds}]
+        set s [lindex $start $r]
+        foreach {name q ok} [list d [expr {$r - 1}] [expr {$jd > 0}] u [expr {$r + 1}] [expr {$jd < $nvds - 1}] \
+                                 b [expr {$r - $nvds}] [expr {$k > 0}] t [expr {$r + $nvds}] [expr {$k < $nvsb - 1}]] {
+            if {$ok && [lindex $los $q] >= 0} {
+                set nlo($name) [lindex $los $q]; set nhi($name) [lindex $his $q]; set ns($name) [lindex $start $q]
+            } else {
+                set nlo($name) 1; set nhi($name) 0; set ns($name) 0
+            }
+        }
+        for {set ig $lo} {$ig <= $hi} {incr ig} {
+            set x [expr {$s + $ig - $lo}]
+            lappend vl [expr {$ig > $lo ? $x - 1 : -1}]
+            lappend vr [expr {$ig < $hi ? $x + 1 : -1}]
+            foreach name {d u b t} {
+                set at($name) [expr {$ig >= $nlo($name) && $ig <= $nhi($name) ? $ns($name) + $ig - $nlo($name) : -1}]
+            }
+            lappend dl $at(d)
+            lappend dr $at(u)
+            lappend bl $at(b)
+            lappend br $at(t)
+            lappend ul [expr {$ig > $lo && $ig - 1 >= $nlo(d) && $ig - 1 <= $nhi(d) ? $ns(d) + $ig - 1 - $nlo(d) : -1}]
+            lappend kb $k
+        }
+        incr r
+    }
+    set n3 [dict get $layout n3]
+    set out [dict create n3 $n3]
+    foreach k {vl vr dl dr bl br ul kb} {
+        set v [set $k]
+        set all $v
+        if {$k ne "kb"} {
+            for {set ml 1} {$ml < [dict get $layout nl]} {incr ml} {
+                set off [expr {$ml * $n3}]
+                lappend all {*}[lmap x $v { expr {$x < 0 ? -1 : $x + $off} }]
+            }
+        } else {
+            set all [concat {*}[lrepeat [dict get $layout nl] $v]]
+        }
+        dict set out $k $all
+    }
+    return $out
+}
+
+# The value (file units) of log code C with step ST, and the log code of
+# value V with step ST ("" when V is not a finite number); the guides'
+# arithmetic, the same in coder and decoder.
+proc apexgrid::store::cval {c st} {
+    variable lmin
+    if {$c == 0} { return 0.0 }
+    set v [expr {pow(10.0, $lmin + (($c & 0x7fff) - 1) * $st)}]
+    expr {$c & 0x8000 ? -$v : $v}
+}
+proc apexgrid::store::ccode {v st} {
+    variable lmin
+    if {![string is double -strict $v]} { return "" }
+    if {$v == 0} { return 0 }
+    if {[catch { expr {int(round((log10(abs($v)) - $lmin) / $st)) + 1} } q]} { return "" }
+    if {$q < 1} { return 0 }
+    if {$q > 0x7fff} { set q 0x7fff }
+    expr {$v < 0 ? $q | 0x8000 : $q}
+}
+
+# Guide codes (step SP) of a derivative of gds: gds times d ln gds/dx, from
+# the gds codes CG (step SG) at coordinates X along the axis whose
+# neighbours are PREV and NEXT: the 3-point central difference, else the
+# 3-point one-sided ones, else the 2-point ones; "" where none can be formed
+# (a gds not above zero on the stencil) or the difference is zero.
+proc apexgrid::store::lnd_guide {cg x prev next sg sp} {
+    set y [lmap c $cg { if {$c > 0 && $c < 0x8000} { expr {$c - 1} } else { string cat "" } }]
+    set k [expr {log(10.0) * $sg}]
+    set out {}
+    set i -1
+    foreach yi $y xi $x p $prev q $next {
+        incr i
+        if {$yi eq ""} { lappend out ""; continue }
+        set d ""
+        set yp [expr {$p >= 0 ? [lindex $y $p] : ""}]
+        set yq [expr {$q >= 0 ? [lindex $y $q] : ""}]
+        if {[catch {
+            if {$yp ne "" && $yq ne ""} {
+                set h0 [expr {$xi - [lindex $x $p]}]
+                set h1 [expr {[lindex $x $q] - $xi}]
+                set d [expr {(($yi - $yp) / $h0 * $h1 + ($yq - $yi) / $h1 * $h0) / ($h0 + $h1)}]
+            }
+            if {$d eq "" && $yq ne ""} {
+                set qq [lindex $next $q]
+                if {$qq >= 0 && [lindex $y $qq] ne ""} {
+                    set h0 [expr {[lindex $x $q] - $xi}]
+                    set h1 [expr {[lindex $x $qq] - [lindex $x $q]}]
+                    set d [expr {-(2 * $h0 + $h1) / ($h0 * ($h0 + $h1)) * $yi + ($h0 + $h1) / ($h0 * $h1) * $yq
+                                 - $h0 / ($h1 * ($h0 + $h1)) * [lindex $y $qq]}]
+                }
+            }
+            if {$d eq "" && $yp ne ""} {
+                set pp [lindex $prev $p]
+                if {$pp >= 0 && [lindex $y $pp] ne ""} {
+                    set h0 [expr {[lindex $x $p] - [lindex $x $pp]}]
+                    set h1 [expr {$xi - [lindex $x $p]}]
+                    set d [expr {$h1 / ($h0 * ($h0 + $h1)) * [lindex $y $pp] - ($h0 + $h1) / ($h0 * $h1) * $yp
+                                 + (2 * $h1 + $h0) / ($h1 * ($h0 + $h1)) * $yi}]
+                }
+            }
+            if {$d eq "" && $yq ne ""} { set d [expr {($yq - $yi) / ([lindex $x $q] - $xi)}] }
+            if {$d eq "" && $yp ne ""} { set d [expr {($yi - $yp) / ($xi - [lindex $x $p])}] }
+        }]} { set d "" }
+        if {$d eq "" || $d == 0} { lappend out ""; continue }
+        if {[catch { expr {int(round(($yi * $sg + log10($k * abs($d))) / $sp)) + 1} } q] || $q < 1} {
+            lappend out ""
+            continue
+        }
+        if {$q > 0x7fff} { set q 0x7fff }
+        lappend out [expr {$d < 0 ? $q | 0x8000 : $q}]
+    }
+    return $out
+}
+
+# Guide of gm at point I (code step ST) from gm's code CP one VDS row down
+# (point U): gm(U) + h (gmx(U) + gmx(I)) / 2; "" at VDS = 0.
+proc apexgrid::store::gm_guide {vds gmx st i u cp} {
+    set v [lindex $vds $i]
+    if {$v == 0} { return "" }
+    set g [expr {[cval $cp $st] + ($v - [lindex $vds $u]) * 0.5 * ([lindex $gmx $u] + [lindex $gmx $i])}]
+    ccode $g $st
+}
+
+# Guide of ID at point I (code step ST) from ID's code CP one VDS row down
+# (point U): the trapezoid on F = ln(ID/n) with dF/dVDS = gds/ID - e/(UT n)
+# (n = 1 - e, e = exp(-VDS/UT)), implicit in F(I), solved by ITER Newton
+# steps from the Euler step; at VDS(U) = 0 F and its slope are the limits
+# ln(gds UT) and gdx/(2 gds) + 1/(2 UT). "" at VDS = 0 and where a value
+# the formula divides by or takes the log of is not above zero.
+proc apexgrid::store::id_guide {vds nv ev gds gdx ut iter st i u cp} {
+    set v [lindex $vds $i]
+    if {$v == 0} { return "" }
+    set vp [lindex $vds $u]
+    set gp [lindex $gds $u]
+    set ip [cval $cp $st]
+    if {($vp > 0 && $ip <= 0) || ($vp == 0 && $gp <= 0)} { return "" }
+    if {[catch {
+        set h [expr {$v - $vp}]
+        if {$vp > 0} {
+            set f1 [expr {log($ip / [lindex $nv $u])}]
+            set s1 [expr {$gp / $ip - [lindex $ev $u] / ($ut * [lindex $nv $u])}]
+        } else {
+            set f1 [expr {log($gp * $ut)}]
+            set s1 [expr {0.5 * [lindex $gdx $u] / $gp + 0.5 / $ut}]
+        }
+        set ni [lindex $nv $i]
+        set y1 [expr {$f1 - 0.5 * $h * [lindex $ev $i] / ($ut * $ni)}]
+        set g [expr {[lindex $gds $i] / $ni}]
+        set y [expr {$y1 + $h * $s1}]
+        if {$g > 0} {
+            for {set k 0} {$k < $iter} {incr k} {
+                set x [expr {$g * exp(-$y)}]
+                set y [expr {$y - ($y - $y1 - 0.5 * $h * ($s1 + $x)) / (1.0 + 0.5 * $h * $x)}]
+            }
+        }
+        set l [expr {$ni * exp($y)}]
+    }]} { return "" }
+    ccode $l $st
+}
+
+# Guide of parameter P for coder and decoder alike: {G LIST} (one code or ""
+# per point) or {self PREFIX} (a command that, given point I, its neighbour
+# U one VDS row down and P's code there, returns the guide) for gm and ID,
+# which read their own codes one row down. CTXV names the caller's context
+# dict: nb (neighbours), lut (header fields and layout), st (code step per
+# parameter), ut (the thermal voltage of the ID guide), codes (per
+# parameter decoded so far); the node coordinates are kept there once
+# asked for.
+proc apexgrid::store::guide5 {p ctxv} {
+    upvar 1 $ctxv ctx
+    variable id_trap_iter
+    set nb [dict get $ctx nb]
+    set st [dict get $ctx st]
+    set cd [dict get $ctx codes]
+    switch $p {
+        gmx {
+            set x [::apexgrid::place::vgs_coords [dict get $ctx lut]]
+            return [list G [lnd_guide [dict get $cd gds] $x [dict get $nb vl] [dict get $nb vr] [dict get $st gds] [dict get $st gmx]]]
+        }
+        gdx {
+            set x [dict get [coords5 ctx] vds]
+            return [list G [lnd_guide [dict get $cd gds] $x [dict get $nb dl] [dict get $nb dr] [dict get $st gds] [dict get $st gdx]]]
+        }
+        gdsb {
+            set vsb [dict get $ctx lut grid vsb]
+            set x [lmap k [dict get $nb kb] { lindex $vsb $k }]
+            return [list G [lnd_guide [dict get $cd gds] $x [dict get $nb bl] [dict get $nb br] [dict get $st gds] [dict get $st gdsb]]]
+        }
+        gm {
+            set sx [dict get $st gmx]
+            set gmx [lmap c [dict get $cd gmx] { cval $c $sx }]
+            return [list self [list gm_guide [dict get [coords5 ctx] vds] $gmx [dict get $st gm]]]
+        }
+        id {
+            set ut [dict get $ctx ut]
+            set vds [dict get [coords5 ctx] vds]
+            set ev [lmap v $vds { expr {exp(-$v / $ut)} }]
+            set nv [lmap e $ev { expr {1.0 - $e} }]
+            set sg [dict get $st gds]
+            set sx [dict get $st gdx]
+            set gds [lmap c [dict get $cd gds] { cval $c $sg }]
+            set gdx [lmap c [dict get $cd gdx] { cval $c $sx }]
+            return [list self [list id_guide $vds $nv $ev $gds $gdx $ut $id_trap_iter [dict get $st id]]]
+        }
+        gmg {
+            set x [::apexgrid::place::vgs_coords [dict get $ctx lut]]
+            return [list G [lnd_guide [dict get $cd gm] $x [dict get $nb vl] [dict get $nb vr] [dict get $st gm] [dict get $st gmg]]]
+        }
+        gmb {
+            set a [dict get $st gm]
+            set b [dict get $st gmb]
+            if {$a == $b} { return [list G [dict get $cd gm]] }
+            return [list G [lmap c [dict get $cd gm] { ccode [cval $c $a] $b }]]
+        }
+    }
+    error "no guide for $p"
+}
+
+# The node coordinates of the context's table (place::coords on its header,
+# layout and the decoded gds and gmx), asked for once.
+proc apexgrid::store::coords5 {ctxv} {
+    upvar 1 $ctxv ctx
+    if {![dict exists $ctx coords]} {
+        set lut [dict get $ctx lut]
+        set packed [dict create]
+        foreach p {gds gmx} {
+            dict set packed $p [decode [dict get $ctx codes $p] 1.0 [list log [expr {[dict get $ctx st $p] / $::apexgrid::store::step}]]]
+        }
+        dict set lut packed $packed
+        set c [::apexgrid::place::coords $lut]
+        set n [llength [dict get $ctx codes gds]]
+        foreach a {vgs vds} {
+            if {[llength [dict get $c $a]] != $n} { error "place::coords gives [llength [dict get $c $a]] $a values for $n points" }
+        }
+        dict set ctx coords $c
+    }
+    dict get $ctx coords
+}
+
+# The guides of a {self PREFIX} guide at every point at once, from all the
+# codes CODES (the coder knows them): "" where DL (the point one VDS row
+# down) is -1.
+proc apexgrid::store::guide_all {gv codes dl} {
+    set G {}
+    set i 0
+    foreach u $dl {
+        lappend G [expr {$u >= 0 ? [{*}$gv $i $u [lindex $codes $u]] : ""}]
+        incr i
+    }
+    return $G
+}
+
+# Format 5's predictor of one parameter, shared by coder (FORWARD 1: codes IN
+# to signed residuals) and decoder (FORWARD 0: residuals IN to codes), in
+# packed order: MODE (a predictor of modes5 and its stages), neighbours NB,
+# guide GUIDE ({G LIST} or {self PREFIX}, or {} for planar). All mod 2^16.
+proc apexgrid::store::predict5 {forward in mode nb guide} {
+    set pk [lindex $mode 0]
+    set vsb [expr {"vsb" in $mode}]
+    set ls [expr {"l" in $mode}]
+    set n3 [dict get $nb n3]
+    set vl [dict get $nb vl]
+    set dl [dict get $nb dl]
+    set ul [dict get $nb ul]
+    set bl [dict get $nb bl]
+    lassign $guide gk gv
+    set self [expr {$gk eq "self"}]
+    set G [expr {$gk eq "G" ? $gv : {}}]
+    if {$self && $forward} {
+        set G [guide_all $gv $in $dl]
+        set self 0
+    }
+    set c {}
+    set x {}
+    set e {}
+    set w {}
+    set out {}
+    set n [llength $in]
+    for {set i 0} {$i < $n} {incr i} {
+        set a [lindex $vl $i]
+        set u [lindex $dl $i]
+        set d [lindex $ul $i]
+        set g ""
+        if {$pk ne "planar"} {
+            if {$self} {
+                if {$u >= 0} { set g [{*}$gv $i $u [lindex $c $u]] }
+            } else {
+                set g [lindex $G $i]
+            }
+        }
+        if {$pk eq "gplanar"} {
+            if {$g eq ""} { set g 0 }
+            if {$a >= 0 && $u >= 0 && $d >= 0} {
+                set p [expr {([lindex $x $a] + [lindex $x $u] - [lindex $x $d] + $g) & 0xffff}]
+            } elseif {$a >= 0} {
+                set p [expr {([lindex $x $a] + $g) & 0xffff}]
+            } elseif {$u >= 0} {
+                set p [expr {([lindex $x $u] + $g) & 0xffff}]
+            } else {
+                set p $g
+            }
+        } elseif {$g ne ""} {
+            set p $g
+        } elseif {$a >= 0 && $u >= 0 && $d >= 0} {
+            set p [expr {([lindex $c $a] + [lindex $c $u] - [lindex $c $d]) & 0xffff}]
+        } elseif {$a >= 0} {
+            set p [lindex $c $a]
+        } elseif {$u >= 0} {
+            set p [lindex $c $u]
+        } else {
+            set p 0
+        }
+        set b [expr {$vsb ? [lindex $bl $i] : -1}]
+        if {$forward} {
+            set ci [lindex $in $i]
+            set ei [expr {($ci - $p) & 0xffff}]
+            set wi [expr {$b >= 0 ? ($ei - [lindex $e $b]) & 0xffff : $ei}]
+            set zi [expr {$ls && $i >= $n3 ? ($wi - [lindex $w $i-$n3]) & 0xffff : $wi}]
+            lappend out [expr {$zi >= 32768 ? $zi - 65536 : $zi}]
+        } else {
+            set zi [expr {[lindex $in $i] & 0xffff}]
+            set wi [expr {$ls && $i >= $n3 ? ($zi + [lindex $w $i-$n3]) & 0xffff : $zi}]
+            set ei [expr {$b >= 0 ? ($wi + [lindex $e $b]) & 0xffff : $wi}]
+            set ci [expr {($p + $ei) & 0xffff}]
+            lappend out $ci
+        }
+        lappend c $ci
+        lappend e $ei
+        lappend w $wi
+        if {$pk eq "gplanar"} { lappend x [expr {($ci - $g) & 0xffff}] }
+    }
+    return $out
+}
+
+# The modes of modes5 open to parameter P under code steps ST (a dict of
+# steps; "" for a parameter with linear codes): the guides need log codes
+# of P and of the parameters they read.
+proc apexgrid::store::modes_open {p st} {
+    variable modes5
+    variable sources5
+    set out {}
+    foreach m [dict get $modes5 $p] {
+        if {[lindex $m 0] ne "planar"} {
+            if {[dict get $st $p] eq ""} continue
+            if {[lmap s [dict get $sources5 $p] { if {[dict get $st $s] eq ""} { set s } else continue }] ne ""} continue
+        }
+        lappend out $m
+    }
+    return $out
+}
+
+# The context dict of guide5 for table LUT (its header fields and layout)
+# with code steps ST and thermal voltage UT (the one the header's encoding
+# line gives, so the payload does not depend on the temp line).
+proc apexgrid::store::context5 {lut st ut} {
+    set head [dict create]
+    foreach k {grid temp layout place constraint} {
+        if {[dict exists $lut $k]} { dict set head $k [dict get $lut $k] }
+    }
+    dict create nb [neighbours [dict get $lut layout]] lut $head st $st ut $ut codes [dict create]
+}
+
+# The sidecar text of table LUT: its provenance prose, one Tcl list per
+# line; "" when the table holds none (read from a format 5 file without its
+# sidecar).
+proc apexgrid::store::prov_text {lut} {
+    if {![dict exists $lut model_files] || ![dict exists $lut corner_lib]} { return "" }
+    set out [list "# apexgrid table provenance: the sidecar of a table file, whose header holds this file's SHA-256"]
+    foreach k {device corner temp corner_lib model_files} { lappend out [list $k [dict get $lut $k]] }
+    if {[dict exists $lut constraint provenance]} {
+        lappend out [list constraint_provenance [dict get $lut constraint provenance]]
+    }
+    if {[dict exists $lut lbreak]} {
+        lappend out [list lbreak_provenance "L nodes on a kink of the model in L (lkinks: [::apexgrid::kit::fact_provenance [dict get $lut model] lkinks])"]
+    }
+    return "[join $out \n]\n"
+}
+
+# Header text of format 5 for table LUT: PARAMS in decode order, code steps
+# per parameter CODES ({log M} or {lin D}), the predictor mode per
+# parameter MODES, the sidecar's hash PROV, the codes' CRC-32 and the
+# thermal voltage UT of the ID guide.
+proc apexgrid::store::lut_header {lut params codes units modes prov crc ut} {
     variable lut_version
-    variable file_units
-    if {![llength $units]} { set units $file_units }
     set layout [dict get $lut layout]
     set out [list "# apexgrid incomplete-grid table (../shared/seeds/000 method)" \
         "format apexgrid-lut $lut_version"]
-    foreach k {device model wref polarity corner section temp corner_lib model_files ngspice deck_hash} {
+    foreach k {device model wref polarity corner section temp ngspice deck_hash} {
         lappend out [list $k [dict get $lut $k]]
     }
     if {[dict exists $lut ng] && [dict get $lut ng] != 1} { lappend out [list ng [dict get $lut ng]] }
     lappend out [list extrapolation [dict get $lut extrapolation]]
     if {[dict get $lut extrapolation]} { lappend out [list flag "model extrapolation"] }
-    lappend out [list grid [dict get $lut grid]] [list constraint [dict get $lut constraint]]
-    if {[dict exists $lut lbreak]} {
-        lappend out [list lbreak [dict get $lut lbreak]] \
-            [list lbreak_provenance "L nodes on a kink of the model in L (lkinks: [::apexgrid::kit::fact_provenance [dict get $lut model] lkinks])"]
-    }
+    set cons [dict get $lut constraint]
+    dict unset cons provenance
+    lappend out [list grid [dict get $lut grid]] [list constraint $cons]
+    if {[dict exists $lut lbreak]} { lappend out [list lbreak [dict get $lut lbreak]] }
+    if {[dict exists $lut place]} { lappend out [list place [dict get $lut place]] }
+    lappend out [list provenance $prov]
     set u {vgs V vds V vsb V l m wref m}
-    set codes {}
-    foreach p $params {
-        lappend u $p [lindex [dict get $units $p] 0]
-        lassign [lindex [dict get $units $p] 2] kind m
-        lappend codes $p [expr {$kind eq "log" ? [list log16 [expr {$::apexgrid::store::step * $m}]] : [list lin16 $m]}]
-    }
+    foreach p $params { lappend u $p [dict get $units $p] }
     lappend out [list units $u] \
-        [list encoding [list codes lmin $::apexgrid::store::lmin code $codes log16 {zero 0 sign 0x8000} lin16 {two's complement} predictor {planar then L} residuals {range coder, 8 contexts}]] \
-        [list params $params] \
+        [list encoding [list lmin $::apexgrid::store::lmin step $::apexgrid::store::step code $codes ut $ut \
+            log {zero 0 sign 0x8000} lin {two's complement} residuals {range coder, 8 contexts}]] \
+        [list predictor $modes] [list params $params] [list codes_crc32 $crc] \
         [list rows [llength [dict get $layout os]]] [list n3 [dict get $layout n3]] \
         [list nl [dict get $layout nl]] [list points [expr {[dict get $layout n3] * [dict get $layout nl]}]]
     return [join $out \n]
 }
 
+# Format 5 bytes of table LUT holding PARAMS (default all) with file units
+# and codes UNITS (default file_units): {table_bytes sidecar_bytes hash}, the
+# sidecar "" when the table holds no provenance prose (its header then
+# keeps the hash the table was read with).
 proc apexgrid::store::lut_bytes {lut {params {}} {units {}}} {
+    variable order5
+    variable file_units
+    variable step
     if {![llength $params]} { set params $::apexgrid::lut_params }
-    set body [binary format i* [dict get $lut layout os]]
+    if {![llength $units]} { set units $file_units }
+    set params [lmap p $order5 { if {$p in $params} { set p } else continue }]
+    set st [dict create]
+    set codes [dict create]
+    set funits [dict create]
     foreach p $params {
-        append body [pack_codes [encode $p [dict get $lut packed $p] $units] [dict get $lut layout]]
+        lassign [dict get $units $p] unit k code
+        lassign $code kind m
+        dict set st $p [expr {$kind eq "log" ? $step * $m : ""}]
+        dict set codes $p $code
+        dict set funits $p $unit
+    }
+    # the thermal voltage of the ID guide, at the table's temperature
+    set ut [expr {$::apexgrid::query::k_over_q * ([dict get $lut temp] + 273.15)}]
+    set ctx [context5 $lut $st $ut]
+    set body [binary format i* [dict get $lut layout os]]
+    set modes [dict create]
+    set all ""
+    foreach p $params {
+        set c [encode $p [dict get $lut packed $p] $units]
+        set best ""
+        set g {}
+        foreach m [modes_open $p $st] {
+            if {[lindex $m 0] ne "planar" && ![llength $g]} {
+                set g [guide5 $p ctx]
+                if {[lindex $g 0] eq "self"} { set g [list G [guide_all [lindex $g 1] $c [dict get $ctx nb dl]]] }
+            }
+            set guide [expr {[lindex $m 0] eq "planar" ? {} : $g}]
+            set b [rc_encode [predict5 1 $c $m [dict get $ctx nb] $guide]]
+            if {$best eq "" || [string length $b] < [string length $best]} {
+                set best $b
+                dict set modes $p $m
+            }
+        }
+        dict set ctx codes $p $c
+        append body "[binary format i [string length $best]]$best"
+        append all [binary format su* $c]
+    }
+    set side [prov_text $lut]
+    if {$side ne ""} {
+        set side [encoding convertto utf-8 $side]
+        set prov [::apexgrid::cache::sha256_bytes $side]
+    } elseif {[dict exists $lut provenance]} {
+        set prov [dict get $lut provenance]
+    } else {
+        set prov none
     }
     set payload [zlib compress $body 9]
-    return "[lut_header $lut $params $units]\npayload [string length $payload]\n$payload"
+    set head [lut_header $lut $params $codes $funits $modes $prov [zlib crc32 $all] $ut]
+    list "$head\npayload [string length $payload]\n$payload" $side $prov
+}
+
+# Write the sidecar BYTES of table file PATH to PATH.prov. Without a sidecar
+# (a table read without its own) a PATH.prov whose SHA-256 is not HASH is
+# removed: it belonged to the table the new file replaces.
+proc apexgrid::store::sidecar_write {path bytes hash} {
+    if {$bytes ne ""} {
+        atomic_write $path.prov $bytes 1
+    } elseif {[file isfile $path.prov]} {
+        set f [open $path.prov rb]
+        set old [read $f]
+        close $f
+        if {[::apexgrid::cache::sha256_bytes $old] ne $hash} { file delete $path.prov }
+    }
 }
 
 # The header of a table file's bytes DATA as a dict, and its payload: the
 # first line must start with "# apexgrid TITLE", a "format NAME VERSION"
-# line must match, every key of KEYS must be there and the payload must have
+# line must give one of VERSIONS, every key of KEYS must be there and the payload must have
 # the size the header gives (errors 502, 503, 505 name PATH).
-proc apexgrid::store::header {path data title name version keys} {
+proc apexgrid::store::header {path data title name versions keys} {
     set pos [string first "\npayload " $data]
     if {![string match "# apexgrid $title*" $data] || $pos < 0} {
         ::apexgrid::err 502 $path "no $name header"
@@ -533,7 +1037,7 @@ proc apexgrid::store::header {path data title name version keys} {
     }
     set ver ""
     regexp "\nformat $name (\\S+)" $data -> ver
-    if {$ver != $version} { ::apexgrid::err 505 $path $ver $version }
+    if {$ver ni $versions} { ::apexgrid::err 505 $path $ver [join $versions " or "] }
     foreach k $keys {
         if {![dict exists $lut $k]} { ::apexgrid::err 503 $path "header lacks '$k'" }
     }
@@ -591,14 +1095,23 @@ proc apexgrid::store::check_fields {path lut kind} {
     if {[catch {dict get $c extra_point} x] || $x ni {0 1}} { $e 508 $path constraint $c "a constraint dict with extra_point 0 or 1" }
 }
 
-# Parse a lut file's bytes; refuses a header that disagrees with its own grid
-# and constraints (offset array, point count) or a payload of the wrong size.
+# Parse a lut file's bytes (format 4 or 5); refuses a header that disagrees
+# with its own grid and constraints (offset array, point count) or a payload
+# of the wrong size. A format 5 table's sidecar PATH.prov, where it exists,
+# must have the hash the header gives (error 540); its prose is read into
+# the table (corner_lib, model_files, the constraints' and L kinks'
+# provenance).
 proc apexgrid::store::lut_parse {path data} {
-    variable lut_version
-    variable file_units
+    variable lut_versions
     variable core_params
-    lassign [header $path $data "incomplete-grid table" apexgrid-lut $lut_version \
+    lassign [header $path $data "incomplete-grid table" apexgrid-lut $lut_versions \
         {device model wref polarity corner temp grid constraint params rows n3 nl points units}] lut payload
+    regexp {\nformat apexgrid-lut (\S+)} $data -> ver
+    if {$ver == 5} {
+        foreach k {provenance encoding predictor codes_crc32} {
+            if {![dict exists $lut $k]} { ::apexgrid::err 503 $path "header lacks '$k'" }
+        }
+    }
     check_fields $path $lut mos
     set cons [dict get $lut constraint]
     set layout [::apexgrid::igrid::layout [dict get $lut grid] $cons [dict get $cons extra_point]]
@@ -636,22 +1149,31 @@ proc apexgrid::store::lut_parse {path data} {
     foreach p $params {
         if {$p ni $::apexgrid::lut_params} { ::apexgrid::err 503 $path "unknown parameter '$p'" }
     }
-    if {![dict exists $lut encoding] || [catch {dict get [lrange [dict get $lut encoding] 1 end] code} pcodes]} {
-        ::apexgrid::err 503 $path "header lacks the codes of its encoding"
-    }
-    set packed [dict create]
-    set pos [expr {4 * $rows}]
+    set ukeys {A 1.0 S 1.0 S/V 1.0 F 1.0 pF 1e12 fF 1e15 aF 1e18}
     foreach p $params {
-        if {![dict exists $units $p] || ![dict exists $pcodes $p]} { ::apexgrid::err 503 $path "no unit or code for '$p'" }
-        set unit [dict get $units $p]
-        if {![dict exists {A 1.0 S 1.0 S/V 1.0 F 1.0 pF 1e12 fF 1e15 aF 1e18} $unit]} { ::apexgrid::err 503 $path "unit '$unit' of '$p'" }
-        set k [dict get {A 1.0 S 1.0 S/V 1.0 F 1.0 pF 1e12 fF 1e15 aF 1e18} $unit]
-        lassign [dict get $pcodes $p] kind m
-        set code [expr {$kind eq "log16" ? [list log [expr {$m / $::apexgrid::store::step}]] : [list lin $m]}]
-        set got [unpack_codes $raw $pos $npts $layout]
-        if {$got eq ""} { ::apexgrid::err 503 $path "payload ends inside parameter '$p'" }
-        lassign $got codes pos
-        dict set packed $p [decode $codes $k $code]
+        if {![dict exists $units $p] || ![dict exists $ukeys [dict get $units $p]]} {
+            ::apexgrid::err 503 $path "no unit, or an unknown one, for '$p'"
+        }
+    }
+    set pos [expr {4 * $rows}]
+    if {$ver == 5} {
+        set lut [sidecar_read $path $lut]
+        lassign [lut_blocks5 $path $lut $layout $raw $pos] packed pos
+    } else {
+        if {![dict exists $lut encoding] || [catch {dict get [lrange [dict get $lut encoding] 1 end] code} pcodes]} {
+            ::apexgrid::err 503 $path "header lacks the codes of its encoding"
+        }
+        set packed [dict create]
+        foreach p $params {
+            if {![dict exists $pcodes $p]} { ::apexgrid::err 503 $path "no unit or code for '$p'" }
+            set k [dict get $ukeys [dict get $units $p]]
+            lassign [dict get $pcodes $p] kind m
+            set code [expr {$kind eq "log16" ? [list log [expr {$m / $::apexgrid::store::step}]] : [list lin $m]}]
+            set got [unpack_codes $raw $pos $npts $layout]
+            if {$got eq ""} { ::apexgrid::err 503 $path "payload ends inside parameter '$p'" }
+            lassign $got codes pos
+            dict set packed $p [decode $codes $k $code]
+        }
     }
     if {$pos != [string length $raw]} {
         ::apexgrid::err 503 $path "payload holds [string length $raw] bytes, the grid's [llength $params] parameters use $pos"
@@ -659,6 +1181,95 @@ proc apexgrid::store::lut_parse {path data} {
     dict set lut layout $layout
     dict set lut packed $packed
     dict unset lut points
+    return $lut
+}
+
+# The parameter blocks of a format 5 payload RAW from byte POS, for the
+# table header LUT on LAYOUT: {packed next_pos}. Each block is decoded with
+# its predictor mode (the guides read the parameters before it); the codes
+# must match the header's CRC-32 (error 541).
+proc apexgrid::store::lut_blocks5 {path lut layout raw pos} {
+    variable modes5
+    variable sources5
+    variable step
+    variable lmin
+    set enc [dict get $lut encoding]
+    set modes [dict get $lut predictor]
+    set params [dict get $lut params]
+    set ukeys {A 1.0 S 1.0 S/V 1.0 F 1.0 pF 1e12 fF 1e15 aF 1e18}
+    foreach {k mine} [list step $step lmin $lmin] {
+        if {[catch {dict get $enc $k} v] || ![string is double -strict $v] || $v != $mine} {
+            ::apexgrid::err 503 $path "encoding $k '$v', this reader codes $mine"
+        }
+    }
+    set st [dict create]
+    set codes [dict create]
+    foreach p $params {
+        if {[catch {dict get $enc code $p} code] || [llength $code] != 2 || [lindex $code 0] ni {log lin}
+            || ![string is double -strict [lindex $code 1]] || !([lindex $code 1] > 0)} {
+            ::apexgrid::err 503 $path "no code, or a bad one, for '$p'"
+        }
+        dict set codes $p $code
+        dict set st $p [expr {[lindex $code 0] eq "log" ? $step * [lindex $code 1] : ""}]
+    }
+    if {[catch {dict get $enc ut} ut] || ![string is double -strict $ut] || !($ut > 0)} {
+        ::apexgrid::err 503 $path "encoding ut '$ut' is not a thermal voltage above 0 V"
+    }
+    set ctx [context5 [dict create grid [dict get $lut grid] temp [dict get $lut temp] layout $layout \
+        constraint [dict get $lut constraint] {*}[expr {[dict exists $lut place] ? [list place [dict get $lut place]] : {}}]] $st $ut]
+    set npts [expr {[dict get $layout n3] * [dict get $layout nl]}]
+    set packed [dict create]
+    set done {}
+    set all ""
+    foreach p $params {
+        if {![dict exists $modes5 $p] || [catch {dict get $modes $p} m] || $m ni [dict get $modes5 $p]} {
+            ::apexgrid::err 503 $path "no predictor, or an unknown one, for '$p'"
+        }
+        if {[lindex $m 0] ne "planar"} {
+            foreach s [concat $p [dict get $sources5 $p]] {
+                if {$s ne $p && $s ni $done} { ::apexgrid::err 503 $path "the predictor of '$p' reads '$s', not decoded before it" }
+                if {[dict get $st $s] eq ""} { ::apexgrid::err 503 $path "the predictor of '$p' needs log codes of '$s'" }
+            }
+        }
+        if {[binary scan $raw @${pos}i len] != 1 || $len < 0 || $pos + 4 + $len > [string length $raw]
+            || [catch {rc_decode [string range $raw $pos+4 [expr {$pos + 3 + $len}]] $npts} res]} {
+            ::apexgrid::err 503 $path "payload ends inside parameter '$p'"
+        }
+        set guide [expr {[lindex $m 0] eq "planar" ? {} : [guide5 $p ctx]}]
+        set c [predict5 0 $res $m [dict get $ctx nb] $guide]
+        dict set ctx codes $p $c
+        append all [binary format su* $c]
+        lappend done $p
+        dict set packed $p [decode $c [dict get $ukeys [dict get $lut units $p]] [dict get $codes $p]]
+        set pos [expr {$pos + 4 + $len}]
+    }
+    if {[zlib crc32 $all] != [dict get $lut codes_crc32]} {
+        ::apexgrid::err 541 $path [zlib crc32 $all] [dict get $lut codes_crc32]
+    }
+    # in memory in the order of lut_params, as format 4 reads them
+    set packed [dict create {*}[concat {*}[lmap p $::apexgrid::lut_params { if {[dict exists $packed $p]} { list $p [dict get $packed $p] } else continue }]]]
+    list $packed $pos
+}
+
+# Table LUT (read from PATH) with the prose of its sidecar PATH.prov where
+# that file exists: refused (error 540) when its SHA-256 is not the
+# header's provenance hash.
+proc apexgrid::store::sidecar_read {path lut} {
+    set side $path.prov
+    if {![file isfile $side]} { return $lut }
+    if {[catch {open $side rb} f]} { ::apexgrid::err 501 $side $f }
+    set bytes [read $f]
+    close $f
+    set h [::apexgrid::cache::sha256_bytes $bytes]
+    if {$h ne [dict get $lut provenance]} { ::apexgrid::err 540 $path $side $h [dict get $lut provenance] }
+    foreach line [lrange [split [encoding convertfrom utf-8 $bytes] \n] 1 end] {
+        if {$line eq ""} continue
+        lassign $line k v
+        switch $k {
+            corner_lib - model_files - lbreak_provenance { dict set lut $k $v }
+            constraint_provenance { dict set lut constraint provenance $v }
+        }
+    }
     return $lut
 }
 

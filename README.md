@@ -45,7 +45,7 @@ Device tables:
         -vds [grid_vector -from 0 -to 1.5 -n 31 -power 2] -vsb {0 0.3 0.6} -l {0.13e-6 1e-6}
     define_constraint n -vgb {-1.65 1.65} -vdb 1.5      ;# optional: the kit's ratings by default
     char_lut n -corner tt -temp 27
-    write_lut n -corner tt -temp 27 -file n_tt_27.lut   ;# -format raw for every point as text
+    write_lut n -corner tt -temp 27 -file n_tt_27.lut   ;# and n_tt_27.lut.prov, its provenance; -format raw: every point as text
     read_lut -file tables/sg13_lv_nmos_tt_27.lut        ;# or a library from make libs
     query_lut sg13_lv_nmos -corner tt -temp 27 -vgs {0.5 0.6} -vds {0.6 0.6} -vsb {0 0.2} -l {0.2e-6 1e-6} -w 2e-6
     lookup_gmid sg13_lv_nmos -corner tt -temp 27 -gmid 15 -l 0.5e-6 -vds 0.6 -vsb 0

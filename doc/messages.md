@@ -80,6 +80,8 @@ Every error is raised with `-errorcode {APEXGRID N}` and text `APEXGRID-N: ...`;
 | APEXGRID-509 | %s: option %s: %s is a directory; give the path of a file |
 | APEXGRID-510 | %s is malformed: %s (not a file as write_lut writes it, or changed since) |
 | APEXGRID-511 | write_lut: option -params: the table of %s holds no %s (it holds %s) |
+| APEXGRID-540 | read_lut -file %s: its provenance sidecar %s has SHA-256 %s where the header says %s (the sidecar of another table, or changed since; without it the table reads with no provenance prose) |
+| APEXGRID-541 | read_lut -file %s: the decoded codes have CRC-32 %s where the header says %s (a damaged payload, or floating-point arithmetic that gives the predictors other guides than the writer's) |
 
 ## query
 
