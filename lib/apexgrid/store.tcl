@@ -490,7 +490,7 @@ namespace eval apexgrid::store {
     # tries each) and the parameters each guide reads
     variable order5 {gds gmx gdx gdsb gm id gmb cgg cgd cdd gmg}
     variable modes5 {
-        gds {{planar l}}
+        gds {{planar vsb l} {planar l}}
         gmx {{planar l}}
         gdx {{planar l}}
         gdsb {{planar l}}
