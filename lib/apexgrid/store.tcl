@@ -491,9 +491,9 @@ namespace eval apexgrid::store {
     variable order5 {gds gmx gdx gdsb gm id gmb cgg cgd cdd gmg}
     variable modes5 {
         gds {{planar vsb l} {planar l}}
-        gmx {{planar l}}
-        gdx {{planar l}}
-        gdsb {{planar l}}
+        gmx {{guide l} {guide} {planar l}}
+        gdx {{guide l} {guide} {planar l}}
+        gdsb {{guide} {guide l} {planar l}}
         gm {{planar l}}
         id {{planar l}}
         gmb {{planar l}}
