@@ -494,8 +494,8 @@ namespace eval apexgrid::store {
         gmx {{guide l} {guide} {planar l}}
         gdx {{guide l} {guide} {planar l}}
         gdsb {{guide} {guide l} {planar l}}
-        gm {{planar l}}
-        id {{planar l}}
+        gm {{guide l} {guide} {planar l}}
+        id {{guide l} {guide} {planar l}}
         gmb {{planar l}}
         cgg {{planar l}}
         cgd {{planar l}}
