@@ -496,7 +496,7 @@ namespace eval apexgrid::store {
         gdsb {{guide} {guide l} {planar l}}
         gm {{guide l} {guide} {planar l}}
         id {{guide l} {guide} {planar l}}
-        gmb {{planar l}}
+        gmb {{gplanar l} {gplanar} {planar l}}
         cgg {{planar l}}
         cgd {{planar l}}
         cdd {{planar l}}
