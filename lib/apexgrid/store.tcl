@@ -500,7 +500,7 @@ namespace eval apexgrid::store {
         cgg {{planar l}}
         cgd {{planar l}}
         cdd {{planar l}}
-        gmg {{planar l}}
+        gmg {{guide l} {guide} {planar l}}
     }
     variable sources5 {gmx {gds} gdx {gds gmx} gdsb {gds gmx} gm {gds gmx} id {gds gmx gdx} gmb {gm} gmg {gm}}
     variable id_trap_iter 3
