@@ -73,22 +73,64 @@ offset array does not grow). The edge fix is on by default: each row also
 keeps the point past each end of its valid interval and the valid points of
 its eight neighbour rows, so every corner of the interpolation cell of any
 valid query is stored. The characterisation sweeps only the stored points
-(per VSB value a rectangle in VGS x VDS). Files (format apexgrid-lut 4): a
-text header (format version, device, model files and hashes, corner,
-temperature, grid, constraints with provenance, the L nodes that sit on a
-kink of the model (`lbreak`, with provenance), units, encoding, the stored
-parameters, counts, ngspice version, 'model extrapolation' where it applies)
+(per VSB value a rectangle in VGS x VDS). Files (format apexgrid-lut 5;
+read_lut also reads format 4): a
+text header (format version, device, corner,
+temperature, grid, constraints, the L nodes that sit on a
+kink of the model (`lbreak`), the node placement (`place`, where the
+table has one), units, encoding, predictor per parameter, the stored
+parameters, a CRC-32 of every code, counts, ngspice version, 'model
+extrapolation' where it applies, and the SHA-256 of the sidecar PATH.prov,
+which holds the provenance prose: kit model files with their hashes, the
+corner library, the constraints' and the L kinks' provenance; read_lut reads
+a table without its sidecar, and refuses one whose hash differs,
+APEXGRID-540)
 and a zlib payload: the offset array and per parameter a block of 16-bit
 codes (log codes: a 0.65 % step, so within 0.33 %, for ID, gm, gds, gmb;
 1.3 % for the capacitances; 2.6 % for the second derivatives, which are only
-slopes),
-predicted planar in (VGS, VDS) and then from the same point one L plane
-down, the residuals coded by an adaptive binary range coder with 8 contexts
+slopes), the residuals coded by an adaptive binary range coder with 8 contexts
 (csrc/rangecode.c, with the Tcl reference in store.tcl giving the same
 bytes; 17 to 20 % smaller than zlib on the same residuals). write_lut
 refuses a file over 51,200 bytes (APEXGRID-504; the gate lut.budget), read_lut refuses one whose
 header, offsets, parameters or point count disagree with its grid and
-constraints.
+constraints, and one whose decoded codes miss the CRC-32 (APEXGRID-541).
+
+Predictors (format 5, lossless): the blocks are decoded in the order gds,
+gmx, gdx, gdsb, gm, ID, gmb, Cgg, Cgd, Cdd, gmg, and each code is predicted
+from codes decoded before it (the quantised values, so coder and decoder
+compute the same prediction; the node coordinates come from
+`place::coords`, the thermal voltage UT from the header's encoding line):
+gds planar in (VGS, VDS), then against the same point one VSB plane down,
+then one L plane down; gmx, gdx and gdsb as gds times the 3-point
+difference of ln gds along VGS, VDS and VSB; gm by a VDS trapezoid,
+gm(j-1) + h (gmx(j-1) + gmx(j))/2; ID by a VDS trapezoid on
+F = ln(ID/n), n = 1 - exp(-VDS/UT), with dF/dVDS = gds/ID - e/(UT n)
+(implicit in F, 3 Newton steps; at VDS(j-1) = 0 the limits ln(gds UT) and
+gdx/(2 gds) + 1/(2 UT)); gmb planar on its code minus gm's; gmg as gm
+times the difference of ln gm along VGS; the capacitances planar then L
+(format 4's predictor for every block). Where a guide cannot be formed (VDS = 0, a gds not above zero
+on the stencil, a neighbour not stored) the planar prediction stands in.
+The writer codes each block in each of its modes (guide with and without
+the L stage, planar then L) and keeps the smallest. Bytes on three committed
+tables written back (`tools/lut_blocks.tcl`; format 4 -> format 5):
+
+| block | HV NMOS tt -40 C | HV PMOS ss 27 C | LV PMOS ss -40 C |
+|-------|------------------|-----------------|------------------|
+| gds   | 6016 -> 5610     | 6367 -> 6367    | 6070 -> 5727     |
+| gmx   | 5000 -> 3403     | 5589 -> 3566    | 5065 -> 3543     |
+| gdx   | 7763 -> 6196     | 8094 -> 6858    | 7335 -> 5871     |
+| gdsb  | 6029 -> 4632     | 5957 -> 4428    | -                |
+| gm    | 4053 -> 2788     | 3590 -> 2817    | 3911 -> 2494     |
+| ID    | 3872 -> 2351     | 3299 -> 2249    | 3720 -> 1796     |
+| gmb   | 4012 -> 3094     | 3498 -> 2979    | 3891 -> 3326     |
+| Cgg, Cgd, Cdd | 8656 -> 8656 | 7895 -> 7895 | 8937 -> 8937     |
+| gmg   | -                | -               | 5243 -> 4144     |
+| header | 3247 -> 1597    | 2813 -> 1570    | 2685 -> 1497     |
+| file  | 48834 -> 38520 (-21.1 %) | 47290 -> 38923 (-17.7 %) | 47008 -> 37492 (-20.2 %) |
+
+Coarser codes (`write_lut -steps`) stay open with every predictor; the
+guides then gain less (the study in
+../shared/studies/hv-node-placement, Part 3a).
 
 ## 3. Query interpolation
 
@@ -164,7 +206,8 @@ the document, page or line, and the words that carry each
 
     lib/apexgrid/   the package: messages, cmdargs, kit, gates (every bound of a
                     check, declared once), fast (C loader), cache,
-                    ngspice, device, grid, igrid (incomplete grid), sweep, store,
+                    ngspice, device, grid, igrid (incomplete grid), place_stub
+                    (node coordinates of the stored points), sweep, store,
                     interp, query, capcheck, directop (.op reference), validate,
                     cells (kit CDL), glitch (holders, slices, glitch_estimate),
                     glitchref (kit-netlist transient), table2d, liberty (CCSN),
