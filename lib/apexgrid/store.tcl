@@ -480,7 +480,7 @@ proc apexgrid::store::predict {in layout forward} {
 # differences of ln gds along VGS, VDS, VSB (gds times d ln gds/dV); gm by a
 # VDS trapezoid with gmx; ID by a VDS trapezoid on F = ln(ID/n(VDS)) with
 # gds (n = 1 - exp(-VDS/UT), implicit, ID_TRAP_ITER Newton steps); gmb
-# from gm's code. A CRC-32 of every decoded code (header codes_crc32)
+# from gm's code; gmg from 3-point differences of ln gm along VGS. A CRC-32 of every decoded code (header codes_crc32)
 # catches a reader whose floating point gives another guide.
 
 namespace eval apexgrid::store {
@@ -515,7 +515,6 @@ proc apexgrid::store::neighbours {layout} {
     set nvsb [dict get $layout nvsb]
     set los [dict get $layout lo]
     set his [dict get $layout hi]
-    set nrow [llength $los]
     # first packed index of every row in one L plane
     set start {}
     set i 0
