@@ -138,10 +138,10 @@ test codec-7 {a table read without its sidecar and written again keeps the hash;
     file delete -force $alone $again $again.prov
 } -result {0 1 1}
 
-test codec-8 {the place line: an opaque dict written as it is and read back under place; absent for an unplaced table} -body {
+test codec-8 {the place line: the placement dict written as it is and read back under place; absent for an unplaced table} -body {
     set t sg13_lv_pmos_ss_m40
     set lut [apexgrid::lut_get {*}$::id4($t)]
-    set place {vds {knee {0.1 0.2}} note {two words}}
+    set place [dict create vgs [dict create lam 0.5 width 0.25 vds_vt 0.3 vt [lrepeat 40 0.45]]]
     dict set lut place $place
     define_device placed -model sg13_lv_pmos -wref 1e-6
     set apexgrid::luts([list placed ss -40]) $lut

@@ -115,7 +115,7 @@ test place-9 {write and read back: the reader rebuilds the same placed nodes, bi
     set r [apexgrid::query::prepare [apexgrid::lut_get plp_r ss -40]]
     set same 1
     dict for {k v} [dict get $pllut pax] { if {$v ne [dict get $r pax $k]} { set same 0 } }
-    file delete $f
+    file delete $f $f.prov
     list $same [dict size [dict get $pllut pax]]
 } -result {1 279}
 
@@ -136,6 +136,23 @@ test place-10 {the query at a stored node gives the node: ID, gm and gds at plac
     }
     set bad
 } -result {}
+
+test place-12 {a place line this reader cannot use is error 523, naming the file} -body {
+    set f [file join [temporaryDirectory] plp12.lut]
+    write_lut plp -corner ss -temp -40 -file $f
+    set data [slurp $f rb]
+    regsub {vt \{[^\}]*\}} $data {vt {0.5 0.6}} b1
+    set b2 [string map [list "place \{vgs" "place \{vbs"] $data]
+    set b3 [string map {"kut " "kux "} $data]
+    set g [file join [temporaryDirectory] plp12b.lut]
+    set out {}
+    foreach b [list $b1 $b2 $b3] {
+        spit $g $b wb
+        lappend out [errcode { read_lut -file $g -device plp12x }]
+    }
+    file delete $f $f.prov $g
+    set out
+} -result {{APEXGRID 523} {APEXGRID 523} {APEXGRID 523}}
 
 test place-11 {write_lut refuses a raw file of a placed table and codes for gds or gmx other than the knee was placed with} -body {
     set f [file join [temporaryDirectory] plp.raw]

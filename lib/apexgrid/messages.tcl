@@ -100,6 +100,7 @@ namespace eval apexgrid {
     msg_def 520 store "define_grid: option -place cannot go with -allow_negative: placed nodes span from the first reference node to the last one the rating keeps"
     msg_def 521 store "write_lut: option -format raw cannot hold the table of %s: its nodes are placed (define_grid -place) and a raw file has no field for them; write -format lut"
     msg_def 522 store "write_lut: option -steps: the table of %s places its VDS nodes from %s at VDS = 0 coded with %s; a file coding it with %s would put its nodes elsewhere"
+    msg_def 523 store "%s: its place line is not a placement this reader knows: %s"
     msg_def 510 store "%s is malformed: %s (not a file as write_lut writes it, or changed since)"
     msg_def 540 store "read_lut -file %s: its provenance sidecar %s has SHA-256 %s where the header says %s (the sidecar of another table, or changed since; without it the table reads with no provenance prose)"
     msg_def 541 store "read_lut -file %s: the decoded codes have CRC-32 %s where the header says %s (a damaged payload, or floating-point arithmetic that gives the predictors other guides than the writer's)"

@@ -272,3 +272,33 @@ proc apexgrid::place::coords {lut} {
     }
     dict create vgs $gs vds $ds
 }
+
+# Why the place dict PLACE cannot be a placement of a table with LAYOUT
+# ("" when it can): known axes, every parameter a number, one VT per (VSB,
+# L) plane, gds and gmx codes for knee VDS.
+proc apexgrid::place::check {place layout} {
+    if {[catch {dict size $place}]} { return "not a dict" }
+    dict for {a d} $place {
+        if {$a ni {vgs vds}} { return "unknown axis '$a'" }
+        if {[catch {dict size $d}]} { return "$a: not a dict" }
+        set need [expr {$a eq "vgs" ? {lam width vds_vt vt} : {kut beta lam c0 asat vkmin vkmax codes}}]
+        foreach k $need {
+            if {![dict exists $d $k]} { return "$a lacks $k" }
+        }
+        dict for {k v} $d {
+            if {$k in {vt codes}} continue
+            if {![string is double -strict $v]} { return "$a $k '$v' is not a number" }
+        }
+    }
+    if {[dict exists $place vgs]} {
+        set vt [dict get $place vgs vt]
+        set n [expr {[dict get $layout nvsb] * [dict get $layout nl]}]
+        if {[catch {llength $vt} m] || $m != $n} { return "vgs holds [expr {[catch {llength $vt} m] ? 0 : $m}] VT values for $n (VSB, L) planes" }
+        foreach v $vt { if {![string is double -strict $v]} { return "VT '$v' is not a number" } }
+    }
+    if {[dict exists $place vds]} {
+        set c [dict get $place vds codes]
+        if {[catch {dict get $c gds}] || [catch {dict get $c gmx}]} { return "vds codes lack gds or gmx" }
+    }
+    return ""
+}

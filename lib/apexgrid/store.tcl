@@ -1237,6 +1237,10 @@ proc apexgrid::store::lut_blocks5 {path lut layout raw pos} {
     if {[catch {dict get $enc ut} ut] || ![string is double -strict $ut] || !($ut > 0)} {
         ::apexgrid::err 503 $path "encoding ut '$ut' is not a thermal voltage above 0 V"
     }
+    if {[dict exists $lut place]} {
+        set why [::apexgrid::place::check [dict get $lut place] $layout]
+        if {$why ne ""} { ::apexgrid::err 523 $path $why }
+    }
     set ctx [context5 [dict create grid [dict get $lut grid] temp [dict get $lut temp] layout $layout \
         constraint [dict get $lut constraint] {*}[expr {[dict exists $lut place] ? [list place [dict get $lut place]] : {}}]] $st $ut]
     set npts [expr {[dict get $layout n3] * [dict get $layout nl]}]
