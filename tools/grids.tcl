@@ -49,6 +49,18 @@ proc table_choice {{model sg13_lv_nmos}} {
         vgs 23 vds 17 vdsx 3 vsb 4 l {1 1.15 1.4 1.75 2.3 3.3 5 9 18 38} params {id gm gds gmb cgg cgd cdd gmg gmx gdx}
 }
 
+# The grid choice of the committed table of MODEL at CORNER/TEMP: the three
+# tables of format 5 (placed nodes, reports/format5.md) take their choice of
+# format5_choices, chosen by the judge (tools/judge.tcl); the others T.
+proc committed_choice {model corner temp} {
+    set f5 {sg13_hv_nmos,tt,-40 F5 sg13_hv_pmos,ss,27 F5 sg13_lv_pmos,ss,-40 F5}
+    if {[dict exists $f5 $model,$corner,$temp]} {
+        set name [dict get $f5 $model,$corner,$temp]
+        foreach c [format5_choices $model] { if {[dict get $c name] eq $name} { return $c } }
+    }
+    table_choice $model
+}
+
 # write_lut arguments for the stored parameters and code steps of CHOICE.
 proc write_args {choice} {
     set a [list -params [dict get $choice params]]
@@ -198,14 +210,19 @@ proc format5_choices {model} {
     set t [table_choice $model]
     if {[string match *_lv_* $model]} {
         set s6 {0 0.1 0.2 0.4 0.8 1.2}
+        set s5 {0 0.2 0.4 0.8 1.2}
         return [list \
             [dict merge $t [dict create name P1 text "T with threshold-relative VGS nodes" place vgs]] \
             [dict merge $t [dict create name P2 text "P1 with VSB 6 dense near 0" place vgs vsbv $s6]] \
-            [dict merge $t [dict create name P3 text "P2 with knee-placed VDS nodes" place {vgs vds} vsbv $s6]]]
+            [dict merge $t [dict create name P3 text "P2 with knee-placed VDS nodes" place {vgs vds} vsbv $s6]] \
+            [dict merge $t [dict create name Q1 text "P1 with VSB 5 dense near 0, capacitances at 16 steps" place vgs vsbv $s5 steps {cgg 16 cgd 16 cdd 16}]] \
+            [dict merge $t [dict create name Q2 text "P2 with capacitances at 16 steps, gdx at 8" place vgs vsbv $s6 steps {cgg 16 cgd 16 cdd 16 gdx 8}]]]
     }
     set s9 {0 0.132 0.264 0.528 0.792 1.19 1.58 2.11 2.64}
     set c16 {cgg 16 cgd 16 cdd 16}
     set c16d8 {cgg 16 cgd 16 cdd 16 gdx 8 gdsb 8}
+    set c16d8x2 {cgg 16 cgd 16 cdd 16 gdx 8 gdsb 8 id 2 gm 2 gds 2 gmb 2}
+    set s8 {0 0.132 0.396 0.66 1.06 1.45 1.98 2.64}
     set nob {id gm gds gmb cgg cgd cdd gmx gdx}
     if {$model eq "sg13_hv_nmos"} {
         set l12 {0.45e-6 0.5175e-6 0.63e-6 0.6545e-6 0.6967e-6 0.7875e-6 1.0e-6 1.162e-6 1.485e-6 3.0e-6 5.47e-6 9.9e-6}
@@ -222,7 +239,12 @@ proc format5_choices {model} {
         [dict merge $t [dict create name P3b text "P3a, gdx and gdsb at 8 steps" place {vgs vds} vsbv $s9 lv $l12 steps $c16d8]] \
         [dict merge $t [dict create name P3c text "P3b without gdsb" place {vgs vds} vsbv $s9 lv $l12 steps $c16d8 params $nob]] \
         [dict merge $t [dict create name P4b text "P4 with P3b's codes" place {vgs vds} vsbv $s9 lv $l12 vgs 20 vds 10 steps $c16d8]] \
-        [dict merge $t [dict create name P6b text "P3b with VGS 22, VDS 11" place {vgs vds} vsbv $s9 lv $l12 vgs 22 vds 11 steps $c16d8]]
+        [dict merge $t [dict create name P6b text "P3b with VGS 22, VDS 11" place {vgs vds} vsbv $s9 lv $l12 vgs 22 vds 11 steps $c16d8]] \
+        [dict merge $t [dict create name Q1 text "P3c: VGS 24, VDS 12, VSB 9, L 12, no gdsb, capacitances at 16 steps, gdx at 8" place {vgs vds} vsbv $s9 lv $l12 steps $c16d8 params $nob]] \
+        [dict merge $t [dict create name Q2 text "Q1 with VGS 22, VDS 11" place {vgs vds} vsbv $s9 lv $l12 vgs 22 vds 11 steps $c16d8 params $nob]] \
+        [dict merge $t [dict create name Q3 text "Q1 with VSB 8" place {vgs vds} vsbv $s8 lv $l12 steps $c16d8 params $nob]] \
+        [dict merge $t [dict create name Q4 text "Q2 with ID, gm, gds and gmb at 2 steps" place {vgs vds} vsbv $s9 lv $l12 vgs 22 vds 11 steps $c16d8x2 params $nob]] \
+        [dict merge $t [dict create name Q5 text "Q1 with VGS 22" place {vgs vds} vsbv $s9 lv $l12 vgs 22 steps $c16d8 params $nob]]
 }
 
 # The judge's reference set of MODEL at CORNER/TEMP (make judge-ref,

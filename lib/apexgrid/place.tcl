@@ -13,6 +13,7 @@
 #    to the last VDS node the rating keeps at that VSB, uniform in
 #    w(v) = lam a(v) + (1 - lam) ln(1 + v/c0)/ln(1 + top/c0), a the
 #    normalised asinh((v - Vk)/(beta Vk)); Vk = x/(1 + x/asat) + kut UT,
+#    asat growing as L past lsat (velocity saturation sets in over a length),
 #    x = gds/gmx at the node's VDS = 0 point (as stored: the file's codes),
 #    so the nodes follow the triode-saturation knee and cost no bytes.
 # The rating thus cuts a placed row where it cuts the reference row: the
@@ -21,7 +22,7 @@
 namespace eval apexgrid::place {
     # default placement parameters (a table's own are in its header)
     variable vgs_defaults {lam 0.5 width 0.25}
-    variable vds_defaults {kut 3.0 beta 0.4 lam 0.45 c0 0.515 asat 1.0 vkmin 0.03 vkmax 3.0}
+    variable vds_defaults {kut 3.0 beta 0.4 lam 0.45 c0 0.515 asat 1.0 lsat 2e-6 vkmin 0.03 vkmax 3.0}
 }
 
 # asinh (Tcl's expr has none).
