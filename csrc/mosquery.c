@@ -4,12 +4,17 @@
  * cubic_q, row_cubic, lbreak_nodes, r_blend; lib/apexgrid/interp.tcl:
  * hermite, hermite_free, cubic4, end_slope, pslope, slope3, stencil,
  * bracket; igrid::valid), which stay the
- * reference. Every operation is done in the reference's order, so results
- * agree to the last bit on IEEE doubles (this file is compiled without
- * floating-point contraction).
+ * reference; and on a placed table (format 5) the twin of query::point_p
+ * (lib/apexgrid/queryp.tcl: body_slope_p, vsb_l_p, plane_p, qnodes,
+ * tnode_p, ivalid; lib/apexgrid/place.tcl: vds_axis, vds_axis_dlnvk,
+ * asinh), the table's own placed axes taken from its pax and kslope
+ * (query::prepare_placed). Every operation is done in the reference's
+ * order, so results agree to the last bit on IEEE doubles (this file is
+ * compiled without floating-point contraction).
  *
  * ::apexgrid_c::query_mos LUT T SCALE PCHIP VGS VDS VSB L
- *   LUT    the table dict of a MOSFET (grid, layout, constraint, packed)
+ *   LUT    the table dict of a MOSFET (grid, layout, constraint, packed,
+ *          ekv; a placed table also place, pax, kslope)
  *   T      thermal voltage kT/q of the table's temperature
  *   SCALE  width scale (W / wref)
  *   PCHIP  1 when interp::slope_mode is pchip, 0 for three-point slopes
@@ -25,8 +30,10 @@
  * Tcl's expr raises an error on every NaN result and "" operands raise too;
  * here "" (a node or value not stored) is a NaN sentinel and any NaN result
  * sets an error flag, which ends the evaluation the way the reference's
- * error does: inside a shifted plane (caught by vsb_l) the plane is
- * missing, elsewhere the point goes to the Tcl reference.
+ * error does: inside a shifted plane (caught by vsb_l) and inside any
+ * placed plane (caught by vsb_l_p) the plane is missing, elsewhere the
+ * point goes to the Tcl reference. A placed query also reads
+ * ::apexgrid::query::gds_free_imin at each call.
  *
  * The unpacked table, with the transformed nodes (tnode) of every stored
  * point computed once, is cached per interpreter, keyed by the LUT Tcl_Obj
@@ -38,6 +45,7 @@
 #include <math.h>
 #include <stdlib.h>
 #include <string.h>
+#include <stdio.h>
 
 #pragma GCC optimize ("fp-contract=off")
 
@@ -58,6 +66,15 @@ typedef struct {
     int err;                    /* the reference's tnode raises an error */
 } TNode;
 
+/* placed node (table format 5): tnode_p's 17 values, slot 17 for
+ * plane_p's gsp */
+enum { Q_SDD = T_GSP, Q_P, Q_VDS, Q_GSP, NQ };
+
+typedef struct {
+    double v[NQ];
+    int err;                    /* the reference's tnode_p raises an error */
+} PNode;
+
 typedef struct {
     Tcl_Obj *key;               /* the LUT dict, referenced */
     int tclonly;                /* the kernel does not take this table */
@@ -71,6 +88,17 @@ typedef struct {
     int *brk;                   /* per L node: 1 at a break (query::lbreak_nodes) */
     double T;                   /* thermal voltage the nodes were made for */
     TNode *tn;                  /* n3 * nl nodes, NULL until first use */
+    /* placed tables (format 5, place.tcl and queryp.tcl) */
+    int placed, knee;           /* placed nodes; knee-placed VDS nodes */
+    int *vlo, *vhi;             /* valid VGS span per row (layout vlo, vhi) */
+    int *vlast;                 /* per VSB index: last valid VDS index (place::vds_last) */
+    double vlam, vbeta, vc0;    /* knee placement parameters lam, beta, c0 */
+    double *gax;                /* VGS nodes of plane kb + nvsb ml (pax "kb,ml") */
+    double *vax, *dax;          /* VDS nodes and their d/d(ln Vk) of node row
+                                 * ig + nvgs (kb + nvsb ml) (pax "v..", "d..") */
+    double *kv, *ks;            /* ln Vk of a node row (pax "k..") and its VGS
+                                 * slope (kslope) */
+    PNode *pn;                  /* n3 * nl placed nodes, NULL until first use */
 } Lut;
 
 typedef struct {
@@ -81,6 +109,7 @@ typedef struct {
     const Lut *L;
     int pchip;
     int err;                    /* a NaN arose: the reference raises here */
+    double imin;                /* query::gds_free_imin (placed tables) */
 } Ctx;
 
 /* Record an error when X is NaN (an error of Tcl's expr); returns X. */
@@ -101,6 +130,8 @@ static void lut_free(Lut *L)
     for (p = 0; p < NPAR; p++) free(L->par[p]);
     free(L->ekv);
     free(L->brk);
+    free(L->vlo); free(L->vhi); free(L->vlast); free(L->gax);
+    free(L->vax); free(L->dax); free(L->kv); free(L->ks); free(L->pn);
     free(L);
 }
 
@@ -173,6 +204,74 @@ static int bound_pair(Tcl_Obj *cons, const char *key, int *has, double *b)
     return 1;
 }
 
+/* Scalar O as a double into *V; 0 when it is none or an integer. */
+static int dscalar(Tcl_Obj *o, double *v)
+{
+    return o != NULL && !is_integer(o) && Tcl_GetDoubleFromObj(NULL, o, v) == TCL_OK;
+}
+
+/* The list under KEY (printf format, three ints) of dict D as exactly N
+ * doubles, copied to OUT; 0 when it is not that. */
+static int dkeyed(Tcl_Obj *d, const char *fmt, int a, int b, int c, int n, double *out)
+{
+    char key[64];
+    double *v = NULL;
+    int m, ok;
+    snprintf(key, sizeof key, fmt, a, b, c);
+    ok = dlist(dget(d, key), &m, &v) && m == n;
+    if (ok) memcpy(out, v, sizeof(double) * n);
+    free(v);
+    return ok;
+}
+
+/* The scalar under KEY (format, three ints) of dict D into *V. */
+static int dkeyed1(Tcl_Obj *d, const char *fmt, int a, int b, int c, double *v)
+{
+    char key[64];
+    snprintf(key, sizeof key, fmt, a, b, c);
+    return dscalar(dget(d, key), v);
+}
+
+/* The placed axes of a format-5 table (query::prepare_placed's pax,
+ * kslope; the layout's valid spans; the knee parameters) into L; 0 when
+ * they are missing or malformed. */
+static int lut_load_placed(Lut *L, Tcl_Obj *lut)
+{
+    Tcl_Obj *pl = dget(lut, "place"), *pax = dget(lut, "pax"), *lay = dget(lut, "layout");
+    Tcl_Obj *ksd = dget(lut, "kslope"), *vdp = dget(pl, "vds");
+    int nr = L->ndv * L->nsv, np = L->nsv * L->nl, n, kb, ml, ig, jd;
+    L->placed = 1;
+    if (pax == NULL) return 0;
+    if (!ilist(dget(lay, "vlo"), &n, &L->vlo) || n != nr || !ilist(dget(lay, "vhi"), &n, &L->vhi) || n != nr) return 0;
+    L->vlast = malloc(sizeof(int) * L->nsv);
+    for (kb = 0; kb < L->nsv; kb++) {
+        L->vlast[kb] = -1;
+        for (jd = 0; jd < L->ndv; jd++) if (L->vlo[jd + L->ndv * kb] >= 0) L->vlast[kb] = jd;
+    }
+    L->gax = malloc(sizeof(double) * np * L->ngv);
+    for (ml = 0; ml < L->nl; ml++)
+        for (kb = 0; kb < L->nsv; kb++)
+            if (!dkeyed(pax, "%d,%d", kb, ml, 0, L->ngv, L->gax + (kb + L->nsv * ml) * L->ngv)) return 0;
+    if (vdp == NULL) return 1;
+    L->knee = 1;
+    if (!dscalar(dget(vdp, "lam"), &L->vlam) || !dscalar(dget(vdp, "beta"), &L->vbeta)
+            || !dscalar(dget(vdp, "c0"), &L->vc0) || ksd == NULL) return 0;
+    L->vax = malloc(sizeof(double) * np * L->ngv * L->ndv);
+    L->dax = malloc(sizeof(double) * np * L->ngv * L->ndv);
+    L->kv = malloc(sizeof(double) * np * L->ngv);
+    L->ks = malloc(sizeof(double) * np * L->ngv);
+    for (ml = 0; ml < L->nl; ml++)
+        for (kb = 0; kb < L->nsv; kb++)
+            for (ig = 0; ig < L->ngv; ig++) {
+                int r = ig + L->ngv * (kb + L->nsv * ml);
+                if (!dkeyed(pax, "v%d,%d,%d", ig, kb, ml, L->ndv, L->vax + (size_t) r * L->ndv)
+                        || !dkeyed(pax, "d%d,%d,%d", ig, kb, ml, L->ndv, L->dax + (size_t) r * L->ndv)
+                        || !dkeyed1(pax, "k%d,%d,%d", ig, kb, ml, &L->kv[r])
+                        || !dkeyed1(ksd, "%d,%d,%d", ig, kb, ml, &L->ks[r])) return 0;
+            }
+    return 1;
+}
+
 /* Unpack the table dict into L; 0 (L->tclonly) when the kernel cannot take
  * it exactly as the reference does. */
 static int lut_load(Lut *L, Tcl_Obj *lut)
@@ -214,6 +313,7 @@ static int lut_load(Lut *L, Tcl_Obj *lut)
                 if (fabs(L->lv[i] - b[q]) <= 1e-9 * b[q]) L->brk[i] = 1;
         free(b);
     }
+    if (dget(lut, "place") != NULL) return lut_load_placed(L, lut);
     return 1;
 }
 
@@ -802,6 +902,450 @@ static int point(Ctx *c, double vgs, double vds, double vsb, double l, double T,
     return !c->err;
 }
 
+/* ---- placed tables (queryp.tcl, place.tcl) ----------------------------- */
+
+/* x ** 2 as Tcl's expr takes it (pow: the compiler must not make it x * x,
+ * which rounds differently) */
+static double tcl_sq(double x)
+{
+    static volatile double two = 2.0;
+    return pow(x, two);
+}
+
+/* Row index of VGS node IG of plane (KB, ML) in the per-node arrays. */
+static inline int prow(const Lut *L, int ig, int kb, int ml)
+{
+    return ig + L->ngv * (kb + L->nsv * ml);
+}
+
+/* query::tnode_p of the stored node X at (ig, jd, kb, ml), into N. */
+static void pnode_make(const Lut *L, int x, int ig, int jd, int kb, int ml, double T, PNode *N)
+{
+    Ctx c = { L, 1, 0 };
+    double id = L->par[P_ID][x], gm = L->par[P_GM][x], gds = L->par[P_GDS][x];
+    double gmb = L->par[P_GMB][x], gmx = L->par[P_GMX][x], gdx = L->par[P_GDX][x];
+    double gmg = L->par[P_GMG] ? L->par[P_GMG][x] : MISS;
+    double gdsb = L->par[P_GDSB] ? L->par[P_GDSB][x] : MISS;
+    double vds, P, *v = N->v;
+    int q;
+    for (q = 0; q < NQ; q++) v[q] = MISS;
+    if (L->knee) {
+        int r = prow(L, ig, kb, ml);
+        vds = L->vax[(size_t) r * L->ndv + jd];
+        P = ck(&c, L->dax[(size_t) r * L->ndv + jd] * L->ks[r]);
+    } else {
+        vds = L->dv[jd];
+        P = 0.0;
+    }
+    if (vds > 0) {
+        double e = ck(&c, exp(ck(&c, -vds / T)));
+        double n = ck(&c, 1.0 - e);
+        v[T_F] = ck(&c, log(ck(&c, id / n)));
+        v[T_R] = ck(&c, gm / id);
+        v[T_SD] = ck(&c, gds / id - e / (T * n));
+        v[T_B] = ck(&c, -gmb / id);
+        v[T_SX] = ck(&c, (gmx - gds * v[T_R]) / id);
+        v[T_RV] = v[T_SX];
+        if (!IS_MISS(gmg)) v[T_RG] = ck(&c, gmg / id - v[T_R] * v[T_R]);
+        v[Q_SDD] = ck(&c, gdx / id - ck(&c, tcl_sq(ck(&c, gds / id))) + e / ck(&c, tcl_sq(ck(&c, T * n))));
+    } else {
+        v[T_F] = ck(&c, log(ck(&c, gds * T)));
+        v[T_R] = ck(&c, gmx / gds);
+        v[T_SD] = ck(&c, 0.5 * gdx / gds + 0.5 / T);
+        if (!IS_MISS(gdsb) && gds > 0) v[T_B] = ck(&c, gdsb / gds);
+        v[Q_SDD] = 0.0;
+    }
+    v[T_GDS] = gds;
+    v[T_CGG] = L->par[P_CGG][x];
+    v[T_CGD] = L->par[P_CGD][x];
+    v[T_CDD] = L->par[P_CDD][x];
+    v[T_GMX] = gmx;
+    v[T_GDX] = gdx;
+    v[T_GDSB] = gdsb;
+    v[Q_P] = P;
+    v[Q_VDS] = vds;
+    N->err = c.err;
+}
+
+/* Make the placed nodes of every stored point for thermal voltage T. */
+static void lut_pnodes(Lut *L, double T)
+{
+    int ml, kb, jd, ig;
+    if (L->pn != NULL && L->T == T) return;
+    if (L->pn == NULL) L->pn = malloc(sizeof(PNode) * ((size_t) L->n3 * L->nl + 1));
+    L->T = T;
+    for (ml = 0; ml < L->nl; ml++)
+        for (kb = 0; kb < L->nsv; kb++)
+            for (jd = 0; jd < L->ndv; jd++)
+                for (ig = 0; ig < L->ngv; ig++) {
+                    int x = node_index(L, ig, jd, kb, ml);
+                    if (x >= 0) pnode_make(L, x, ig, jd, kb, ml, T, &L->pn[x]);
+                }
+}
+
+/* place::asinh. */
+static double asinh_t(Ctx *c, double x)
+{
+    if (x < 0) return ck(c, -ck(c, log(ck(c, -x + ck(c, sqrt(ck(c, x * x + 1.0)))))));
+    return ck(c, log(ck(c, x + ck(c, sqrt(ck(c, x * x + 1.0))))));
+}
+
+/* place::vds_axis: the VDS nodes of a row (the grid's VDS axis, nodes
+ * 0..LAST uniform in the knee warp around VK), into OUT (ndv values). */
+static void vds_axis(Ctx *c, const Lut *L, int last, double vk, double *out)
+{
+    double lam = L->vlam, beta = L->vbeta, c0 = L->vc0, top, dl, a0, a1, lb, v;
+    int k, it;
+    memcpy(out, L->dv, sizeof(double) * L->ndv);
+    if (last < 2) return;
+    top = L->dv[last];
+    dl = ck(c, beta * vk);
+    a0 = asinh_t(c, ck(c, -vk / dl));
+    a1 = asinh_t(c, ck(c, (top - vk) / dl));
+    lb = ck(c, log(ck(c, 1.0 + top / c0)));
+    v = 0.0;
+    for (k = 1; k < last; k++) {
+        double u = (double) k / last, lo = v, hi = top;
+        double m = ck(c, v + (top - v) / (last - k + 1));
+        /* Newton on w(v) = u, kept inside the bracket [lo, hi] by bisection */
+        for (it = 0; it < 100; it++) {
+            double z = ck(c, (m - vk) / dl), w, dw, n;
+            w = ck(c, lam * (ck(c, log(ck(c, z + ck(c, sqrt(ck(c, z * z + 1.0)))))) - a0) / (a1 - a0)
+                   + (1.0 - lam) * ck(c, log(ck(c, 1.0 + m / c0))) / lb - u);
+            if (w < 0) lo = m; else hi = m;
+            dw = ck(c, lam / (a1 - a0) / (dl * ck(c, sqrt(ck(c, 1.0 + z * z)))) + (1.0 - lam) / ((c0 + m) * lb));
+            n = ck(c, m - w / dw);
+            if (n <= lo || n >= hi) n = ck(c, 0.5 * (lo + hi));
+            if (fabs(n - m) < 1e-14 || hi - lo < 1e-14) {
+                m = n;
+                break;
+            }
+            m = n;
+        }
+        v = m;
+        out[k] = v;
+    }
+    out[last] = top;
+}
+
+/* place::vds_axis_dlnvk: d(VDS node)/d(ln Vk) of every node, into OUT. */
+static void vds_axis_dlnvk(Ctx *c, const Lut *L, int last, double vk, double *out)
+{
+    double e = ck(c, 1e-4 * vk), p[L->ndv], m[L->ndv];
+    int q;
+    vds_axis(c, L, last, ck(c, vk + e), p);
+    vds_axis(c, L, last, ck(c, vk - e), m);
+    for (q = 0; q < L->ndv; q++) out[q] = ck(c, (p[q] - m[q]) / (2.0 * e) * vk);
+}
+
+/* query::qnodes: the query's VDS nodes YS on plane (KB, ML) at VGS in
+ * bracket I of the plane's VGS axis, and their VGS slopes PS. */
+static void qnodes(Ctx *c, int kb, int ml, int i, double vgs, double *ys, double *ps)
+{
+    const Lut *L = c->L;
+    const double *gv = L->gax + (size_t) (kb + L->nsv * ml) * L->ngv;
+    double lc, dlc, vk;
+    int r = prow(L, i, kb, ml), q;
+    if (!L->knee) {
+        memcpy(ys, L->dv, sizeof(double) * L->ndv);
+        for (q = 0; q < L->ndv; q++) ps[q] = 0.0;
+        return;
+    }
+    hermite_d(c, gv[i], gv[i + 1], L->kv[r], L->kv[r + 1], L->ks[r], L->ks[r + 1], vgs, &lc, &dlc);
+    vk = ck(c, exp(lc));
+    vds_axis(c, L, L->vlast[kb], vk, ys);
+    vds_axis_dlnvk(c, L, L->vlast[kb], vk, ps);
+    for (q = 0; q < L->ndv; q++) ps[q] = ck(c, ps[q] * dlc);
+}
+
+/* query::ivalid: is index point (ig, jd, kb) inside the valid region? */
+static int ivalid(const Lut *L, int ig, int jd, int kb)
+{
+    int r;
+    if (jd < 0 || jd >= L->ndv || kb < 0 || kb >= L->nsv) return 0;
+    r = jd + L->ndv * kb;
+    return L->vlo[r] >= 0 && ig >= L->vlo[r] && ig <= L->vhi[r];
+}
+
+/* query::row_cubic on the placed stencil. */
+static double prow_cubic(Ctx *c, double t[4][4][NQ], const int have[4][4], int b, int q, const double xs[4], double vgs)
+{
+    double row[4];
+    int a;
+    for (a = 0; a < 4; a++) row[a] = have[a][b] ? t[a][b][q] : MISS;
+    if (IS_MISS(row[1]) || IS_MISS(row[2])) return MISS;
+    return cubic4(c, xs, row, vgs);
+}
+
+/* query::plane_p: {F R gds cgg cgd cdd B gsp} at (vgs, vds) on placed plane
+ * (kb, ml), the cell's indices in *IC, *JC; ST_EMPTY where the reference
+ * returns "" or raises (vsb_l_p catches both alike). Stencil index a + 1,
+ * b + 1. */
+static int plane_p(Ctx *cx, int kb, int ml, double vgs, double vds, double T, double eta, double out[8],
+                   int *ic, int *jc)
+{
+    const Lut *L = cx->L;
+    const double *gv = L->gax + (size_t) (kb + L->nsv * ml) * L->ngv;
+    double t[4][4][NQ], xs[4], ys[4], x0, x1, h, yq[L->ndv], Pq[L->ndv], y0, y1;
+    double Fq[2], Gq[2], Gvq[2], Sq[2], Rq[2], Rvq[2], F, G, R;
+    int have[4][4], a, b, bi, qi, i, j, logg, nvds = L->ndv, nr = L->ndv * L->nsv;
+    static const int qs[5] = { T_CGG, T_CGD, T_CDD, T_B, Q_GSP };
+    Ctx cc = *cx, *c = &cc;
+    c->err = 0;
+    if (vgs < gv[0] - 1e-12 || vgs > gv[L->ngv - 1] + 1e-12) return ST_EMPTY;
+    i = bracket(gv, L->ngv, vgs);
+    if (i + 1 >= L->ngv) return ST_EMPTY;
+    stencil(gv, L->ngv, i, xs);
+    x0 = gv[i];
+    x1 = gv[i + 1];
+    h = ck(c, x1 - x0);
+    qnodes(c, kb, ml, i, vgs, yq, Pq);
+    if (c->err) return ST_EMPTY;
+    j = bracket(yq, nvds, vds);
+    stencil(yq, nvds, j, ys);
+    for (b = 0; b < 4; b++)
+        for (a = 0; a < 4; a++) {
+            int x = node_index(L, i + a - 1, j + b - 1, kb, ml);
+            have[a][b] = x >= 0;
+            if (x < 0) continue;
+            if (L->pn[x].err) return ST_EMPTY;
+            memcpy(t[a][b], L->pn[x].v, sizeof(L->pn[x].v));
+        }
+    if (!have[1][1] || !have[2][1] || !have[1][2] || !have[2][2]) return ST_EMPTY;
+    logg = t[1][1][T_GDS] > 0 && t[2][1][T_GDS] > 0 && t[1][2][T_GDS] > 0 && t[2][2][T_GDS] > 0;
+    for (bi = 0; bi < 2; bi++) {
+        double *n0 = t[1][bi + 1], *n1 = t[2][bi + 1], Pb = Pq[j + bi], Fp0, Fp1, IS, Re = MISS;
+        b = bi + 1;
+        /* path slopes along the u-line */
+        Fp0 = ck(c, n0[T_R] + n0[T_SD] * n0[Q_P]);
+        Fp1 = ck(c, n1[T_R] + n1[T_SD] * n1[Q_P]);
+        IS = L->ekv[j + bi + nvds * kb + nr * ml];
+        if (IS > 0 && Fp0 > 0 && Fp1 > 0) {
+            ekv_hermite(c, x0, x1, n0[T_F], n1[T_F], Fp0, Fp1, IS, vgs, &Fq[bi], &Re);
+        } else {
+            Fq[bi] = hermite(c, x0, x1, n0[T_F], n1[T_F], Fp0, Fp1, vgs);
+        }
+        if (!IS_MISS(n0[T_SX]) && !IS_MISS(n1[T_SX])) {
+            Sq[bi] = hermite_free(c, x0, x1, n0[T_SD], n1[T_SD], ck(c, n0[T_SX] + n0[Q_SDD] * n0[Q_P]),
+                                  ck(c, n1[T_SX] + n1[Q_SDD] * n1[Q_P]), vgs);
+        } else {
+            Sq[bi] = prow_cubic(c, t, have, b, T_SD, xs, vgs);
+        }
+        if (logg) {
+            double l0 = ck(c, log(n0[T_GDS])), l1 = ck(c, log(n1[T_GDS])), gl[4];
+            double s0 = ck(c, (n0[T_GMX] + n0[T_GDX] * n0[Q_P]) / n0[T_GDS]);
+            double s1 = ck(c, (n1[T_GMX] + n1[T_GDX] * n1[Q_P]) / n1[T_GDS]);
+            Gq[bi] = hermite(c, x0, x1, l0, l1, s0, s1, vgs);
+            for (a = 0; a < 4; a++) {
+                gl[a] = have[a][b] && t[a][b][T_GDS] > 0 ? ck(c, t[a][b][T_GDX] / t[a][b][T_GDS]) : MISS;
+            }
+            Gvq[bi] = cubic4(c, xs, gl, vgs);
+        } else {
+            Gq[bi] = hermite_free(c, x0, x1, n0[T_GDS], n1[T_GDS], ck(c, n0[T_GMX] + n0[T_GDX] * n0[Q_P]),
+                                  ck(c, n1[T_GMX] + n1[T_GDX] * n1[Q_P]), vgs);
+            Gvq[bi] = prow_cubic(c, t, have, b, T_GDX, xs, vgs);
+        }
+        if (!IS_MISS(n0[T_RG]) && !IS_MISS(n1[T_RG])) {
+            double rv0 = IS_MISS(n0[T_RV]) ? 0.0 : n0[T_RV], rv1 = IS_MISS(n1[T_RV]) ? 0.0 : n1[T_RV];
+            Rq[bi] = hermite(c, x0, x1, n0[T_R], n1[T_R], ck(c, n0[T_RG] + rv0 * n0[Q_P]),
+                             ck(c, n1[T_RG] + rv1 * n1[Q_P]), vgs);
+        } else if (!IS_MISS(Re)) {
+            /* the EKV cubic's slope is the path derivative of F: less Sd P;
+             * query::r_blend */
+            double Rs = ck(c, Re - Sq[bi] * Pb), Rc = prow_cubic(c, t, have, b, T_R, xs, vgs);
+            if (IS_MISS(Rc)) {
+                Rq[bi] = Rs;
+            } else {
+                double u = ck(c, (ck(c, n0[T_R] < n1[T_R] ? n0[T_R] : n1[T_R]) * h - 0.5) / 0.5), w;
+                w = u > 0.0 ? u : 0.0;
+                w = w < 1.0 ? w : 1.0;
+                Rq[bi] = ck(c, w * Rs + (1 - w) * Rc);
+            }
+        } else {
+            Rq[bi] = prow_cubic(c, t, have, b, T_R, xs, vgs);
+        }
+        Rvq[bi] = prow_cubic(c, t, have, b, T_RV, xs, vgs);
+        if (c->err) return ST_EMPTY;
+    }
+    y0 = yq[j];
+    y1 = yq[j + 1];
+    F = hermite(c, y0, y1, Fq[0], Fq[1], Sq[0], Sq[1], vds);
+    if (logg) {
+        double m0 = y0 > 1e-3 ? y0 : 1e-3, i0, i1, imin;
+        i0 = ck(c, ck(c, exp(Fq[0])) * ck(c, 1.0 - ck(c, exp(ck(c, -m0 / T)))));
+        i1 = ck(c, ck(c, exp(Fq[1])) * ck(c, 1.0 - ck(c, exp(ck(c, -y1 / T)))));
+        imin = i0 < i1 ? i0 : i1;
+        if (imin > c->imin) {
+            G = ck(c, exp(hermite_free(c, y0, y1, Gq[0], Gq[1], Gvq[0], Gvq[1], vds)));
+        } else {
+            G = ck(c, exp(hermite(c, y0, y1, Gq[0], Gq[1], Gvq[0], Gvq[1], vds)));
+        }
+    } else {
+        G = hermite_free(c, y0, y1, Gq[0], Gq[1], Gvq[0], Gvq[1], vds);
+    }
+    if (IS_MISS(Rvq[0]) || IS_MISS(Rvq[1])) {
+        double sec = ck(c, (Rq[1] - Rq[0]) / (y1 - y0));
+        if (IS_MISS(Rvq[0])) Rvq[0] = sec;
+        if (IS_MISS(Rvq[1])) Rvq[1] = sec;
+    }
+    R = hermite(c, y0, y1, Rq[0], Rq[1], Rvq[0], Rvq[1], vds);
+    for (b = 0; b < 4; b++)
+        for (a = 0; a < 4; a++) {
+            double *n = t[a][b];
+            if (!have[a][b]) continue;
+            n[Q_GSP] = IS_MISS(n[T_GDSB]) || !(n[T_GDS] > 0) ? MISS : ck(c, (n[T_GDSB] + eta * n[T_GMX]) / n[T_GDS]);
+        }
+    if (c->err) return ST_EMPTY;
+    out[0] = F;
+    out[1] = R;
+    out[2] = G;
+    for (qi = 0; qi < 5; qi++) {
+        double col[4];
+        for (b = 0; b < 4; b++) col[b] = prow_cubic(c, t, have, b, qs[qi], xs, vgs);
+        out[3 + qi] = IS_MISS(col[1]) || IS_MISS(col[2]) ? MISS : cubic4(c, ys, col, vds);
+    }
+    *ic = i;
+    *jc = j;
+    return c->err ? ST_EMPTY : ST_OK;
+}
+
+/* query::body_slope_p: eta = gmb/gm at the stored node nearest to (vgs,
+ * vsb) on plane (k or k + 1, m), in [0, 1.5]. */
+static double body_slope_p(Ctx *c, int k, int m, double vgs, double vds, double vsb)
+{
+    const Lut *L = c->L;
+    const double *gv, *dv;
+    int ka = k, i, ia, ja, x;
+    double gm, gmb, r;
+    if (k + 1 < L->nsv && ck(c, vsb - L->sv[k]) > ck(c, L->sv[k + 1] - vsb)) ka++;
+    gv = L->gax + (size_t) (ka + L->nsv * m) * L->ngv;
+    i = bracket(gv, L->ngv, vgs);
+    ia = i;
+    if (i + 1 < L->ngv && ck(c, vgs - gv[i]) > ck(c, gv[i + 1] - vgs)) ia++;
+    dv = L->knee ? L->vax + (size_t) prow(L, ia, ka, m) * L->ndv : L->dv;
+    ja = bracket(dv, L->ndv, vds);
+    if (dv[ja] == 0 && ja + 1 < L->ndv) ja++;
+    x = node_index(L, ia, ja, ka, m);
+    if (x < 0) return 0.0;
+    gm = L->par[P_GM][x];
+    gmb = L->par[P_GMB][x];
+    if (!(gm > 0) || !(gmb > 0)) return 0.0;
+    r = ck(c, gmb / gm);
+    return r < 1.5 ? r : 1.5;
+}
+
+/* query::vsb_l_p: {F R gds cgg cgd cdd} from the VSB x L stencil of placed
+ * planes around (k, m); ST_EMPTY is the reference's "" (eta > 0), ST_ERR
+ * its errors (604 included). *NEAR is set when an inner cell reaches a
+ * stored point outside the valid region. */
+static int vsb_l_p(Ctx *c, int k, int m, double vgs, double vds, double vsb, double l, double T, double eta,
+                   double v[6], int *near)
+{
+    const Lut *L = c->L;
+    double lcol[4][8], xs[4];
+    int mi, ki, q, a, b;
+    c->err = 0;
+    for (mi = 0; mi < 4; mi++) {
+        int mm = m - 1 + mi;
+        double kcol[4][8], y0, y1, *p0, *p1;
+        for (q = 0; q < 8; q++) lcol[mi][q] = MISS;
+        if (mm < 0 || mm >= L->nl || (L->nl == 1 && mm != 0)) continue;
+        if ((mi == 0 && L->brk[m]) || (mi == 3 && L->brk[m + 1])) continue;
+        for (ki = 0; ki < 4; ki++) {
+            int kk = k - 1 + ki, inner = ki == 1 || ki == 2, ic, jc;
+            double vk;
+            for (q = 0; q < 8; q++) kcol[ki][q] = MISS;
+            if (kk < 0 || kk >= L->nsv) continue;
+            vk = ck(c, vgs + eta * (L->sv[kk] - vsb));
+            if (c->err) return ST_ERR;
+            if (plane_p(c, kk, mm, vk, vds, T, eta, kcol[ki], &ic, &jc) != ST_OK) {
+                for (q = 0; q < 8; q++) kcol[ki][q] = MISS;
+                if (inner && eta > 0) return ST_EMPTY;
+                if (inner) return ST_ERR;   /* error 604 */
+                continue;
+            }
+            if (inner && (mm == m || mm == m + 1)) {
+                for (a = 0; a < 2; a++)
+                    for (b = 0; b < 2; b++)
+                        if (!ivalid(L, ic + a, jc + b, kk)) *near = 1;
+            }
+        }
+        if (L->nsv == 1) {
+            memcpy(lcol[mi], kcol[1], sizeof(kcol[1]));
+            continue;
+        }
+        stencil(L->sv, L->nsv, k, xs);
+        p0 = kcol[1];
+        p1 = kcol[2];
+        y0 = xs[1];
+        y1 = xs[2];
+        if (!IS_MISS(p0[6]) && !IS_MISS(p1[6])) {
+            double s0 = ck(c, p0[6] + eta * p0[1]), s1 = ck(c, p1[6] + eta * p1[1]);
+            lcol[mi][0] = hermite(c, y0, y1, p0[0], p1[0], s0, s1, vsb);
+        } else {
+            lcol[mi][0] = cubic_q(c, xs, kcol, 0, vsb, 0);
+        }
+        lcol[mi][1] = cubic_q(c, xs, kcol, 1, vsb, 0);
+        if (IS_MISS(p0[7]) || IS_MISS(p1[7]) || !(p0[2] > 0) || !(p1[2] > 0)) {
+            lcol[mi][2] = cubic_q(c, xs, kcol, 2, vsb, 0);
+        } else {
+            double l0 = ck(c, log(p0[2])), l1 = ck(c, log(p1[2]));
+            lcol[mi][2] = ck(c, exp(hermite(c, y0, y1, l0, l1, p0[7], p1[7], vsb)));
+        }
+        for (q = 3; q < 6; q++) lcol[mi][q] = cubic_q(c, xs, kcol, q, vsb, 0);
+        if (c->err) return ST_ERR;
+    }
+    if (L->nl == 1) {
+        memcpy(v, lcol[1], sizeof(double) * 6);
+        return IS_MISS(v[0]) ? ST_ERR : ST_OK;
+    }
+    stencil(L->lnl, L->nl, m, xs);
+    for (q = 0; q < 6; q++) v[q] = cubic_q(c, xs, lcol, q, ck(c, log(l)), 1);
+    return c->err ? ST_ERR : ST_OK;
+}
+
+/* query::point_p: OUT = {id gm gds cgg cgd cdd gmid}, *NEAR the flag;
+ * 0 when the point is left to the Tcl reference. */
+static int point_p(Ctx *c, double vgs, double vds, double vsb, double l, double T, double scale,
+                   double out[7], int *near)
+{
+    const Lut *L = c->L;
+    const double *g[4] = { L->gv, L->dv, L->sv, L->lv };
+    const int ng[4] = { L->ngv, L->ndv, L->nsv, L->nl };
+    double vq[4] = { vgs, vds, vsb, l }, v[6], e, id, eta;
+    int d, k, m, st = ST_EMPTY;
+    for (d = 0; d < 4; d++) {
+        if (vq[d] < g[d][0] - 1e-12 || vq[d] > g[d][ng[d] - 1] + 1e-12) return 0;   /* 602 */
+    }
+    if (!valid(L, vgs, vds, vsb)) return 0;                                          /* 603 */
+    k = bracket(L->sv, L->nsv, vsb);
+    m = bracket(L->lnl, L->nl, log(l));
+    c->err = 0;
+    eta = body_slope_p(c, k, m, vgs, vds, vsb);
+    if (c->err) return 0;
+    *near = 0;
+    if (eta > 0) {
+        st = vsb_l_p(c, k, m, vgs, vds, vsb, l, T, eta, v, near);
+        if (st == ST_ERR) return 0;
+    }
+    if (st != ST_OK) {
+        *near = 0;
+        st = vsb_l_p(c, k, m, vgs, vds, vsb, l, T, 0.0, v, near);
+        if (st != ST_OK) return 0;
+    }
+    c->err = 0;
+    e = ck(c, exp(ck(c, -vds / T)));
+    id = ck(c, exp(v[0]) * (1.0 - e) * scale);
+    out[0] = id;
+    out[1] = ck(c, v[1] * id);
+    out[2] = ck(c, v[2] * scale);
+    out[3] = ck(c, v[3] * scale);
+    out[4] = ck(c, v[4] * scale);
+    out[5] = ck(c, v[5] * scale);
+    out[6] = v[1];
+    return !c->err;
+}
+
 /* ---- the command ------------------------------------------------------ */
 
 /* The cache entry of LUT (made on first use); drops entries whose object
@@ -833,9 +1377,9 @@ static int QueryMosCmd(ClientData cd, Tcl_Interp *ip, int objc, Tcl_Obj *const o
 {
     Cache *C = cd;
     Lut *L;
-    Tcl_Obj **lists[4], *res, *empty, *flag[3];
-    int n[4], pchip, p, d;
-    double T, scale;
+    Tcl_Obj *res, *empty, *flag[3];
+    int n = 0, pchip, p, d, tclonly = 0, *okp;
+    double T, scale, imin = 0.0, *qv;
     if (objc != 9) {
         Tcl_WrongNumArgs(ip, 1, objv, "lut T scale pchip vgs vds vsb l");
         return TCL_ERROR;
@@ -843,14 +1387,43 @@ static int QueryMosCmd(ClientData cd, Tcl_Interp *ip, int objc, Tcl_Obj *const o
     if (Tcl_GetDoubleFromObj(ip, objv[2], &T) != TCL_OK || Tcl_GetDoubleFromObj(ip, objv[3], &scale) != TCL_OK
             || Tcl_GetBooleanFromObj(ip, objv[4], &pchip) != TCL_OK) return TCL_ERROR;
     for (d = 0; d < 4; d++) {
-        if (Tcl_ListObjGetElements(ip, objv[5 + d], &n[d], &lists[d]) != TCL_OK) return TCL_ERROR;
-        if (n[d] != n[0]) {
+        int m;
+        if (Tcl_ListObjLength(ip, objv[5 + d], &m) != TCL_OK) return TCL_ERROR;
+        if (d == 0) n = m;
+        if (m != n) {
             Tcl_SetObjResult(ip, Tcl_NewStringObj("coordinate lists differ in length", -1));
             return TCL_ERROR;
         }
     }
+    /* the table first: unpacking it may change the internal form of an
+     * object the coordinate lists share (a query at a node value), so the
+     * coordinates are read after it, each list at once */
     L = lut_lookup(C, objv[1]);
-    if (!L->tclonly) lut_nodes(L, T);
+    qv = malloc(sizeof(double) * 4 * (n ? n : 1));
+    okp = malloc(sizeof(int) * (n ? n : 1));
+    for (p = 0; p < n; p++) okp[p] = 1;
+    for (d = 0; d < 4; d++) {
+        Tcl_Obj **el;
+        int m;
+        if (Tcl_ListObjGetElements(ip, objv[5 + d], &m, &el) != TCL_OK || m != n) {
+            free(qv);
+            free(okp);
+            if (m != n) Tcl_SetObjResult(ip, Tcl_NewStringObj("coordinate lists differ in length", -1));
+            return TCL_ERROR;
+        }
+        for (p = 0; p < n; p++) {
+            double *q = &qv[4 * p + d];
+            if (Tcl_GetDoubleFromObj(NULL, el[p], q) != TCL_OK || isnan(*q)) okp[p] = 0;
+        }
+    }
+    if (!L->tclonly && L->placed) {
+        /* the placed query's switch for the free Hermite on ln gds */
+        Tcl_Obj *o = Tcl_GetVar2Ex(ip, "::apexgrid::query::gds_free_imin", NULL, TCL_GLOBAL_ONLY);
+        if (o == NULL || Tcl_GetDoubleFromObj(NULL, o, &imin) != TCL_OK) tclonly = 1;
+        else lut_pnodes(L, T);
+    } else if (!L->tclonly) {
+        lut_nodes(L, T);
+    }
     res = Tcl_NewListObj(0, NULL);
     empty = Tcl_NewObj();
     flag[0] = Tcl_NewStringObj("ok", -1);
@@ -858,17 +1431,17 @@ static int QueryMosCmd(ClientData cd, Tcl_Interp *ip, int objc, Tcl_Obj *const o
     flag[2] = Tcl_NewStringObj("tcl", -1);
     Tcl_IncrRefCount(empty);
     for (d = 0; d < 3; d++) Tcl_IncrRefCount(flag[d]);
-    for (p = 0; p < n[0]; p++) {
-        double q[4], out[7];
-        int near = 0, ok = !L->tclonly, r;
-        Ctx c = { L, pchip, 0 };
-        for (d = 0; d < 4 && ok; d++) {
-            if (Tcl_GetDoubleFromObj(NULL, lists[d][p], &q[d]) != TCL_OK || isnan(q[d])) ok = 0;
-        }
-        if (ok) ok = point(&c, q[0], q[1], q[2], q[3], T, scale, out, &near);
+    for (p = 0; p < n; p++) {
+        double *q = &qv[4 * p], out[7];
+        int near = 0, ok = !L->tclonly && !tclonly && okp[p], r;
+        Ctx c = { L, pchip, 0, imin };
+        if (ok && L->placed) ok = point_p(&c, q[0], q[1], q[2], q[3], T, scale, out, &near);
+        else if (ok) ok = point(&c, q[0], q[1], q[2], q[3], T, scale, out, &near);
         Tcl_ListObjAppendElement(NULL, res, flag[ok ? near : 2]);
         for (r = 0; r < 7; r++) Tcl_ListObjAppendElement(NULL, res, ok ? Tcl_NewDoubleObj(out[r]) : empty);
     }
+    free(qv);
+    free(okp);
     Tcl_DecrRefCount(empty);
     for (d = 0; d < 3; d++) Tcl_DecrRefCount(flag[d]);
     Tcl_SetObjResult(ip, res);

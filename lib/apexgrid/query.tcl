@@ -402,15 +402,12 @@ proc apexgrid::query_lut {args} {
 
 # The result dicts of query::point for the points of the lists VGSL VDSL
 # VSBL LL, in order. The C kernel ::apexgrid_c::query_mos (csrc/mosquery.c)
-# evaluates them all in one call when loaded; a point it marks "tcl" (every
-# point on which the reference raises an error, and every point of a table
-# with integer values) goes to the Tcl reference query::point, which then
-# raises the reference's error.
+# evaluates them all in one call when loaded, placed tables (point_p) too; a
+# point it marks "tcl" (every point on which the reference raises an error,
+# and every point of a table with integer values) goes to the Tcl reference
+# query::point, which then raises the reference's error.
 proc apexgrid::query::points {lut vgsl vdsl vsbl ll scale params} {
     if {![dict exists $lut ekv]} { set lut [prepare $lut] }
-    if {[dict exists $lut place]} {
-        return [lmap vgs $vgsl vds $vdsl vsb $vsbl l $ll { point_p $lut $vgs $vds $vsb $l $scale $params }]
-    }
     if {![llength [info commands ::apexgrid_c::query_mos]] || [::apexgrid::fast_disabled]} {
         return [lmap vgs $vgsl vds $vdsl vsb $vsbl l $ll { point $lut $vgs $vds $vsb $l $scale $params }]
     }
