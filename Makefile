@@ -19,7 +19,7 @@ HOLDERS  := sg13g2_inv_1 sg13g2_inv_4 sg13g2_nand2_2 sg13g2_buf_8
 GCORNERS := tt ss ff
 GLITCH   := $(foreach h,$(HOLDERS),$(foreach c,$(GCORNERS),$(foreach t,$(TEMPS),build/glitch/$(h)__$(c)__$(t).res)))
 
-.PHONY: deps deps-plot judge-ref report-format5 report-hv-budget report-lkinks report-mismatch hbt-tables report-hbt-accept report-hbt-caps report-nldm report-nldm-loads report-path report-path-slow report-path-fast report-glitch bench-glitch report-accept report-grids all tables libs c test bench bench-query report-caps report-formulas messages gates clean default sample-liberty
+.PHONY: deps deps-plot judge-ref report-format5 report-hv-budget report-lkinks report-mismatch hbt-tables report-hbt-accept report-hbt-caps report-nldm report-nldm-loads report-path report-path-slow report-path-fast report-glitch bench-glitch report-accept report-grids all tables libs c test bench bench-query bench-query-placed report-caps report-formulas messages gates clean default sample-liberty
 
 all: c tables libs
 
@@ -67,6 +67,12 @@ bench-query: c
 	$(TCLSH) bench/query_speed.tcl > reports/bench_query.md.tmp && mv reports/bench_query.md.tmp reports/bench_query.md \
 		|| { rm -f reports/bench_query.md.tmp; exit 1; }
 	@cat reports/bench_query.md
+
+bench-query-placed: c
+	@mkdir -p reports
+	$(TCLSH) bench/query_placed_speed.tcl > reports/bench_query_placed.md.tmp && mv reports/bench_query_placed.md.tmp reports/bench_query_placed.md \
+		|| { rm -f reports/bench_query_placed.md.tmp; exit 1; }
+	@cat reports/bench_query_placed.md
 
 report-grids:
 	$(TCLSH) tools/grid_study.tcl sg13_lv_nmos sg13_hv_pmos > reports/grid_tradeoff.md.tmp && mv reports/grid_tradeoff.md.tmp reports/grid_tradeoff.md

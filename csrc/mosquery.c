@@ -990,22 +990,43 @@ static double asinh_t(Ctx *c, double x)
     return ck(c, log(ck(c, x + ck(c, sqrt(ck(c, x * x + 1.0))))));
 }
 
-/* place::vds_axis: the VDS nodes of a row (the grid's VDS axis, nodes
- * 0..LAST uniform in the knee warp around VK), into OUT (ndv values). */
-static void vds_axis(Ctx *c, const Lut *L, int last, double vk, double *out)
+/* A knee VDS axis (place::vds_axis) worked out node by node: the grid's
+ * VDS axis VREF with nodes 1..LAST-1 solved in order (each from the one
+ * before), so a caller may stop at the nodes it reads. */
+typedef struct {
+    int last, done;             /* nodes 1..done solved (done >= last - 1: all) */
+    double vk, top, dl, a0, a1, lb, v;
+    double *out;                /* ndv values; unsolved entries hold VREF's */
+} Axis;
+
+/* place::vds_axis's set-up for knee voltage VK and node LAST into A (OUT,
+ * ndv values, receives the nodes). */
+static void axis_init(Ctx *c, const Lut *L, int last, double vk, Axis *A, double *out)
 {
-    double lam = L->vlam, beta = L->vbeta, c0 = L->vc0, top, dl, a0, a1, lb, v;
-    int k, it;
+    A->out = out;
+    A->last = last;
+    A->vk = vk;
+    A->done = 0;
+    A->v = 0.0;
     memcpy(out, L->dv, sizeof(double) * L->ndv);
-    if (last < 2) return;
-    top = L->dv[last];
-    dl = ck(c, beta * vk);
-    a0 = asinh_t(c, ck(c, -vk / dl));
-    a1 = asinh_t(c, ck(c, (top - vk) / dl));
-    lb = ck(c, log(ck(c, 1.0 + top / c0)));
-    v = 0.0;
-    for (k = 1; k < last; k++) {
-        double u = (double) k / last, lo = v, hi = top;
+    if (last < 2) {
+        A->done = L->ndv;
+        return;
+    }
+    A->top = L->dv[last];
+    A->dl = ck(c, L->vbeta * vk);
+    A->a0 = asinh_t(c, ck(c, -vk / A->dl));
+    A->a1 = asinh_t(c, ck(c, (A->top - vk) / A->dl));
+    A->lb = ck(c, log(ck(c, 1.0 + A->top / L->vc0)));
+}
+
+/* Solve the nodes of A up to index IDX (place::vds_axis's loop). */
+static void axis_upto(Ctx *c, const Lut *L, Axis *A, int idx)
+{
+    double lam = L->vlam, c0 = L->vc0, vk = A->vk, top = A->top, dl = A->dl, a0 = A->a0, a1 = A->a1, lb = A->lb;
+    int last = A->last, k, it;
+    for (k = A->done + 1; k <= idx && k < last; k++) {
+        double v = A->v, u = (double) k / last, lo = v, hi = top;
         double m = ck(c, v + (top - v) / (last - k + 1));
         /* Newton on w(v) = u, kept inside the bracket [lo, hi] by bisection */
         for (it = 0; it < 100; it++) {
@@ -1022,40 +1043,109 @@ static void vds_axis(Ctx *c, const Lut *L, int last, double vk, double *out)
             }
             m = n;
         }
-        v = m;
-        out[k] = v;
+        A->v = m;
+        A->out[k] = m;
+        A->done = k;
     }
-    out[last] = top;
 }
 
-/* place::vds_axis_dlnvk: d(VDS node)/d(ln Vk) of every node, into OUT. */
-static void vds_axis_dlnvk(Ctx *c, const Lut *L, int last, double vk, double *out)
+/* Can no node of A raise an error (a NaN) in the reference? True where the
+ * set-up's terms are finite and within bounds that keep every Newton step
+ * finite (z^2 finite, z + sqrt(z^2 + 1) > 0, dw finite and positive); then
+ * the nodes nobody reads may be left unsolved. */
+static int axis_safe(const Lut *L, const Axis *A)
 {
-    double e = ck(c, 1e-4 * vk), p[L->ndv], m[L->ndv];
-    int q;
-    vds_axis(c, L, last, ck(c, vk + e), p);
-    vds_axis(c, L, last, ck(c, vk - e), m);
-    for (q = 0; q < L->ndv; q++) out[q] = ck(c, (p[q] - m[q]) / (2.0 * e) * vk);
+    if (A->last < 2) return 1;
+    return isfinite(A->vk) && A->vk >= 1e-6 && A->vk <= 1e6 && A->top > 0 && A->top <= 1e6
+        && L->vc0 >= 1e-6 && L->vc0 <= 1e6 && L->vlam > 0 && L->vlam <= 1 && L->vbeta >= 1e-6 && L->vbeta <= 1e6
+        && isfinite(A->a0) && isfinite(A->a1) && A->a1 - A->a0 >= 1e-12 && isfinite(A->lb) && A->lb >= 1e-12;
 }
 
-/* query::qnodes: the query's VDS nodes YS on plane (KB, ML) at VGS in
- * bracket I of the plane's VGS axis, and their VGS slopes PS. */
-static void qnodes(Ctx *c, int kb, int ml, int i, double vgs, double *ys, double *ps)
+/* interp::bracket on the axis A, solving the nodes it reads. */
+static int axis_bracket(Ctx *c, const Lut *L, Axis *A, double x)
+{
+    int lo = 0, hi = L->ndv - 1;
+    if (L->ndv < 2) return 0;
+    while (hi - lo > 1) {
+        int mid = (lo + hi) / 2;
+        axis_upto(c, L, A, mid);
+        if (x < A->out[mid]) hi = mid; else lo = mid;
+    }
+    return lo;
+}
+
+/* query::qnodes: the query's VDS nodes on plane (kb, ml) at VGS in bracket
+ * I of the plane's VGS axis (YS) and their VGS slopes (PS, from
+ * place::vds_axis_dlnvk), solved only as far as read: Q keeps the state. */
+typedef struct {
+    int lazy, knee, pdone;
+    Axis y, p, m;               /* the axis at Vk, Vk + e, Vk - e */
+    double vk, e, dlc;
+    double *ys, *ps;
+} QNodes;
+
+/* Set up Q at (kb, ml, i, vgs) with YS, PS, PP, PM (ndv values each) for
+ * the nodes, their slopes and the two shifted axes. Without knee VDS or
+ * where an axis could raise, everything is worked out at once, as the
+ * reference does. */
+static void qnodes(Ctx *c, int kb, int ml, int i, double vgs, QNodes *Q, double *ys, double *ps, double *pp,
+                   double *pm)
 {
     const Lut *L = c->L;
     const double *gv = L->gax + (size_t) (kb + L->nsv * ml) * L->ngv;
-    double lc, dlc, vk;
-    int r = prow(L, i, kb, ml), q;
+    int r = prow(L, i, kb, ml), last, q;
+    double lc;
+    Q->ys = ys;
+    Q->ps = ps;
+    Q->knee = L->knee;
+    Q->lazy = 0;
+    Q->pdone = 1;
     if (!L->knee) {
         memcpy(ys, L->dv, sizeof(double) * L->ndv);
         for (q = 0; q < L->ndv; q++) ps[q] = 0.0;
         return;
     }
-    hermite_d(c, gv[i], gv[i + 1], L->kv[r], L->kv[r + 1], L->ks[r], L->ks[r + 1], vgs, &lc, &dlc);
-    vk = ck(c, exp(lc));
-    vds_axis(c, L, L->vlast[kb], vk, ys);
-    vds_axis_dlnvk(c, L, L->vlast[kb], vk, ps);
-    for (q = 0; q < L->ndv; q++) ps[q] = ck(c, ps[q] * dlc);
+    last = L->vlast[kb];
+    hermite_d(c, gv[i], gv[i + 1], L->kv[r], L->kv[r + 1], L->ks[r], L->ks[r + 1], vgs, &lc, &Q->dlc);
+    Q->vk = ck(c, exp(lc));
+    Q->e = ck(c, 1e-4 * Q->vk);
+    axis_init(c, L, last, Q->vk, &Q->y, ys);
+    axis_init(c, L, last, ck(c, Q->vk + Q->e), &Q->p, pp);
+    axis_init(c, L, last, ck(c, Q->vk - Q->e), &Q->m, pm);
+    if (!c->err && isfinite(Q->dlc) && axis_safe(L, &Q->y) && axis_safe(L, &Q->p) && axis_safe(L, &Q->m)) {
+        Q->lazy = 1;
+        Q->pdone = 0;
+        return;
+    }
+    axis_upto(c, L, &Q->y, L->ndv);
+    axis_upto(c, L, &Q->p, L->ndv);
+    axis_upto(c, L, &Q->m, L->ndv);
+    for (q = 0; q < L->ndv; q++) ps[q] = ck(c, ck(c, (pp[q] - pm[q]) / (2.0 * Q->e) * Q->vk) * Q->dlc);
+}
+
+/* The bracket of VDS among the query's nodes (solving what it reads, and
+ * the stencil around it). */
+static int qnodes_bracket(Ctx *c, QNodes *Q, double vds)
+{
+    const Lut *L = c->L;
+    int j;
+    if (!Q->lazy) return bracket(Q->ys, L->ndv, vds);
+    j = axis_bracket(c, L, &Q->y, vds);
+    axis_upto(c, L, &Q->y, j + 2);
+    return j;
+}
+
+/* The VGS slope of the query's node J (place::vds_axis_dlnvk times the
+ * slope of ln Vk), solving the shifted axes as far as J. */
+static double qnodes_p(Ctx *c, QNodes *Q, int j)
+{
+    const Lut *L = c->L;
+    if (!Q->pdone) {
+        axis_upto(c, L, &Q->p, j);
+        axis_upto(c, L, &Q->m, j);
+        return ck(c, ck(c, (Q->p.out[j] - Q->m.out[j]) / (2.0 * Q->e) * Q->vk) * Q->dlc);
+    }
+    return Q->ps[j];
 }
 
 /* query::ivalid: is index point (ig, jd, kb) inside the valid region? */
@@ -1086,7 +1176,8 @@ static int plane_p(Ctx *cx, int kb, int ml, double vgs, double vds, double T, do
 {
     const Lut *L = cx->L;
     const double *gv = L->gax + (size_t) (kb + L->nsv * ml) * L->ngv;
-    double t[4][4][NQ], xs[4], ys[4], x0, x1, h, yq[L->ndv], Pq[L->ndv], y0, y1;
+    double t[4][4][NQ], xs[4], ys[4], x0, x1, h, yq[L->ndv], Pq[L->ndv], pp[L->ndv], pm[L->ndv], y0, y1;
+    QNodes Q;
     double Fq[2], Gq[2], Gvq[2], Sq[2], Rq[2], Rvq[2], F, G, R;
     int have[4][4], a, b, bi, qi, i, j, logg, nvds = L->ndv, nr = L->ndv * L->nsv;
     static const int qs[5] = { T_CGG, T_CGD, T_CDD, T_B, Q_GSP };
@@ -1099,9 +1190,9 @@ static int plane_p(Ctx *cx, int kb, int ml, double vgs, double vds, double T, do
     x0 = gv[i];
     x1 = gv[i + 1];
     h = ck(c, x1 - x0);
-    qnodes(c, kb, ml, i, vgs, yq, Pq);
+    qnodes(c, kb, ml, i, vgs, &Q, yq, Pq, pp, pm);
     if (c->err) return ST_EMPTY;
-    j = bracket(yq, nvds, vds);
+    j = qnodes_bracket(c, &Q, vds);
     stencil(yq, nvds, j, ys);
     for (b = 0; b < 4; b++)
         for (a = 0; a < 4; a++) {
@@ -1114,7 +1205,7 @@ static int plane_p(Ctx *cx, int kb, int ml, double vgs, double vds, double T, do
     if (!have[1][1] || !have[2][1] || !have[1][2] || !have[2][2]) return ST_EMPTY;
     logg = t[1][1][T_GDS] > 0 && t[2][1][T_GDS] > 0 && t[1][2][T_GDS] > 0 && t[2][2][T_GDS] > 0;
     for (bi = 0; bi < 2; bi++) {
-        double *n0 = t[1][bi + 1], *n1 = t[2][bi + 1], Pb = Pq[j + bi], Fp0, Fp1, IS, Re = MISS;
+        double *n0 = t[1][bi + 1], *n1 = t[2][bi + 1], Fp0, Fp1, IS, Re = MISS;
         b = bi + 1;
         /* path slopes along the u-line */
         Fp0 = ck(c, n0[T_R] + n0[T_SD] * n0[Q_P]);
@@ -1152,7 +1243,7 @@ static int plane_p(Ctx *cx, int kb, int ml, double vgs, double vds, double T, do
         } else if (!IS_MISS(Re)) {
             /* the EKV cubic's slope is the path derivative of F: less Sd P;
              * query::r_blend */
-            double Rs = ck(c, Re - Sq[bi] * Pb), Rc = prow_cubic(c, t, have, b, T_R, xs, vgs);
+            double Rs = ck(c, Re - Sq[bi] * qnodes_p(c, &Q, j + bi)), Rc = prow_cubic(c, t, have, b, T_R, xs, vgs);
             if (IS_MISS(Rc)) {
                 Rq[bi] = Rs;
             } else {

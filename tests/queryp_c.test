@@ -149,6 +149,33 @@ test queryp_c-4.3 {the kernel reads query::gds_free_imin at each call: with it r
     set apexgrid::query::gds_free_imin $saved
 } -result {{} 0 1}
 
+test queryp_c-4.4 {kernel = reference on copies without gmg (gm/ID along VGS from the EKV cubic, r_blend) and without gdsb (no VSB slope of ln gds, no B at VDS = 0)} -body {
+    need_c query_mos
+    set out {}
+    set s 60
+    foreach d {pqk pqg} {
+        foreach drop {gmg gdsb} {
+            set l $lut($d)
+            dict unset l packed $drop
+            set c [compare $l [apexgrid::validate::points $l 80 [incr s]]]
+            lappend out [dict get $c bad] [dict get $c fallback] [expr {[dict get $c ok] + [dict get $c near]}]
+        }
+    }
+    set out
+} -result {{} 0 80 {} 0 80 {} 0 80 {} 0 80}
+
+test queryp_c-4.5 {kernel = reference where the query's VDS axes are solved all at once (knee lam 0.0, outside the bounds for solving on demand) and where they raise (beta 0.0: every point is the reference's error, left to Tcl)} -body {
+    need_c query_mos
+    set out {}
+    foreach {k v} {lam 0.0 beta 0.0} {
+        set l $lut(pqk)
+        dict set l place vds $k $v
+        set c [compare $l [apexgrid::validate::points $l 60 [string length $k]]]
+        lappend out [dict get $c bad] [dict get $c fallback] [dict get $c ok] [dict get $c near] [dict get $c error]
+    }
+    list [lrange $out 0 1] [expr {[lindex $out 2] + [lindex $out 3]}] [lindex $out 4] [lrange $out 5 end]
+} -result {{{} 0} 60 0 {{} 0 0 0 60}}
+
 test queryp_c-5.1 {a placed table the kernel does not take (an integer node in pax, no pax) goes to the Tcl reference, point by point} -body {
     need_c query_mos
     set l $lut(pqk)
