@@ -170,6 +170,7 @@ doc/method.md, section 1.
 | `-j3 judge-ref` | the judge's reference sets: 4000 points (seed 11) per table of the format-5 study, about a minute each | build/judge/ |
 | `-j3 report-format5` (`F5CHOICES="T ..."`) | grid choices of the format-5 study: bytes, acceptance and the judge | reports/format5.md |
 | `bench`, `bench-query` | char_lut overhead, query speed | reports/bench_char.md, bench_query.md |
+| `bench-query-placed` | query speed on placed tables, C against Tcl | reports/bench_query_placed.md |
 | `-j report-glitch` | crosstalk against transistor transients (about an hour at -j8) | reports/glitch.md |
 | `bench-glitch` | glitch_estimate speed | reports/bench_glitch.md |
 | `-j8 report-nldm`, `-j8 report-nldm-loads` | Liberty tables against the kit and transients | reports/nldm.md, nldm_loads.md |

@@ -16,6 +16,7 @@ this folder.
 | acceptance_notes.md | the measured reasons for the HV misses (kinks in L, the gm/ID blend, what the 5 % bound costs), included in acceptance.md | written by hand; read by tools/acceptance.tcl |
 | bench_char.md | char_lut against bare ngspice of the same deck (overhead) | `make bench` |
 | bench_query.md | query_lut (Tcl and C kernel) against ngspice .op, points per second | `make bench-query` |
+| bench_query_placed.md | query_lut on placed tables (format 5), C kernel against the Tcl reference, points per second | `make bench-query-placed` |
 | bench_glitch.md | glitch_estimate against the same cases in one ngspice session, per case | `make bench-glitch` |
 | cap_check.md | stored capacitance sums against .ac | `make report-caps` |
 | formulas.md | incomplete-grid point counts and equations (13), (14) against counted arrays | `make report-formulas` |
