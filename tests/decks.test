@@ -113,6 +113,14 @@ test decks-6 {every deck the code writes to ngspice is one thread, and together 
         {define_device n -model sg13_lv_nmos -wref 1e-6
          define_grid n -vgs {0 0.6 1.2} -vds {0 0.6 1.2} -vsb {0 0.3} -l {0.13e-6 1e-6}
          char_lut n -corner tt -temp 27 -force}
+        {define_device pp -model sg13_lv_nmos -wref 1e-6
+         define_grid pp -vgs {0 0.6 1.2} -vds {0 0.6 1.2} -vsb {0 0.3} -l {0.13e-6 1e-6} -place vgs
+         set g [apexgrid::device_get pp grid]
+         set lay [apexgrid::igrid::layout $g [apexgrid::device_constraint pp] 1]
+         set pax [dict get [apexgrid::place::prepare [dict create layout $lay grid $g temp 27 \
+             place {vgs {lam 0.5 width 0.25 vds_vt 0.3 vt {0.4 0.4 0.4 0.4}}}]] pax]
+         apexgrid::sweep::placed_run pp tt 27 [apexgrid::igrid::sweeps $lay] $pax 0 \
+             [apexgrid::sweep::drain_steps $lay $g $pax 0 {} 0.0257] 1}
         {apexgrid::directop::run sg13_lv_nmos tt 27 1e-6 {{0.6 0.6 0 0.13e-6}}}
         {apexgrid::capcheck::run sg13_lv_nmos tt 27 1e-6 [apexgrid::capcheck::points sg13_lv_nmos 2 7 {0.13e-6}]}
         {define_device z -model npn13G2

@@ -54,6 +54,7 @@ Every error is raised with `-errorcode {APEXGRID N}` and text `APEXGRID-N: ...`;
 | APEXGRID-310 | job %s: width W = '%s' m is not a positive number |
 | APEXGRID-311 | job %s: the sweep rectangles do not reach every stored point of the incomplete grid |
 | APEXGRID-312 | job %s: the deck does not start its .control block with 'set num_threads=1' (%s); every ngspice run is one thread |
+| APEXGRID-313 | char_lut: device %s has both placed nodes (define_grid -place) and mismatch shifts (define_device -shift); the placed sweep has no shifted instances |
 
 ## characterisation
 
@@ -80,6 +81,10 @@ Every error is raised with `-errorcode {APEXGRID N}` and text `APEXGRID-N: ...`;
 | APEXGRID-509 | %s: option %s: %s is a directory; give the path of a file |
 | APEXGRID-510 | %s is malformed: %s (not a file as write_lut writes it, or changed since) |
 | APEXGRID-511 | write_lut: option -params: the table of %s holds no %s (it holds %s) |
+| APEXGRID-520 | define_grid: option -place cannot go with -allow_negative: placed nodes span from the first reference node to the last one the rating keeps |
+| APEXGRID-521 | write_lut: option -format raw cannot hold the table of %s: its nodes are placed (define_grid -place) and a raw file has no field for them; write -format lut |
+| APEXGRID-522 | write_lut: option -steps: the table of %s places its VDS nodes from %s at VDS = 0 coded with %s; a file coding it with %s would put its nodes elsewhere |
+| APEXGRID-523 | %s: its place line is not a placement this reader knows: %s |
 | APEXGRID-540 | read_lut -file %s: its provenance sidecar %s has SHA-256 %s where the header says %s (the sidecar of another table, or changed since; without it the table reads with no provenance prose) |
 | APEXGRID-541 | read_lut -file %s: the decoded codes have CRC-32 %s where the header says %s (a damaged payload, or floating-point arithmetic that gives the predictors other guides than the writer's) |
 
