@@ -1,5 +1,5 @@
-# Format 5 of the lut file (store.tcl): three committed format 4 tables
-# written as format 5 and read back code for code, and smaller; every
+# Format 5 of the lut file (store.tcl): three format 4 tables (tests/cases/format4,
+# the committed tables of format 4 before format 5) written as format 5 and read back code for code, and smaller; every
 # predictor mode inverts exactly; the provenance sidecar and its hash; the
 # place line; damaged payloads give numbered errors.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -8,7 +8,7 @@ set ::tabs {sg13_hv_nmos_tt_m40 sg13_hv_pmos_ss_27 sg13_lv_pmos_ss_m40}
 set ::out [file join [temporaryDirectory] codec]
 file mkdir $::out
 foreach t $::tabs {
-    set src [file join $::repo tables $t.lut]
+    set src [file join $::testdir cases format4 $t.lut]
     set ::id4($t) [read_lut -file $src -device c4_$t]
     set ::file5($t) [file join $::out $t.lut]
     set ::bytes5($t) [write_lut c4_$t -corner [lindex $::id4($t) 1] -temp [lindex $::id4($t) 2] -file $::file5($t)]
@@ -37,9 +37,9 @@ proc repacked {t name script} {
     spit [file join $::out $name] "[string range $d 0 $pos]payload [string length $pay]\n$pay" wb
 }
 
-test codec-1 {format 4 files still read: the committed tables are format 4 and give every parameter they hold} -body {
+test codec-1 {format 4 files still read: the three format 4 tables give every parameter they hold} -body {
     lmap t $::tabs {
-        set h [slurp [file join $::repo tables $t.lut] rb]
+        set h [slurp [file join $::testdir cases format4 $t.lut] rb]
         list [regexp -line {^format apexgrid-lut 4$} $h] [llength [apexgrid::store::held_params [apexgrid::lut_get {*}$::id4($t)]]]
     }
 } -result {{1 10} {1 10} {1 10}}

@@ -57,7 +57,7 @@ test judge-3.1 {the seed rule: no judge set draws with a seed of the acceptance 
     set acc [dict values $apexgrid::validate::accept_sets]
     set seeds [lmap {k s} $apexgrid::validate::judge_sets { lindex $s 1 }]
     list [lmap s $seeds { expr {$s in $acc} }] [llength [lsort -unique $seeds]] [lsort -integer $acc]
-} -result {{0 0 0 0} 4 {1 2}}
+} -result {{0 0 0 0 0} 5 {1 2}}
 
 test judge-4.1 {judge_load: a missing reference set is error 1201, one of another table 1202} -body {
     set f [makeFile {model sg13_hv_pmos corner ss temp 27} ref_other.ref]
@@ -93,7 +93,7 @@ test judge-5.1 {judge_ref, judge_load and judge end to end on a tiny grid: every
     char_lut jn -corner tt -temp 27
     set j [apexgrid::validate::judge jn [apexgrid::lut_get jn tt 27] [apexgrid::validate::judge_load $f sg13_lv_nmos tt 27]]
     set acc [dict values $apexgrid::validate::accept_sets]
-    list [expr {[dict get $ref w] == 2e-6}] [llength [dict get $ref ref]] [lmap s {ref plane vsb l} { dict get $j $s gds n }] \
+    list [expr {[dict get $ref w] == 2e-6}] [llength [dict get $ref ref]] [lmap s {ref plane vsb l vds} { dict get $j $s gds n }] \
         [lsort -integer -unique [lmap s $::seeds { if {$s in $acc} { set s } else continue }]] \
         [lsort -integer -unique [lmap s $::seeds { if {$s >= 11} { set s } else continue }]] \
         [expr {[dict get $j ref id worst] > 0 && [dict get $j ref id worst] < 1}]
@@ -101,7 +101,7 @@ test judge-5.1 {judge_ref, judge_load and judge end to end on a tiny grid: every
     set apexgrid::validate::judge_sets $saved
     rename ::tcl::mathfunc::srand {}
     rename ::judge_srand ::tcl::mathfunc::srand
-} -result {1 24 {24 8 8 8} {} {11 12 13 14} 1}
+} -result {1 24 {24 8 8 8 8} {} {11 12 13 14 15} 1}
 
 # the report tool on a planted build folder: T at the budget, F1 one byte
 # over it and better in all three, F2 larger and no better than F1
@@ -129,7 +129,7 @@ test judge-6.1 {format5_report on planted rows: one table row per choice (T firs
         {| T | 4 | 24 x 12 x 6 x 9 | 51200 | yes | 8.56 (3) | 8.01 (3) | 27.77 (3) | 8.56 (3) | 8.01 (3) | 27.77 (3) | 30.00 (3) | 50.00 (1) | 50.00 (1) | 50.00 (1) |}
         {| F1 | 5 | 24 x 12 x 6 x 9 | 51201 | no | 4.00 (3) | 4.50 (3) | 5.00 (3) | 4.00 (3) | 4.50 (3) | 5.00 (3) | 20.00 (3) | 50.00 (1) | 50.00 (1) | 50.00 (1) |}
         {| F2 | 5 | 24 x 12 x 6 x 9 | 60000 | no | 5.00 (3) | 4.50 (3) | 5.00 (3) | 5.00 (3) | 4.50 (3) | 5.00 (3) | 10.00 (3) | 50.00 (1) | 50.00 (1) | 50.00 (1) |}
-        {| T | 10.00 (1) / 10.00 (1) / 10.00 (1) | 20.00 (1) / 20.00 (1) / 20.00 (1) | 30.00 (1) / 30.00 (1) / 30.00 (1) |}
+        {| T | - | 10.00 (1) / 10.00 (1) / 10.00 (1) | 20.00 (1) / 20.00 (1) / 20.00 (1) | 30.00 (1) / 30.00 (1) / 30.00 (1) |}
         {| sg13_hv_nmos tt -40 C | T | 4 | 51200 | 8.56 | 8.01 | 27.77 | yes |}
         {| sg13_hv_nmos tt -40 C | F1 | 5 | 51201 | 4.00 | 4.50 | 5.00 | yes |}
         {| sg13_hv_nmos tt -40 C | F2 | 5 | 60000 | 5.00 | 4.50 | 5.00 | no |}

@@ -29,11 +29,29 @@ set g [dict get $lut grid]
 set res [dict create model $model corner $corner temp $temp name $name text [dict get $choice text] format $format \
     bytes $bytes within [apexgrid::gate::within lut.budget $bytes] \
     shape [join [lmap k {vgs vds vsb l} { llength [dict get $g $k] }] " x "] stored [dict get $r stored]]
+# the committed format-4 grid T at the same points and references, so
+# format 4 and format 5 are compared side by side on one point set
+if {$name ne "T"} {
+    char_choice $model [f5_choices $model] T $corner $temp
+    set tlut [apexgrid::lut_get r_${model}_T $corner $temp]
+}
 foreach {n seed} $apexgrid::validate::accept_sets {
     set a [apexgrid::validate::accept r_$dev $lut $n $seed 2]
     dict set res n$n [apexgrid::validate::row_stats [dict get $a rows]]
     dict set res floor$n [dict get $a floor]
+    if {[info exists tlut]} {
+        set pts [lmap row [dict get $a rows] { dict get $row point }]
+        set refs [lmap row [dict get $a rows] {
+            set d {}
+            foreach p {id gm gds cgg cgd cdd} { dict set d $p [dict get $row ref_$p] }
+            set d
+        }]
+        set c [apexgrid::validate::compare r_${model}_T $tlut $pts $refs [dict get $a floor] [dict get $a T] \
+            [expr {2 * [dict get $tlut wref]}]]
+        dict set res t_same$n [apexgrid::validate::row_stats [dict get $c rows]]
+    }
 }
+dict set res committed [expr {[dict get [committed_choice $model $corner $temp] name] eq $name}]
 dict set res judge [apexgrid::validate::judge r_$dev $lut $ref]
 dict set res judge_floor [dict get $ref floor]
 apexgrid::store::atomic_write $out $res

@@ -63,20 +63,80 @@ foreach {key trs} $tables {
     puts "| grid | format | VGS x VDS x VSB x L | bytes | within budget | $na pts: ID | gm | gds | $nb pts: ID | gm | gds | Cgg | judge $nr pts: ID | gm | gds |"
     puts "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
     foreach r $trs {
-        puts [format "| %s | %s | %s | %d | %s | %s | %s | %s | %s |" [dict get $r name] [dict get $r format] [dict get $r shape] \
+        set nm [dict get $r name]
+        if {[dict exists $r committed] && [dict get $r committed]} { set nm "**$nm** (committed)" }
+        puts [format "| %s | %s | %s | %d | %s | %s | %s | %s | %s |" $nm [dict get $r format] [dict get $r shape] \
             [dict get $r bytes] [expr {[apexgrid::gate::within lut.budget [dict get $r bytes]] ? "yes" : "no"}] [cells $r n$na] [cells $r n$nb] \
             [cell [dict get $r n$nb cgg]] [cells $r {judge ref}]]
     }
     puts "\nThe judge by direction, ID / gm / gds:\n"
-    puts "| grid | VSB, L on nodes | L on a node, VSB free | VSB on a node, L free |"
-    puts "| --- | --- | --- | --- |"
+    puts "| grid | VGS, VSB, L on nodes (VDS alone) | VSB, L on nodes (VGS x VDS) | L on a node, VSB free | VSB on a node, L free |"
+    puts "| --- | --- | --- | --- | --- |"
     foreach r $trs {
-        puts [format "| %s | %s | %s | %s |" [dict get $r name] [triple $r {judge plane}] [triple $r {judge vsb}] [triple $r {judge l}]]
+        set vd [expr {[dict exists $r judge vds] ? [triple $r {judge vds}] : "-"}]
+        puts [format "| %s | %s | %s | %s | %s |" [dict get $r name] $vd [triple $r {judge plane}] [triple $r {judge vsb}] [triple $r {judge l}]]
     }
     puts "\nGrids:\n"
     foreach r $trs { puts "- [dict get $r name]: [dict get $r text]" }
     puts ""
 }
+
+# the committed format-5 table and the format-4 grid T on the same points
+puts "## Format 4 and format 5 on the same points\n"
+puts "The committed table of each of the three (tools/grids.tcl, committed_choice: the judge's choice among those within"
+puts "the budget) and the format-4 grid T, queried at the same acceptance points against the same ngspice references"
+puts "(the points drawn off the format-5 table's nodes). Worst % (points over $bound %).\n"
+puts "| table | grid | bytes | points | ID | gm | gds | Cgg |"
+puts "| --- | --- | --- | --- | --- | --- | --- | --- |"
+foreach {key trs} $tables {
+    foreach r $trs {
+        if {![dict exists $r committed] || ![dict get $r committed] || ![dict exists $r t_same$na]} continue
+        foreach n [list $na $nb] {
+            puts [format "| %s %s %s C | %s (format %s) | %d | %d | %s | %s |" {*}$key [dict get $r name] [dict get $r format] \
+                [dict get $r bytes] $n [cells $r n$n] [cell [dict get $r n$n cgg]]]
+            puts [format "| %s %s %s C | T (format 4) | | %d | %s | %s |" {*}$key $n [cells $r t_same$n] [cell [dict get $r t_same$n cgg]]]
+        }
+    }
+}
+puts ""
+
+# what the committed table still misses, by direction and by byte
+puts "## What is still missing\n"
+set dirs {vds "VDS alone (VGS, VSB, L on nodes)" plane "VGS x VDS (VSB, L on nodes)" vsb "VSB (L on a node)" l "L (VSB on a node)"}
+foreach {key trs} $tables {
+    set rc ""
+    foreach r $trs { if {[dict exists $r committed] && [dict get $r committed]} { set rc $r } }
+    if {$rc eq ""} continue
+    set miss {}
+    foreach n [list $na $nb] {
+        foreach p {id gm gds} {
+            if {[dict get $rc n$n $p over]} { lappend miss [format "%s %.2f %% at %d points (%d over)" $p [expr {100 * [dict get $rc n$n $p worst]}] $n [dict get $rc n$n $p over]] }
+        }
+    }
+    set head [format "- %s %s %s C, committed %s (%d bytes): " {*}$key [dict get $rc name] [dict get $rc bytes]]
+    if {![llength $miss]} { puts "$head ID, gm and gds within $bound % at both point sets."; continue }
+    puts "$head[join $miss {; }]."
+    set dl {}
+    foreach {d what} $dirs {
+        if {![dict exists $rc judge $d]} continue
+        lappend dl [format "%s %.2f / %.2f / %.2f %%" $what {*}[lmap p {id gm gds} { expr {100 * [dict get $rc judge $d $p worst]} }]]
+    }
+    puts "  By direction (the judge's sets, worst ID / gm / gds): [join $dl {; }]."
+    set ok ""
+    foreach r [lsort -command {apply {{a b} { expr {[dict get $a bytes] - [dict get $b bytes]} }}} $trs] {
+        set good 1
+        foreach n [list $na $nb] { foreach p {id gm gds} { if {[dict get $r n$n $p over]} { set good 0 } } }
+        if {$good && $ok eq ""} { set ok $r }
+    }
+    if {$ok ne ""} {
+        puts [format "  By byte: the smallest measured grid within %s %% at both point sets is %s, %d bytes: %d bytes over the budget." \
+            $bound [dict get $ok name] [dict get $ok bytes] [expr {[dict get $ok bytes] - $budget}]]
+    } else {
+        set big [lindex [lsort -integer [lmap r $trs { dict get $r bytes }]] end]
+        puts [format "  By byte: no measured grid up to %d bytes is within %s %% at both point sets." $big $bound]
+    }
+}
+puts ""
 
 # a choice is on the frontier when no choice of its table with fewer bytes
 # has each of the three worst errors at most as large

@@ -172,11 +172,12 @@ proc fr_main {} {
     if {![llength $files]} {
         puts "No tables/*.lut exist at this run; section 2 checks the same counts on the grids.\n"
     } else {
-        puts "Each file read with `read_lut -file`. *packed* = length of the packed 1D vector of every one of the $N"
-        puts "parameters (all equal or the row says so); *rows sum* = sum over the offset-array rows of (hi-lo+1),"
+        puts "Each file read with `read_lut -file`. *packed* = length of the packed 1D vector of every parameter the"
+        puts "file lists (all equal or the row says so); *rows sum* = sum over the offset-array rows of (hi-lo+1),"
         puts "times nL; *header* = the file's own `points` line; *direct* = fr_count with the file's constraint"
         puts "(no igrid::layout) times nL. The state is 'exact' when all four agree and valid = nvalid3 x nL"
-        puts "matches the direct valid count.\n"
+        puts "matches the direct valid count. On placed nodes (format 5) the counts are those of the reference axes,"
+        puts "which the ratings cut: a placement moves the nodes' voltages, not their indices.\n"
         puts "| file | grid (VGS x VDS x VSB x L) | full | valid | packed | rows sum | header | direct | saving (14) | state |"
         puts "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |"
         set nexact 0
@@ -207,7 +208,8 @@ proc fr_main {} {
             set dvalid [expr {[dict get $dc valid] * $nl}]
             set bad {}
             if {[llength $lens_p] != 1} { lappend bad "packed lengths differ: $lens_p" }
-            if {[dict size [dict get $lut packed]] != $N} { lappend bad "[dict size [dict get $lut packed]] parameters, not $N" }
+            set nh [expr {[dict exists $hdr params] ? [llength [dict get $hdr params]] : $N}]
+            if {[dict size [dict get $lut packed]] != $nh} { lappend bad "[dict size [dict get $lut packed]] parameters, the header lists $nh" }
             foreach {what x} [list "rows sum" $rsum header $hp direct $direct] {
                 if {$x ne [lindex $lens_p 0]} { lappend bad "$what $x != packed [lindex $lens_p 0]" }
             }

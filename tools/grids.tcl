@@ -53,7 +53,7 @@ proc table_choice {{model sg13_lv_nmos}} {
 # tables of format 5 (placed nodes, reports/format5.md) take their choice of
 # format5_choices, chosen by the judge (tools/judge.tcl); the others T.
 proc committed_choice {model corner temp} {
-    set f5 {sg13_hv_nmos,tt,-40 F5 sg13_hv_pmos,ss,27 F5 sg13_lv_pmos,ss,-40 F5}
+    set f5 {sg13_hv_nmos,tt,-40 Q2 sg13_hv_pmos,ss,27 Q3 sg13_lv_pmos,ss,-40 Q1}
     if {[dict exists $f5 $model,$corner,$temp]} {
         set name [dict get $f5 $model,$corner,$temp]
         foreach c [format5_choices $model] { if {[dict get $c name] eq $name} { return $c } }

@@ -151,10 +151,11 @@ proc apexgrid::validate::outside {result} {
 # dense set simulated once per table (tools/judge_ref.tcl); plane, vsb and l
 # are simulated per choice: VSB and L on table nodes (the error within a
 # VGS-VDS plane), L on a node with VSB free (plane + VSB), VSB on a node
-# with L free (plane + L). Each: {count seed axes-on-nodes}.
+# with L free (plane + L); vds has VGS on the table's own node of the
+# point's plane as well (VDS alone). Each: {count seed axes-on-nodes}.
 namespace eval apexgrid::validate {
     variable accept_sets {200 1 1000 2}
-    variable judge_sets {ref {4000 11 {}} plane {300 12 {vsb l}} vsb {300 13 l} l {300 14 vsb}}
+    variable judge_sets {ref {4000 11 {}} plane {300 12 {vsb l}} vsb {300 13 l} l {300 14 vsb} vds {300 15 {vsb l vgs}}}
 }
 
 # Worst, median and count outside gate GATE of the errors ERRS: a dict
@@ -240,11 +241,33 @@ proc apexgrid::validate::judge {dev lut ref} {
             lassign [dict get $span $k] lo hi
             dict set grid $k [lmap x [dict get $g $k] { if {$x >= $lo && $x <= $hi} { set x } else continue }]
         }
-        set pts [draw $grid [dict get $ref constraint] $n $seed $on 0]
+        if {"vgs" in $on} {
+            # VGS on the table's own nodes of the point's plane (placed
+            # nodes differ per plane), VSB and L on nodes: VDS alone
+            set pts [lmap p [draw $grid [dict get $ref constraint] $n $seed [lsearch -all -inline -not $on vgs] 0] {
+                snap_vgs $lut $p [dict get $ref constraint]
+            }]
+        } else {
+            set pts [draw $grid [dict get $ref constraint] $n $seed $on 0]
+        }
         set sim [::apexgrid::directop::run [dict get $ref model] [dict get $ref corner] [dict get $ref temp] $w $pts [dict get $ref ng]]
         dict set out $name [row_stats [dict get [compare $dev $lut $pts $sim $fl $T $w] rows]]
     }
     return $out
+}
+
+# Point P ({vgs vds vsb l}, VSB and L on nodes of LUT) with VGS moved to the
+# nearest node of its plane's VGS axis that keeps it valid under CONS.
+proc apexgrid::validate::snap_vgs {lut p cons} {
+    lassign $p vgs vds vsb l
+    set kb [lsearch -real -exact [dict get $lut grid vsb] $vsb]
+    set ml [lsearch -real -exact [dict get $lut grid l] $l]
+    set best ""
+    foreach v [::apexgrid::place::plane_vgs [::apexgrid::query::prepare $lut] $kb $ml] {
+        if {![::apexgrid::igrid::valid $cons $v $vds $vsb]} continue
+        if {$best eq "" || abs($v - $vgs) < abs($best - $vgs)} { set best $v }
+    }
+    list $best $vds $vsb $l
 }
 
 namespace eval apexgrid {

@@ -11,10 +11,14 @@ report, regenerated, shows the figure within its bound.
 
 | figure | bound | measured | where |
 | --- | --- | --- | --- |
-| sg13_hv_nmos tt -40 C committed table, ID at 200 off-grid points (seed 1) | 5 % | 8.69 % worst, 4 of 200 points over | reports/acceptance.md |
-| sg13_hv_nmos tt -40 C committed table, gm at 200 off-grid points (seed 1) | 5 % | 8.21 % worst, 4 of 200 points over | reports/acceptance.md |
-| sg13_hv_nmos tt -40 C committed table, gds at 200 off-grid points (seed 1) | 5 % | 19.51 % worst, 8 of 200 points over | reports/acceptance.md |
-| sg13_hv_nmos tt -40 C committed table, Cgg at 200 off-grid points (seed 1) | 25 % | 27.2 % worst, 3 of 200 points over | reports/acceptance.md |
+| sg13_hv_nmos tt -40 C committed table (format 5, grid Q2, 50,064 bytes), gds at 200 off-grid points (seed 1) | 5 % | 6.45 % worst, 2 of 200 points over | reports/acceptance.md |
+| sg13_hv_nmos tt -40 C committed table (format 5, grid Q2), gds at 1000 held-out points (seed 2) | 5 % | 11.94 % worst, 3 of 1000 over | reports/format5.md |
+| sg13_hv_nmos tt -40 C committed table (format 5, grid Q2), Cgg at 1000 held-out points (seed 2) | 25 % | 26.10 % worst, 3 of 1000 over | reports/format5.md |
+| sg13_hv_pmos ss 27 C committed table (format 5, grid Q3, 50,550 bytes), ID at 1000 held-out points (seed 2) | 5 % | 6.42 % worst, 1 of 1000 over | reports/format5.md |
+| sg13_hv_pmos ss 27 C committed table (format 5, grid Q3), gm at 1000 held-out points (seed 2) | 5 % | 6.16 % worst, 1 of 1000 over | reports/format5.md |
+| sg13_hv_pmos ss 27 C committed table (format 5, grid Q3), gds at 1000 held-out points (seed 2) | 5 % | 8.08 % worst, 3 of 1000 over | reports/format5.md |
+| sg13_hv_nmos tt -40 C: a grid within 5 % on ID, gm, gds at both acceptance sets, within the byte budget | 51,200 bytes | none measured: the nearest, Q1 (56,179 bytes, 4,979 over), misses gds at 200 points (5.23 %, 1 over); for Q2 the judge puts the rest in VSB (gds 5.83 %) and VGS (in-plane gds 4.57 % against 3.45 % for VDS alone) | reports/format5.md |
+| sg13_hv_pmos ss 27 C: a grid within 5 % on ID, gm, gds at both acceptance sets, within the byte budget | 51,200 bytes | none measured up to 75,832 bytes (P3: gds 7.75 % at 1000 points); for Q3 the judge puts it in VGS (in-plane gds 11.11 % against 3.94 % for VDS alone) and VSB (gds 13.12 %) | reports/format5.md |
 | sg13_hv_nmos tt 27 C committed table, ID at 200 off-grid points (seed 1) | 5 % | 6.93 % worst, 2 of 200 points over | reports/acceptance.md |
 | sg13_hv_nmos tt 27 C committed table, gm at 200 off-grid points (seed 1) | 5 % | 6.21 % worst, 2 of 200 points over | reports/acceptance.md |
 | sg13_hv_nmos tt 27 C committed table, gds at 200 off-grid points (seed 1) | 5 % | 10.41 % worst, 6 of 200 points over | reports/acceptance.md |
@@ -39,14 +43,9 @@ report, regenerated, shows the figure within its bound.
 | sg13_hv_pmos tt -40 C committed table, gds at 200 off-grid points (seed 1) | 5 % | 13.15 % worst, 5 of 200 points over | reports/acceptance.md |
 | sg13_hv_pmos tt 27 C committed table, gds at 200 off-grid points (seed 1) | 5 % | 8.17 % worst, 3 of 200 points over | reports/acceptance.md |
 | sg13_hv_pmos tt 125 C committed table, gds at 200 off-grid points (seed 1) | 5 % | 7.01 % worst, 2 of 200 points over | reports/acceptance.md |
-| sg13_hv_pmos ss 27 C committed table, ID at 200 off-grid points (seed 1) | 5 % | 5.25 % worst, 2 of 200 points over | reports/acceptance.md |
-| sg13_hv_pmos ss 27 C committed table, gds at 200 off-grid points (seed 1) | 5 % | 23.53 % worst, 8 of 200 points over | reports/acceptance.md |
 | sg13_hv_pmos ff 27 C committed table, gds at 200 off-grid points (seed 1) | 5 % | 8.91 % worst, 2 of 200 points over | reports/acceptance.md |
 | sg13_hv_pmos sf 27 C committed table, gds at 200 off-grid points (seed 1) | 5 % | 7.64 % worst, 3 of 200 points over | reports/acceptance.md |
 | sg13_hv_pmos fs 27 C committed table, gds at 200 off-grid points (seed 1) | 5 % | 9.55 % worst, 7 of 200 points over | reports/acceptance.md |
-| sg13_hv_nmos tt -40 C, grid T (48836 bytes), ID at 1000 held-out points (seed 2) | 5 % | 8.56 % worst, 16 of 1000 over | reports/hv_budget.md |
-| sg13_hv_nmos tt -40 C, grid T (48836 bytes), gm at 1000 held-out points (seed 2) | 5 % | 8.01 % worst, 16 of 1000 over | reports/hv_budget.md |
-| sg13_hv_nmos tt -40 C, grid T (48836 bytes), gds at 1000 held-out points (seed 2) | 5 % | 27.77 % worst, 38 of 1000 over | reports/hv_budget.md |
 | sg13_hv_nmos tt -40 C, grid B1 (63483 bytes), ID at 1000 held-out points (seed 2) | 5 % | 8.62 % worst, 10 of 1000 over | reports/hv_budget.md |
 | sg13_hv_nmos tt -40 C, grid B1 (63483 bytes), gm at 1000 held-out points (seed 2) | 5 % | 8.47 % worst, 10 of 1000 over | reports/hv_budget.md |
 | sg13_hv_nmos tt -40 C, grid B1 (63483 bytes), gds at 1000 held-out points (seed 2) | 5 % | 32.58 % worst, 29 of 1000 over | reports/hv_budget.md |
@@ -61,9 +60,6 @@ report, regenerated, shows the figure within its bound.
 | sg13_hv_nmos ss 27 C, grid B3 (119161 bytes), gds at 1000 held-out points (seed 2) | 5 % | 5.71 % worst, 3 of 1000 over | reports/hv_budget.md |
 | sg13_hv_nmos tt -40 C, grid B3 (122501 bytes), gds at 1000 held-out points (seed 2) | 5 % | 7.48 % worst, 5 of 1000 over | reports/hv_budget.md |
 | sg13_hv_nmos tt 27 C, grid B3 (119489 bytes), gds at 1000 held-out points (seed 2) | 5 % | 6.08 % worst, 1 of 1000 over | reports/hv_budget.md |
-| sg13_hv_pmos ss 27 C, grid T (47292 bytes), ID at 1000 held-out points (seed 2) | 5 % | 14.53 % worst, 12 of 1000 over | reports/hv_budget.md |
-| sg13_hv_pmos ss 27 C, grid T (47292 bytes), gm at 1000 held-out points (seed 2) | 5 % | 13.88 % worst, 10 of 1000 over | reports/hv_budget.md |
-| sg13_hv_pmos ss 27 C, grid T (47292 bytes), gds at 1000 held-out points (seed 2) | 5 % | 39.46 % worst, 33 of 1000 over | reports/hv_budget.md |
 | sg13_hv_pmos ff 27 C, grid B3 (120350 bytes), gds at 1000 held-out points (seed 2) | 5 % | 6.44 % worst, 1 of 1000 over | reports/hv_budget.md |
 | sg13_hv_pmos fs 27 C, grid B3 (118764 bytes), ID at 1000 held-out points (seed 2) | 5 % | 5.26 % worst, 2 of 1000 over | reports/hv_budget.md |
 | sg13_hv_pmos fs 27 C, grid B3 (118764 bytes), gds at 1000 held-out points (seed 2) | 5 % | 7.91 % worst, 4 of 1000 over | reports/hv_budget.md |

@@ -157,7 +157,7 @@ doc/method.md, section 1.
 | `default` | the default job: sg13_lv_nmos, mos_tt, 27 C, small grid | build/tables/ (raw table) |
 | `test` | the test suite, then GAPS.md | |
 | `c` | builds the C kernels (after `deps`) | build/libapexgrid_c.so |
-| `-j tables` | 60 device x corner x temperature jobs, each under 50 KB | tables/*.lut |
+| `-j tables` | 60 device x corner x temperature jobs, each under 50 KB (three of them, HV NMOS tt -40 C, HV PMOS ss 27 C and LV PMOS ss -40 C, on placed nodes: tools/grids.tcl committed_choice) | tables/*.lut, *.lut.prov |
 | `libs` | one library per device (not committed) | build/lib/ |
 | `-j hbt-tables` | npn13G2 at 3 corners x 3 temperatures | tables/npn13G2_*.lut |
 | `-j4 sample-liberty` | the four holder cells at typ | samples/apexgrid_typ_4cells.lib |

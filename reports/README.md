@@ -23,7 +23,7 @@ this folder.
 | formulas_saving.png | saving against n, uniform and non-uniform, edge fix off and on | `make report-formulas` |
 | grid_tradeoff.md | table size against query accuracy, per grid, parameter and code-step choice | `make report-grids` |
 | hv_budget.md | what the 5 % bound costs on the HV tables | `make -j report-hv-budget` |
-| format5.md | grid choices of the format-5 study at three tables: bytes, the acceptance sets (seeds 1, 2) and the judge (seeds 11-14) | `make -j3 report-format5` (builds the judge-ref sets it needs) |
+| format5.md | grid choices of the format-5 study at three tables: bytes, the acceptance sets (seeds 1, 2) and the judge (seeds 11-15), format 4 and 5 on the same points, what is still missing, the frontier | `make -j3 report-format5` (builds the judge-ref sets it needs) |
 | lkinks.md | the lengths where the models bend sharply in L | `make report-lkinks` |
 | make_tables.md | the 60 `make -j tables` jobs: wall time, file sizes, time saved by simulating only the stored points | written by hand from a `make -j8 tables` run and bench/incomplete_time.tcl |
 | glitch.md | crosstalk: glitch_estimate and table2D replay against transistor transients (held and switching victims) | `make -j report-glitch` |
@@ -51,10 +51,17 @@ formulas.md and bench_query.md, as each line names:
   sweeps each with the difference points): reports/bench_char.md, 2.4 %
   overhead (target 10 %).
 - Tables against direct ngspice .op (200 off-grid points each, 28 tables,
-  reports/acceptance.md): **14 of 28 tables within every bound: every LV
-  table** (LV NMOS: ID within 3.6 %, gm 3.5 %, gds 3.8 %; LV PMOS: ID 3.5 %,
-  gm 3.3 %, gds 4.8 %). The HV tables are not within bounds: HV NMOS ID up
-  to 8.7 %, gm 8.2 %, gds 19.5 %; HV PMOS ID 5.8 %, gm 5.4 %, gds 23.5 %.
+  reports/acceptance.md): **15 of 28 tables within every bound: every LV
+  table and HV PMOS ss 27 C (format 5)** (LV NMOS: ID within 3.6 %, gm
+  3.5 %, gds 3.8 %; LV PMOS: ID 3.5 %, gm 3.3 %, gds 4.8 %). The other HV
+  tables are not within bounds: HV NMOS ID up to 7.3 %, gm 6.6 %, gds 12.0 %
+  (format 5 at tt -40 C: gds 6.45 %); HV PMOS ID 5.8 %, gm 5.4 %, gds 13.2 %.
+- Format 5 (placed nodes, reports/format5.md): at 1000 held-out points,
+  LV PMOS ss -40 C (40,323 bytes) ID 1.87 %, gm 1.97 %, gds 2.01 % (format 4
+  on the same points 1.91, 2.04, 4.76 %); HV NMOS tt -40 C (50,064 bytes) ID
+  4.64 %, gm 4.88 %, gds 11.94 % (format 4: 8.56, 8.01, 22.88 %); HV PMOS ss
+  27 C (50,550 bytes) ID 6.42 %, gm 6.16 %, gds 8.08 % (format 4: 14.53,
+  13.88, 39.46 %).
   The measured reasons are in reports/acceptance_notes.md (included in the
   report): gds bends in weak and moderate inversion inside the first two HV
   VDS cells (0 to 0.23 V), the models bend sharply in L (HV NMOS at 1.162 um,

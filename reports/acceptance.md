@@ -7,7 +7,7 @@ off every node, at W = 2 fingers of the 1 um reference width; each point is simu
 per up to 12 lengths, lib/apexgrid/directop.tcl) with the same definitions the tables store: ID = PSP's ids + iavl
 (the channel current), gm and gds its difference quotients at 1 mV (ID again at VGS -/+ 1 mV and VDS -/+ 1 mV).
 
-Bounds: ID, gm, gds 5 % relative; below the current floor the error is absolute, against 5 % of the floor (ID) or
+Bounds (gates.tcl): ID 5 %, gm 5 %, gds 5 % relative; below the current floor the error is absolute, against that fraction of the floor (ID) or
 of floor/UT (gm, gds). The floor is measured per device, corner and temperature, the same way for every device:
 the largest drain leakage that is not channel current, |igd| + |ijd| + |igidl| from PSP's operating point, over 300
 points of the valid region at the same width (below it the drain terminal does not carry the table's ID).
@@ -31,7 +31,7 @@ the same tables at one finger are within 4.3 %). Cgd, Cdd and gm/ID are reported
 | sg13_lv_pmos | ff | 27 | 8.7e-10 | 1.78 % | 1.45 % | 4.33 % | 11.1 % | 14.7 % | 35.9 % | 1.0 % | none | pass |
 | sg13_lv_pmos | sf | 27 | 5.3e-10 | 2.18 % | 1.55 % | 4.79 % | 10.9 % | 15.3 % | 36.2 % | 0.9 % | none | pass |
 | sg13_lv_pmos | fs | 27 | 1.9e-10 | 3.40 % | 2.96 % | 3.50 % | 11.0 % | 16.3 % | 38.0 % | 0.8 % | none | pass |
-| sg13_hv_nmos | tt | -40 | 2.6e-16 | 8.69 % | 8.21 % | 19.51 % | 27.2 % | 43.4 % | 52.5 % | 3.4 % | id: 4, gm: 4, gds: 8, cgg: 3 | FAIL |
+| sg13_hv_nmos | tt | -40 | 2.6e-16 | 4.82 % | 4.75 % | 6.45 % | 23.7 % | 29.0 % | 49.1 % | 1.7 % | gds: 2 | FAIL |
 | sg13_hv_nmos | tt | 27 | 2.6e-15 | 6.93 % | 6.21 % | 10.41 % | 23.2 % | 35.6 % | 46.3 % | 1.5 % | id: 2, gm: 2, gds: 6 | FAIL |
 | sg13_hv_nmos | tt | 125 | 7.7e-14 | 5.65 % | 5.00 % | 10.34 % | 21.0 % | 40.6 % | 46.6 % | 1.9 % | id: 2, gds: 3 | FAIL |
 | sg13_hv_nmos | ss | 27 | 3.6e-15 | 7.29 % | 6.53 % | 12.00 % | 22.7 % | 38.7 % | 50.5 % | 2.9 % | id: 2, gm: 2, gds: 6 | FAIL |
@@ -41,12 +41,12 @@ the same tables at one finger are within 4.3 %). Cgd, Cdd and gm/ID are reported
 | sg13_hv_pmos | tt | -40 | 3.6e-14 | 5.81 % | 5.38 % | 13.15 % | 10.0 % | 20.0 % | 44.4 % | 2.9 % | id: 1, gm: 2, gds: 5 | FAIL |
 | sg13_hv_pmos | tt | 27 | 2.7e-13 | 4.70 % | 4.11 % | 8.17 % | 5.1 % | 13.3 % | 45.0 % | 1.1 % | gds: 3 | FAIL |
 | sg13_hv_pmos | tt | 125 | 1.8e-11 | 4.24 % | 3.55 % | 7.01 % | 2.6 % | 18.3 % | 46.0 % | 1.7 % | gds: 2 | FAIL |
-| sg13_hv_pmos | ss | 27 | 4.2e-15 | 5.25 % | 4.72 % | 23.53 % | 5.4 % | 10.9 % | 47.6 % | 2.3 % | id: 2, gds: 8 | FAIL |
+| sg13_hv_pmos | ss | 27 | 4.2e-15 | 2.20 % | 1.63 % | 4.05 % | 5.7 % | 9.3 % | 48.3 % | 0.9 % | none | pass |
 | sg13_hv_pmos | ff | 27 | 4.5e-12 | 4.70 % | 4.18 % | 8.91 % | 6.7 % | 10.8 % | 42.5 % | 2.8 % | gds: 2 | FAIL |
 | sg13_hv_pmos | sf | 27 | 1.1e-12 | 4.67 % | 4.20 % | 7.64 % | 6.0 % | 12.9 % | 43.7 % | 2.0 % | gds: 3 | FAIL |
 | sg13_hv_pmos | fs | 27 | 3.1e-14 | 4.67 % | 4.25 % | 9.55 % | 3.7 % | 11.5 % | 46.3 % | 1.4 % | gds: 7 | FAIL |
 
-14 of 28 tables within every bound.
+15 of 28 tables within every bound.
 
 ## Error histograms (points per bin, tt)
 
@@ -106,7 +106,7 @@ sg13_hv_nmos, id:
 
 | T (C) | <0.5% | 0.5-1% | 1-2% | 2-3% | 3-5% | 5-10% | 10-25% | >25% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -40 | 128 | 21 | 19 | 16 | 12 | 4 | 0 | 0 |
+| -40 | 156 | 22 | 13 | 5 | 4 | 0 | 0 | 0 |
 | 27 | 134 | 22 | 26 | 13 | 3 | 2 | 0 | 0 |
 | 125 | 151 | 25 | 15 | 6 | 1 | 2 | 0 | 0 |
 
@@ -114,7 +114,7 @@ sg13_hv_nmos, gm:
 
 | T (C) | <0.5% | 0.5-1% | 1-2% | 2-3% | 3-5% | 5-10% | 10-25% | >25% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -40 | 124 | 23 | 23 | 14 | 12 | 4 | 0 | 0 |
+| -40 | 164 | 12 | 15 | 5 | 4 | 0 | 0 | 0 |
 | 27 | 130 | 28 | 23 | 13 | 4 | 2 | 0 | 0 |
 | 125 | 136 | 33 | 21 | 8 | 2 | 0 | 0 | 0 |
 
@@ -122,7 +122,7 @@ sg13_hv_nmos, gds:
 
 | T (C) | <0.5% | 0.5-1% | 1-2% | 2-3% | 3-5% | 5-10% | 10-25% | >25% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -40 | 105 | 28 | 28 | 21 | 10 | 4 | 4 | 0 |
+| -40 | 144 | 25 | 17 | 4 | 8 | 2 | 0 | 0 |
 | 27 | 116 | 34 | 31 | 10 | 3 | 5 | 1 | 0 |
 | 125 | 131 | 32 | 19 | 10 | 5 | 2 | 1 | 0 |
 
@@ -158,16 +158,16 @@ sg13_hv_pmos, gds:
 
 | device | corner | T | VGS | VDS | VSB | L | W | param | table | ngspice | error | flag |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sg13_hv_pmos | ss | 27 | 0.613395 | 0.136311 | 0.627946 | 3.29956e-06 | 2e-06 | gds | 1.616e-13 | 1.234e-13 | 23.53 % | ok |
-| sg13_hv_nmos | tt | -40 | 0.772236 | 0.0774642 | 1.3931 | 6.66095e-06 | 2e-06 | gds | 1.159e-11 | 1.44e-11 | 19.51 % | ok |
-| sg13_hv_pmos | ss | 27 | 0.439868 | 0.864147 | 0.332722 | 7.48732e-07 | 2e-06 | gds | 4.525e-13 | 3.968e-13 | 14.03 % | ok |
-| sg13_hv_nmos | tt | -40 | 1.0915 | 0.1835 | 1.5132 | 2.01684e-06 | 2e-06 | gds | 4.364e-07 | 3.844e-07 | 13.55 % | ok |
 | sg13_hv_pmos | tt | -40 | 0.810131 | 0.0787409 | 0.0793062 | 6.1898e-06 | 2e-06 | gds | 8.236e-08 | 9.482e-08 | 13.15 % | ok |
-| sg13_hv_nmos | tt | -40 | 0.613395 | 0.136311 | 0.627946 | 3.71201e-06 | 2e-06 | gds | 4.6e-12 | 4.076e-12 | 12.87 % | ok |
 | sg13_hv_nmos | ss | 27 | 0.722565 | 0.155247 | 1.7922 | 3.6738e-06 | 2e-06 | gds | 2.122e-13 | 1.894e-13 | 12.00 % | ok |
 | sg13_hv_nmos | sf | 27 | 1.0915 | 0.1835 | 1.5132 | 2.01684e-06 | 2e-06 | gds | 4.802e-07 | 4.313e-07 | 11.34 % | ok |
-| sg13_hv_nmos | tt | -40 | 0.710976 | 0.0675117 | 2.21538 | 4.72676e-06 | 2e-06 | gds | 2.082e-15 | 3.547e-15 | 11.14 % | near |
 | sg13_hv_nmos | sf | 27 | 0.722565 | 0.155247 | 1.7922 | 3.6738e-06 | 2e-06 | gds | 5.129e-13 | 4.618e-13 | 11.06 % | ok |
+| sg13_hv_nmos | tt | 27 | 0.722565 | 0.155247 | 1.7922 | 3.6738e-06 | 2e-06 | gds | 1.248e-12 | 1.13e-12 | 10.41 % | ok |
+| sg13_hv_nmos | tt | 125 | 2.04945 | 3.01628 | 0.0473735 | 2.81839e-06 | 2e-06 | gds | 3.503e-07 | 3.175e-07 | 10.34 % | near |
+| sg13_hv_pmos | tt | -40 | 0.912098 | 1.13239 | 0.795862 | 3.35881e-06 | 2e-06 | gds | 1.849e-12 | 1.674e-12 | 9.67 % | ok |
+| sg13_hv_pmos | fs | 27 | 0.912098 | 1.13239 | 0.795862 | 3.35881e-06 | 2e-06 | gds | 1.186e-11 | 1.083e-11 | 9.55 % | ok |
+| sg13_hv_nmos | ff | 27 | 0.722565 | 0.155247 | 1.7922 | 3.6738e-06 | 2e-06 | gds | 8.112e-12 | 7.408e-12 | 9.51 % | ok |
+| sg13_hv_nmos | ss | 27 | 1.0915 | 0.1835 | 1.5132 | 2.01684e-06 | 2e-06 | gds | 2.704e-07 | 2.47e-07 | 9.45 % | ok |
 
 ## Stop 12: kinks of the models in L, the gm/ID blend, and what the 5 % bound costs (measured)
 

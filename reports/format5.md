@@ -22,16 +22,34 @@ Floor: 2.64e-16 A at the acceptance points, 2.64e-16 A at the judge's.
 | grid | format | VGS x VDS x VSB x L | bytes | within budget | 200 pts: ID | gm | gds | 1000 pts: ID | gm | gds | Cgg | judge 4000 pts: ID | gm | gds |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | T | 4 | 24 x 12 x 6 x 9 | 48836 | yes | 8.69 (4) | 8.21 (4) | 19.51 (8) | 8.56 (16) | 8.01 (16) | 27.77 (38) | 36.60 (12) | 12.26 (58) | 9.20 (63) | 29.74 (165) |
+| P1 | 5 | 24 x 12 x 6 x 9 | 39249 | yes | 6.86 (4) | 6.26 (4) | 5.02 (1) | 8.24 (11) | 7.77 (9) | 7.07 (3) | 21.84 (0) | 13.44 (50) | 10.36 (43) | 6.66 (17) |
+| **Q2** (committed) | 5 | 22 x 11 x 9 x 12 | 50067 | yes | 4.82 (0) | 4.75 (0) | 6.45 (2) | 4.64 (0) | 4.88 (0) | 11.94 (3) | 26.10 (3) | 5.03 (1) | 4.86 (0) | 9.27 (8) |
+| Q3 | 5 | 24 x 12 x 8 x 12 | 50777 | yes | 5.03 (1) | 4.87 (0) | 3.54 (0) | 5.82 (1) | 5.88 (1) | 6.18 (2) | 26.31 (1) | 5.58 (1) | 5.10 (1) | 7.33 (10) |
+| Q1 | 5 | 24 x 12 x 9 x 12 | 56179 | no | 4.55 (0) | 4.28 (0) | 5.23 (1) | 4.99 (0) | 4.86 (0) | 4.92 (0) | 26.05 (2) | 5.28 (1) | 5.20 (1) | 6.00 (5) |
+| P2 | 5 | 24 x 12 x 9 x 9 | 59724 | no | 5.35 (1) | 5.37 (1) | 5.78 (1) | 5.80 (5) | 5.91 (4) | 6.35 (3) | 21.64 (0) | 11.25 (14) | 7.91 (16) | 6.21 (12) |
+| P3 | 5 | 24 x 12 x 9 x 12 | 74950 | no | 4.55 (0) | 4.28 (0) | 5.94 (1) | 4.99 (0) | 4.86 (0) | 4.75 (0) | 21.37 (0) | 5.28 (1) | 5.20 (1) | 5.68 (1) |
 
 The judge by direction, ID / gm / gds:
 
-| grid | VSB, L on nodes | L on a node, VSB free | VSB on a node, L free |
-| --- | --- | --- | --- |
-| T | 2.24 (0) / 3.38 (0) / 14.40 (7) | 6.46 (1) / 6.29 (1) / 19.63 (12) | 6.01 (3) / 10.27 (2) / 17.57 (15) |
+| grid | VGS, VSB, L on nodes (VDS alone) | VSB, L on nodes (VGS x VDS) | L on a node, VSB free | VSB on a node, L free |
+| --- | --- | --- | --- | --- |
+| T | - | 2.24 (0) / 3.38 (0) / 14.40 (7) | 6.46 (1) / 6.29 (1) / 19.63 (12) | 6.01 (3) / 10.27 (2) / 17.57 (15) |
+| P1 | 1.17 (0) / 1.84 (0) / 5.25 (1) | 0.58 (0) / 1.81 (0) / 4.64 (0) | 3.94 (0) / 3.13 (0) / 6.76 (2) | 5.30 (2) / 6.69 (2) / 5.03 (1) |
+| Q2 | 1.26 (0) / 2.44 (0) / 3.45 (0) | 1.53 (0) / 2.10 (0) / 4.57 (0) | 3.02 (0) / 2.89 (0) / 5.83 (1) | 2.37 (0) / 3.14 (0) / 3.90 (0) |
+| Q3 | 0.82 (0) / 1.79 (0) / 8.76 (1) | 1.24 (0) / 1.54 (0) / 5.09 (1) | 4.23 (0) / 4.50 (0) / 9.21 (2) | 2.27 (0) / 2.19 (0) / 4.04 (0) |
+| Q1 | 0.82 (0) / 1.59 (0) / 4.03 (0) | 0.82 (0) / 1.64 (0) / 5.09 (1) | 2.17 (0) / 2.66 (0) / 4.06 (0) | 2.36 (0) / 2.19 (0) / 4.04 (0) |
+| P2 | 0.74 (0) / 1.74 (0) / 3.87 (0) | 0.85 (0) / 1.50 (0) / 4.64 (0) | 1.97 (0) / 2.46 (0) / 4.05 (0) | 3.72 (0) / 3.60 (0) / 4.06 (0) |
+| P3 | 0.74 (0) / 1.74 (0) / 3.87 (0) | 0.85 (0) / 1.64 (0) / 4.64 (0) | 1.97 (0) / 2.46 (0) / 4.05 (0) | 2.36 (0) / 2.19 (0) / 4.02 (0) |
 
 Grids:
 
 - T: HV NMOS: VGS 24 uniform, VDS 12 (expo 2), VSB 6, L 9 from Lmin to 22 Lmin with a node at the kink at 1.162 um, + gdsb (the committed tables)
+- P1: T with placed VGS and VDS nodes
+- Q2: Q1 with VGS 22, VDS 11
+- Q3: Q1 with VSB 8
+- Q1: P3c: VGS 24, VDS 12, VSB 9, L 12, no gdsb, capacitances at 16 steps, gdx at 8
+- P2: P1 with VSB 9 dense near 0
+- P3: P2 with L 12
 
 ## sg13_hv_pmos, ss, 27 C
 
@@ -40,16 +58,34 @@ Floor: 4.2e-15 A at the acceptance points, 4.2e-15 A at the judge's.
 | grid | format | VGS x VDS x VSB x L | bytes | within budget | 200 pts: ID | gm | gds | 1000 pts: ID | gm | gds | Cgg | judge 4000 pts: ID | gm | gds |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | T | 4 | 24 x 12 x 6 x 9 | 47292 | yes | 5.25 (2) | 4.72 (0) | 23.53 (8) | 14.53 (12) | 13.88 (10) | 39.46 (33) | 7.87 (0) | 15.39 (51) | 14.30 (41) | 77.89 (113) |
+| P1 | 5 | 24 x 12 x 6 x 9 | 38375 | yes | 7.35 (3) | 6.45 (2) | 11.36 (6) | 8.14 (17) | 7.44 (11) | 12.84 (14) | 5.95 (0) | 18.49 (53) | 17.40 (46) | 15.00 (67) |
+| Q2 | 5 | 22 x 11 x 9 x 12 | 49545 | yes | 4.11 (0) | 3.94 (0) | 3.71 (0) | 4.35 (0) | 4.21 (0) | 9.01 (4) | 6.64 (0) | 5.65 (2) | 5.67 (2) | 14.86 (22) |
+| **Q3** (committed) | 5 | 24 x 12 x 8 x 12 | 50553 | yes | 2.20 (0) | 1.63 (0) | 4.05 (0) | 6.42 (1) | 6.16 (1) | 8.08 (3) | 5.86 (0) | 6.02 (3) | 5.62 (2) | 9.66 (12) |
+| Q1 | 5 | 24 x 12 x 9 x 12 | 56242 | no | 4.71 (0) | 4.59 (0) | 3.50 (0) | 5.15 (1) | 5.15 (1) | 7.66 (3) | 5.95 (0) | 5.65 (1) | 5.55 (1) | 12.09 (11) |
+| P2 | 5 | 24 x 12 x 9 x 9 | 59411 | no | 4.71 (0) | 4.59 (0) | 3.54 (0) | 5.15 (1) | 5.14 (1) | 7.50 (2) | 5.99 (0) | 5.65 (1) | 5.55 (1) | 12.07 (12) |
+| P3 | 5 | 24 x 12 x 9 x 12 | 75832 | no | 4.71 (0) | 4.59 (0) | 3.45 (0) | 5.15 (1) | 5.15 (1) | 7.75 (1) | 4.93 (0) | 5.65 (1) | 5.55 (1) | 11.83 (7) |
 
 The judge by direction, ID / gm / gds:
 
-| grid | VSB, L on nodes | L on a node, VSB free | VSB on a node, L free |
-| --- | --- | --- | --- |
-| T | 2.77 (0) / 2.93 (0) / 9.14 (2) | 6.64 (2) / 6.35 (2) / 16.96 (9) | 0.56 (0) / 1.21 (0) / 6.60 (1) |
+| grid | VGS, VSB, L on nodes (VDS alone) | VSB, L on nodes (VGS x VDS) | L on a node, VSB free | VSB on a node, L free |
+| --- | --- | --- | --- | --- |
+| T | - | 2.77 (0) / 2.93 (0) / 9.14 (2) | 6.64 (2) / 6.35 (2) / 16.96 (9) | 0.56 (0) / 1.21 (0) / 6.60 (1) |
+| P1 | 0.39 (0) / 1.08 (0) / 3.04 (0) | 0.68 (0) / 0.86 (0) / 5.62 (1) | 7.96 (1) / 7.48 (1) / 16.26 (9) | 0.60 (0) / 0.96 (0) / 5.01 (1) |
+| Q2 | 0.57 (0) / 1.73 (0) / 6.61 (1) | 0.72 (0) / 2.13 (0) / 12.69 (2) | 1.94 (0) / 2.33 (0) / 5.57 (1) | 0.68 (0) / 1.29 (0) / 4.43 (0) |
+| Q3 | 0.38 (0) / 1.29 (0) / 3.94 (0) | 0.52 (0) / 1.17 (0) / 11.11 (1) | 2.88 (0) / 3.04 (0) / 13.12 (1) | 0.54 (0) / 1.10 (0) / 3.69 (0) |
+| Q1 | 0.38 (0) / 1.41 (0) / 3.94 (0) | 0.52 (0) / 1.22 (0) / 11.11 (1) | 1.97 (0) / 1.92 (0) / 13.38 (1) | 0.56 (0) / 0.73 (0) / 3.69 (0) |
+| P2 | 0.44 (0) / 1.41 (0) / 3.04 (0) | 0.49 (0) / 0.82 (0) / 11.33 (1) | 1.97 (0) / 1.92 (0) / 9.54 (1) | 0.56 (0) / 0.96 (0) / 5.01 (1) |
+| P3 | 0.38 (0) / 1.41 (0) / 3.04 (0) | 0.52 (0) / 1.09 (0) / 11.33 (1) | 1.97 (0) / 1.92 (0) / 12.49 (1) | 0.56 (0) / 0.80 (0) / 3.73 (0) |
 
 Grids:
 
 - T: HV: VGS 24 uniform, VDS 12 (expo 2), VSB 6, L 9 from Lmin to 22 Lmin, + gdsb (the committed tables)
+- P1: T with placed VGS and VDS nodes
+- Q2: Q1 with VGS 22, VDS 11
+- Q3: Q1 with VSB 8
+- Q1: P3c: VGS 24, VDS 12, VSB 9, L 12, no gdsb, capacitances at 16 steps, gdx at 8
+- P2: P1 with VSB 9 dense near 0
+- P3: P2 with L 12
 
 ## sg13_lv_pmos, ss, -40 C
 
@@ -58,16 +94,59 @@ Floor: 7.91e-11 A at the acceptance points, 7.91e-11 A at the judge's.
 | grid | format | VGS x VDS x VSB x L | bytes | within budget | 200 pts: ID | gm | gds | 1000 pts: ID | gm | gds | Cgg | judge 4000 pts: ID | gm | gds |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | T | 4 | 23 x 17 x 4 x 10 | 47010 | yes | 3.76 (0) | 3.67 (0) | 5.01 (1) | 1.91 (0) | 2.04 (0) | 4.76 (0) | 11.67 (0) | 3.46 (0) | 2.72 (0) | 5.22 (2) |
+| P1 | 5 | 23 x 17 x 4 x 10 | 36038 | yes | 2.31 (0) | 2.17 (0) | 4.36 (0) | 2.10 (0) | 2.11 (0) | 5.08 (1) | 11.59 (0) | 3.38 (0) | 3.29 (0) | 4.89 (0) |
+| **Q1** (committed) | 5 | 23 x 17 x 5 x 10 | 40326 | yes | 1.54 (0) | 1.16 (0) | 1.64 (0) | 1.87 (0) | 1.97 (0) | 2.01 (0) | 15.47 (0) | 2.51 (0) | 2.51 (0) | 3.37 (0) |
+| Q2 | 5 | 23 x 17 x 6 x 10 | 47539 | yes | 1.54 (0) | 1.17 (0) | 1.59 (0) | 1.86 (0) | 1.96 (0) | 2.05 (0) | 15.47 (0) | 2.51 (0) | 2.37 (0) | 3.37 (0) |
+| P2 | 5 | 23 x 17 x 6 x 10 | 54838 | no | 1.54 (0) | 1.17 (0) | 1.59 (0) | 1.87 (0) | 1.97 (0) | 2.01 (0) | 11.59 (0) | 2.51 (0) | 2.51 (0) | 3.37 (0) |
 
 The judge by direction, ID / gm / gds:
 
-| grid | VSB, L on nodes | L on a node, VSB free | VSB on a node, L free |
-| --- | --- | --- | --- |
-| T | 0.48 (0) / 0.86 (0) / 3.46 (0) | 0.71 (0) / 0.94 (0) / 6.55 (1) | 1.47 (0) / 1.24 (0) / 3.53 (0) |
+| grid | VGS, VSB, L on nodes (VDS alone) | VSB, L on nodes (VGS x VDS) | L on a node, VSB free | VSB on a node, L free |
+| --- | --- | --- | --- | --- |
+| T | - | 0.48 (0) / 0.86 (0) / 3.46 (0) | 0.71 (0) / 0.94 (0) / 6.55 (1) | 1.47 (0) / 1.24 (0) / 3.53 (0) |
+| P1 | 0.30 (0) / 0.55 (0) / 0.51 (0) | 0.40 (0) / 0.57 (0) / 0.84 (0) | 1.88 (0) / 1.64 (0) / 3.84 (0) | 0.89 (0) / 1.05 (0) / 1.16 (0) |
+| Q1 | 0.31 (0) / 0.55 (0) / 0.61 (0) | 0.40 (0) / 0.63 (0) / 0.86 (0) | 1.88 (0) / 1.64 (0) / 2.16 (0) | 1.35 (0) / 1.22 (0) / 1.76 (0) |
+| Q2 | 0.32 (0) / 0.54 (0) / 0.78 (0) | 0.40 (0) / 0.64 (0) / 0.59 (0) | 1.88 (0) / 1.64 (0) / 2.16 (0) | 1.29 (0) / 1.46 (0) / 1.75 (0) |
+| P2 | 0.32 (0) / 0.55 (0) / 0.61 (0) | 0.40 (0) / 0.64 (0) / 0.84 (0) | 1.88 (0) / 1.64 (0) / 2.16 (0) | 1.29 (0) / 1.46 (0) / 1.76 (0) |
 
 Grids:
 
 - T: LV: VGS 23 uniform, VDS 17 (expo 3), VSB 4, L 10 from Lmin to 38 Lmin, + gmg (the committed tables)
+- P1: T with threshold-relative VGS nodes
+- Q1: P1 with VSB 5 dense near 0, capacitances at 16 steps
+- Q2: P2 with capacitances at 16 steps, gdx at 8
+- P2: P1 with VSB 6 dense near 0
+
+## Format 4 and format 5 on the same points
+
+The committed table of each of the three (tools/grids.tcl, committed_choice: the judge's choice among those within
+the budget) and the format-4 grid T, queried at the same acceptance points against the same ngspice references
+(the points drawn off the format-5 table's nodes). Worst % (points over 5 %).
+
+| table | grid | bytes | points | ID | gm | gds | Cgg |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13_hv_nmos tt -40 C | Q2 (format 5) | 50067 | 200 | 4.82 (0) | 4.75 (0) | 6.45 (2) | 23.68 (0) |
+| sg13_hv_nmos tt -40 C | T (format 4) | | 200 | 8.69 (4) | 8.21 (4) | 19.51 (8) | 27.18 (2) |
+| sg13_hv_nmos tt -40 C | Q2 (format 5) | 50067 | 1000 | 4.64 (0) | 4.88 (0) | 11.94 (3) | 26.10 (3) |
+| sg13_hv_nmos tt -40 C | T (format 4) | | 1000 | 8.56 (15) | 8.01 (15) | 22.88 (36) | 36.60 (11) |
+| sg13_hv_pmos ss 27 C | Q3 (format 5) | 50553 | 200 | 2.20 (0) | 1.63 (0) | 4.05 (0) | 5.67 (0) |
+| sg13_hv_pmos ss 27 C | T (format 4) | | 200 | 9.57 (3) | 8.75 (1) | 14.03 (5) | 5.39 (0) |
+| sg13_hv_pmos ss 27 C | Q3 (format 5) | 50553 | 1000 | 6.42 (1) | 6.16 (1) | 8.08 (3) | 5.86 (0) |
+| sg13_hv_pmos ss 27 C | T (format 4) | | 1000 | 14.53 (12) | 13.88 (10) | 39.46 (32) | 7.87 (0) |
+| sg13_lv_pmos ss -40 C | Q1 (format 5) | 40326 | 200 | 1.54 (0) | 1.16 (0) | 1.64 (0) | 15.03 (0) |
+| sg13_lv_pmos ss -40 C | T (format 4) | | 200 | 3.76 (0) | 3.67 (0) | 5.01 (1) | 11.56 (0) |
+| sg13_lv_pmos ss -40 C | Q1 (format 5) | 40326 | 1000 | 1.87 (0) | 1.97 (0) | 2.01 (0) | 15.47 (0) |
+| sg13_lv_pmos ss -40 C | T (format 4) | | 1000 | 1.91 (0) | 2.04 (0) | 4.76 (0) | 11.67 (0) |
+
+## What is still missing
+
+- sg13_hv_nmos tt -40 C, committed Q2 (50067 bytes): gds 6.45 % at 200 points (2 over); gds 11.94 % at 1000 points (3 over).
+  By direction (the judge's sets, worst ID / gm / gds): VDS alone (VGS, VSB, L on nodes) 1.26 / 2.44 / 3.45 %; VGS x VDS (VSB, L on nodes) 1.53 / 2.10 / 4.57 %; VSB (L on a node) 3.02 / 2.89 / 5.83 %; L (VSB on a node) 2.37 / 3.14 / 3.90 %.
+  By byte: no measured grid up to 74950 bytes is within 5 % at both point sets.
+- sg13_hv_pmos ss 27 C, committed Q3 (50553 bytes): id 6.42 % at 1000 points (1 over); gm 6.16 % at 1000 points (1 over); gds 8.08 % at 1000 points (3 over).
+  By direction (the judge's sets, worst ID / gm / gds): VDS alone (VGS, VSB, L on nodes) 0.38 / 1.29 / 3.94 %; VGS x VDS (VSB, L on nodes) 0.52 / 1.17 / 11.11 %; VSB (L on a node) 2.88 / 3.04 / 13.12 %; L (VSB on a node) 0.54 / 1.10 / 3.69 %.
+  By byte: no measured grid up to 75832 bytes is within 5 % at both point sets.
+- sg13_lv_pmos ss -40 C, committed Q1 (40326 bytes):  ID, gm and gds within 5 % at both point sets.
 
 ## Frontier
 
@@ -76,6 +155,22 @@ no choice of the table with fewer bytes is at least as good in all three.
 
 | table | grid | format | bytes | ID | gm | gds | on the frontier |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sg13_hv_nmos tt -40 C | T | 4 | 48836 | 8.56 | 8.01 | 27.77 | yes |
-| sg13_hv_pmos ss 27 C | T | 4 | 47292 | 14.53 | 13.88 | 39.46 | yes |
-| sg13_lv_pmos ss -40 C | T | 4 | 47010 | 1.91 | 2.04 | 4.76 | yes |
+| sg13_hv_nmos tt -40 C | P1 | 5 | 39249 | 8.24 | 7.77 | 7.07 | yes |
+| sg13_hv_nmos tt -40 C | T | 4 | 48836 | 8.56 | 8.01 | 27.77 | no |
+| sg13_hv_nmos tt -40 C | Q2 | 5 | 50067 | 4.64 | 4.88 | 11.94 | yes |
+| sg13_hv_nmos tt -40 C | Q3 | 5 | 50777 | 5.82 | 5.88 | 6.18 | yes |
+| sg13_hv_nmos tt -40 C | Q1 | 5 | 56179 | 4.99 | 4.86 | 4.92 | yes |
+| sg13_hv_nmos tt -40 C | P2 | 5 | 59724 | 5.80 | 5.91 | 6.35 | no |
+| sg13_hv_nmos tt -40 C | P3 | 5 | 74950 | 4.99 | 4.86 | 4.75 | yes |
+| sg13_hv_pmos ss 27 C | P1 | 5 | 38375 | 8.14 | 7.44 | 12.84 | yes |
+| sg13_hv_pmos ss 27 C | T | 4 | 47292 | 14.53 | 13.88 | 39.46 | no |
+| sg13_hv_pmos ss 27 C | Q2 | 5 | 49545 | 4.35 | 4.21 | 9.01 | yes |
+| sg13_hv_pmos ss 27 C | Q3 | 5 | 50553 | 6.42 | 6.16 | 8.08 | yes |
+| sg13_hv_pmos ss 27 C | Q1 | 5 | 56242 | 5.15 | 5.15 | 7.66 | yes |
+| sg13_hv_pmos ss 27 C | P2 | 5 | 59411 | 5.15 | 5.14 | 7.50 | yes |
+| sg13_hv_pmos ss 27 C | P3 | 5 | 75832 | 5.15 | 5.15 | 7.75 | no |
+| sg13_lv_pmos ss -40 C | P1 | 5 | 36038 | 2.10 | 2.11 | 5.08 | yes |
+| sg13_lv_pmos ss -40 C | Q1 | 5 | 40326 | 1.87 | 1.97 | 2.01 | yes |
+| sg13_lv_pmos ss -40 C | T | 4 | 47010 | 1.91 | 2.04 | 4.76 | no |
+| sg13_lv_pmos ss -40 C | Q2 | 5 | 47539 | 1.86 | 1.96 | 2.05 | yes |
+| sg13_lv_pmos ss -40 C | P2 | 5 | 54838 | 1.87 | 1.97 | 2.01 | no |

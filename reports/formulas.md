@@ -11,11 +11,12 @@ equations (7)-(10) (VGB and VDB inside the constraint); *stored* = points kept, 
 
 ## 1. Point counts on the stored tables (tables/*.lut)
 
-Each file read with `read_lut -file`. *packed* = length of the packed 1D vector of every one of the 10
-parameters (all equal or the row says so); *rows sum* = sum over the offset-array rows of (hi-lo+1),
+Each file read with `read_lut -file`. *packed* = length of the packed 1D vector of every parameter the
+file lists (all equal or the row says so); *rows sum* = sum over the offset-array rows of (hi-lo+1),
 times nL; *header* = the file's own `points` line; *direct* = fr_count with the file's constraint
 (no igrid::layout) times nL. The state is 'exact' when all four agree and valid = nvalid3 x nL
-matches the direct valid count.
+matches the direct valid count. On placed nodes (format 5) the counts are those of the reference axes,
+which the ratings cut: a placement moves the nodes' voltages, not their indices.
 
 | file | grid (VGS x VDS x VSB x L) | full | valid | packed | rows sum | header | direct | saving (14) | state |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |
@@ -33,7 +34,7 @@ matches the direct valid count.
 | sg13_hv_nmos_ss_m40.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
 | sg13_hv_nmos_tt_125.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
 | sg13_hv_nmos_tt_27.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
-| sg13_hv_nmos_tt_m40.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
+| sg13_hv_nmos_tt_m40.lut | 22 x 11 x 9 x 12 | 26136 | 15156 | 19884 | 19884 | 19884 | 19884 | 23.9% | exact |
 | sg13_hv_pmos_ff_125.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
 | sg13_hv_pmos_ff_27.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
 | sg13_hv_pmos_ff_m40.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
@@ -44,7 +45,7 @@ matches the direct valid count.
 | sg13_hv_pmos_sf_27.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
 | sg13_hv_pmos_sf_m40.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
 | sg13_hv_pmos_ss_125.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
-| sg13_hv_pmos_ss_27.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
+| sg13_hv_pmos_ss_27.lut | 24 x 12 x 8 x 12 | 27648 | 16008 | 21156 | 21156 | 21156 | 21156 | 23.5% | exact |
 | sg13_hv_pmos_ss_m40.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
 | sg13_hv_pmos_tt_125.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
 | sg13_hv_pmos_tt_27.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
@@ -75,7 +76,7 @@ matches the direct valid count.
 | sg13_lv_pmos_sf_m40.lut | 23 x 17 x 4 x 10 | 15640 | 8650 | 12520 | 12520 | 12520 | 12520 | 19.9% | exact |
 | sg13_lv_pmos_ss_125.lut | 23 x 17 x 4 x 10 | 15640 | 8650 | 12520 | 12520 | 12520 | 12520 | 19.9% | exact |
 | sg13_lv_pmos_ss_27.lut | 23 x 17 x 4 x 10 | 15640 | 8650 | 12520 | 12520 | 12520 | 12520 | 19.9% | exact |
-| sg13_lv_pmos_ss_m40.lut | 23 x 17 x 4 x 10 | 15640 | 8650 | 12520 | 12520 | 12520 | 12520 | 19.9% | exact |
+| sg13_lv_pmos_ss_m40.lut | 23 x 17 x 5 x 10 | 19550 | 11850 | 16090 | 16090 | 16090 | 16090 | 17.7% | exact |
 | sg13_lv_pmos_tt_125.lut | 23 x 17 x 4 x 10 | 15640 | 8650 | 12520 | 12520 | 12520 | 12520 | 19.9% | exact |
 | sg13_lv_pmos_tt_27.lut | 23 x 17 x 4 x 10 | 15640 | 8650 | 12520 | 12520 | 12520 | 12520 | 19.9% | exact |
 | sg13_lv_pmos_tt_m40.lut | 23 x 17 x 4 x 10 | 15640 | 8650 | 12520 | 12520 | 12520 | 12520 | 19.9% | exact |
