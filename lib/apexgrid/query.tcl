@@ -402,10 +402,10 @@ proc apexgrid::query_lut {args} {
 
 # The result dicts of query::point for the points of the lists VGSL VDSL
 # VSBL LL, in order. The C kernel ::apexgrid_c::query_mos (csrc/mosquery.c)
-# evaluates them all in one call when loaded; a point it marks "tcl" (every
-# point on which the reference raises an error, and every point of a table
-# with integer values) goes to the Tcl reference query::point, which then
-# raises the reference's error.
+# evaluates them all in one call when loaded, placed tables (point_p) too; a
+# point it marks "tcl" (every point on which the reference raises an error,
+# and every point of a table with integer values) goes to the Tcl reference
+# query::point, which then raises the reference's error.
 proc apexgrid::query::points {lut vgsl vdsl vsbl ll scale params} {
     if {![dict exists $lut ekv]} { set lut [prepare $lut] }
     if {![llength [info commands ::apexgrid_c::query_mos]] || [::apexgrid::fast_disabled]} {
@@ -432,6 +432,7 @@ proc apexgrid::query::points {lut vgsl vdsl vsbl ll scale params} {
 # One query point (see query_lut).
 proc apexgrid::query::point {lut vgs vds vsb l scale params} {
     if {![dict exists $lut ekv]} { set lut [prepare $lut] }
+    if {[dict exists $lut place]} { return [point_p $lut $vgs $vds $vsb $l $scale $params] }
     set grid [dict get $lut grid]
     set cons [dict get $lut constraint]
     foreach {name v} [list vgs $vgs vds $vds vsb $vsb l $l] {
@@ -563,6 +564,7 @@ proc apexgrid::lookup_gmid {args} {
 # is returned as it is.
 proc apexgrid::query::prepare {lut} {
     if {[dict exists $lut ekv]} { return $lut }
+    if {[dict exists $lut place]} { return [prepare_placed $lut] }
     variable k_over_q
     set T [expr {$k_over_q * ([dict get $lut temp] + 273.15)}]
     set layout [dict get $lut layout]

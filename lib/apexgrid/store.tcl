@@ -179,6 +179,16 @@ proc apexgrid::write_lut {args} {
         if {$p ni $held} { err 511 $dev $p [join $held " "] }
     }
     if {![llength $params]} { set params $held }
+    if {[dict exists $lut place] && [dict size [dict get $lut place]]} {
+        if {$fmt eq "raw"} { err 521 $dev }
+        # knee-placed VDS nodes follow gds and gmx at VDS = 0 as coded
+        if {[dict exists $lut place vds codes]} {
+            dict for {p c} [dict get $lut place vds codes] {
+                set have [lindex [dict get $units $p] 2]
+                if {$have ne $c} { err 522 $dev $p $c $have }
+            }
+        }
+    }
     if {$fmt eq "raw"} {
         set bytes [store::raw_text $lut]
         store::atomic_write $keys(-file) $bytes
@@ -353,6 +363,19 @@ proc apexgrid::store::encode {p vals {units {}}} {
             expr {$x < 0 ? $q | 0x8000 : $q}
         }
     }
+}
+
+# The code of parameter P in the default file units ({log M} or {lin D}).
+proc apexgrid::store::param_code {p} {
+    variable file_units
+    lindex [dict get $file_units $p] 2
+}
+
+# VALS of parameter P as a file with the default codes gives them back.
+proc apexgrid::store::roundtrip {p vals} {
+    variable file_units
+    lassign [dict get $file_units $p] - k code
+    decode [encode $p $vals] $k $code
 }
 
 # SI values of the codes CODES of a parameter read with the file's unit
@@ -927,7 +950,7 @@ proc apexgrid::store::lut_header {lut params codes units modes prov crc ut} {
     dict unset cons provenance
     lappend out [list grid [dict get $lut grid]] [list constraint $cons]
     if {[dict exists $lut lbreak]} { lappend out [list lbreak [dict get $lut lbreak]] }
-    if {[dict exists $lut place]} { lappend out [list place [dict get $lut place]] }
+    if {[dict exists $lut place] && [dict size [dict get $lut place]]} { lappend out [list place [dict get $lut place]] }
     lappend out [list provenance $prov]
     set u {vgs V vds V vsb V l m wref m}
     foreach p $params { lappend u $p [dict get $units $p] }
@@ -1213,6 +1236,10 @@ proc apexgrid::store::lut_blocks5 {path lut layout raw pos} {
     }
     if {[catch {dict get $enc ut} ut] || ![string is double -strict $ut] || !($ut > 0)} {
         ::apexgrid::err 503 $path "encoding ut '$ut' is not a thermal voltage above 0 V"
+    }
+    if {[dict exists $lut place]} {
+        set why [::apexgrid::place::check [dict get $lut place] $layout]
+        if {$why ne ""} { ::apexgrid::err 523 $path $why }
     }
     set ctx [context5 [dict create grid [dict get $lut grid] temp [dict get $lut temp] layout $layout \
         constraint [dict get $lut constraint] {*}[expr {[dict exists $lut place] ? [list place [dict get $lut place]] : {}}]] $st $ut]
