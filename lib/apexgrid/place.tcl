@@ -65,28 +65,55 @@ proc apexgrid::place::vgs_axis {gref last vt params} {
     # gd the Gudermannian (the integral of sech)
     set ga [expr {atan(tanh(0.5 * ($a - $vt) / $wd))}]
     set gb [expr {atan(tanh(0.5 * ($b - $vt) / $wd))}]
-    set out [list $a]
-    set v $a
-    for {set k 1} {$k < $last} {incr k} {
-        set u [expr {double($k) / $last}]
-        set lo $v
-        set hi $b
-        set m [expr {$v + ($b - $v) / ($last - $k + 1)}]
-        for {set it 0} {$it < 100} {incr it} {
-            set w [expr {$lam * (atan(tanh(0.5 * ($m - $vt) / $wd)) - $ga) / ($gb - $ga) + (1.0 - $lam) * ($m - $a) / ($b - $a) - $u}]
-            if {$w < 0} { set lo $m } else { set hi $m }
-            set dw [expr {$lam * 0.5 / ($wd * cosh(($m - $vt) / $wd)) / ($gb - $ga) + (1.0 - $lam) / ($b - $a)}]
-            set n [expr {$m - $w / $dw}]
-            if {$n <= $lo || $n >= $hi} { set n [expr {0.5 * ($lo + $hi)}] }
-            if {abs($n - $m) < 1e-14 || $hi - $lo < 1e-14} { set m $n; break }
-            set m $n
-        }
-        set v $m
-        lappend out $v
-    }
-    lappend out $b
-    concat $out [lrange $gref [expr {$last + 1}] end]
+    spread_vgs $gref $last [dict create lam $lam wd $wd vt $vt ga $ga gb $gb]
 }
+
+# Nodes 0..LAST of the axis REF spread over [ref(0), ref(LAST)] uniformly
+# in a monotone warp W: node k solves W(v) = k/LAST by Newton, kept inside
+# its bracket by bisection. One loop, made into a proc per warp (spread_vgs,
+# spread_vds) with W, W' and their shared term z written in, so each
+# compiles in full: ENV names the warp's constants; W and W' are in m, z,
+# a = ref(0) and b = ref(LAST). The nodes past LAST stay as they are.
+# (csrc/mosquery.c solves the knee axis the same way.)
+apply {{} {
+    set body {
+        dict with env {}
+        set a [lindex $ref 0]
+        set b [lindex $ref $last]
+        set out [list $a]
+        set v $a
+        for {set k 1} {$k < $last} {incr k} {
+            set u [expr {double($k) / $last}]
+            set lo $v
+            set hi $b
+            set m [expr {$v + ($b - $v) / ($last - $k + 1)}]
+            for {set it 0} {$it < 100} {incr it} {
+                set z [expr {@Z@}]
+                set w [expr {@W@ - $u}]
+                if {$w < 0} { set lo $m } else { set hi $m }
+                set dw [expr {@DW@}]
+                set n [expr {$m - $w / $dw}]
+                if {$n <= $lo || $n >= $hi} { set n [expr {0.5 * ($lo + $hi)}] }
+                if {abs($n - $m) < 1e-14 || $hi - $lo < 1e-14} { set m $n; break }
+                set m $n
+            }
+            set v $m
+            lappend out $v
+        }
+        lappend out $b
+        concat $out [lrange $ref [expr {$last + 1}] end]
+    }
+    proc ::apexgrid::place::spread_vgs {ref last env} [string map {
+        @Z@ {$m - $vt}
+        @W@ {$lam * (atan(tanh(0.5 * $z / $wd)) - $ga) / ($gb - $ga) + (1.0 - $lam) * ($m - $a) / ($b - $a)}
+        @DW@ {$lam * 0.5 / ($wd * cosh($z / $wd)) / ($gb - $ga) + (1.0 - $lam) / ($b - $a)}
+    } $body]
+    proc ::apexgrid::place::spread_vds {ref last env} [string map {
+        @Z@ {($m - $vk) / $dl}
+        @W@ {$lam * (log($z + sqrt($z * $z + 1.0)) - $a0) / ($a1 - $a0) + (1.0 - $lam) * log(1.0 + $m / $c0) / $lb}
+        @DW@ {$lam / ($a1 - $a0) / ($dl * sqrt(1.0 + $z * $z)) + (1.0 - $lam) / (($c0 + $m) * $lb)}
+    } $body]
+}}
 
 # Knee voltage of a VGS node from gds and gmx at its VDS = 0 point (T the
 # thermal voltage): x = gds/gmx (n UT in weak inversion, about VGS - VT in
@@ -114,29 +141,7 @@ proc apexgrid::place::vds_axis {vref last vk params} {
     set a0 [asinh [expr {-$vk / $dl}]]
     set a1 [asinh [expr {($top - $vk) / $dl}]]
     set lb [expr {log(1.0 + $top / $c0)}]
-    set out [list [lindex $vref 0]]
-    set v 0.0
-    for {set k 1} {$k < $last} {incr k} {
-        set u [expr {double($k) / $last}]
-        # Newton on w(v) = u, kept inside the bracket [lo, hi] by bisection
-        set lo $v
-        set hi $top
-        set m [expr {$v + ($top - $v) / ($last - $k + 1)}]
-        for {set it 0} {$it < 100} {incr it} {
-            set z [expr {($m - $vk) / $dl}]
-            set w [expr {$lam * (log($z + sqrt($z * $z + 1.0)) - $a0) / ($a1 - $a0) + (1.0 - $lam) * log(1.0 + $m / $c0) / $lb - $u}]
-            if {$w < 0} { set lo $m } else { set hi $m }
-            set dw [expr {$lam / ($a1 - $a0) / ($dl * sqrt(1.0 + $z * $z)) + (1.0 - $lam) / (($c0 + $m) * $lb)}]
-            set n [expr {$m - $w / $dw}]
-            if {$n <= $lo || $n >= $hi} { set n [expr {0.5 * ($lo + $hi)}] }
-            if {abs($n - $m) < 1e-14 || $hi - $lo < 1e-14} { set m $n; break }
-            set m $n
-        }
-        set v $m
-        lappend out $v
-    }
-    lappend out $top
-    concat $out [lrange $vref [expr {$last + 1}] end]
+    spread_vds $vref $last [dict create lam $lam vk $vk dl $dl a0 $a0 a1 $a1 c0 $c0 lb $lb]
 }
 
 # d(VDS node)/d(ln Vk) for every node of vds_axis (0 for the unplaced ones),

@@ -275,33 +275,47 @@ proc apexgrid::query::vsb_l {lut i j k m vgs vds vsb l T eta} {
         if {[lindex $kcol 1] eq "" || [lindex $kcol 2] eq ""} {
             ::apexgrid::err 604 $vgs $vds $vsb $l
         }
-        set xs [::apexgrid::interp::stencil $vsbv $k]
-        # Hermite in VSB with the slopes along the path: F with B + eta R (B =
-        # -gmb/ID, R = gm/ID), ln gds with gsp (where both gds are positive);
-        # pchip where a slope is missing, and for the rest
-        lassign [lindex $kcol 1] F0 R0 g0 - - - B0 gs0
-        lassign [lindex $kcol 2] F1 R1 g1 - - - B1 gs1
-        set y0 [lindex $xs 1]
-        set y1 [lindex $xs 2]
-        if {$B0 ne "" && $B1 ne ""} {
-            set vals [list [::apexgrid::interp::hermite $y0 $y1 $F0 $F1 \
-                [expr {$B0 + $eta * $R0}] [expr {$B1 + $eta * $R1}] $vsb]]
-        } else {
-            set vals [list [cubic_q $xs $kcol 0 $vsb]]
-        }
-        lappend vals [cubic_q $xs $kcol 1 $vsb]
-        if {$gs0 eq "" || $gs1 eq "" || !($g0 > 0) || !($g1 > 0)} {
-            lappend vals [cubic_q $xs $kcol 2 $vsb]
-        } else {
-            lappend vals [expr {exp([::apexgrid::interp::hermite $y0 $y1 [expr {log($g0)}] [expr {log($g1)}] \
-                $gs0 $gs1 $vsb])}]
-        }
-        for {set q 3} {$q < 6} {incr q} {
-            lappend vals [cubic_q $xs $kcol $q $vsb]
-        }
-        lappend lcol $vals
+        lappend lcol [vsb_column $vsbv $k $kcol $eta $vsb]
     }
-    if {$nl == 1} { return [lindex $lcol 1] }
+    l_column $lnl $m $lcol $l
+}
+
+# The planes KCOL of the VSB stencil around node K of the VSB axis VSBV
+# ({F R gds cgg cgd cdd B gsp} each, "" where missing) interpolated at VSB:
+# Hermite in VSB with the slopes along the path of constant ID: F with B +
+# eta R (B = -gmb/ID, R = gm/ID), ln gds with gsp (where both gds are
+# positive); pchip where a slope is missing, and for the rest. Returns {F R
+# gds cgg cgd cdd}.
+proc apexgrid::query::vsb_column {vsbv k kcol eta vsb} {
+    set xs [::apexgrid::interp::stencil $vsbv $k]
+    lassign [lindex $kcol 1] F0 R0 g0 - - - B0 gs0
+    lassign [lindex $kcol 2] F1 R1 g1 - - - B1 gs1
+    set y0 [lindex $xs 1]
+    set y1 [lindex $xs 2]
+    if {$B0 ne "" && $B1 ne ""} {
+        set vals [list [::apexgrid::interp::hermite $y0 $y1 $F0 $F1 \
+            [expr {$B0 + $eta * $R0}] [expr {$B1 + $eta * $R1}] $vsb]]
+    } else {
+        set vals [list [cubic_q $xs $kcol 0 $vsb]]
+    }
+    lappend vals [cubic_q $xs $kcol 1 $vsb]
+    if {$gs0 eq "" || $gs1 eq "" || !($g0 > 0) || !($g1 > 0)} {
+        lappend vals [cubic_q $xs $kcol 2 $vsb]
+    } else {
+        lappend vals [expr {exp([::apexgrid::interp::hermite $y0 $y1 [expr {log($g0)}] [expr {log($g1)}] \
+            $gs0 $gs1 $vsb])}]
+    }
+    for {set q 3} {$q < 6} {incr q} {
+        lappend vals [cubic_q $xs $kcol $q $vsb]
+    }
+    return $vals
+}
+
+# The VSB columns LCOL of the L stencil around node M of the ln L axis LNL
+# interpolated at L (pchip in ln L with the end rule), or the one column
+# when the axis has one L.
+proc apexgrid::query::l_column {lnl m lcol l} {
+    if {[llength $lnl] == 1} { return [lindex $lcol 1] }
     set xs [::apexgrid::interp::stencil $lnl $m]
     set v {}
     for {set q 0} {$q < 6} {incr q} {

@@ -330,36 +330,9 @@ proc apexgrid::query::vsb_l_p {lut k m vgs vds vsb l T eta nearv} {
             lappend lcol [lindex $kcol 1]
             continue
         }
-        set xs [::apexgrid::interp::stencil $vsbv $k]
-        lassign [lindex $kcol 1] F0 R0 g0 - - - B0 gs0
-        lassign [lindex $kcol 2] F1 R1 g1 - - - B1 gs1
-        set y0 [lindex $xs 1]
-        set y1 [lindex $xs 2]
-        if {$B0 ne "" && $B1 ne ""} {
-            set vals [list [::apexgrid::interp::hermite $y0 $y1 $F0 $F1 \
-                [expr {$B0 + $eta * $R0}] [expr {$B1 + $eta * $R1}] $vsb]]
-        } else {
-            set vals [list [cubic_q $xs $kcol 0 $vsb]]
-        }
-        lappend vals [cubic_q $xs $kcol 1 $vsb]
-        if {$gs0 eq "" || $gs1 eq "" || !($g0 > 0) || !($g1 > 0)} {
-            lappend vals [cubic_q $xs $kcol 2 $vsb]
-        } else {
-            lappend vals [expr {exp([::apexgrid::interp::hermite $y0 $y1 [expr {log($g0)}] [expr {log($g1)}] \
-                $gs0 $gs1 $vsb])}]
-        }
-        for {set q 3} {$q < 6} {incr q} {
-            lappend vals [cubic_q $xs $kcol $q $vsb]
-        }
-        lappend lcol $vals
+        lappend lcol [vsb_column $vsbv $k $kcol $eta $vsb]
     }
-    if {$nl == 1} { return [lindex $lcol 1] }
-    set xs [::apexgrid::interp::stencil $lnl $m]
-    set v {}
-    for {set q 0} {$q < 6} {incr q} {
-        lappend v [cubic_q $xs $lcol $q [expr {log($l)}] 1]
-    }
-    return $v
+    l_column $lnl $m $lcol $l
 }
 
 # One query point on a placed table (query::point's contract).

@@ -359,34 +359,47 @@ proc apexgrid::sweep::derived {job dir dev sweeps files layout} {
             incr r
         }
     }
-    set h [expr {0.5 / $dvds}]
-    set h2 [expr {1.0 / ($dvds * $dvds)}]
+    set q [quotients [array get I] $zero [lrepeat [llength $zero] $dvds]]
+    return [dict merge $out $q]
+}
+
+# The difference quotients gm, gmb, gds, gmg, gmx, gdx and gdsb of ID at
+# every point from the ID columns of the runs (dict I: run name -> list, the
+# runs of sweep::runs), central, but one-sided in VDS where ZERO is 1 (VDS
+# = 0); HD is each point's drain step (V), the gate and bulk steps are dvds.
+proc apexgrid::sweep::quotients {I zero hd} {
+    variable dvds
+    set hg [expr {0.5 / $dvds}]
+    set h2g [expr {1.0 / ($dvds * $dvds)}]
     foreach p {gm gmb gds gmg gmx gdx gdsb} { set col($p) {} }
-    set i 0
-    foreach z $zero i0 $I(g) dm $I(dm) dp $I(dp) dp2 $I(dp2) dp3 $I(dp3) gp $I(gp) gm $I(gm) bp $I(bp) bm $I(bm) \
-            gpdm $I(gpdm) gpdp $I(gpdp) gmdm $I(gmdm) gmdp $I(gmdp) gpdp2 $I(gpdp2) gmdp2 $I(gmdp2) \
-            dmbp $I(dmbp) dpbp $I(dpbp) dmbm $I(dmbm) dpbm $I(dpbm) dp2bp $I(dp2bp) dp2bm $I(dp2bm) {
+    foreach n {g dm dp dp2 dp3 gp gm bp bm gpdm gpdp gmdm gmdp gpdp2 gmdp2 dmbp dpbp dmbm dpbm dp2bp dp2bm} {
+        set L($n) [dict get $I $n]
+    }
+    foreach z $zero hdv $hd i0 $L(g) dm $L(dm) dp $L(dp) dp2 $L(dp2) dp3 $L(dp3) gp $L(gp) gm $L(gm) bp $L(bp) bm $L(bm) \
+            gpdm $L(gpdm) gpdp $L(gpdp) gmdm $L(gmdm) gmdp $L(gmdp) gpdp2 $L(gpdp2) gmdp2 $L(gmdp2) \
+            dmbp $L(dmbp) dpbp $L(dpbp) dmbm $L(dmbm) dpbm $L(dpbm) dp2bp $L(dp2bp) dp2bm $L(dp2bm) {
+        set h [expr {0.5 / $hdv}]
+        set h2 [expr {1.0 / ($hdv * $hdv)}]
         if {$z} {
             set d1 [expr {(4 * $dp - $dp2 - 3 * $i0) * $h}]
             set d2 [expr {(2 * $i0 - 5 * $dp + 4 * $dp2 - $dp3) * $h2}]
-            set dx [expr {((4 * $gpdp - $gpdp2 - 3 * $gp) - (4 * $gmdp - $gmdp2 - 3 * $gm)) * $h * $h}]
-            set db [expr {((4 * $dpbp - $dp2bp - 3 * $bp) - (4 * $dpbm - $dp2bm - 3 * $bm)) * $h * $h}]
+            set dx [expr {((4 * $gpdp - $gpdp2 - 3 * $gp) - (4 * $gmdp - $gmdp2 - 3 * $gm)) * $h * $hg}]
+            set db [expr {((4 * $dpbp - $dp2bp - 3 * $bp) - (4 * $dpbm - $dp2bm - 3 * $bm)) * $h * $hg}]
         } else {
             set d1 [expr {($dp - $dm) * $h}]
             set d2 [expr {($dp - 2 * $i0 + $dm) * $h2}]
-            set dx [expr {($gpdp - $gpdm - $gmdp + $gmdm) * $h * $h}]
-            set db [expr {($dpbp - $dmbp - $dpbm + $dmbm) * $h * $h}]
+            set dx [expr {($gpdp - $gpdm - $gmdp + $gmdm) * $h * $hg}]
+            set db [expr {($dpbp - $dmbp - $dpbm + $dmbm) * $h * $hg}]
         }
         lappend col(gdsb) $db
-        lappend col(gm) [expr {($gp - $gm) * $h}]
-        lappend col(gmb) [expr {($bm - $bp) * $h}]
+        lappend col(gm) [expr {($gp - $gm) * $hg}]
+        lappend col(gmb) [expr {($bm - $bp) * $hg}]
         lappend col(gds) $d1
-        lappend col(gmg) [expr {($gp - 2 * $i0 + $gm) * $h2}]
+        lappend col(gmg) [expr {($gp - 2 * $i0 + $gm) * $h2g}]
         lappend col(gmx) $dx
         lappend col(gdx) $d2
     }
-    foreach p {gm gmb gds gmg gmx gdx gdsb} { dict set out $p $col($p) }
-    return $out
+    dict create gm $col(gm) gmb $col(gmb) gds $col(gds) gmg $col(gmg) gmx $col(gmx) gdx $col(gdx) gdsb $col(gdsb)
 }
 
 apexgrid::define_cmd_args char_lut {DEVICE -corner tt|ss|ff|sf|fs -temp T ?-extrapolate? ?-force?}

@@ -192,45 +192,17 @@ proc apexgrid::sweep::placed_run {dev corner temp sweeps pax knee hd force} {
                 incr row
             }
         }
-        # the difference quotients of ID, as sweep::derived, the drain's
-        # with each node's own step
-        set hg [expr {0.5 / $dvds}]
+        # the difference quotients of ID, the drain's with each node's own step
         for {set ml 0} {$ml < $nl} {incr ml} {
-            foreach p {gm gmb gds gmg gmx gdx gdsb} { set col($p) {} }
             set zero {}
             set hds {}
             for {set jd $jmin} {$jd <= $jmax} {incr jd} {
                 lappend zero {*}[lrepeat $ni [expr {$jd == 0 && [lindex $vref 0] == 0}]]
                 for {set ig $imin} {$ig <= $imax} {incr ig} { lappend hds [lindex [dict get $hd $ig,$kb,$ml] $jd] }
             }
-            foreach n {g dm dp dp2 dp3 gp gm bp bm gpdm gpdp gmdm gmdp gpdp2 gmdp2 dmbp dpbp dmbm dpbm dp2bp dp2bm} {
-                set L($n) $I($n,$kb,$ml)
-            }
-            foreach z $zero hdv $hds i0 $L(g) dm $L(dm) dp $L(dp) dp2 $L(dp2) dp3 $L(dp3) gp $L(gp) gm $L(gm) bp $L(bp) bm $L(bm) \
-                    gpdm $L(gpdm) gpdp $L(gpdp) gmdm $L(gmdm) gmdp $L(gmdp) gpdp2 $L(gpdp2) gmdp2 $L(gmdp2) \
-                    dmbp $L(dmbp) dpbp $L(dpbp) dmbm $L(dmbm) dpbm $L(dpbm) dp2bp $L(dp2bp) dp2bm $L(dp2bm) {
-                set h [expr {0.5 / $hdv}]
-                set h2 [expr {1.0 / ($hdv * $hdv)}]
-                if {$z} {
-                    set d1 [expr {(4 * $dp - $dp2 - 3 * $i0) * $h}]
-                    set d2 [expr {(2 * $i0 - 5 * $dp + 4 * $dp2 - $dp3) * $h2}]
-                    set dx [expr {((4 * $gpdp - $gpdp2 - 3 * $gp) - (4 * $gmdp - $gmdp2 - 3 * $gm)) * $h * $hg}]
-                    set dbb [expr {((4 * $dpbp - $dp2bp - 3 * $bp) - (4 * $dpbm - $dp2bm - 3 * $bm)) * $h * $hg}]
-                } else {
-                    set d1 [expr {($dp - $dm) * $h}]
-                    set d2 [expr {($dp - 2 * $i0 + $dm) * $h2}]
-                    set dx [expr {($gpdp - $gpdm - $gmdp + $gmdm) * $h * $hg}]
-                    set dbb [expr {($dpbp - $dmbp - $dpbm + $dmbm) * $h * $hg}]
-                }
-                lappend col(gdsb) $dbb
-                lappend col(gm) [expr {($gp - $gm) * $hg}]
-                lappend col(gmb) [expr {($bm - $bp) * $hg}]
-                lappend col(gds) $d1
-                lappend col(gmg) [expr {($gp - 2 * $i0 + $gm) * $hg * $hg * 4}]
-                lappend col(gmx) $dx
-                lappend col(gdx) $d2
-            }
-            foreach p {gm gmb gds gmg gmx gdx gdsb} { dict set rects $kb,$ml $p $col($p) }
+            set runsI [dict create]
+            foreach run $runs { dict set runsI [lindex $run 0] $I([lindex $run 0],$kb,$ml) }
+            dict for {p v} [quotients $runsI $zero $hds] { dict set rects $kb,$ml $p $v }
             dict set rects $kb,$ml rect [list $imin $ni $jmin]
         }
     }
