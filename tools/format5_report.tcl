@@ -114,7 +114,7 @@ foreach {key trs} $tables {
         }
     }
     set head [format "- %s %s %s C, committed %s (%d bytes): " {*}$key [dict get $rc name] [dict get $rc bytes]]
-    if {![llength $miss]} { puts "$head ID, gm and gds within $bound % at both point sets."; continue }
+    if {![llength $miss]} { puts "${head}ID, gm and gds within $bound % at both point sets."; continue }
     puts "$head[join $miss {; }]."
     set dl {}
     foreach {d what} $dirs {

@@ -50,10 +50,13 @@ proc table_choice {{model sg13_lv_nmos}} {
 }
 
 # The grid choice of the committed table of MODEL at CORNER/TEMP: the three
-# tables of format 5 (placed nodes, reports/format5.md) take their choice of
-# format5_choices, chosen by the judge (tools/judge.tcl); the others T.
+# tables of format 5 (placed nodes, reports/format5.md) take the choice of
+# format5_choices the judge (tools/judge.tcl, 4000 points, seed 11) rates
+# best among those within the byte budget: fewest points over the ID, gm
+# and gds gates together, then the smaller worst gds, then fewer bytes. The
+# others take T.
 proc committed_choice {model corner temp} {
-    set f5 {sg13_hv_nmos,tt,-40 Q2 sg13_hv_pmos,ss,27 Q3 sg13_lv_pmos,ss,-40 Q1}
+    set f5 {sg13_hv_nmos,tt,-40 S1 sg13_hv_pmos,ss,27 S1 sg13_lv_pmos,ss,-40 Q1}
     if {[dict exists $f5 $model,$corner,$temp]} {
         set name [dict get $f5 $model,$corner,$temp]
         foreach c [format5_choices $model] { if {[dict get $c name] eq $name} { return $c } }
@@ -226,8 +229,10 @@ proc format5_choices {model} {
     set nob {id gm gds gmb cgg cgd cdd gmx gdx}
     if {$model eq "sg13_hv_nmos"} {
         set l12 {0.45e-6 0.5175e-6 0.63e-6 0.6545e-6 0.6967e-6 0.7875e-6 1.0e-6 1.162e-6 1.485e-6 3.0e-6 5.47e-6 9.9e-6}
+        set l11 {0.45e-6 0.5175e-6 0.63e-6 0.6967e-6 0.7875e-6 1.0e-6 1.162e-6 1.485e-6 3.0e-6 5.47e-6 9.9e-6}
     } else {
         set l12 {0.4e-6 0.46e-6 0.56e-6 0.7e-6 0.92e-6 1.32e-6 1.682e-6 2.2e-6 3.343e-6 5.2e-6 6.855e-6 8.8e-6}
+        set l11 {0.4e-6 0.46e-6 0.56e-6 0.7e-6 0.92e-6 1.32e-6 1.682e-6 2.2e-6 3.343e-6 5.2e-6 8.8e-6}
     }
     list \
         [dict merge $t [dict create name P1 text "T with placed VGS and VDS nodes" place {vgs vds}]] \
@@ -244,7 +249,14 @@ proc format5_choices {model} {
         [dict merge $t [dict create name Q2 text "Q1 with VGS 22, VDS 11" place {vgs vds} vsbv $s9 lv $l12 vgs 22 vds 11 steps $c16d8 params $nob]] \
         [dict merge $t [dict create name Q3 text "Q1 with VSB 8" place {vgs vds} vsbv $s8 lv $l12 steps $c16d8 params $nob]] \
         [dict merge $t [dict create name Q4 text "Q2 with ID, gm, gds and gmb at 2 steps" place {vgs vds} vsbv $s9 lv $l12 vgs 22 vds 11 steps $c16d8x2 params $nob]] \
-        [dict merge $t [dict create name Q5 text "Q1 with VGS 22" place {vgs vds} vsbv $s9 lv $l12 vgs 22 steps $c16d8 params $nob]]
+        [dict merge $t [dict create name Q5 text "Q1 with VGS 22" place {vgs vds} vsbv $s9 lv $l12 vgs 22 steps $c16d8 params $nob]] \
+        [dict merge $t [dict create name R1 text "Q1 with gdx at 16 steps" place {vgs vds} vsbv $s9 lv $l12 steps {cgg 16 cgd 16 cdd 16 gdx 16} params $nob]] \
+        [dict merge $t [dict create name R2 text "Q1 with ID, gm and gmb at 2 steps" place {vgs vds} vsbv $s9 lv $l12 steps {cgg 16 cgd 16 cdd 16 gdx 8 id 2 gm 2 gmb 2} params $nob]] \
+        [dict merge $t [dict create name R3 text "Q1 with Cgd and Cdd at 32 steps" place {vgs vds} vsbv $s9 lv $l12 steps {cgg 16 cgd 32 cdd 32 gdx 8} params $nob]] \
+        [dict merge $t [dict create name R4 text "Q1 with L 11" place {vgs vds} vsbv $s9 lv $l11 steps $c16d8 params $nob]] \
+        [dict merge $t [dict create name R5 text "Q1 with VDS 11" place {vgs vds} vsbv $s9 lv $l12 vds 11 steps $c16d8 params $nob]] \
+        [dict merge $t [dict create name S1 text "R4 (L 11) with R2's and R3's codes: ID, gm, gmb at 2 steps, Cgd, Cdd at 32" place {vgs vds} vsbv $s9 lv $l11 steps {cgg 16 cgd 32 cdd 32 gdx 8 id 2 gm 2 gmb 2} params $nob]] \
+        [dict merge $t [dict create name S2 text "R4 (L 11) with R3's codes: Cgd, Cdd at 32" place {vgs vds} vsbv $s9 lv $l11 steps {cgg 16 cgd 32 cdd 32 gdx 8} params $nob]]
 }
 
 # The judge's reference set of MODEL at CORNER/TEMP (make judge-ref,

@@ -11,14 +11,13 @@ report, regenerated, shows the figure within its bound.
 
 | figure | bound | measured | where |
 | --- | --- | --- | --- |
-| sg13_hv_nmos tt -40 C committed table (format 5, grid Q2, 50,064 bytes), gds at 200 off-grid points (seed 1) | 5 % | 6.45 % worst, 2 of 200 points over | reports/acceptance.md |
-| sg13_hv_nmos tt -40 C committed table (format 5, grid Q2), gds at 1000 held-out points (seed 2) | 5 % | 11.94 % worst, 3 of 1000 over | reports/format5.md |
-| sg13_hv_nmos tt -40 C committed table (format 5, grid Q2), Cgg at 1000 held-out points (seed 2) | 25 % | 26.10 % worst, 3 of 1000 over | reports/format5.md |
-| sg13_hv_pmos ss 27 C committed table (format 5, grid Q3, 50,550 bytes), ID at 1000 held-out points (seed 2) | 5 % | 6.42 % worst, 1 of 1000 over | reports/format5.md |
-| sg13_hv_pmos ss 27 C committed table (format 5, grid Q3), gm at 1000 held-out points (seed 2) | 5 % | 6.16 % worst, 1 of 1000 over | reports/format5.md |
-| sg13_hv_pmos ss 27 C committed table (format 5, grid Q3), gds at 1000 held-out points (seed 2) | 5 % | 8.08 % worst, 3 of 1000 over | reports/format5.md |
-| sg13_hv_nmos tt -40 C: a grid within 5 % on ID, gm, gds at both acceptance sets, within the byte budget | 51,200 bytes | none measured: the nearest, Q1 (56,179 bytes, 4,979 over), misses gds at 200 points (5.23 %, 1 over); for Q2 the judge puts the rest in VSB (gds 5.83 %) and VGS (in-plane gds 4.57 % against 3.45 % for VDS alone) | reports/format5.md |
-| sg13_hv_pmos ss 27 C: a grid within 5 % on ID, gm, gds at both acceptance sets, within the byte budget | 51,200 bytes | none measured up to 75,832 bytes (P3: gds 7.75 % at 1000 points); for Q3 the judge puts it in VGS (in-plane gds 11.11 % against 3.94 % for VDS alone) and VSB (gds 13.12 %) | reports/format5.md |
+| sg13_hv_nmos tt -40 C committed table (format 5, grid S1, 49,376 bytes), gm at 1000 held-out points (seed 2) | 5 % | 5.22 % worst, 1 of 1000 over | reports/format5.md |
+| sg13_hv_nmos tt -40 C committed table (format 5, grid S1), Cgg at 1000 held-out points (seed 2) | 25 % | 26.05 % worst, 2 of 1000 over | reports/format5.md |
+| sg13_hv_pmos ss 27 C committed table (format 5, grid S1, 48,805 bytes), ID at 200 off-grid points (seed 1) | 5 % | 6.91 % worst, 1 of 200 points over | reports/acceptance.md |
+| sg13_hv_pmos ss 27 C committed table (format 5, grid S1), gm at 200 off-grid points (seed 1) | 5 % | 6.85 % worst, 1 of 200 points over | reports/acceptance.md |
+| sg13_hv_pmos ss 27 C committed table (format 5, grid S1), gds at 1000 held-out points (seed 2) | 5 % | 7.83 % worst, 3 of 1000 over | reports/format5.md |
+| sg13_hv_nmos tt -40 C: a grid within 5 % on ID, gm, gds at both acceptance sets, within the byte budget | 51,200 bytes | none measured up to 74,950 bytes: S1 misses one gm point at 1000 (5.22 %), S2 (51,528 bytes) gds 5.12 % at 200; for S1 the judge puts the rest in the plane (gds 5.09 % with VSB, L on nodes, 4.03 % with VGS on a node too: VGS) | reports/format5.md |
+| sg13_hv_pmos ss 27 C: a grid within 5 % on ID, gm, gds at both acceptance sets, within the byte budget | 51,200 bytes | none measured up to 75,832 bytes (every design with 11 or 12 L nodes: gds 7.1-7.8 % at 1000 points); for S1 the judge puts it in VSB (gds 10.16 %) and VGS (in-plane gds 6.66 % against 3.94 % for VDS alone) | reports/format5.md |
 | sg13_hv_nmos tt 27 C committed table, ID at 200 off-grid points (seed 1) | 5 % | 6.93 % worst, 2 of 200 points over | reports/acceptance.md |
 | sg13_hv_nmos tt 27 C committed table, gm at 200 off-grid points (seed 1) | 5 % | 6.21 % worst, 2 of 200 points over | reports/acceptance.md |
 | sg13_hv_nmos tt 27 C committed table, gds at 200 off-grid points (seed 1) | 5 % | 10.41 % worst, 6 of 200 points over | reports/acceptance.md |

@@ -52,15 +52,15 @@ formulas.md and bench_query.md, as each line names:
   overhead (target 10 %).
 - Tables against direct ngspice .op (200 off-grid points each, 28 tables,
   reports/acceptance.md): **15 of 28 tables within every bound: every LV
-  table and HV PMOS ss 27 C (format 5)** (LV NMOS: ID within 3.6 %, gm
+  table and HV NMOS tt -40 C (format 5)** (LV NMOS: ID within 3.6 %, gm
   3.5 %, gds 3.8 %; LV PMOS: ID 3.5 %, gm 3.3 %, gds 4.8 %). The other HV
-  tables are not within bounds: HV NMOS ID up to 7.3 %, gm 6.6 %, gds 12.0 %
-  (format 5 at tt -40 C: gds 6.45 %); HV PMOS ID 5.8 %, gm 5.4 %, gds 13.2 %.
+  tables are not within bounds: HV NMOS ID up to 7.3 %, gm 6.6 %, gds 12.0 %;
+  HV PMOS ID 6.9 %, gm 6.9 % (format 5 at ss 27 C), gds 13.2 %.
 - Format 5 (placed nodes, reports/format5.md): at 1000 held-out points,
   LV PMOS ss -40 C (40,323 bytes) ID 1.87 %, gm 1.97 %, gds 2.01 % (format 4
-  on the same points 1.91, 2.04, 4.76 %); HV NMOS tt -40 C (50,064 bytes) ID
-  4.64 %, gm 4.88 %, gds 11.94 % (format 4: 8.56, 8.01, 22.88 %); HV PMOS ss
-  27 C (50,550 bytes) ID 6.42 %, gm 6.16 %, gds 8.08 % (format 4: 14.53,
+  on the same points 1.91, 2.04, 4.76 %); HV NMOS tt -40 C (49,376 bytes) ID
+  4.66 %, gm 5.22 %, gds 4.80 % (format 4: 8.56, 8.01, 27.77 %); HV PMOS ss
+  27 C (48,805 bytes) ID 4.49 %, gm 4.36 %, gds 7.83 % (format 4: 14.53,
   13.88, 39.46 %).
   The measured reasons are in reports/acceptance_notes.md (included in the
   report): gds bends in weak and moderate inversion inside the first two HV

@@ -34,7 +34,7 @@ which the ratings cut: a placement moves the nodes' voltages, not their indices.
 | sg13_hv_nmos_ss_m40.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
 | sg13_hv_nmos_tt_125.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
 | sg13_hv_nmos_tt_27.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
-| sg13_hv_nmos_tt_m40.lut | 22 x 11 x 9 x 12 | 26136 | 15156 | 19884 | 19884 | 19884 | 19884 | 23.9% | exact |
+| sg13_hv_nmos_tt_m40.lut | 24 x 12 x 9 x 11 | 28512 | 16654 | 21681 | 21681 | 21681 | 21681 | 24.0% | exact |
 | sg13_hv_pmos_ff_125.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
 | sg13_hv_pmos_ff_27.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
 | sg13_hv_pmos_ff_m40.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
@@ -45,7 +45,7 @@ which the ratings cut: a placement moves the nodes' voltages, not their indices.
 | sg13_hv_pmos_sf_27.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
 | sg13_hv_pmos_sf_m40.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
 | sg13_hv_pmos_ss_125.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
-| sg13_hv_pmos_ss_27.lut | 24 x 12 x 8 x 12 | 27648 | 16008 | 21156 | 21156 | 21156 | 21156 | 23.5% | exact |
+| sg13_hv_pmos_ss_27.lut | 24 x 12 x 9 x 11 | 28512 | 16654 | 21681 | 21681 | 21681 | 21681 | 24.0% | exact |
 | sg13_hv_pmos_ss_m40.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
 | sg13_hv_pmos_tt_125.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
 | sg13_hv_pmos_tt_27.lut | 24 x 12 x 6 x 9 | 15552 | 7776 | 11025 | 11025 | 11025 | 11025 | 29.1% | exact |
