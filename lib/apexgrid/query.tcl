@@ -158,14 +158,25 @@ proc apexgrid::query::plane {lut i j kb ml vgs vds T {eta 0.0}} {
     } else {
         set G [::apexgrid::interp::hermite_free $y0 $y1 $Gq(0) $Gq(1) $Gvq(0) $Gvq(1) $vds]
     }
-    # R along VDS: Hermite with Rv; at a VDS = 0 end the secant slope
-    if {$Rvq(0) eq "" || $Rvq(1) eq ""} {
-        set sec [expr {($Rq(1) - $Rq(0)) / ($y1 - $y0)}]
-        if {$Rvq(0) eq ""} { set Rvq(0) $sec }
-        if {$Rvq(1) eq ""} { set Rvq(1) $sec }
+    set ys [::apexgrid::interp::stencil $dv $j]
+    lassign [plane_rest t $xs $ys $vgs $vds $eta $y0 $y1 $Rq(0) $Rq(1) $Rvq(0) $Rvq(1) 14] R cgg cgd cdd B gs
+    list $F $R $G $cgg $cgd $cdd $B $gs
+}
+
+# The rest of a plane's answer, shared by plane and plane_p: gm/ID along VDS
+# by Hermite between Y0 and Y1 with values RQ0, RQ1 and slopes RV0, RV1 (the
+# secant where one is "": a VDS = 0 end); then the capacitances, B and gsp =
+# (gdsb + ETA gmx)/gds (appended to each node of the caller's stencil array
+# TV, at index GSP) by pchip in VGS over XS at VGS, then in VDS over YS at
+# VDS. Returns {R cgg cgd cdd B gsp}.
+proc apexgrid::query::plane_rest {tv xs ys vgs vds eta y0 y1 Rq0 Rq1 Rv0 Rv1 gsp} {
+    upvar 1 $tv t
+    if {$Rv0 eq "" || $Rv1 eq ""} {
+        set sec [expr {($Rq1 - $Rq0) / ($y1 - $y0)}]
+        if {$Rv0 eq ""} { set Rv0 $sec }
+        if {$Rv1 eq ""} { set Rv1 $sec }
     }
-    set R [::apexgrid::interp::hermite $y0 $y1 $Rq(0) $Rq(1) $Rvq(0) $Rvq(1) $vds]
-    # the capacitances, B and the VSB slopes: pchip in VGS, then in VDS
+    set out [list [::apexgrid::interp::hermite $y0 $y1 $Rq0 $Rq1 $Rv0 $Rv1 $vds]]
     for {set b -1} {$b <= 2} {incr b} {
         for {set a -1} {$a <= 2} {incr a} {
             if {$t($a,$b) eq ""} continue
@@ -173,9 +184,7 @@ proc apexgrid::query::plane {lut i j kb ml vgs vds T {eta 0.0}} {
             lappend t($a,$b) [expr {$gdsb eq "" || !($g > 0) ? "" : ($gdsb + $eta * $gmx) / $g}]
         }
     }
-    set ys [::apexgrid::interp::stencil $dv $j]
-    set out [list $F $R $G]
-    foreach q {4 5 6 7 14} {
+    foreach q [list 4 5 6 7 $gsp] {
         set col {}
         for {set b -1} {$b <= 2} {incr b} {
             set row {}

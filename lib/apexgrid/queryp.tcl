@@ -240,32 +240,8 @@ proc apexgrid::query::plane_p {lut kb ml vgs vds T {eta 0.0}} {
     } else {
         set G [::apexgrid::interp::hermite_free $y0 $y1 $Gq(0) $Gq(1) $Gvq(0) $Gvq(1) $vds]
     }
-    if {$Rvq(0) eq "" || $Rvq(1) eq ""} {
-        set sec [expr {($Rq(1) - $Rq(0)) / ($y1 - $y0)}]
-        if {$Rvq(0) eq ""} { set Rvq(0) $sec }
-        if {$Rvq(1) eq ""} { set Rvq(1) $sec }
-    }
-    set R [::apexgrid::interp::hermite $y0 $y1 $Rq(0) $Rq(1) $Rvq(0) $Rvq(1) $vds]
-    for {set b -1} {$b <= 2} {incr b} {
-        for {set a -1} {$a <= 2} {incr a} {
-            if {$t($a,$b) eq ""} continue
-            lassign $t($a,$b) - - - g - - - - - - gmx - Rg gdsb
-            lappend t($a,$b) [expr {$gdsb eq "" || !($g > 0) ? "" : ($gdsb + $eta * $gmx) / $g}]
-        }
-    }
-    set out [list $F $R $G]
-    foreach q {4 5 6 7 17} {
-        set col {}
-        for {set b -1} {$b <= 2} {incr b} {
-            set row {}
-            for {set a -1} {$a <= 2} {incr a} { lappend row [expr {$t($a,$b) eq "" ? "" : [lindex $t($a,$b) $q]}] }
-            if {[lindex $row 1] eq "" || [lindex $row 2] eq ""} { lappend col "" } else { lappend col [::apexgrid::interp::cubic4 $xs $row $vgs] }
-        }
-        if {[lindex $col 1] eq "" || [lindex $col 2] eq ""} { lappend out ""; continue }
-        lappend out [::apexgrid::interp::cubic4 $ys $col $vds]
-    }
-    lappend out $i $j
-    return $out
+    lassign [plane_rest t $xs $ys $vgs $vds $eta $y0 $y1 $Rq(0) $Rq(1) $Rvq(0) $Rvq(1) 17] R cgg cgd cdd B gs
+    list $F $R $G $cgg $cgd $cdd $B $gs $i $j
 }
 
 # eta = gmb/gm at the stored node nearest to (vgs, vsb) on plane (k or k+1,

@@ -268,9 +268,11 @@ the document, page or line, and the words that carry each
 
     lib/apexgrid/   the package: messages, cmdargs, kit, gates (every bound of a
                     check, declared once), fast (C loader), cache,
-                    ngspice, device, grid, igrid (incomplete grid), place_stub
-                    (node coordinates of the stored points), sweep, store,
-                    interp, query, capcheck, directop (.op reference), validate,
+                    ngspice, device, grid, igrid (incomplete grid), place
+                    (placed nodes and the stored points' coordinates), sweep,
+                    sweepp (the sweep on placed nodes), store, interp, query,
+                    queryp (the query on placed nodes), capcheck, directop
+                    (.op reference), validate (acceptance and the judge),
                     cells (kit CDL), glitch (holders, slices, glitch_estimate),
                     glitchref (kit-netlist transient), table2d, liberty (CCSN),
                     bjt, bjtstore, bjtquery, bjtcheck (the npn13G2 tables),
@@ -278,7 +280,8 @@ the document, page or line, and the words that carry each
                     nldm (char_cells, write_liberty), sta (SPEF, SDF,
                     OpenSTA runs), pathref (the path's transistor transient)
     tables/         the committed tables, one per device x corner x temperature
-                    (the MOSFETs and npn13G2)
+                    (the MOSFETs and npn13G2), with the provenance sidecars
+                    (*.lut.prov) of the format-5 ones
     csrc/           C reader for ngspice raw files, the check-and-pack of
                     sweep::collect, the range coder of the table files,
                     the glitch integration kernel and the MOSFET query
