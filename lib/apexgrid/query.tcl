@@ -587,7 +587,7 @@ proc apexgrid::lookup_gmid {args} {
 # is returned as it is.
 proc apexgrid::query::prepare {lut} {
     if {[dict exists $lut ekv]} { return $lut }
-    if {[dict exists $lut place]} { return [prepare_placed $lut] }
+    if {[dict exists $lut place]} { set lut [prepare_placed $lut] }
     variable k_over_q
     set T [expr {$k_over_q * ([dict get $lut temp] + 273.15)}]
     set layout [dict get $lut layout]
@@ -595,7 +595,6 @@ proc apexgrid::query::prepare {lut} {
     set nvds [dict get $layout nvds]
     set nvsb [dict get $layout nvsb]
     set n3 [dict get $layout n3]
-    set dv [dict get $lut grid vds]
     set id [dict get $lut packed id]
     set gm [dict get $lut packed gm]
     set gds [dict get $lut packed gds]
@@ -608,15 +607,15 @@ proc apexgrid::query::prepare {lut} {
                 set lo [lindex [dict get $layout lo] $r]
                 if {$lo < 0} { lappend out 0.0; continue }
                 set base [expr {$nvgs * $r + [lindex [dict get $layout os] $r] + $ml * $n3}]
-                set vds [lindex $dv $jd]
-                set n [expr {1.0 - exp(-$vds / $T)}]
                 set qs {}
                 set rs {}
                 for {set ig $lo} {$ig <= [lindex [dict get $layout hi] $r]} {incr ig} {
                     set x [expr {$base + $ig}]
+                    # the node's own VDS (a placed table's VDS nodes move with VGS)
+                    set vds [lindex [::apexgrid::place::row_vds $lut $ig $kb $ml] $jd]
                     if {$vds > 0} {
                         set a [lindex $id $x]
-                        set q [expr {$a / $n}]
+                        set q [expr {$a / (1.0 - exp(-$vds / $T))}]
                         set rr [expr {$a > 0 ? [lindex $gm $x] / $a : 0.0}]
                     } else {
                         set a [lindex $gds $x]

@@ -15,16 +15,13 @@ namespace eval apexgrid::query {
     variable gds_free_imin 1e-14
 }
 
-# LUT (placed) with its axes (place::prepare), the ln Vk slopes along VGS
-# (key kslope) and the EKV specific current of every u-line (key ekv, index
-# jd + nvds (kb + nvsb ml)).
+# LUT (placed) with its axes (place::prepare) and the ln Vk slopes along
+# VGS (key kslope); query::prepare adds the EKV specific current of every
+# u-line.
 proc apexgrid::query::prepare_placed {lut} {
     set lut [::apexgrid::place::prepare $lut]
-    variable k_over_q
-    set T [expr {$k_over_q * ([dict get $lut temp] + 273.15)}]
     set layout [dict get $lut layout]
     set nvgs [dict get $layout nvgs]
-    set nvds [dict get $layout nvds]
     set nvsb [dict get $layout nvsb]
     set knee [::apexgrid::place::knee $lut]
     set pax [dict get $lut pax]
@@ -44,40 +41,6 @@ proc apexgrid::query::prepare_placed {lut} {
         }
     }
     dict set lut kslope $ks
-    set id [dict get $lut packed id]
-    set gm [dict get $lut packed gm]
-    set gds [dict get $lut packed gds]
-    set gmx [dict get $lut packed gmx]
-    set out {}
-    for {set ml 0} {$ml < [dict get $layout nl]} {incr ml} {
-        for {set kb 0} {$kb < $nvsb} {incr kb} {
-            for {set jd 0} {$jd < $nvds} {incr jd} {
-                set r [expr {$jd + $nvds * $kb}]
-                set lo [lindex [dict get $layout lo] $r]
-                if {$lo < 0} { lappend out 0.0; continue }
-                set base [expr {$nvgs * $r + [lindex [dict get $layout os] $r] + $ml * [dict get $layout n3]}]
-                set qs {}
-                set rs {}
-                for {set ig $lo} {$ig <= [lindex [dict get $layout hi] $r]} {incr ig} {
-                    set x [expr {$base + $ig}]
-                    set vds [lindex [::apexgrid::place::row_vds $lut $ig $kb $ml] $jd]
-                    if {$vds > 0} {
-                        set a [lindex $id $x]
-                        set q [expr {$a / (1.0 - exp(-$vds / $T))}]
-                        set rr [expr {$a > 0 ? [lindex $gm $x] / $a : 0.0}]
-                    } else {
-                        set a [lindex $gds $x]
-                        set q [expr {$a * $T}]
-                        set rr [expr {$a > 0 ? [lindex $gmx $x] / $a : 0.0}]
-                    }
-                    lappend qs $q
-                    lappend rs $rr
-                }
-                lappend out [::apexgrid::interp::ekv_is $qs $rs]
-            }
-        }
-    }
-    dict set lut ekv $out
     return $lut
 }
 

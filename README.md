@@ -119,18 +119,13 @@ doc/messages.md.
   (APEXGRID-205). Another finger width needs its own table.
 - **Temperature** -40..125 C (the kit facts tmin, tmax); 150 C only with
   `-extrapolate`, and such tables carry the flag `model extrapolation`.
-- **Placed nodes** (`define_grid -place {vgs vds}`, table format 5). The
-  vectors given stay the reference axes; only the voltages of the nodes move.
-  With `vgs`, each (VSB, L) plane spreads its VGS nodes densest around its
-  own threshold (VT, measured by char_lut, stored in the header); with
-  `vds`, each VGS node spreads its VDS nodes around its own triode-saturation
-  knee (read from the table's gds and gm slope at VDS = 0: no bytes). How the
-  ratings cut a placed row: the VGB and VDB ratings are applied to the
-  reference axes exactly as for an unplaced table, so the same indices are
-  valid and stored (same offset array, same point counts); the placed nodes
-  are spread only between the first node and the last node the rating keeps
-  at that VSB, and the stored nodes past the rating (the edge fix) keep
-  their reference voltages. A placed table is written as format lut only.
+- **Placed nodes** (`define_grid -place {vgs vds}`, table format 5): VGS
+  nodes densest around each (VSB, L) plane's threshold, VDS nodes around
+  each VGS node's knee (doc/method.md). The ratings cut the reference axes
+  as for an unplaced table (same offset array and counts); the placed nodes
+  spread only between the first and the last node the rating keeps, and
+  the stored nodes past it keep their reference voltages. Such a table is
+  written as format lut only.
 - **Queries** never extrapolate: a point outside the valid region or the grid
   is an error (APEXGRID-602/603); one leaning on points beyond the rating is
   flagged `near`.
@@ -157,7 +152,7 @@ doc/method.md, section 1.
 | `default` | the default job: sg13_lv_nmos, mos_tt, 27 C, small grid | build/tables/ (raw table) |
 | `test` | the test suite, then GAPS.md | |
 | `c` | builds the C kernels (after `deps`) | build/libapexgrid_c.so |
-| `-j tables` | 60 device x corner x temperature jobs, each under 50 KB (three of them, HV NMOS tt -40 C, HV PMOS ss 27 C and LV PMOS ss -40 C, on placed nodes: tools/grids.tcl committed_choice) | tables/*.lut, *.lut.prov |
+| `-j tables` | 60 device x corner x temperature jobs, each under 50 KB (three on placed nodes: committed_choice) | tables/*.lut, *.lut.prov |
 | `libs` | one library per device (not committed) | build/lib/ |
 | `-j hbt-tables` | npn13G2 at 3 corners x 3 temperatures | tables/npn13G2_*.lut |
 | `-j4 sample-liberty` | the four holder cells at typ | samples/apexgrid_typ_4cells.lib |
@@ -167,7 +162,7 @@ doc/method.md, section 1.
 | `report-caps` | capacitances against .ac | reports/cap_check.md |
 | `report-lkinks` | lengths where the models bend sharply in L | reports/lkinks.md |
 | `-j report-hv-budget` | what the 5 % bound costs on the HV tables | reports/hv_budget.md |
-| `-j3 judge-ref` | the judge's reference sets: 4000 points (seed 11) per table of the format-5 study, about a minute each | build/judge/ |
+| `-j3 judge-ref` | the judge's reference sets (4000 points, seed 11) | build/judge/ |
 | `-j3 report-format5` (`F5CHOICES="T ..."`) | grid choices of the format-5 study: bytes, acceptance and the judge | reports/format5.md |
 | `bench`, `bench-query` | char_lut overhead, query speed | reports/bench_char.md, bench_query.md |
 | `bench-query-placed` | query speed on placed tables, C against Tcl | reports/bench_query_placed.md |
