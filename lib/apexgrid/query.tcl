@@ -452,12 +452,9 @@ proc apexgrid::query::points {lut vgsl vdsl vsbl ll scale params} {
     return $out
 }
 
-# One query point (see query_lut).
-proc apexgrid::query::point {lut vgs vds vsb l scale params} {
-    if {![dict exists $lut ekv]} { set lut [prepare $lut] }
-    if {[dict exists $lut place]} { return [point_p $lut $vgs $vds $vsb $l $scale $params] }
-    set grid [dict get $lut grid]
-    set cons [dict get $lut constraint]
+# Refuse a query point outside the axes of GRID (error 602) or outside the
+# valid region of constraint CONS (603): a query never extrapolates.
+proc apexgrid::query::check_point {grid cons vgs vds vsb l} {
     foreach {name v} [list vgs $vgs vds $vds vsb $vsb l $l] {
         set g [dict get $grid $name]
         if {$v < [lindex $g 0] - 1e-12 || $v > [lindex $g end] + 1e-12} {
@@ -468,6 +465,15 @@ proc apexgrid::query::point {lut vgs vds vsb l scale params} {
         ::apexgrid::err 603 $vgs $vds $vsb [expr {$vgs + $vsb}] [expr {$vds + $vsb}] \
             [dict get $cons vgb] [dict get $cons vdb]
     }
+}
+
+# One query point (see query_lut).
+proc apexgrid::query::point {lut vgs vds vsb l scale params} {
+    if {![dict exists $lut ekv]} { set lut [prepare $lut] }
+    if {[dict exists $lut place]} { return [point_p $lut $vgs $vds $vsb $l $scale $params] }
+    set grid [dict get $lut grid]
+    set cons [dict get $lut constraint]
+    check_point $grid $cons $vgs $vds $vsb $l
     variable k_over_q
     set T [expr {$k_over_q * ([dict get $lut temp] + 273.15)}]
     set i [::apexgrid::interp::bracket [dict get $grid vgs] $vgs]

@@ -278,16 +278,7 @@ proc apexgrid::query::vsb_l_p {lut k m vgs vds vsb l T eta nearv} {
 proc apexgrid::query::point_p {lut vgs vds vsb l scale params} {
     set grid [dict get $lut grid]
     set cons [dict get $lut constraint]
-    foreach {name v} [list vgs $vgs vds $vds vsb $vsb l $l] {
-        set g [dict get $grid $name]
-        if {$v < [lindex $g 0] - 1e-12 || $v > [lindex $g end] + 1e-12} {
-            ::apexgrid::err 602 $name $v [lindex $g 0] [lindex $g end]
-        }
-    }
-    if {![::apexgrid::igrid::valid $cons $vgs $vds $vsb]} {
-        ::apexgrid::err 603 $vgs $vds $vsb [expr {$vgs + $vsb}] [expr {$vds + $vsb}] \
-            [dict get $cons vgb] [dict get $cons vdb]
-    }
+    check_point $grid $cons $vgs $vds $vsb $l
     variable k_over_q
     set T [expr {$k_over_q * ([dict get $lut temp] + 273.15)}]
     set lnl [lmap x [dict get $grid l] { expr {log($x)}}]

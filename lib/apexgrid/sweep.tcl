@@ -97,7 +97,6 @@ proc apexgrid::sweep::mos_deck {dev corner temp sweeps} {
     set k 0
     set saves {}
     set lets {}
-    variable param_expr
     # a shifted device: the derived mismatch subcircuit, shifts per instance
     set shift [expr {[dict exists $d shift] ? [dict get $d shift] : {}}]
     set sub $model
@@ -110,11 +109,7 @@ proc apexgrid::sweep::mos_deck {dev corner temp sweeps} {
     foreach l [dict get $grid l] {
         lappend inst [format "XM%d d g s b %s w=%.9g l=%.9g ng=%d%s" $k $sub [dict get $d wref] $l [dict get $d ng] $extra]
         set path "@n.xm$k.$inner"
-        dict for {p e} $param_expr {
-            lappend lets "let ${p}_$k = [string map [list %s $path] $e]"
-            lappend vecs ${p}_$k
-            foreach {- v} [regexp -all -inline {\[(\w+)\]} $e] { lappend saves "$path\[$v\]" }
-        }
+        instance_vectors $k $path lets vecs saves
         incr k
     }
     foreach v $checkvars {
@@ -146,6 +141,19 @@ proc apexgrid::sweep::mos_deck {dev corner temp sweeps} {
         VGS_PWL [pwl [dict get $grid vgs]] VDS_PWL [pwl [dict get $grid vds]] \
         INSTANCES [join $inst \n] SAVES [join $saves] SWEEPS [join $cmds \n]]
     return [dict create deck [::apexgrid::ngspice::render mos_dc.sp $map] files $files vecs $vecs]
+}
+
+# The vectors of instance K (inner PSP path PATH) for every parameter of
+# param_expr, appended to the caller's lists LETSV (the let commands), VECSV
+# (the vector names written) and SAVESV (the operating-point variables saved).
+proc apexgrid::sweep::instance_vectors {k path letsv vecsv savesv} {
+    variable param_expr
+    upvar 1 $letsv lets $vecsv vecs $savesv saves
+    dict for {p e} $param_expr {
+        lappend lets "let ${p}_$k = [string map [list %s $path] $e]"
+        lappend vecs ${p}_$k
+        foreach {- v} [regexp -all -inline {\[(\w+)\]} $e] { lappend saves "$path\[$v\]" }
+    }
 }
 
 proc apexgrid::sweep::job_name {dev corner temp} {

@@ -25,7 +25,6 @@ proc apexgrid::sweep::pwl_lines {idx vals} {
 # ({kb imin imax jmin jmax}) with the placed axes PAX (place::prepare's:
 # "kb,ml" VGS axes; "vIG,kb,ml" VDS axes when KNEE).
 proc apexgrid::sweep::placed_deck {dev corner temp sweeps pax knee hd} {
-    variable param_expr
     variable dvds
     variable runs
     set d [::apexgrid::device_get $dev]
@@ -72,11 +71,7 @@ proc apexgrid::sweep::placed_deck {dev corner temp sweeps pax knee hd} {
         lappend inst "Bd$k d$k 0 V = ${sign}(pwl($ix,\n+ [pwl_lines $di $dv])\n+ + v(dx)*pwl($ix,\n+ [pwl_lines $di $hv]))"
         lappend inst [format "XM%d d%d g%d s b %s w=%.9g l=%.9g ng=%d" $k $k $k $model [dict get $d wref] $l [dict get $d ng]]
         set path "@n.xm$k.$inner"
-        dict for {p e} $param_expr {
-            lappend lets "let ${p}_$k = [string map [list %s $path] $e]"
-            lappend vecs ${p}_$k
-            foreach {- v} [regexp -all -inline {\[(\w+)\]} $e] { lappend saves "$path\[$v\]" }
-        }
+        instance_vectors $k $path lets vecs saves
         lappend checks v(g$k) v(d$k)
         incr k
     }
